@@ -1,0 +1,54 @@
+# ILFD23 build, tests and sign-off
+SHELL := /bin/bash
+
+PYTHON ?= python3
+CORNERS ?= tt,ss_cold,ss_hot,ff_cold
+RATIO ?= 2
+COSIM := build/cosim/ilfd_trim_cosim.so
+
+.PHONY: all cosim whole test pytest signoff logic core blocks clean
+
+all: cosim
+
+# Verilator model of the search logic for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/ilfd_trim.sv rtl/ilfd_trim_cosim.sv rtl/build_cosim.sh
+	bash rtl/build_cosim.sh
+
+# Whole divider at typical: lock, code and acquisition time
+whole: cosim
+	signoff sim signoff/ilfd.toml whole --corner tt
+
+# Unit tests, then sign-off of every configuration
+test: cosim pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@set -o pipefail; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config | tee build/signoff.$$(basename $$config .toml).log || exit 1; \
+	done
+
+# Logic bench alone
+logic:
+	$(PYTHON) benches/logic.py
+
+# Core lock sweep at typical, with ideal bias currents
+core:
+	$(PYTHON) benches/core_sweep.py --ratio $(RATIO)
+
+# Block benches at every corner
+blocks:
+	signoff sim signoff/ilfd.toml startup --corner $(CORNERS)
+	signoff sim signoff/ilfd.toml dac --corner $(CORNERS)
+	signoff sim signoff/ilfd.toml buf --corner $(CORNERS)
+	signoff sim signoff/ilfd.toml tff --corner $(CORNERS)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""ILFD23 logic bench."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH_DIR = ROOT / "benches" / "logic"
+RUN_TIMEOUT = 900
+
+BENCHES = {
+    "search": ("tb_ilfd_trim", re.compile(r"^summary failures=(\d+) cases=(\d+)$")),
+    "reset": ("tb_reset", re.compile(r"^summary reset_unknowns=(\d+) samples=(\d+)$")),
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def require_tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} not found on PATH")
+    return path
+
+
+def run(command, what):
+    print(f"logic: {what}: {' '.join(str(part) for part in command)}", flush=True)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{what} timed out after {RUN_TIMEOUT} s")
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout)
+        sys.stderr.write(result.stderr)
+        raise BenchError(f"{what} exited with {result.returncode}")
+    return result
+
+
+def simulate(bench, rtl_dir, build_dir, pattern):
+    iverilog = require_tool("iverilog")
+    vvp = require_tool("vvp")
+    image = build_dir / f"{bench}.vvp"
+    sources = [rtl_dir / "ilfd_trim.sv", BENCH_DIR / "ilfd_osc_model.sv",
+               BENCH_DIR / f"{bench}.sv"]
+    for source in sources:
+        if not source.is_file():
+            raise BenchError(f"missing source {source}")
+
+    # Compile
+    compiled = run([iverilog, "-g2012", "-Wall", "-Wno-timescale", "-o", image, *sources],
+                   f"compile {bench}")
+    if compiled.stderr.strip():
+        sys.stderr.write(compiled.stderr)
+
+    # Simulate and echo the bench's own log
+    result = run([vvp, "-n", image], f"simulate {bench}")
+    summary = None
+    for line in result.stdout.splitlines():
+        print(f"  {line}", flush=True)
+        match = pattern.match(line.strip())
+        if match:
+            summary = (int(match.group(1)), int(match.group(2)))
+    if summary is None:
+        raise BenchError(f"{bench} printed no summary line")
+    if summary[1] == 0:
+        raise BenchError(f"{bench} checked nothing")
+    return summary
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl",
+                        help="folder holding ilfd_trim.sv")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "logic",
+                        help="folder for compiled images")
+    args = parser.parse_args()
+
+    rtl_dir = args.rtl.resolve()
+    build_dir = args.build.resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    print(f"logic: RTL from {rtl_dir}", flush=True)
+
+    try:
+        bench, pattern = BENCHES["search"]
+        failures, cases = simulate(bench, rtl_dir, build_dir, pattern)
+        print(f"logic: search bench ran {cases} cases", flush=True)
+
+        bench, pattern = BENCHES["reset"]
+        unknowns, samples = simulate(bench, rtl_dir, build_dir, pattern)
+        print(f"logic: reset test took {samples} samples", flush=True)
+    except BenchError as problem:
+        print(f"logic: ERROR {problem}", flush=True)
+        return 2
+
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

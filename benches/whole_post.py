@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""ILFD23 whole-run lock check"""
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+from ilfd.lockdet import detect_lock
+from ilfd.waves import load_wrdata, rising_edges
+
+RATIO = 2
+
+
+def main():
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "whole.txt")
+    print(f"whole_post: reading {path}", file=sys.stderr)
+    time, waves = load_wrdata(path, ["lo_p", "out_p", "inj_en"])
+
+    # find the injection start
+    enable = rising_edges(time, waves["inj_en"], 0.9, min_edges=1)
+    t_inj = enable[0]
+
+    # judge the output against the LO halved
+    lo_edges = rising_edges(time, waves["lo_p"], 0.0)
+    out_edges = rising_edges(time, waves["out_p"], 0.9)
+    result = detect_lock(lo_edges, out_edges, RATIO, t_inj, t_end=time[-1])
+    print(f"whole_post: {len(out_edges)} output edges, injection at {t_inj * 1e9:.1f} ns", file=sys.stderr)
+    print(f"locked = {int(result.locked)}")
+    if result.locked:
+        print(f"acquire_ns = {result.acquire_ns:.2f}")
+
+
+if __name__ == "__main__":
+    main()

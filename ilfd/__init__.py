@@ -1,0 +1,1 @@
+"""ILFD23 tooling."""

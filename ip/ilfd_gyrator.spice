@@ -1,0 +1,63 @@
+* ILFD23 gyrator active inductor
+
+.subckt ilfd_gyrator outp outn i_dac div3_q vdd vss
+
+* G1: senses the tank, drives the inner nodes
+xg1p xn outp tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ moderate inversion, so f goes nearly as i_dac
+xg1n xp outn tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* G2: senses the inner nodes, drives the tank
+xg2p outp xp tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as G1, so L_eq = C_x / gm^2
+xg2n outn xn tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tails: 12 units each, 3 x i_dac
+xt1_0 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the i_dac diode in ilfd_bias, W=1 L=1
+xt1_1 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_2 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_3 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_4 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_5 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_6 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_7 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_8 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_9 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_10 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_11 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_0 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_1 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_2 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_3 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_4 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_5 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_6 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_7 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_8 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_9 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_10 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_11 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* loads set the common mode without CMFB
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm, about 0.55 V drop at mid code
+xrln vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=7.4
+xrxp vdd xp vss sky130_fd_pr__res_high_po w=0.69 l=11 $ 6 kohm, keeps G2 inputs near 1.4 V
+xrxn vdd xn vss sky130_fd_pr__res_high_po w=0.69 l=11
+
+* tank capacitance, inverted nfet gates
+xcop vss outp vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 60 fF, tracks tox against the resistor
+xcon vss outn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcxp vss xp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fixed part of C_x, about 100 fF
+xcxn vss xn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* C_x raised for divide-by-3: channel at vss inverts, at vdd depletes
+xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 170 fF inverted
+xcsn chan xn chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xchp chan div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ channel driver, div3_q low pulls it to vdd
+xchn chan div3_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+cwop outp vss 2f
+cwon outn vss 2f
+cwxp xp vss 2f
+cwxn xn vss 2f
+
+.ends ilfd_gyrator

@@ -1,0 +1,79 @@
+# ILFD23
+
+ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC trims the free-running frequency, and a search in SystemVerilog finds the code at each enable with injection off.
+
+The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus Injection-Locked Frequency Divider with Large Locking Range" (Microwave and Optical Technology Letters, 2013), Sections 2 and 3.
+
+## Block diagram
+
+```
+ inj_p/inj_n (50 ohm per side)
+      |
+ +----v------+ outp/outn  +------------+  out_p/out_n   +----------------+
+ | ilfd_inj  |----------->| ilfd_buf   |---------------->| LO load (inv_4)|
+ +----+------+     ^      | CML, inv,  |                 +----------------+
+      | cs         |      | toggle FF  |--> clk_half --> ilfd_trim
+ +----v------------+-+   ++-----------++
+ | ilfd_negm         |   | ilfd_gyrator |
+ | lvt pair, TAR,    |<->| G1, G2,      |
+ | tail on i_neg     |   | switched C_x |
+ +----^--------------+   +------^-------+
+      | div3_q, v_tar, i_neg    | i_dac
+ +----+-------------------------+---------+   +--------------------------+
+ | ilfd_bias: constant-gm, start-up,      |<--| ilfd_trim (SystemVerilog)|
+ |   6-bit DAC, i_neg, v_tar, v_inj, i_buf|   | code, osc_en, inj_en     |
+ +----------------------------------------+   +--------------------------+
+```
+
+ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, the part that will be drawn.
+
+## Results
+
+RESULTS_TABLE
+
+## Macro ports
+
+| port | dir | description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| inj_p, inj_n | in | LO, 300 mV peak per side behind 50 ohm, AC-coupled on chip |
+| out_p, out_n | out | f_in / N, complementary CMOS, each for one inv_4 and 20 fF |
+| clk_half | out | f_out / 2 from the toggle flip-flop, clocks the counter |
+| ref_clk | in | CMOS reference, 10 to 50 MHz |
+| en | in | high runs the divider, each rising edge starts a search |
+| div3 | in | 0 divides by 2, 1 by 3, a change restarts the search |
+| target[17:0] | in | round(f_in / (2 N) * W / f_ref) |
+| win[1:0] | in | window W = 4, 32, 256 or 2048 reference cycles |
+| code[5:0] | out | trim code in use |
+| ready | out | search done, injection on, verify window within 2 + (target >> 13) counts |
+| error | out | search done but the verify window missed the target |
+
+## Trim procedure
+
+Set div3, win and target for the channel, then raise en. The logic waits 24 reference cycles for the bias, counts one window at code 0, and searches the code MSB first with injection off. It keeps the nearer of the code and the code + 1, turns injection on, and counts a verify window. ready is asserted when that count lies within 2 + (target >> 13) of the target, which allows about 100 ppm between reference and LO. Use W = 256 or more in operation, because a window of 4 cannot tell lock from a trimmed free-running oscillator.
+
+## Using it
+
+The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, make, g++ and patch. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make whole` | builds the d_cosim model and runs the whole divider at typical, printing lock, code and acquisition time |
+| `make test` | builds, runs the unit tests and signs off every configuration in `signoff/`, printing `signoff/pending` first |
+| `make core` | core and buffer at typical with ideal bias lines: trims to 900 MHz and sweeps the LO (`make core RATIO=3` for divide-by-3) |
+| `make blocks` | the block benches (start-up, DAC, buffer, toggle flip-flop) at every corner |
+| `make logic` | the search logic's Icarus benches |
+
+`.ci/run` installs what it uses and calls `make test`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| ip/ | one SPICE subcircuit a block, and `make_bias.py`, which writes `ilfd_bias.spice` |
+| rtl/ | `ilfd_trim.sv`, its d_cosim wrapper and the Verilator build |
+| benches/ | ngspice decks and bench scripts |
+| ilfd/ | lock detector and waveform reader |
+| signoff/ | locked limits, configuration, pending list |
+| tests/ | pytest, planted faults |
+| doc/ | design review and design notes |
