@@ -86,7 +86,7 @@ def simulate(work, idac, fin, ratio, alo, tinj, tstop):
 
 
 def free_running(work, idac, ratio):
-    time, waves = simulate(work, idac, 1.8e9, ratio, 0.0, 1.0, 150e-9)
+    time, waves = simulate(work, idac, 1.8e9, ratio, 0.3, 1.0, 150e-9)
     edges = rising_edges(time, waves["out_p"], 0.9)
     late = edges[edges > 50e-9]
     if len(late) < 10:

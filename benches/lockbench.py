@@ -16,7 +16,7 @@ from ilfd.waves import load_wrdata, rising_edges  # noqa: E402
 TARGETS = (1.70e9, 1.80e9, 1.90e9)
 T_INJ = 100e-9
 T_LOCK = 340e-9
-T_FREE = 100e-9
+T_FREE = 80e-9
 
 DECK = """ILFD23 lock bench, LO target {target_ghz} GHz, divide-by-{ratio}
 .include {header}
@@ -55,8 +55,10 @@ xb3 c3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
 xb4 c4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
 xb5 c5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
 
+* the macro's own supply, measured apart from the bench cells
+vdut vdd_dut 0 {{vdd}}
 xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q
-+ code0 code1 code2 code3 code4 code5 vdd 0 ilfd_analog
++ code0 code1 code2 code3 code4 code5 vdd_dut 0 ilfd_analog
 
 * LO loads and the counter clock
 xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
@@ -72,7 +74,7 @@ cwh clk_half 0 10f
 .control
 set num_threads=1
 set wr_singlescale
-save out_p lo_p inj_en vdd
+save out_p out_n lo_p inj_en vdd vdut#branch
 
 * successive approximation, MSB first; state is kept in shell variables
 * because each tran starts a new plot
@@ -136,7 +138,7 @@ MEASURE = """  let vh = 0.5 * v(vdd)[0]
 LOCK_RUN = """alterparam fin = {fin}
 reset
 tran 10p {t_lock} 0 10p
-wrdata {wave} lo_p out_p inj_en
+wrdata {wave} lo_p out_p out_n inj_en i(vdut)
 echo "lock: {fin} Hz written"
 """
 
@@ -149,75 +151,107 @@ def parse_final(log):
     raise RuntimeError("the search did not finish (no 'final:' line in the ngspice log)")
 
 
+def duty_cycle(time, wave, level, start):
+    rise = rising_edges(time, wave, level)
+    fall = rising_edges(time, -wave, -level)
+    rise = rise[rise > start]
+    fall = fall[fall > start]
+    if len(rise) < 4 or len(fall) < 4:
+        raise ValueError("too few edges to measure the duty cycle")
+    period = (rise[-1] - rise[0]) / (len(rise) - 1)
+    highs = [f - r for r in rise for f in fall[fall > r][:1]]
+    return 100.0 * np.mean(highs) / period
+
+
 def judge(wave, fin, ratio):
-    time, waves = load_wrdata(wave, ["lo_p", "out_p", "inj_en"])
-    t_inj = rising_edges(time, waves["inj_en"], 0.5 * waves["inj_en"].max(), min_edges=1)[0]
+    time, waves = load_wrdata(wave, ["lo_p", "out_p", "out_n", "inj_en", "idd"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t_inj = rising_edges(time, waves["inj_en"], 0.5 * vdd, min_edges=1)[0]
     lo = rising_edges(time, waves["lo_p"], 0.0)
-    out = rising_edges(time, waves["out_p"], 0.5 * waves["out_p"].max())
+    out = rising_edges(time, waves["out_p"], 0.5 * vdd)
     result = detect_lock(lo, out, ratio, t_inj, t_end=time[-1])
-    worst = None
+    extra = {"worst": None}
     if result.locked:
-        t, phi = result.phase_t, result.phase_rad
         try:
-            worst = adler_worst_acquire(t, phi, t_inj=t_inj).worst_acquire_ns
+            extra["worst"] = adler_worst_acquire(result.phase_t, result.phase_rad, t_inj=t_inj).worst_acquire_ns
         except ValueError as error:
             print(f"lockbench: Adler fit failed at {fin / 1e9:.4f} GHz: {error}", file=sys.stderr)
-    return result, worst
+
+        # power and duty over the last 100 ns
+        late = time > time[-1] - 100e-9
+        extra["power_mw"] = -np.mean(waves["idd"][late]) * vdd * 1e3
+        start = time[-1] - 100e-9
+        extra["duty"] = [duty_cycle(time, waves[name], 0.5 * vdd, start) for name in ("out_p", "out_n")]
+    return result, extra
+
+
+def run_target(work, target, ratio, runs):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    tag = f"n{ratio}_t{target / 1e9:.2f}"
+    lock_runs = "".join(LOCK_RUN.format(fin=f"{fin:.6e}", t_lock=T_LOCK, wave=wave)
+                        for _, _, fin, wave in runs)
+    deck = DECK.format(target_ghz=f"{target / 1e9:.2f}", ratio=ratio, header=header,
+                       netlist=netlist, root=ROOT, target=f"{target:.6e}",
+                       div3_level="{vdd}" if ratio == 3 else "0",
+                       fout=f"{target / ratio:.6e}", t_free=T_FREE, measure=MEASURE, t_inj=T_INJ,
+                       lock_runs=lock_runs)
+    path = work / f"{tag}.sp"
+    path.write_text(deck)
+    print(f"lockbench: divide-by-{ratio}, target {target / 1e9:.2f} GHz, search and {len(runs)} lock runs",
+          file=sys.stderr, flush=True)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work)
+    (work / f"{tag}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path} (exit {done.returncode})")
+    code, free = parse_final(done.stdout)
+    print(f"lockbench: code {code}, free-running {free / 1e6:.1f} MHz against {target / ratio / 1e6:.1f}",
+          file=sys.stderr, flush=True)
+    return code
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ratio", type=int, required=True)
+    parser.add_argument("--ratios", default="2", help="2, 3 or 2,3")
+    parser.add_argument("--targets", default="1.70,1.80,1.90", help="LO targets in GHz")
     parser.add_argument("--offsets", required=True, help="comma-separated fractions, e.g. -0.02,0,0.02")
     parser.add_argument("--wide", default="", help="offsets counted separately as the wide points")
+    parser.add_argument("--power", action="store_true", help="print the worst locked supply power")
+    parser.add_argument("--duty", action="store_true", help="print the worst output duty cycle")
     args = parser.parse_args()
 
     work = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    ratios = [int(x) for x in args.ratios.split(",")]
+    targets = [float(x) * 1e9 for x in args.targets.split(",")]
     offsets = [float(x) for x in args.offsets.split(",")]
     wide = [float(x) for x in args.wide.split(",")] if args.wide else []
-    print(f"lockbench: divide-by-{args.ratio} at {corner}, offsets {offsets}, wide {wide}", file=sys.stderr)
+    print(f"lockbench: {corner}, ratios {ratios}, offsets {offsets}, wide {wide}", file=sys.stderr)
 
     locked_points = 0
     wide_points = 0
     acquire_fit = []
     acquire_seen = []
     codes = []
-    for target in TARGETS:
-        tag = f"t{target / 1e9:.2f}"
-        runs = []
-        points = [(o, False) for o in offsets] + [(o, True) for o in wide if o not in offsets]
-        for offset, only_wide in points:
-            fin = target * (1 + offset)
-            wave = work / f"{tag}_{offset:+.4f}.txt"
-            runs.append((offset, only_wide, fin, wave))
-        lock_runs = "".join(LOCK_RUN.format(fin=f"{fin:.6e}", t_lock=T_LOCK, wave=wave)
-                            for _, _, fin, wave in runs)
-        deck = DECK.format(target_ghz=f"{target / 1e9:.2f}", ratio=args.ratio, header=header,
-                           netlist=netlist, root=ROOT, target=f"{target:.6e}",
-                           div3_level="{vdd}" if args.ratio == 3 else "0",
-                           fout=f"{target / args.ratio:.6e}", t_free=T_FREE, measure=MEASURE, t_inj=T_INJ,
-                           lock_runs=lock_runs)
-        path = work / f"{tag}.sp"
-        path.write_text(deck)
-        print(f"lockbench: target {target / 1e9:.2f} GHz, search and {len(runs)} lock runs", file=sys.stderr)
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work)
-        (work / f"{tag}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise RuntimeError(f"ngspice failed on {path} (exit {done.returncode})")
-        code, free = parse_final(done.stdout)
-        codes.append(code)
-        print(f"lockbench: code {code}, free-running {free / 1e6:.1f} MHz against {target / args.ratio / 1e6:.1f}",
-              file=sys.stderr)
-        for offset, only_wide, fin, wave in runs:
-            result, worst = judge(wave, fin, args.ratio)
-            state = "locked" if result.locked else "not locked"
-            print(f"lockbench: {fin / 1e9:.4f} GHz ({offset * 100:+.1f}%): {state}"
-                  + (f", acquired in {result.acquire_ns:.1f} ns, worst of 360 phases {worst:.1f} ns"
-                     if result.locked and worst is not None else ""), file=sys.stderr)
-            if result.locked:
+    powers = []
+    duties = []
+    for ratio in ratios:
+        for target in targets:
+            runs = []
+            points = [(o, False) for o in offsets] + [(o, True) for o in wide if o not in offsets]
+            for offset, only_wide in points:
+                fin = target * (1 + offset)
+                runs.append((offset, only_wide, fin, work / f"n{ratio}_t{target / 1e9:.2f}_{offset:+.4f}.txt"))
+            codes.append(run_target(work, target, ratio, runs))
+            for offset, only_wide, fin, wave in runs:
+                result, extra = judge(wave, fin, ratio)
+                worst = extra["worst"]
+                state = "locked" if result.locked else "not locked"
+                print(f"lockbench: {fin / 1e9:.4f} GHz ({offset * 100:+.1f}%): {state}"
+                      + (f", acquired in {result.acquire_ns:.1f} ns, worst of 360 phases {worst:.1f} ns"
+                         if result.locked and worst is not None else ""), file=sys.stderr, flush=True)
+                if not result.locked:
+                    continue
                 if not only_wide:
                     locked_points += 1
                 if offset in wide:
@@ -225,6 +259,9 @@ def main():
                 acquire_seen.append(result.acquire_ns)
                 if worst is not None:
                     acquire_fit.append(worst)
+                if offset == 0:
+                    powers.append(extra["power_mw"])
+                    duties += extra["duty"]
 
     print(f"points_locked = {locked_points}")
     if wide:
@@ -235,6 +272,14 @@ def main():
         print(f"acquire_ns = {max(acquire_fit):.2f}")
     if acquire_seen:
         print(f"acquire_seen_ns = {max(acquire_seen):.2f}")
+    if args.power:
+        if len(powers) != len(ratios) * len(targets):
+            raise RuntimeError("power needs every target locked at its centre")
+        print(f"power_mw = {max(powers):.4f}")
+    if args.duty:
+        if len(duties) != 2 * len(ratios) * len(targets):
+            raise RuntimeError("duty needs every target locked at its centre")
+        print(f"duty_pct = {max(duties, key=lambda d: abs(d - 50)):.3f}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,10 @@
 * gate bias replica, one V_GS above cs
 xrep v_inj v_inj cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as an injector, 5 uA from ilfd_bias
 
+* The reservoir recharges the coupling MIM at hand-over, which the 5 uA of
+* v_inj alone would take about 40 ns to do.
+xcres v_inj cs sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 4% droop at hand-over
+
 * side enables: p in both ratios, n in divide-by-3 only
 xienpp en_pb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xienpn en_pb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -20,9 +24,9 @@ xndmnna dm_nb en_pb ndmn_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xndmnnb ndmn_s div3_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LO coupling
-xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, over 10 x the gate
-xccn inj_n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrbp bp gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 60 MHz corner with the MIM
+xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, over 10 x the gate
+xccn inj_n gn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xrbp bp gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 1 ns to recharge the gate at hand-over
 xrbn bn gn vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * bias switches: PMOS passes v_inj, NMOS grounds the bias and clamps the gate
