@@ -4,9 +4,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 RATIO ?= 2
+JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: all cosim whole test pytest signoff logic core blocks clean
+.PHONY: all cosim whole test pytest signoff logic core blocks corners clean
 
 all: cosim
 
@@ -32,7 +33,7 @@ signoff:
 	@cat signoff/pending
 	@set -o pipefail; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config | tee build/signoff.$$(basename $$config .toml).log || exit 1; \
+	  signoff run -j $(JOBS) $$config | tee build/signoff.$$(basename $$config .toml).log || exit 1; \
 	done
 
 # Logic bench alone
@@ -52,3 +53,7 @@ blocks:
 
 clean:
 	rm -rf build spec
+
+# Free-running frequency at code 32 over the corners and the crossings
+corners:
+	$(PYTHON) benches/freerun_corners.py 2

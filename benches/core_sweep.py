@@ -33,7 +33,7 @@ iidac vdd i_dac {idac}
 iineg vdd i_neg 11u
 iibuf vdd i_buf 20u
 iinj vdd v_inj 5u
-vtar v_tar 0 1.3
+vtar v_tar 0 {vtar}
 {diodes}
 
 * LO behind 50 ohm, injection enabled at {tinj}
@@ -70,12 +70,12 @@ DIODES = "\n".join(
     + [f"xdb{i} i_buf i_buf 0 0 {UNIT}" for i in range(2)])
 
 
-def simulate(work, idac, fin, ratio, alo, tinj, tstop):
-    tag = f"i{idac * 1e6:.2f}_f{fin / 1e6:.1f}_a{alo}"
+def simulate(work, idac, fin, ratio, alo, tinj, tstop, vtar=1.3):
+    tag = f"i{idac * 1e6:.2f}_f{fin / 1e6:.1f}_a{alo}_t{tinj * 1e9:.0f}_v{vtar}"
     wave = work / f"{tag}.txt"
     deck = DECK.format(pdk=os.environ["PDK_ROOT"], root=ROOT, idac=idac, diodes=DIODES,
                        alo=alo, nalo=-alo, fin=fin, div3v=1.8 if ratio == 3 else 0,
-                       tinj=tinj, tinj_r=tinj + 50e-12, tstop=tstop, wave=wave)
+                       tinj=tinj, tinj_r=tinj + 50e-12, tstop=tstop, wave=wave, vtar=vtar)
     path = work / f"{tag}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
@@ -85,10 +85,10 @@ def simulate(work, idac, fin, ratio, alo, tinj, tstop):
     return time, waves
 
 
-def free_running(work, idac, ratio):
-    time, waves = simulate(work, idac, 1.8e9, ratio, 0.3, 1.0, 150e-9)
+def free_running(work, idac, ratio, fin=1.8e9, tinj=1.0, vtar=1.3, tstop=150e-9):
+    time, waves = simulate(work, idac, fin, ratio, 0.3, tinj, tstop, vtar)
     edges = rising_edges(time, waves["out_p"], 0.9)
-    late = edges[edges > 50e-9]
+    late = edges[edges > tstop - 100e-9]
     if len(late) < 10:
         raise RuntimeError(f"no oscillation at i_dac = {idac * 1e6:.1f} uA")
     return (len(late) - 1) / (late[-1] - late[0])
@@ -107,6 +107,7 @@ def main():
     parser.add_argument("--ratio", type=int, default=2)
     parser.add_argument("--fin", type=float, default=1.8e9)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--steps", default="-10,-8,-6,-4.5,-3,-2,0,2,3,4.5,6,8,10", help="LO offsets in %%")
     args = parser.parse_args()
     target = args.fin / args.ratio
     work = Path(tempfile.mkdtemp(prefix="core_sweep_", dir=ROOT / "build" if (ROOT / "build").exists() else None))
@@ -128,8 +129,20 @@ def main():
     print(f"free_mhz = {frequency / 1e6:.2f}")
     print(f"idac_ua = {idac * 1e6:.2f}")
 
+    # TAR's own share of the ratio shift, and the shift at hand-over with the LO far off lock
+    if args.ratio == 3:
+        div2 = free_running(work, idac, 2)
+        no_tar = free_running(work, idac, 3, vtar=1.8)
+        print(f"div2_free_mhz = {div2 / 1e6:.2f}")
+        print(f"div3_tar_shorted_mhz = {no_tar / 1e6:.2f}")
+        print(f"tar_share_pct = {100 * (no_tar - frequency) / (div2 - frequency):.1f}")
+    far = args.fin * 1.35
+    before = free_running(work, idac, args.ratio, fin=far)
+    after = free_running(work, idac, args.ratio, fin=far, tinj=100e-9, tstop=300e-9)
+    print(f"handover_shift_pct = {100 * (after / before - 1):.2f}")
+
     # sweep the LO about the target
-    steps = [-0.10, -0.08, -0.06, -0.045, -0.03, -0.02, 0.0, 0.02, 0.03, 0.045, 0.06, 0.08, 0.10]
+    steps = [float(x) / 100 for x in args.steps.split(",")]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda s: (s, locked(work, idac, args.fin * (1 + s), args.ratio)), steps))
     for step, result in results:

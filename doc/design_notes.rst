@@ -52,6 +52,21 @@ Hand-over shift
    design review asked for the current; the frequency is what the search
    trims.
 
+Slow hand-over through the injector bias
+   The first lock bench at tt locked every point but took about 55 ns,
+   and the phase slipped about 7 cycles after inj_en rose. The cause was
+   the gate bias: the 5 uA of v_inj had to recharge the 130 fF coupling MIM
+   by 1.45 V, which takes about 40 ns, while the dummies were already off.
+   Two fixes were tried and dropped. Keeping the gates biased with a source
+   switch left the injector's source floating and injecting, so the
+   oscillator locked to the LO during the search (the free-running runs
+   read exactly 900.0 MHz at three currents). Tying source to gate when off
+   made the device conduct from the biased gate into outp. The fix that
+   was kept is a 1 pF reservoir from v_inj to cs and a 40 fF coupling MIM,
+   so the gate recharges in about 1 ns with a 4% droop. The core sweep
+   (``make core``) then acquired within 14 to 47 ns across -10% to +10% in
+   divide-by-2.
+
 Divide-by-3 ratio from amplitude, not capacitance
    The first divide-by-3 setting lowered the frequency mostly through the
    larger amplitude that the extra tail units gave. Under the LO the
@@ -65,8 +80,27 @@ Crossings of the tank output
    crossings. Lock is therefore judged on the buffer's CMOS output, never on
    the tank.
 
+Plan changes
+------------
+
+The negm tail mirrors a fixed line (i_neg) instead of a fraction of i_dac,
+the bias block gains that output, and the injector gates are recharged from
+a reservoir. The reasons are in the notes above. The architecture's ports
+are otherwise unchanged.
+
 Bias
 ----
+
+Simulation time of the bias
+   The first bias had a switch and a mirror for every 0.5 uA unit, about
+   640 devices, and 100 ns of the analog top took 60 s of CPU. The fixed
+   lines are now single wide devices and each DAC bit has one switch, which
+   leaves 120 devices and 20 s. The wide devices carry less current per um
+   than a 1 um unit (a 30 um diode against 30 units gave an LSB of 0.92 uA
+   instead of 0.5 uA), so the DAC units are W = 1, L = 4 and I0 is one
+   78 um device. The DAC bench then gives 38.0 to 66.7 uA, a 1.756:1 range
+   with a largest step of 1.20% (``signoff sim signoff/ilfd.toml dac
+   --corner tt``).
 
 Settling of the constant-gm cell
    The first start-up device fed current into the ngate diode, so the
@@ -110,3 +144,68 @@ vlnggen library name
    vlnggen names the library after the first source ending in .v, so the
    build links the wrapper in as ``ilfd_trim_cosim.v``. ngspice exits 0 when
    Verilator fails, so the build script checks the log and the library.
+
+Measurements at tt
+------------------
+
+Core lock range
+   ``make core`` and ``make core RATIO=3`` trim the core, with ideal bias
+   lines and the buffer as its load, to a free-running 900 MHz (i_dac
+   59.9 uA) and 599 MHz (52.9 uA) with the LO present and injection off,
+   then sweep the LO from -10% to +10% of 1.80 GHz. Every point locked in
+   both ratios, so both half-widths are at least 10% against the 4.5%
+   minimum. The acquisition measured from one starting phase was 14 to
+   47 ns in divide-by-2 and 29 to 49 ns in divide-by-3, and 85 ns at +10%
+   in divide-by-3.
+
+Swing
+   In the core exploration the tank swing was about 0.27 V peak
+   differential in divide-by-2 and 0.40 V in divide-by-3 at mid code. The
+   swing and the 2f swing at cs are not printed by a committed bench yet.
+
+Free-running frequency at code 32
+   ``make corners`` (``benches/freerun_corners.py``, the analog top with
+   the bias block, LO present, injection off) gave:
+
+   ================== ============= ======= ============= =======
+   corner             divide-by-2   to tt   divide-by-3   to tt
+   ================== ============= ======= ============= =======
+   tt                 794.4 MHz     1.000   605.9 MHz     1.000
+   ss_cold            705.3 MHz     0.888   no output     .
+   ss_hot             678.5 MHz     0.854   501.6 MHz     0.828
+   ff_cold            1018.7 MHz    1.282   910.9 MHz     1.503
+   ss, passives low   1045.8 MHz    1.317   873.1 MHz     1.441
+   ff, passives high  786.6 MHz     0.990   no output     .
+   ff, 105 C, 1.71 V  981.5 MHz     1.235   765.1 MHz     1.263
+   ================== ============= ======= ============= =======
+
+   The plan's 0.83 to 1.22 does not close. Divide-by-2 spreads 0.85 to
+   1.32 and divide-by-3 0.83 to 1.50, and divide-by-3 does not oscillate
+   at ss_cold or with fast transistors and high passives. The cause at
+   ss_cold is v_tar, an I R product of the bias that falls to about
+   0.87 V there and starves the TAR. This is the main work of stage 2.
+
+Tuning law and code step
+   The core sweep's trim steps give f going as i_dac to the power 1.04 in
+   divide-by-2 (848 MHz at 56.6 uA, 1015 MHz at 67.3 uA) and 1.00 in
+   divide-by-3 (539 MHz at 47.6 uA, 641 MHz at 56.6 uA). With the DAC's
+   largest step of 1.20% the largest frequency step is about 1.25%.
+
+TAR share of the ratio shift
+   At the divide-by-3 trim point the free-running frequency was 787.6 MHz
+   in divide-by-2, 599.3 MHz in divide-by-3 and 538.1 MHz in divide-by-3
+   with the TAR gate at vdd (``make core RATIO=3``). The TAR's share of the
+   shift is therefore -32.5%: at v_tar = 1.3 V it raises the frequency, and
+   the switched C_x gives the whole shift. The TAR is kept for the 2f swing
+   at cs.
+
+Shift at hand-over
+   With the LO at 1.35 times the target, far from lock, raising inj_en
+   moved the free-running frequency by +0.10% in divide-by-2 and -2.75% in
+   divide-by-3 (``make core``).
+
+Toggle flip-flop
+   The tff bench toggled at 1.10 GHz at tt, ss_cold and ss_hot, and its
+   sweep found the highest working input at 1.6 GHz or more at ss_cold
+   and 1.8 GHz or more at ss_hot and tt (the top of the sweep), against the
+   plan's 1.10 GHz (``signoff sim signoff/ilfd.toml tff``).
