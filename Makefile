@@ -7,9 +7,19 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: all cosim whole test pytest signoff logic core blocks corners clean
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners clean
 
 all: cosim
+
+# Python packages and a check of the machine's tools
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in ngspice verilator iverilog yosys signoff g++ patch; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool not found on PATH"; exit 1; }; done
+	@touch $@
 
 # Verilator model of the search logic for d_cosim
 cosim: $(COSIM)
@@ -18,11 +28,11 @@ $(COSIM): rtl/ilfd_trim.sv rtl/ilfd_trim_cosim.sv rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
 
 # Whole divider at typical: lock, code and acquisition time
-whole: cosim
+whole: setup cosim
 	signoff sim signoff/ilfd.toml whole --corner tt
 
 # Unit tests, then sign-off of every configuration
-test: cosim pytest signoff
+test: setup cosim pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

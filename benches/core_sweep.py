@@ -51,14 +51,14 @@ xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
 xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
 cwlp out_p 0 20f
 cwln out_n 0 20f
-.ic v(xcore.outp)=1.3 v(xcore.outn)=1.1
+.ic v(outp)=1.3 v(outn)=1.1
 
 .control
 set num_threads=1
 set wr_singlescale
-save lo_p out_p
+save lo_p out_p outp outn xcore.cs
 tran 10p {tstop} 0 10p
-wrdata {wave} lo_p out_p
+wrdata {wave} lo_p out_p outp outn xcore.cs
 .endc
 .end
 """
@@ -81,7 +81,7 @@ def simulate(work, idac, fin, ratio, alo, tinj, tstop, vtar=1.3):
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
     if done.returncode != 0 or not wave.exists():
         raise RuntimeError(f"ngspice failed on {path}:\n{done.stdout[-2000:]}")
-    time, waves = load_wrdata(wave, ["lo_p", "out_p"])
+    time, waves = load_wrdata(wave, ["lo_p", "out_p", "tank_p", "tank_n", "cs"])
     return time, waves
 
 
@@ -99,7 +99,17 @@ def locked(work, idac, fin, ratio, tinj=100e-9, tstop=320e-9):
     lo = rising_edges(time, waves["lo_p"], 0.0)
     out = rising_edges(time, waves["out_p"], 0.9)
     result = detect_lock(lo, out, ratio, tinj, t_end=time[-1])
+    result.waves = (time, waves)
     return result
+
+
+def swings(time, waves, f_out):
+    late = time > time[-1] - 100e-9
+    t = time[late]
+    tank = waves["tank_p"][late] - waves["tank_n"][late]
+    cs = waves["cs"][late]
+    second = 2 * abs(np.trapezoid(cs * np.exp(-4j * np.pi * f_out * t), t)) / (t[-1] - t[0])
+    return (tank.max() - tank.min()) / 2, second
 
 
 def main():
@@ -149,6 +159,11 @@ def main():
         state = "locked" if result.locked else "not locked"
         extra = f", acquired in {result.acquire_ns:.1f} ns" if result.locked else ""
         print(f"core_sweep: LO {args.fin * (1 + step) / 1e9:.4f} GHz ({step * 100:+.1f}%): {state}{extra}", flush=True)
+    for step, result in results:
+        if step == 0 and result.locked:
+            tank, second = swings(*result.waves, args.fin / args.ratio)
+            print(f"tank_peak_diff_mv = {tank * 1e3:.1f}")
+            print(f"cs_2f_mv = {second * 1e3:.2f}")
     below = [s for s, r in results if s <= 0 and r.locked]
     above = [s for s, r in results if s >= 0 and r.locked]
     low_edge = min(below) if below and all(r.locked for s, r in results if min(below) <= s <= 0) else 0.0

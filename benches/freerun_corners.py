@@ -69,7 +69,6 @@ xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
 xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
 cwlp out_p 0 20f
 cwln out_n 0 20f
-.ic v(xdut.xcore.outp)=1.3 v(xdut.xcore.outn)=1.1
 .control
 set num_threads=1
 set wr_singlescale

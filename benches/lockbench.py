@@ -68,8 +68,6 @@ cwln out_n 0 20f
 xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
 cwh clk_half 0 10f
 
-* start the tank off balance
-.ic v(xdut.xcore.outp)=1.3 v(xdut.xcore.outn)=1.1
 
 .control
 set num_threads=1

@@ -149,7 +149,8 @@ Measurements at tt
 ------------------
 
 Core lock range
-   ``make core`` and ``make core RATIO=3`` trim the core, with ideal bias
+   ``make core`` and ``make core RATIO=3``, run before the tank's initial
+   condition was set on the right nodes, trim the core, with ideal bias
    lines and the buffer as its load, to a free-running 900 MHz (i_dac
    59.9 uA) and 599 MHz (52.9 uA) with the LO present and injection off,
    then sweep the LO from -10% to +10% of 1.80 GHz. Every point locked in
@@ -159,9 +160,11 @@ Core lock range
    in divide-by-3.
 
 Swing
-   In the core exploration the tank swing was about 0.27 V peak
-   differential in divide-by-2 and 0.40 V in divide-by-3 at mid code. The
-   swing and the 2f swing at cs are not printed by a committed bench yet.
+   ``benches/core_sweep.py --steps 0`` (locked
+   at 1.80 GHz) gave a tank swing of 284 mV peak differential in
+   divide-by-2 and 298 mV in divide-by-3, and 16.8 mV and 20.0 mV of 2f at
+   cs. That is below the plan's 400 mV, yet both half-widths exceed 10%,
+   so the swing was not raised.
 
 Free-running frequency at code 32
    ``make corners`` (``benches/freerun_corners.py``, the analog top with
@@ -193,19 +196,26 @@ Tuning law and code step
 
 TAR share of the ratio shift
    At the divide-by-3 trim point the free-running frequency was 787.6 MHz
-   in divide-by-2, 599.3 MHz in divide-by-3 and 538.1 MHz in divide-by-3
-   with the TAR gate at vdd (``make core RATIO=3``). The TAR's share of the
-   shift is therefore -32.5%: at v_tar = 1.3 V it raises the frequency, and
-   the switched C_x gives the whole shift. The TAR is kept for the 2f swing
-   at cs.
+   in divide-by-2, 599.7 MHz in divide-by-3 and 538.2 MHz in divide-by-3
+   with the TAR gate at vdd (``benches/core_sweep.py --ratio 3 --steps 0``).
+   The TAR's share of the shift is therefore -32.7%: at v_tar = 1.3 V it
+   raises the frequency, and the switched C_x gives the whole shift. The
+   TAR is kept for the 2f swing at cs.
 
 Shift at hand-over
    With the LO at 1.35 times the target, far from lock, raising inj_en
-   moved the free-running frequency by +0.10% in divide-by-2 and -2.75% in
-   divide-by-3 (``make core``).
+   moved the free-running frequency by +0.09% in divide-by-2 and -2.78% in
+   divide-by-3 (``benches/core_sweep.py --steps 0``).
 
 Toggle flip-flop
    The tff bench toggled at 1.10 GHz at tt, ss_cold and ss_hot, and its
    sweep found the highest working input at 1.6 GHz or more at ss_cold
    and 1.8 GHz or more at ss_hot and tt (the top of the sweep), against the
    plan's 1.10 GHz (``signoff sim signoff/ilfd.toml tff``).
+
+CPU time
+   The benches' CPU times in the CI run are in the README. The plan
+   estimated about 7,500 CPU-s in all, and the run took 2731 s on 8 cores
+   with about 19,000 CPU-s of benches. The analog top is the cost: 100 ns of
+   it takes about 20 s with the bias block, against about 5 s for the core
+   and buffer alone.

@@ -35,8 +35,8 @@ the fix and the test or run that covers it. A run named "stage 2" or
      - serious
      - The negm pair has a tail. Its share stays below the G2 tail at
        code 0.
-     - ``make core`` prints the lock range at tt. The swing and tail margin
-       at every corner come with stage 2.
+     - ``make core`` prints the lock range and the tank swing at tt. The
+       swing and tail margin at every corner come with stage 2.
    * - 4
      - The toggle flip-flop misses edges above about 1 GHz and the search
        runs away.
@@ -60,7 +60,8 @@ the fix and the test or run that covers it. A run named "stage 2" or
      - The injectors take no DC with injection off, so the trimmed point
        moves at hand-over.
      - moderate
-     - A dummy pair of injector units carries current while inj_en is low.
+     - A dummy pair of injector units carries current while inj_en is low,
+       and a reservoir on v_inj recharges the injector gates in about 1 ns.
      - ``make core`` trims with the dummy on and locks with the injector on.
    * - 8
      - W = 4 cannot trim finely enough for divide-by-3.
@@ -97,8 +98,11 @@ the fix and the test or run that covers it. A run named "stage 2" or
    * - 14
      - Too little 2f swing at cs for divide-by-3.
      - serious
-     - Tank swing set for divide-by-3 first.
-     - Not met yet: see the design notes. ``lock3`` is pending.
+     - Tank swing set for divide-by-3 first. The half-width at tt came out
+       above 10%.
+     - ``make core RATIO=3`` prints the tank swing and the 2f swing at cs.
+       ``lock3`` locks all nine points at tt and is pending for the
+       other corners.
    * - 15
      - The dummy carries the no-LO current, not the current under the LO.
      - serious
