@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ilfd.waves import load_wrdata, rising_edges  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from lockbench import TOP  # noqa: E402
 
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
 CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -45,30 +47,7 @@ DECK = """ILFD23 free-running at code 32
 {header}
 .include {cells}
 {ip}
-vdd vdd 0 {{vdd}}
-vlop lo_p 0 sin(0 0.3 1.8e9)
-vlon lo_n 0 sin(0 -0.3 1.8e9)
-rlop lo_p inj_p 50
-rlon lo_n inj_n 50
-vosc osc_a 0 {{vdd}}
-vdiv div_a 0 {div3_level}
-vlow low_a 0 0
-vhigh high_a 0 {{vdd}}
-xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
-xbi low_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
-xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
-xb0 low_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-xb1 low_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xb2 low_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
-xb3 low_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
-xb4 low_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
-xb5 high_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
-xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q
-+ code0 code1 code2 code3 code4 code5 vdd 0 ilfd_analog
-xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
-xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
-cwlp out_p 0 20f
-cwln out_n 0 20f
+{top}
 .control
 set num_threads=1
 set wr_singlescale
@@ -85,8 +64,8 @@ def run(job):
     ip = "\n".join(f".include {ROOT / 'ip' / f}.spice" for f in
                    ("ilfd_inj", "ilfd_gyrator", "ilfd_negm", "ilfd_bias", "ilfd_buf", "ilfd_core", "ilfd_analog"))
     wave = work / f"{name}_{ratio}.txt"
-    deck = DECK.format(header=header(process, vdd, temp, passive), cells=CELLS, ip=ip,
-                       div3_level="{vdd}" if ratio == 3 else "0", wave=wave)
+    top = TOP.format(code=32, target="1.8e9", div3_level="{vdd}" if ratio == 3 else "0")
+    deck = DECK.format(header=header(process, vdd, temp, passive), cells=CELLS, ip=ip, top=top, wave=wave)
     path = work / f"{name}_{ratio}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)

@@ -18,12 +18,7 @@ T_INJ = 100e-9
 T_LOCK = 340e-9
 T_FREE = 80e-9
 
-DECK = """ILFD23 lock bench, LO target {target_ghz} GHz, divide-by-{ratio}
-.include {header}
-.include {netlist}
-.include {root}/ip/ilfd_core.spice
-.include {root}/ip/ilfd_analog.spice
-.param code=0 fin={target} tinj=1 alo=0.3
+TOP = """.param code={code} fin={target} tinj=1 alo=0.3
 .param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
 .param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)-2*floor(code/32)}} b5={{floor(code/32)-2*floor(code/64)}}
 
@@ -67,7 +62,14 @@ cwlp out_p 0 20f
 cwln out_n 0 20f
 xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
 cwh clk_half 0 10f
+"""
 
+DECK = """ILFD23 lock bench, LO target {target_ghz} GHz, divide-by-{ratio}
+.include {header}
+.include {netlist}
+.include {root}/ip/ilfd_core.spice
+.include {root}/ip/ilfd_analog.spice
+{top}
 
 .control
 set num_threads=1
@@ -198,9 +200,9 @@ def run_target(work, target, ratio, runs):
     tag = f"n{ratio}_t{target / 1e9:.2f}"
     lock_runs = "".join(LOCK_RUN.format(fin=f"{fin:.6e}", t_lock=T_LOCK, wave=wave)
                         for _, _, fin, wave in runs)
+    top = TOP.format(code=0, target=f"{target:.6e}", div3_level="{vdd}" if ratio == 3 else "0")
     deck = DECK.format(target_ghz=f"{target / 1e9:.2f}", ratio=ratio, header=header,
-                       netlist=netlist, root=ROOT, target=f"{target:.6e}",
-                       div3_level="{vdd}" if ratio == 3 else "0",
+                       netlist=netlist, root=ROOT, top=top,
                        fout=f"{target / ratio:.6e}", t_free=T_FREE, measure=MEASURE, t_inj=T_INJ,
                        lock_runs=lock_runs)
     path = work / f"{tag}.sp"
