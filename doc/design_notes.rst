@@ -133,6 +133,38 @@ Duty cycle
    held on. Mismatch at ss_cold gave a sigma of 1.5%, reduced to below 1%
    by 1.5 x stages.
 
+Benches
+-------
+
+Whole-run waveform path
+   The first whole run finished its 2.6 us transient and was then voided,
+   because ``wrdata $SIGNOFF_DIR/whole.txt`` is not expanded inside
+   ngspice's control block. The deck now writes ``whole.txt`` in its own run
+   folder, which is where the post script reads it.
+
+Search state lost between runs
+   The first lock bench kept the search's code in ``let`` vectors, which
+   each new ``tran`` plot hid, so the final line lost its frequency. The
+   search now keeps its state in control-language variables.
+
+Stopped oscillator read as a truncated waveform
+   At ss_cold in divide-by-3 the output stopped 5 ns after injection, and
+   the lock detector raised its truncation error, which voided the whole
+   corner. The lock bench now counts a record that reaches its end with the
+   output stopped as not locked.
+
+Adler fit on hand-over transients
+   At some points the phase trace after hand-over is no Adler trajectory
+   (the fitted offset exceeds the fitted lock range), so no 360-phase worst
+   case exists there. The lock bench then takes the measured acquisition,
+   and the row takes the larger of the two figures over all points.
+
+Initial conditions on the wrong nodes
+   The ``.ic`` lines of the lock and corner benches named the tank nodes
+   inside ilfd_core, which ngspice ignored with a warning, and the tank
+   started from its own asymmetry. The lines were removed, which leaves the
+   decks' results unchanged.
+
 Logic
 -----
 
