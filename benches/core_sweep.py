@@ -45,7 +45,7 @@ vdiv div3_q 0 {div3v}
 vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj_r} 1.8)
 ven osc_en 0 1.8
 
-xcore inj_p inj_n outp outn div3_q inj_en v_inj v_tar i_dac i_neg vdd 0 ilfd_core
+xcore inj_p inj_n outp outn div3_q 0 inj_en v_inj v_tar i_dac i_neg vdd 0 ilfd_core
 xbuf outp outn i_buf osc_en out_p out_n clk_out clk_half vdd 0 ilfd_buf
 xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
 xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4

@@ -64,7 +64,7 @@ def run(job):
     ip = "\n".join(f".include {ROOT / 'ip' / f}.spice" for f in
                    ("ilfd_inj", "ilfd_gyrator", "ilfd_negm", "ilfd_bias", "ilfd_buf", "ilfd_core", "ilfd_analog"))
     wave = work / f"{name}_{ratio}.txt"
-    top = TOP.format(code=32, target="1.8e9", div3_level="{vdd}" if ratio == 3 else "0")
+    top = TOP.format(code=32, band=0, target="1.8e9", div3_level="{vdd}" if ratio == 3 else "0")
     deck = DECK.format(header=header(process, vdd, temp, passive), cells=CELLS, ip=ip, top=top, wave=wave)
     path = work / f"{name}_{ratio}.sp"
     path.write_text(deck)

@@ -18,7 +18,7 @@ T_INJ = 100e-9
 T_LOCK = 340e-9
 T_FREE = 80e-9
 
-TOP = """.param code={code} fin={target} tinj=1 alo=0.3
+TOP = """.param code={code} band={band} fin={target} tinj=1 alo=0.3
 .param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
 .param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)-2*floor(code/32)}} b5={{floor(code/32)-2*floor(code/64)}}
 
@@ -34,6 +34,7 @@ rlon lo_n inj_n 50
 vosc osc_a 0 {{vdd}}
 vinj inj_a 0 pwl(0 0 {{tinj}} 0 {{tinj+100p}} {{vdd}})
 vdiv div_a 0 {div3_level}
+vband band_a 0 {{band*vdd}}
 vc0 c0_a 0 {{b0*vdd}}
 vc1 c1_a 0 {{b1*vdd}}
 vc2 c2_a 0 {{b2*vdd}}
@@ -43,6 +44,7 @@ vc5 c5_a 0 {{b5*vdd}}
 xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
 xbi inj_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
 xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
+xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
 xb0 c0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 xb1 c1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 xb2 c2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
@@ -52,7 +54,7 @@ xb5 c5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
 
 * the macro's own supply, measured apart from the bench cells
 vdut vdd_dut 0 {{vdd}}
-xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q
+xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q band
 + code0 code1 code2 code3 code4 code5 vdd_dut 0 ilfd_analog
 
 * LO loads and the counter clock
@@ -200,7 +202,7 @@ def run_target(work, target, ratio, runs):
     tag = f"n{ratio}_t{target / 1e9:.2f}"
     lock_runs = "".join(LOCK_RUN.format(fin=f"{fin:.6e}", t_lock=T_LOCK, wave=wave)
                         for _, _, fin, wave in runs)
-    top = TOP.format(code=0, target=f"{target:.6e}", div3_level="{vdd}" if ratio == 3 else "0")
+    top = TOP.format(code=0, band=0, target=f"{target:.6e}", div3_level="{vdd}" if ratio == 3 else "0")
     deck = DECK.format(target_ghz=f"{target / 1e9:.2f}", ratio=ratio, header=header,
                        netlist=netlist, root=ROOT, top=top,
                        fout=f"{target / ratio:.6e}", t_free=T_FREE, measure=MEASURE, t_inj=T_INJ,

@@ -19,7 +19,7 @@ ven en_a 0 pwl(0 0 40n 0 40.1n {vdd})
 vlow low_a 0 0
 vhigh high_a 0 {vdd}
 
-xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q
+xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q band
 + code0 code1 code2 code3 code4 code5 vdd 0 ilfd_analog
 
 * LO loads and the counter clock wire
@@ -54,6 +54,7 @@ xb5 code5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
 xbo osc_en_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
 xbi inj_en_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
 xbd div3_q_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
+xbb low_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1

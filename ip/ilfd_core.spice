@@ -1,9 +1,9 @@
 * ILFD23 core: injectors, gyrator, negative-gm pair
 
-.subckt ilfd_core inj_p inj_n outp outn div3_q inj_en v_inj v_tar i_dac i_neg vdd vss
+.subckt ilfd_core inj_p inj_n outp outn div3_q band inj_en v_inj v_tar i_dac i_neg vdd vss
 
 xinj inj_p inj_n outp outn cs v_inj div3_q inj_en vdd vss ilfd_inj
-xgyr outp outn i_dac div3_q vdd vss ilfd_gyrator
+xgyr outp outn i_dac div3_q band vdd vss ilfd_gyrator
 xnegm outp outn cs div3_q v_tar i_neg vdd vss ilfd_negm
 
 * wire loads between blocks

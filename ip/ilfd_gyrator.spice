@@ -1,6 +1,6 @@
 * ILFD23 gyrator active inductor
 
-.subckt ilfd_gyrator outp outn i_dac div3_q vdd vss
+.subckt ilfd_gyrator outp outn i_dac div3_q band vdd vss
 
 * G1: senses the tank, drives the inner nodes
 xg1p xn outp tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ moderate inversion, so f goes nearly as i_dac
@@ -53,6 +53,18 @@ xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58
 xcsn chan xn chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xchp chan div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ channel driver, div3_q low pulls it to vdd
 xchn chan div3_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* band capacitance on C_x, lowers f by about 1.37 in either ratio
+xcbp chb xp chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ band part for both ratios
+xcbn chb xn chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc3p ch3 xp ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ extra band part in divide-by-3, where C_x is larger
+xc3n ch3 xn ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbhp chb band vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ band low holds the channel at vdd
+xbhn chb band vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3pa ch3 band vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND of band and div3_q
+xb3pb ch3 div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb3na ch3 band b3m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb3nb b3m div3_q vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 cwop outp vss 2f
