@@ -23,6 +23,7 @@ CORNERS = [
     ("ss_hot", "ss", 1.71, 105, "high"),
     ("ff_cold", "ff", 1.89, -40, "low"),
     ("ss_passive_low", "ss", 1.71, 105, "low"),
+    ("ss_passive_low_cold", "ss", 1.71, -40, "low"),
     ("ff_passive_high", "ff", 1.89, -40, "high"),
     ("ff_hot_low_supply", "ff", 1.71, 105, "low"),
 ]

@@ -43,10 +43,8 @@ xrxp vdd xp vss sky130_fd_pr__res_high_po w=0.69 l=11 $ 6 kohm, keeps G2 inputs 
 xrxn vdd xn vss sky130_fd_pr__res_high_po w=0.69 l=11
 
 * tank capacitance, inverted nfet gates
-xcop vss outp vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 60 fF, tracks tox against the resistor
-xcon vss outn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcxp vss xp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fixed part of C_x, about 100 fF
-xcxn vss xn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcop vss outp vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 60 fF, tracks tox against the resistor
+xcon vss outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * C_x raised for divide-by-3: channel at vss inverts, at vdd depletes
 xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 170 fF inverted
@@ -55,10 +53,10 @@ xchp chan div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xchn chan div3_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band capacitance on C_x, lowers f by about 1.37 in either ratio
-xcbp chb xp chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ band part for both ratios
-xcbn chb xn chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xc3p ch3 xp ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ extra band part in divide-by-3, where C_x is larger
-xc3n ch3 xn ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcbp chb xp chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ band part for both ratios
+xcbn chb xn chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc3p ch3 xp ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=3.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ extra band part in divide-by-3, where C_x is larger
+xc3n ch3 xn ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=3.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbhp chb band vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ band low holds the channel at vdd
 xbhn chb band vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb3pa ch3 band vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND of band and div3_q
