@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,14 +60,28 @@ def simulate(bench, rtl_dir, build_dir, pattern):
     if compiled.stderr.strip():
         sys.stderr.write(compiled.stderr)
 
-    # Simulate and echo the bench's own log
-    result = run([vvp, "-n", image], f"simulate {bench}")
+    # Simulate, echoing the bench's own log as it runs
+    command = [vvp, "-n", image]
+    print(f"logic: simulate {bench}: {' '.join(str(part) for part in command)}", flush=True)
     summary = None
-    for line in result.stdout.splitlines():
-        print(f"  {line}", flush=True)
-        match = pattern.match(line.strip())
-        if match:
-            summary = (int(match.group(1)), int(match.group(2)))
+    with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True) as process:
+        timer = threading.Timer(RUN_TIMEOUT, process.kill)
+        timer.start()
+        try:
+            for line in process.stdout:
+                print(f"  {line.rstrip()}", flush=True)
+                match = pattern.match(line.strip())
+                if match:
+                    summary = (int(match.group(1)), int(match.group(2)))
+            process.wait()
+        finally:
+            expired = not timer.is_alive()
+            timer.cancel()
+    if expired:
+        raise BenchError(f"simulate {bench} timed out after {RUN_TIMEOUT} s")
+    if process.returncode != 0:
+        raise BenchError(f"simulate {bench} exited with {process.returncode}")
     if summary is None:
         raise BenchError(f"{bench} printed no summary line")
     if summary[1] == 0:

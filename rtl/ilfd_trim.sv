@@ -89,7 +89,8 @@ endmodule
 
 
 module ilfd_trim #(
-    parameter int SETTLE = 24
+    parameter int SETTLE     = 24,
+    parameter int TRIAL_WAIT = 2
 ) (
     input  logic        clk_half,
     input  logic        ref_clk,
@@ -98,6 +99,7 @@ module ilfd_trim #(
     input  logic [17:0] target,
     input  logic [1:0]  win,
     output logic [5:0]  code,
+    output logic        band,
     output logic        inj_en,
     output logic        osc_en,
     output logic        div3_q,
@@ -105,8 +107,9 @@ module ilfd_trim #(
     output logic        error
 );
 
-    localparam int TimerBits = $clog2((SETTLE > 2048) ? SETTLE : 2048);
-    localparam int TrialWait = 2;
+    localparam int LongestWait = (SETTLE > TRIAL_WAIT) ? SETTLE : TRIAL_WAIT;
+    localparam int TimerBits = $clog2((LongestWait > 2048) ? LongestWait : 2048);
+    localparam int BandWait = 8;
     localparam int VerifyWait = 8;
 
     typedef enum logic [2:0] {
@@ -117,11 +120,12 @@ module ilfd_trim #(
         DONE
     } phase_t;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         FLOOR,
         TRIAL,
         NEIGHBOUR,
-        VERIFY
+        VERIFY,
+        VERIFY_NEIGHBOUR
     } step_t;
 
     logic [1:0]           reset_sync;
@@ -138,6 +142,8 @@ module ilfd_trim #(
     logic [3:0]           sample_johnson;
     logic [16:0]          floor_count;
     logic [16:0]          kept_count;
+    logic                 verify_passed;
+    logic                 verify_below;
 
     logic [3:0]           johnson;
     logic [13:0]          upper;
@@ -152,10 +158,13 @@ module ilfd_trim #(
     logic                 plausible;
     logic [5:0]           trial_code;
     logic [5:0]           searched_code;
+    logic                 within_tolerance;
 
+    // The clear is released one cycle before the gate opens, so every wait
+    // needs two cycles at least.
     initial begin
-        if (SETTLE < TrialWait)
-            $fatal(1, "SETTLE must be at least %0d reference cycles", TrialWait);
+        if (SETTLE < 2 || TRIAL_WAIT < 2)
+            $fatal(1, "SETTLE and TRIAL_WAIT must each be at least 2 reference cycles");
     end
 
     // Release the en reset
@@ -186,9 +195,11 @@ module ilfd_trim #(
     // Select wait and window lengths
     always_comb begin
         case (step)
-            FLOOR:   prepare_last = TimerBits'(SETTLE - 1);
-            VERIFY:  prepare_last = TimerBits'(VerifyWait - 1);
-            default: prepare_last = TimerBits'(TrialWait - 1);
+            FLOOR:            prepare_last = band ? TimerBits'(BandWait - 1)
+                                                  : TimerBits'(SETTLE - 1);
+            VERIFY,
+            VERIFY_NEIGHBOUR: prepare_last = TimerBits'(VerifyWait - 1);
+            default:          prepare_last = TimerBits'(TRIAL_WAIT - 1);
         endcase
         case (win)
             2'd0:    window_last = TimerBits'(3);
@@ -220,6 +231,7 @@ module ilfd_trim #(
         kept_error = ({1'b0, kept_count} > target) ? {1'b0, kept_count} - target
                                                    : target - {1'b0, kept_count};
         tolerance = 18'd2 + (target >> 13);
+        within_tolerance = (measured_error <= tolerance);
         plausible = (measured >= floor_count) && (measured >= kept_count);
         trial_code = code;
         if (!(plausible && ({1'b0, measured} < target)))
@@ -242,7 +254,10 @@ module ilfd_trim #(
             sample_johnson <= '0;
             floor_count    <= '0;
             kept_count     <= '0;
+            verify_passed  <= 1'b0;
+            verify_below   <= 1'b0;
             code           <= '0;
+            band           <= 1'b0;
             inj_en         <= 1'b0;
             osc_en         <= 1'b0;
             div3_q         <= 1'b0;
@@ -256,6 +271,7 @@ module ilfd_trim #(
             gate        <= 1'b0;
             count_clear <= 1'b1;
             code        <= '0;
+            band        <= 1'b0;
             inj_en      <= 1'b0;
             osc_en      <= 1'b1;
             ready       <= 1'b0;
@@ -299,13 +315,17 @@ module ilfd_trim #(
                     count_clear <= 1'b1;
 
                     case (step)
-                        FLOOR: begin
-                            floor_count <= measured;
-                            kept_count  <= measured;
-                            trial_bit   <= 3'd5;
-                            code        <= 6'b100000;
-                            step        <= TRIAL;
-                        end
+                        // Drop to band 1 if code 0 of band 0 is already too fast
+                        FLOOR:
+                            if (!band && {1'b0, measured} > target)
+                                band <= 1'b1;
+                            else begin
+                                floor_count <= measured;
+                                kept_count  <= measured;
+                                trial_bit   <= 3'd5;
+                                code        <= 6'b100000;
+                                step        <= TRIAL;
+                            end
 
                         TRIAL: begin
                             if (plausible && ({1'b0, measured} < target))
@@ -331,9 +351,21 @@ module ilfd_trim #(
                             step   <= VERIFY;
                         end
 
+                        // Move to the neighbouring code for the second verify
+                        VERIFY: begin
+                            verify_passed <= within_tolerance;
+                            verify_below  <= (code == 6'd63);
+                            code          <= (code == 6'd63) ? 6'd62 : code + 6'd1;
+                            step          <= VERIFY_NEIGHBOUR;
+                        end
+
+                        // Restore the chosen code and report. A free-running
+                        // oscillator moves by a code step between the two
+                        // windows, and only a locked one counts the target twice.
                         default: begin
                             phase <= DONE;
-                            if (measured_error <= tolerance)
+                            code  <= verify_below ? code + 6'd1 : code - 6'd1;
+                            if (verify_passed && within_tolerance)
                                 ready <= 1'b1;
                             else
                                 error <= 1'b1;

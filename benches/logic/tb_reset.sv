@@ -12,19 +12,20 @@ module tb_reset;
 
     logic        clk_half;
     logic [5:0]  code;
+    logic        band;
     logic        inj_en;
     logic        osc_en;
     logic        div3_q;
     logic        ready;
     logic        error;
 
-    logic [10:0] outputs;
-    logic [10:0] seen_unknown = '0;
+    logic [11:0] outputs;
+    logic [11:0] seen_unknown = '0;
     bit          reset_applied = 1'b0;
     int          samples = 0;
 
-    string names[11] = '{"code[0]", "code[1]", "code[2]", "code[3]", "code[4]", "code[5]",
-                         "inj_en", "osc_en", "div3_q", "ready", "error"};
+    string names[12] = '{"code[0]", "code[1]", "code[2]", "code[3]", "code[4]", "code[5]",
+                         "inj_en", "osc_en", "div3_q", "ready", "error", "band"};
 
     ilfd_trim dut (
         .clk_half (clk_half),
@@ -34,6 +35,7 @@ module tb_reset;
         .target   (target),
         .win      (win),
         .code     (code),
+        .band     (band),
         .inj_en   (inj_en),
         .osc_en   (osc_en),
         .div3_q   (div3_q),
@@ -45,17 +47,18 @@ module tb_reset;
         .osc_en   (osc_en),
         .inj_en   (inj_en),
         .div3_q   (div3_q),
+        .band     (band),
         .code     (code),
         .clk_half (clk_half)
     );
 
-    assign outputs = {error, ready, div3_q, osc_en, inj_en, code};
+    assign outputs = {band, error, ready, div3_q, osc_en, inj_en, code};
 
     always #10 ref_clk = ~ref_clk;
 
     task automatic check(input string where);
         samples++;
-        for (int i = 0; i < 11; i++)
+        for (int i = 0; i < 12; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen_unknown[i]) begin
                 seen_unknown[i] = 1'b1;
                 $display("UNKNOWN %s = %b at %0t ns (%s)", names[i], outputs[i], $realtime, where);
