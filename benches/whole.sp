@@ -37,11 +37,11 @@ aadc [ref_a clk_half en_a low_a high_a] [ref_clk clk_half_d en low high] to_digi
 atrim [low low
 +      low low low low low low low low low low low low high low low high low low
 +      low en ref_clk clk_half_d]
-+     [error ready div3_q_d osc_en_d inj_en_d code5_d code4_d code3_d code2_d code1_d code0_d] trim
++     [band_d error ready div3_q_d osc_en_d inj_en_d code5_d code4_d code3_d code2_d code1_d code0_d] trim
 .model trim d_cosim simulation="$ROOT/build/cosim/ilfd_trim_cosim.so" delay=10p
 
-adac [error ready div3_q_d osc_en_d inj_en_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+    [error_a ready_a div3_q_a osc_en_a inj_en_a code5_a code4_a code3_a code2_a code1_a code0_a]
+adac [band_d error ready div3_q_d osc_en_d inj_en_d code5_d code4_d code3_d code2_d code1_d code0_d]
++    [band_a error_a ready_a div3_q_a osc_en_a inj_en_a code5_a code4_a code3_a code2_a code1_a code0_a]
 +    to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
@@ -54,7 +54,7 @@ xb5 code5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
 xbo osc_en_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
 xbi inj_en_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
 xbd div3_q_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
-xbb low_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
+xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1

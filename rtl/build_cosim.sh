@@ -42,6 +42,6 @@ fi
 
 # Check the port order that the deck relies on
 grep -Eq 'VL_DATA\([0-9]*,din,23,0\)' ilfd_trim_cosim_obj_dir/inputs.h || fail "unexpected inputs in inputs.h"
-grep -Eq 'VL_DATA\([0-9]*,dout,10,0\)' ilfd_trim_cosim_obj_dir/outputs.h || fail "unexpected outputs in outputs.h"
+grep -Eq 'VL_DATA\([0-9]*,dout,11,0\)' ilfd_trim_cosim_obj_dir/outputs.h || fail "unexpected outputs in outputs.h"
 
 echo "build_cosim: built $out/$library"

@@ -1,9 +1,9 @@
 // ILFD23 trim search for d_cosim
 
-// din = {win[1:0], target[17:0], div3, en, ref_clk, clk_half}, dout = {error, ready, div3_q, osc_en, inj_en, code[5:0]}, first d_cosim node = MSB
+// din = {win[1:0], target[17:0], div3, en, ref_clk, clk_half}, dout = {band, error, ready, div3_q, osc_en, inj_en, code[5:0]}, first d_cosim node = MSB
 module ilfd_trim_cosim (
     input  logic [23:0] din,
-    output logic [10:0] dout
+    output logic [11:0] dout
 );
 
     ilfd_trim trim (
@@ -18,7 +18,8 @@ module ilfd_trim_cosim (
         .osc_en   (dout[7]),
         .div3_q   (dout[8]),
         .ready    (dout[9]),
-        .error    (dout[10])
+        .error    (dout[10]),
+        .band     (dout[11])
     );
 
 endmodule

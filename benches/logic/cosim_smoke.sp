@@ -2,8 +2,9 @@ ILFD23 trim search in d_cosim, digital smoke test
 
 * Run from the project root after rtl/build_cosim.sh: ngspice -b benches/logic/cosim_smoke.sp
 * The halved output is a fixed 450 MHz clock that counts 36 in each window against
-* a target of 37. Every trial therefore keeps its bit, the search ends at code 63,
-* and the verify window passes within 2 counts.
+* a target of 37. The floor stays below the target, so band 0 is kept, every trial
+* keeps its bit, the search ends at code 63, and both verify windows (codes 63 and 62)
+* pass within 2 counts.
 
 .option num_threads=1
 
@@ -21,23 +22,24 @@ aadc [ref_a half_a en_a low_a high_a] [ref_clk clk_half en low high] to_digital
 atrim [low low
 +      low low low low low low low low low low low low high low low high low high
 +      low en ref_clk clk_half]
-+     [error ready div3_q osc_en inj_en code5 code4 code3 code2 code1 code0] trim
++     [band error ready div3_q osc_en inj_en code5 code4 code3 code2 code1 code0] trim
 .model trim d_cosim simulation="build/cosim/ilfd_trim_cosim.so" delay=10p
 
-adac [error ready div3_q osc_en inj_en code5 code4 code3 code2 code1 code0]
-+    [error_a ready_a div3_q_a osc_en_a inj_en_a code5_a code4_a code3_a code2_a code1_a code0_a]
+adac [band error ready div3_q osc_en inj_en code5 code4 code3 code2 code1 code0]
++    [band_a error_a ready_a div3_q_a osc_en_a inj_en_a code5_a code4_a code3_a code2_a code1_a code0_a]
 +    to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=50p t_fall=50p
 
 .control
 set num_threads=1
-save en_a osc_en_a inj_en_a ready_a error_a code5_a code4_a code3_a code2_a code1_a code0_a
+save en_a osc_en_a inj_en_a ready_a error_a band_a code5_a code4_a code3_a code2_a code1_a code0_a
 tran 50p 3u
 
 meas tran osc_before find v(osc_en_a) at=99n
 meas tran osc_after find v(osc_en_a) at=200n
 meas tran ready_end find v(ready_a) at=3u
 meas tran error_end find v(error_a) at=3u
+meas tran band_end find v(band_a) at=3u
 meas tran t_osc_en when v(osc_en_a)=0.9 rise=1
 let code_end = 0
 let bit_weight = 32
@@ -48,11 +50,11 @@ foreach name code5_a code4_a code3_a code2_a code1_a code0_a
 end
 print code_end
 
-if osc_before < 0.9 and osc_after > 0.9 and ready_end > 0.9 and error_end < 0.9 and code_end > 62.5
-  echo "cosim_smoke: PASS osc_en rose after en, search ended ready at code 63"
+if osc_before < 0.9 and osc_after > 0.9 and ready_end > 0.9 and error_end < 0.9 and band_end < 0.9 and code_end > 62.5
+  echo "cosim_smoke: PASS osc_en rose after en, search ended ready in band 0 at code 63"
   quit 0
 else
-  echo "cosim_smoke: FAIL osc_en, ready or code not as expected"
+  echo "cosim_smoke: FAIL osc_en, ready, band or code not as expected"
   quit 1
 end
 .endc
