@@ -391,8 +391,8 @@ module tb_ilfd_trim;
         wrong = 0;
         first_alone = 0;
         use_dead = 1'b1;
-        for (int step = 0; step <= 20; step++) begin
-            f_lo = 1.70e9 + step * 0.01e9;
+        for (int point = 0; point <= 20; point++) begin
+            f_lo = 1.70e9 + point * 0.01e9;
             apply_reset();
             configure(f_lo, ratio3, 2'd2);
             en = 1'b1;
