@@ -1,32 +1,43 @@
 #!/usr/bin/env python3
 """ILFD23 lock bench: trim search and lock points on the analog top"""
 import argparse
+import math
 import os
-import subprocess
+import resource
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ilfd.lockdet import adler_worst_acquire, detect_lock  # noqa: E402
-from ilfd.waves import load_wrdata, rising_edges  # noqa: E402
+from ilfd.lockdet import adler_after_handover, detect_lock, phase_sampled_worst  # noqa: E402
+from ilfd.search import bracketing, successive_approximation  # noqa: E402
+from ilfd.spice import Session  # noqa: E402
+from ilfd.waves import duty_cycle, edge_frequency, load_wrdata, mean_power_mw, rising_edges  # noqa: E402
 
 TARGETS = (1.70e9, 1.80e9, 1.90e9)
-T_INJ = 100e-9
-T_LOCK = 340e-9
-T_FREE = 80e-9
 
-TOP = """.param code={code} band={band} fin={target} tinj=1 alo=0.3
+# Free-running runs settle to 0.03% in 40 ns and are counted over the next 20 ns
+FREE_STEP = "20p"
+FREE_SETTLE = 40e-9
+FREE_STOP = 60e-9
+
+# Lock runs: injection after the same settling, then the acquisition limit and twice the hold window
+LOCK_STEP = "30p"
+T_INJ = 40e-9
+ACQUIRE_LIMIT = 80e-9
+HOLD_CYCLES = 30
+PHASE_RUNS = 18
+
+TOP = """.param code={code} band={band} fin={target} tinj=1 alo=0.3 lophase=0
 .param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
 .param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)-2*floor(code/32)}} b5={{floor(code/32)-2*floor(code/64)}}
 
 vdd vdd 0 {{vdd}}
 
 * LO, 300 mV peak per side behind 50 ohm
-vlop lo_p 0 sin(0 {{alo}} {{fin}})
-vlon lo_n 0 sin(0 {{-alo}} {{fin}})
+vlop lo_p 0 sin(0 {{alo}} {{fin}} 0 0 {{lophase}})
+vlon lo_n 0 sin(0 {{-alo}} {{fin}} 0 0 {{lophase}})
 rlop lo_p inj_p 50
 rlon lo_n inj_n 50
 
@@ -72,153 +83,164 @@ DECK = """ILFD23 lock bench, LO target {target_ghz} GHz, divide-by-{ratio}
 .include {root}/ip/ilfd_core.spice
 .include {root}/ip/ilfd_analog.spice
 {top}
-
-.control
-set num_threads=1
-set wr_singlescale
-save out_p out_n lo_p inj_en vdd vdut#branch
-
-* successive approximation, MSB first; state is kept in shell variables
-* because each tran starts a new plot
-set code = 0
-foreach weight 32 16 8 4 2 1
-  let trial = $code + $weight
-  alterparam code = $&trial
-  reset
-  tran 20p {t_free}
-{measure}
-  echo "search: code $&trial free-running $&f_trial Hz"
-  if f_trial < {fout}
-    set code = "$&trial"
-  end
-end
-
-* nearer of code and code + 1
-let trial = $code
-alterparam code = $&trial
-reset
-tran 20p {t_free}
-{measure}
-set pick = "$code"
-set f_pick = "$&f_trial"
-let err_low = abs(f_trial - {fout})
-echo "nearest: code $&trial free-running $&f_trial Hz"
-set err_low = "$&err_low"
-let trial = $code + 1
-if trial < 64
-  alterparam code = $&trial
-  reset
-  tran 20p {t_free}
-{measure}
-  echo "nearest: code $&trial free-running $&f_trial Hz"
-  if abs(f_trial - {fout}) < $err_low
-    set pick = "$&trial"
-    set f_pick = "$&f_trial"
-  end
-end
-echo "final: code $pick free-running $f_pick Hz"
-
-* lock runs at the chosen code
-alterparam code = $pick
-alterparam tinj = {t_inj}
-{lock_runs}
-quit
-.endc
 .end
 """
 
-MEASURE = """  let vh = 0.5 * v(vdd)[0]
-  let t_a = -1
-  let t_b = -1
-  meas tran t_a when v(out_p)=vh rise=2 td=40n
-  meas tran t_b when v(out_p)=vh rise=22 td=40n
-  let f_trial = 0
-  if t_b > t_a
-    let f_trial = 20 / (t_b - t_a)
-  end"""
 
-LOCK_RUN = """alterparam fin = {fin}
-reset
-tran 10p {t_lock} 0 10p
-wrdata {wave} lo_p out_p out_n inj_en i(vdut)
-echo "lock: {fin} Hz written"
-"""
+def log(text):
+    print(f"lockbench: {text}", file=sys.stderr, flush=True)
 
 
-def parse_final(log):
-    for line in log.splitlines():
-        if line.startswith("final: code"):
-            words = line.split()
-            return int(float(words[2])), float(words[4])
-    raise RuntimeError("the search did not finish (no 'final:' line in the ngspice log)")
+class Target:
+    """One ngspice process for one target: the search and its lock runs."""
 
+    def __init__(self, work, target, ratio):
+        self.work = work
+        self.target = target
+        self.ratio = ratio
+        self.fout = target / ratio
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.tag = f"n{ratio}_t{target / 1e9:.2f}"
+        top = TOP.format(code=0, band=0, target=f"{target:.6e}", div3_level="{vdd}" if ratio == 3 else "0")
+        deck = work / f"{self.tag}.sp"
+        deck.write_text(DECK.format(target_ghz=f"{target / 1e9:.2f}", ratio=ratio, root=ROOT, top=top,
+                                    header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
+        self.session = Session(deck, work, log=work / f"{self.tag}.log")
+        self.session.command(["set num_threads=1", "set wr_singlescale",
+                              "save lo_p out_p out_n inj_en vdut#branch"])
+        self.runs = 0
+        self.code = None
+        self.band = None
 
-def duty_cycle(time, wave, level, start):
-    rise = rising_edges(time, wave, level)
-    fall = rising_edges(time, -wave, -level)
-    rise = rise[rise > start]
-    fall = fall[fall > start]
-    if len(rise) < 4 or len(fall) < 4:
-        raise ValueError("too few edges to measure the duty cycle")
-    period = (rise[-1] - rise[0]) / (len(rise) - 1)
-    highs = [f - r for r in rise for f in fall[fall > r][:1]]
-    return 100.0 * np.mean(highs) / period
+    def simulate(self, wave, step, stop, vectors, **params):
+        self.runs += 1
+        lines = [f"alterparam {name}={value}" for name, value in params.items()]
+        lines += ["reset", f"tran {step} {stop:.4e} 0 {step}", f"wrdata {wave} {' '.join(vectors)}"]
+        self.session.command(lines)
 
-
-def judge(wave, fin, ratio):
-    time, waves = load_wrdata(wave, ["lo_p", "out_p", "out_n", "inj_en", "idd"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t_inj = rising_edges(time, waves["inj_en"], 0.5 * vdd, min_edges=1)[0]
-    lo = rising_edges(time, waves["lo_p"], 0.0)
-    try:
-        out = rising_edges(time, waves["out_p"], 0.5 * vdd, min_edges=10)
-    except ValueError:
-        print(f"lockbench: no output at {fin / 1e9:.4f} GHz, the oscillator is stopped", file=sys.stderr)
-        return None, {"worst": None}
-
-    # a record that reaches its end while the output has stopped is a stopped oscillator
-    if out[-1] < time[-1] - 20e-9:
-        print(f"lockbench: output stops at {out[-1] * 1e9:.1f} ns at {fin / 1e9:.4f} GHz", file=sys.stderr)
-        return None, {"worst": None}
-    result = detect_lock(lo, out, ratio, t_inj, t_end=time[-1])
-    extra = {"worst": None}
-    if result.locked:
+    # Free-running frequency with injection off
+    def free_running(self, code, band):
+        wave = self.work / f"{self.tag}_free_b{band}_c{code}.txt"
+        self.simulate(wave.name, FREE_STEP, FREE_STOP, ["out_p"], code=code, band=band,
+                      fin=f"{self.target:.6e}", tinj=1, lophase=0)
+        time, waves = load_wrdata(wave, ["out_p"])
         try:
-            extra["worst"] = adler_worst_acquire(result.phase_t, result.phase_rad, t_inj=t_inj).worst_acquire_ns
+            edges = rising_edges(time, waves["out_p"], 0.5 * self.vdd, min_edges=4)
+            frequency, drift = edge_frequency(edges, FREE_SETTLE, time[-1])
         except ValueError as error:
-            print(f"lockbench: Adler fit failed at {fin / 1e9:.4f} GHz: {error}", file=sys.stderr)
+            log(f"band {band}, code {code}: no free-running output ({error}), read as 0 Hz")
+            return 0.0
+        log(f"band {band}, code {code}: free-running {frequency / 1e6:.3f} MHz "
+            f"(halves differ by {drift * 100:+.3f}%), target {self.fout / 1e6:.3f} MHz")
+        return frequency
 
-        # power and duty over the last 100 ns
-        late = time > time[-1] - 100e-9
-        extra["power_mw"] = -np.mean(waves["idd"][late]) * vdd * 1e3
-        start = time[-1] - 100e-9
-        extra["duty"] = [duty_cycle(time, waves[name], 0.5 * vdd, start) for name in ("out_p", "out_n")]
-    return result, extra
+    def search(self, check=False):
+        result = bracketing(self.free_running, self.fout)
+        self.code, self.band = result.code, result.band
+        log(f"{self.tag}: band {result.band}, code {result.code}, {result.frequency / 1e6:.3f} MHz "
+            f"after {len(result.runs)} runs")
+        if check:
+            known = {(band, code): value for band, code, value in result.runs}
+            reference = successive_approximation(
+                lambda code, band: known[(band, code)] if (band, code) in known else self.free_running(code, band),
+                self.fout)
+            log(f"{self.tag}: six-trial search gives band {reference.band}, code {reference.code} "
+                f"after {len(reference.runs)} runs, bracketing gives band {result.band}, code {result.code}")
+            if (reference.band, reference.code) != (result.band, result.code):
+                raise RuntimeError(f"{self.tag}: the searches disagree")
+        return result
+
+    # Lock run at the chosen code
+    def lock_run(self, fin, phase=0.0):
+        stop = T_INJ + ACQUIRE_LIMIT + 2 * HOLD_CYCLES * self.ratio / fin
+        wave = self.work / f"{self.tag}_{fin / 1e9:.4f}_p{phase:06.2f}.txt"
+        self.simulate(wave.name, LOCK_STEP, stop, ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"],
+                      code=self.code, band=self.band, fin=f"{fin:.6e}", tinj=f"{T_INJ:.4e}", lophase=f"{phase:.4f}")
+        return wave
+
+    def judge(self, wave, fin):
+        time, waves = load_wrdata(wave, ["lo_p", "out_p", "out_n", "inj_en", "idd"])
+        t_inj = rising_edges(time, waves["inj_en"], 0.5 * self.vdd, min_edges=1)[0]
+        lo = rising_edges(time, waves["lo_p"], 0.0)
+        try:
+            out = rising_edges(time, waves["out_p"], 0.5 * self.vdd, min_edges=10)
+        except ValueError:
+            log(f"no output at {fin / 1e9:.4f} GHz, the oscillator is stopped")
+            return None, time, waves, t_inj
+
+        # A record that reaches its end while the output has stopped is a stopped oscillator
+        if out[-1] < time[-1] - 20e-9:
+            log(f"output stops at {out[-1] * 1e9:.1f} ns at {fin / 1e9:.4f} GHz")
+            return None, time, waves, t_inj
+        result = detect_lock(lo, out, self.ratio, t_inj, hold_cycles=HOLD_CYCLES, t_end=time[-1])
+        return result, time, waves, t_inj
+
+    def acquisition(self, fin, phase):
+        result, time, _, t_inj = self.judge(self.lock_run(fin, phase), fin)
+        if result is None or not result.locked:
+            return math.inf
+        return result.acquire_ns
+
+    def close(self):
+        return self.session.close()
 
 
-def run_target(work, target, ratio, runs):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    tag = f"n{ratio}_t{target / 1e9:.2f}"
-    lock_runs = "".join(LOCK_RUN.format(fin=f"{fin:.6e}", t_lock=T_LOCK, wave=wave)
-                        for _, _, fin, wave in runs)
-    top = TOP.format(code=0, band=0, target=f"{target:.6e}", div3_level="{vdd}" if ratio == 3 else "0")
-    deck = DECK.format(target_ghz=f"{target / 1e9:.2f}", ratio=ratio, header=header,
-                       netlist=netlist, root=ROOT, top=top,
-                       fout=f"{target / ratio:.6e}", t_free=T_FREE, measure=MEASURE, t_inj=T_INJ,
-                       lock_runs=lock_runs)
-    path = work / f"{tag}.sp"
-    path.write_text(deck)
-    print(f"lockbench: divide-by-{ratio}, target {target / 1e9:.2f} GHz, search and {len(runs)} lock runs",
-          file=sys.stderr, flush=True)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work)
-    (work / f"{tag}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path} (exit {done.returncode})")
-    code, free = parse_final(done.stdout)
-    print(f"lockbench: code {code}, free-running {free / 1e6:.1f} MHz against {target / ratio / 1e6:.1f}",
-          file=sys.stderr, flush=True)
-    return code
+def lock_points(bench, points, acquire):
+    outcomes = []
+    for offset, only_wide in points:
+        fin = bench.target * (1 + offset)
+        result, time, waves, t_inj = bench.judge(bench.lock_run(fin), fin)
+        outcome = {"bench": bench, "fin": fin, "offset": offset, "only_wide": only_wide,
+                   "locked": bool(result and result.locked), "way": None}
+        outcomes.append(outcome)
+        label = f"{fin / 1e9:.4f} GHz ({offset * 100:+.1f}%)"
+        if not outcome["locked"]:
+            log(f"{label}: not locked")
+            continue
+        outcome["seen"] = result.acquire_ns
+        outcome["record"] = (time[-1] - t_inj) * 1e9
+
+        # Power and duty over the hold window
+        start = result.phase_t[-HOLD_CYCLES]
+        outcome["power_mw"] = mean_power_mw(time, waves["idd"], bench.vdd, start)
+        outcome["duty"] = [duty_cycle(time, waves[name], 0.5 * bench.vdd, start) for name in ("out_p", "out_n")]
+        if not acquire:
+            log(f"{label}: locked in {result.acquire_ns:.1f} ns")
+            continue
+
+        # Adler fit from the end of the hand-over
+        try:
+            fit = adler_after_handover(result, bench.ratio, t_inj)
+        except ValueError as error:
+            log(f"{label}: locked in {result.acquire_ns:.1f} ns, no Adler fit ({error})")
+            continue
+        outcome["worst"] = fit.worst_ns
+        outcome["way"] = "adler"
+        log(f"{label}: locked in {result.acquire_ns:.1f} ns, Adler worst {fit.worst_ns:.1f} ns "
+            f"from {fit.start_ns:.1f} ns, residual {fit.fit.fit_rms:.3f}")
+    return outcomes
+
+
+def sample_phases(outcome, max_runs):
+    bench, fin = outcome["bench"], outcome["fin"]
+    log(f"{bench.tag}, {fin / 1e9:.4f} GHz: sampling LO phases, at most {max_runs} runs")
+
+    def acquire(phase):
+        if phase == 0:
+            return outcome["seen"]
+        value = bench.acquisition(fin, phase)
+        log(f"  LO phase {phase:7.3f} deg: {value:.1f} ns")
+        return value
+
+    sampled = phase_sampled_worst(acquire, max_runs=max_runs)
+    worst = sampled.worst_ns
+    if math.isinf(worst):
+        worst = outcome["record"]
+        log(f"  not locked at LO phase {sampled.worst_phase_deg:.2f} deg, counted as the record after "
+            f"injection, {worst:.1f} ns")
+    log(f"  worst {worst:.1f} ns at {sampled.worst_phase_deg:.2f} deg over {sampled.runs} phases"
+        + ("" if sampled.converged else ", run cap reached"))
+    return worst, sampled.runs - 1
 
 
 def main():
@@ -227,8 +249,13 @@ def main():
     parser.add_argument("--targets", default="1.70,1.80,1.90", help="LO targets in GHz")
     parser.add_argument("--offsets", required=True, help="comma-separated fractions, e.g. -0.02,0,0.02")
     parser.add_argument("--wide", default="", help="offsets counted separately as the wide points")
+    parser.add_argument("--acquire", action="store_true", help="print the worst acquisition")
+    parser.add_argument("--phase-runs", type=int, default=18,
+                        help="LO phase runs allowed in the whole bench where the Adler fit fails")
     parser.add_argument("--power", action="store_true", help="print the worst locked supply power")
     parser.add_argument("--duty", action="store_true", help="print the worst output duty cycle")
+    parser.add_argument("--check-search", action="store_true",
+                        help="also run the six-trial search and stop if the codes differ")
     args = parser.parse_args()
 
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -237,66 +264,71 @@ def main():
     targets = [float(x) * 1e9 for x in args.targets.split(",")]
     offsets = [float(x) for x in args.offsets.split(",")]
     wide = [float(x) for x in args.wide.split(",")] if args.wide else []
-    print(f"lockbench: {corner}, ratios {ratios}, offsets {offsets}, wide {wide}", file=sys.stderr)
+    log(f"{corner}, ratios {ratios}, offsets {offsets}, wide {wide}")
 
-    locked_points = 0
-    wide_points = 0
-    acquire_fit = []
-    acquire_seen = []
-    codes = []
-    powers = []
-    duties = []
+    # Search and lock each target
+    figures = {}
+    benches = []
+    outcomes = []
     for ratio in ratios:
         for target in targets:
-            runs = []
             points = [(o, False) for o in offsets] + [(o, True) for o in wide if o not in offsets]
-            for offset, only_wide in points:
-                fin = target * (1 + offset)
-                runs.append((offset, only_wide, fin, work / f"n{ratio}_t{target / 1e9:.2f}_{offset:+.4f}.txt"))
-            codes.append(run_target(work, target, ratio, runs))
-            for offset, only_wide, fin, wave in runs:
-                result, extra = judge(wave, fin, ratio)
-                if result is None:
-                    continue
-                worst = extra["worst"]
-                state = "locked" if result.locked else "not locked"
-                print(f"lockbench: {fin / 1e9:.4f} GHz ({offset * 100:+.1f}%): {state}"
-                      + (f", acquired in {result.acquire_ns:.1f} ns, worst of 360 phases {worst:.1f} ns"
-                         if result.locked and worst is not None else ""), file=sys.stderr, flush=True)
-                if not result.locked:
-                    continue
-                if not only_wide:
-                    locked_points += 1
-                if offset in wide:
-                    wide_points += 1
-                acquire_seen.append(result.acquire_ns)
-                if worst is not None:
-                    acquire_fit.append(worst)
-                if offset == 0:
-                    powers.append(extra["power_mw"])
-                    duties += extra["duty"]
+            log(f"divide-by-{ratio}, target {target / 1e9:.2f} GHz, {len(points)} lock points")
+            bench = Target(work, target, ratio)
+            benches.append(bench)
+            found = bench.search(args.check_search)
+            name = f"n{ratio}_{target / 1e9:.2f}".replace(".", "p")
+            figures[f"code_{name}"] = found.code
+            figures[f"band_{name}"] = found.band
+            outcomes += lock_points(bench, points, args.acquire)
 
-    print(f"points_locked = {locked_points}")
+    # LO phases where the fit fails, slowest points first
+    unresolved = [outcome for outcome in outcomes if outcome["locked"] and outcome["way"] is None]
+    runs_left = args.phase_runs if args.acquire else 0
+    for outcome in sorted(unresolved, key=lambda item: -item["seen"]):
+        if not args.acquire or runs_left < 7:
+            break
+        outcome["worst"], used = sample_phases(outcome, min(runs_left + 1, PHASE_RUNS))
+        outcome["way"] = "phases"
+        runs_left -= used
+
+    for bench in benches:
+        cpu = bench.close()
+        log(f"{bench.tag}: {bench.runs} runs, {cpu:.1f} CPU-s")
+        figures[f"cpu_s_{bench.tag}".replace(".", "p")] = f"{cpu:.1f}"
+
+    locked = [outcome for outcome in outcomes if outcome["locked"]]
+    print(f"points_locked = {sum(not outcome['only_wide'] for outcome in locked)}")
     if wide:
-        print(f"wide_points_locked = {wide_points}")
-    print(f"code_min = {min(codes)}")
-    print(f"code_max = {max(codes)}")
-    # The worst acquisition takes the Adler worst case over 360 starting phases
-    # where the fit holds, and the measured time where a hand-over transient
-    # makes the trace no Adler trajectory.
-    if acquire_seen:
-        print(f"acquire_ns = {max(acquire_fit + acquire_seen):.2f}")
-        print(f"acquire_seen_ns = {max(acquire_seen):.2f}")
-        print(f"adler_fits = {len(acquire_fit)}")
-        print(f"adler_failed = {len(acquire_seen) - len(acquire_fit)}")
+        print(f"wide_points_locked = {sum(outcome['offset'] in wide for outcome in locked)}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+    # Acquisition only where every locked point has a worst case
+    if args.acquire:
+        ways = [outcome["way"] for outcome in locked]
+        print(f"adler_fits = {ways.count('adler')}")
+        print(f"phase_sampled = {ways.count('phases')}")
+        print(f"unresolved = {ways.count(None)}")
+        if locked and None not in ways:
+            print(f"acquire_ns = {max(outcome['worst'] for outcome in locked):.2f}")
+        elif locked:
+            log(f"{ways.count(None)} locked points have no worst acquisition within {args.phase_runs} phase runs, "
+                f"so acquire_ns is not printed; the slowest single-phase acquisition was "
+                f"{max(outcome['seen'] for outcome in locked):.1f} ns")
+
+    centre = [outcome for outcome in locked if outcome["offset"] == 0]
     if args.power:
-        if len(powers) != len(ratios) * len(targets):
+        if len(centre) != len(ratios) * len(targets):
             raise RuntimeError("power needs every target locked at its centre")
-        print(f"power_mw = {max(powers):.4f}")
+        print(f"power_mw = {max(outcome['power_mw'] for outcome in centre):.4f}")
     if args.duty:
-        if len(duties) != 2 * len(ratios) * len(targets):
+        if len(centre) != len(ratios) * len(targets):
             raise RuntimeError("duty needs every target locked at its centre")
-        print(f"duty_pct = {max(duties, key=lambda d: abs(d - 50)):.3f}")
+        duties = [value for outcome in centre for value in outcome["duty"]]
+        print(f"duty_pct = {max(duties, key=lambda value: abs(value - 50)):.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -253,3 +253,132 @@ def adler_worst_acquire(trace_t, trace_phi, t_inj=None, tolerance_rad=0.1, start
     return AdlerFit(delta_omega=delta_omega, omega_lock=omega_lock, offset_rad=offset,
                     lock_phase_rad=_wrap(stable - offset), worst_acquire_ns=float(times[worst]) * 1e9,
                     worst_start_rad=_wrap(float(starts[worst]) - offset), fit_rms=fit_rms)
+
+
+def adler_acquire_ns(delta_omega, omega_lock, starts_rad, tolerance_rad=0.1, max_steps=1_000_000):
+    """Time (ns) for Adler's equation to come within tolerance_rad of lock from each start."""
+    if not abs(delta_omega) < omega_lock:
+        raise ValueError(f"offset {delta_omega:.4g} rad/s is outside the lock range {omega_lock:.4g} rad/s")
+    starts = np.atleast_1d(np.asarray(starts_rad, dtype=float))
+    return _adler_times(delta_omega, omega_lock, starts, tolerance_rad, int(max_steps)) * 1e9
+
+
+@dataclass
+class HandoverFit:
+    fit: AdlerFit
+    start_ns: float
+    worst_ns: float
+
+
+def adler_after_handover(result, ratio, t_inj, settle_ns=2.0, far_rad=0.5 * math.pi, max_rms=0.2):
+    """Fit Adler's equation to a locked record from the end of its hand-over transient.
+
+    The fit runs on the injection phase, ratio times the output phase that
+    detect_lock returns, because a shift of the LO phase moves that phase by
+    the same angle. It starts at the last output cycle whose injection phase
+    lies far_rad or more from its final value, and no earlier than settle_ns
+    after injection. The worst case adds that start to the Adler worst of 360
+    phases.
+
+    ValueError is raised when the fit does not hold: no lock, a fit outside
+    the lock range, a relative residual above max_rms, or a worst case
+    shorter than the acquisition that the record itself shows.
+    """
+    if not result.locked:
+        raise ValueError("the record is not locked")
+    if ratio not in (2, 3):
+        raise ValueError(f"ratio must be 2 or 3, got {ratio}")
+    theta = ratio * np.asarray(result.phase_rad, dtype=float)
+    times = np.asarray(result.phase_t, dtype=float)
+    final = ratio * result.final_phase_rad
+
+    # Find the end of the hand-over transient
+    start = t_inj + settle_ns * 1e-9
+    far = np.flatnonzero((np.abs(theta - final) >= far_rad) & (times >= start))
+    if far.size:
+        start = times[far[-1]]
+
+    fit = adler_worst_acquire(times, theta, t_inj=start)
+    if fit.fit_rms > max_rms:
+        raise ValueError(f"Adler fit residual {fit.fit_rms:.3f} exceeds {max_rms}")
+    start_ns = (start - t_inj) * 1e9
+    worst_ns = start_ns + fit.worst_acquire_ns
+    if worst_ns < result.acquire_ns:
+        raise ValueError(f"Adler worst {worst_ns:.1f} ns is shorter than the measured {result.acquire_ns:.1f} ns")
+    return HandoverFit(fit=fit, start_ns=start_ns, worst_ns=worst_ns)
+
+
+@dataclass
+class PhaseSampling:
+    worst_ns: float
+    worst_phase_deg: float
+    samples: dict
+    runs: int
+    converged: bool
+
+
+def _circular_mid(first, second):
+    gap = (second - first) % 360.0
+    return (first + gap / 2.0) % 360.0
+
+
+def phase_sampled_worst(acquire, phases=8, agree=0.10, resolution_deg=1.0, max_runs=18):
+    """Worst acquisition over LO phases, bisecting around the slowest.
+
+    acquire(phase_deg) returns the acquisition (ns) with the LO started at
+    that phase, or math.inf when the record does not lock. The phases start
+    evenly spread. Both gaps beside the slowest are then halved until its
+    neighbours lie within agree of it and the last halving raised the worst
+    by less than agree, until the gaps are below resolution_deg, or until
+    max_runs acquisitions have been taken.
+
+    Both gaps are halved because Adler's acquisition is not symmetric about
+    the unstable point (one side goes the long way round), so the slower
+    neighbour can lie on the far side of the peak. Near the unstable point
+    the acquisition rises as the logarithm of the distance and has no bound,
+    so the resolution matches that of the 360-phase worst.
+    """
+    if int(phases) != phases or phases < 3:
+        raise ValueError(f"phases must be an integer of at least 3, got {phases}")
+    if max_runs < phases:
+        raise ValueError(f"max_runs {max_runs} is below the {phases} starting phases")
+    if not 0 < agree < 1:
+        raise ValueError(f"agree must lie between 0 and 1, got {agree}")
+
+    samples = {}
+
+    def take(phase):
+        value = float(acquire(phase))
+        if math.isnan(value) or value < 0:
+            raise ValueError(f"acquisition {value} at LO phase {phase:.2f} deg")
+        samples[phase] = value
+        return value
+
+    for index in range(int(phases)):
+        take(360.0 * index / phases)
+
+    # Halve both gaps beside the slowest
+    converged = False
+    gain = math.inf
+    while True:
+        order = sorted(samples)
+        slowest = max(order, key=lambda phase: samples[phase])
+        worst = samples[slowest]
+        index = order.index(slowest)
+        before, after = order[index - 1], order[(index + 1) % len(order)]
+        agreed = min(samples[before], samples[after]) >= (1 - agree) * worst
+        gap = max((slowest - before) % 360.0, (after - slowest) % 360.0)
+        if math.isinf(worst) or (agreed and gain < agree) or gap <= resolution_deg:
+            converged = True
+            break
+        if len(samples) >= max_runs:
+            break
+        sides = sorted([before, after], key=lambda phase: -samples[phase])
+        for side in sides[:max_runs - len(samples)]:
+            middle = _circular_mid(side, slowest) if side == before else _circular_mid(slowest, side)
+            take(middle)
+        gain = max(max(samples.values()) - worst, 0.0) / worst
+
+    slowest = max(samples, key=lambda phase: samples[phase])
+    return PhaseSampling(worst_ns=samples[slowest], worst_phase_deg=slowest, samples=dict(sorted(samples.items())),
+                         runs=len(samples), converged=converged)

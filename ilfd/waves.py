@@ -134,3 +134,54 @@ def rising_edges(t, v, threshold, hysteresis=None, min_edges=2):
     if len(edges) < min_edges:
         raise ValueError(f"found {len(edges)} rising edges through {threshold:.4g}, need at least {min_edges}")
     return np.array(edges)
+
+
+def edge_frequency(edges, start, end=math.inf, min_edges=5):
+    """Return the mean frequency of the edges in [start, end] and the relative change between its halves."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a 1-D array of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges do not increase strictly")
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < min_edges:
+        raise ValueError(f"{inside.size} edges between {start * 1e9:.3f} and {end * 1e9:.3f} ns, "
+                         f"need at least {min_edges}")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    middle = inside.size // 2
+    first = middle / (inside[middle] - inside[0])
+    second = (inside.size - 1 - middle) / (inside[-1] - inside[middle])
+    return float(frequency), float(second / first - 1.0)
+
+
+def duty_cycle(t, v, threshold, start):
+    """Return the high time of v over its period in percent, from the rising edges after start."""
+    t, v = _check_samples(t, v)
+    rise = rising_edges(t, v, threshold)
+    fall = rising_edges(t, -v, -threshold)
+    rise = rise[rise > start]
+    fall = fall[fall > start]
+    if rise.size < 4 or fall.size < 4:
+        raise ValueError(f"{rise.size} rising and {fall.size} falling edges after {start * 1e9:.3f} ns, "
+                         f"need at least 4 of each")
+    period = (rise[-1] - rise[0]) / (rise.size - 1)
+    highs = [after[0] - edge for edge in rise[:-1] for after in [fall[fall > edge]] if after.size]
+    return float(100.0 * np.mean(highs) / period)
+
+
+def mean_power_mw(t, current, vdd, start):
+    """Return the mean power (mW) drawn from a supply over [start, end], time-weighted.
+
+    ngspice reports the current into a source's positive node, so a supply
+    that delivers power shows a negative current.
+    """
+    t, current = _check_samples(t, current)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"fewer than two samples after {start * 1e9:.3f} ns")
+    span = t[keep][-1] - t[keep][0]
+    times, values = t[keep], current[keep]
+    charge = np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2.0
+    return float(-charge / span * vdd * 1e3)
