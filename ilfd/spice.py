@@ -65,13 +65,13 @@ class Session:
         """End ngspice and return its CPU time (user and system, s)."""
         if self.cpu_s is not None:
             return self.cpu_s
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-            except BrokenPipeError:
-                pass
-        self.process.stdin.close()
+        # Reap with wait4 alone, because poll() would take the child's resource usage with it
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
         self.process.stdout.read()
         self.process.stdout.close()
         _, status, usage = os.wait4(self.process.pid, 0)
