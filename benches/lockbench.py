@@ -7,15 +7,12 @@ import resource
 import sys
 from pathlib import Path
 
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ilfd.lockdet import adler_after_handover, detect_lock, phase_sampled_worst  # noqa: E402
 from ilfd.search import bracketing, successive_approximation  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
 from ilfd.waves import duty_cycle, edge_frequency, load_wrdata, mean_power_mw, rising_edges  # noqa: E402
-
-TARGETS = (1.70e9, 1.80e9, 1.90e9)
 
 # Free-running runs settle to 0.03% in 40 ns and are counted over the next 20 ns
 FREE_STEP = "20p"
@@ -118,7 +115,7 @@ class Target:
         lines += ["reset", f"tran {step} {stop:.4e} 0 {step}", f"wrdata {wave} {' '.join(vectors)}"]
         self.session.command(lines)
 
-    # Free-running frequency with injection off
+    # Measure the free-running frequency with injection off
     def free_running(self, code, band):
         wave = self.work / f"{self.tag}_free_b{band}_c{code}.txt"
         self.simulate(wave.name, FREE_STEP, FREE_STOP, ["out_p"], code=code, band=band,
@@ -150,7 +147,7 @@ class Target:
                 raise RuntimeError(f"{self.tag}: the searches disagree")
         return result
 
-    # Lock run at the chosen code
+    # Record lock at the chosen code
     def lock_run(self, fin, phase=0.0):
         stop = T_INJ + ACQUIRE_LIMIT + 2 * HOLD_CYCLES * self.ratio / fin
         wave = self.work / f"{self.tag}_{fin / 1e9:.4f}_p{phase:06.2f}.txt"
@@ -168,7 +165,7 @@ class Target:
             log(f"no output at {fin / 1e9:.4f} GHz, the oscillator is stopped")
             return None, time, waves, t_inj
 
-        # A record that reaches its end while the output has stopped is a stopped oscillator
+        # Count an output that stops before the end of the record as a stopped oscillator
         if out[-1] < time[-1] - 20e-9:
             log(f"output stops at {out[-1] * 1e9:.1f} ns at {fin / 1e9:.4f} GHz")
             return None, time, waves, t_inj
@@ -200,7 +197,7 @@ def lock_points(bench, points, acquire):
         outcome["seen"] = result.acquire_ns
         outcome["record"] = (time[-1] - t_inj) * 1e9
 
-        # Power and duty over the hold window
+        # Measure power and duty over the hold window
         start = result.phase_t[-HOLD_CYCLES]
         outcome["power_mw"] = mean_power_mw(time, waves["idd"], bench.vdd, start)
         outcome["duty"] = [duty_cycle(time, waves[name], 0.5 * bench.vdd, start) for name in ("out_p", "out_n")]
@@ -208,7 +205,7 @@ def lock_points(bench, points, acquire):
             log(f"{label}: locked in {result.acquire_ns:.1f} ns")
             continue
 
-        # Adler fit from the end of the hand-over
+        # Fit Adler's equation from the end of the hand-over
         try:
             fit = adler_after_handover(result, bench.ratio, t_inj)
         except ValueError as error:
@@ -282,7 +279,7 @@ def main():
             figures[f"band_{name}"] = found.band
             outcomes += lock_points(bench, points, args.acquire)
 
-    # LO phases where the fit fails, slowest points first
+    # Sample LO phases where the fit fails, slowest points first
     unresolved = [outcome for outcome in outcomes if outcome["locked"] and outcome["way"] is None]
     runs_left = args.phase_runs if args.acquire else 0
     for outcome in sorted(unresolved, key=lambda item: -item["seen"]):
@@ -304,7 +301,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}")
 
-    # Acquisition only where every locked point has a worst case
+    # Print the acquisition only where every locked point has a worst case
     if args.acquire:
         ways = [outcome["way"] for outcome in locked]
         print(f"adler_fits = {ways.count('adler')}")

@@ -246,8 +246,77 @@ Toggle flip-flop
    plan's 1.10 GHz (``signoff sim signoff/ilfd.toml tff``).
 
 CPU time
-   The benches' CPU times in the CI run are in the README. The plan
-   estimated about 7,500 CPU-s in all, and the run took 2731 s on 8 cores
-   with about 19,000 CPU-s of benches. The analog top is the cost: 100 ns of
-   it takes about 20 s with the bias block, against about 5 s for the core
-   and buffer alone.
+   The sign-off run is budgeted at 12,000 CPU-s. Stage 1 took about
+   19,000 CPU-s, most of it in the lock benches (lock2 4410 s, lock3 5947 s,
+   duty 7641 s, power 354 s). The lock bench now keeps one ngspice process
+   a target and drives it through a pipe, so that the search runs in Python
+   while ngspice keeps the circuit across alterparam and reset. The levers
+   were each checked once against the slower setting, at tt on the circuit
+   of commit d8f501f:
+
+   ==================== ======================= ======================= ==========================================
+   lever                before                  now                     check on the same points
+   ==================== ======================= ======================= ==========================================
+   search               six trials and the      floor, prediction from  same band and code at 1.70, 1.80, 1.90 GHz
+                        neighbour, 7 to 9 runs  I0 = 83 units, secant,  in divide-by-3 (34, 41, 49) and at 1.70,
+                                                neighbour, 2 or 3 runs  1.90 GHz in divide-by-2 (62, 63)
+   free-running record  80 ns, 20 cycles        60 ns, counted from     -0.024% (divide-by-2, code 32) and
+                        counted from 40 ns      40 to 60 ns             +0.022% (divide-by-3, code 41) from a
+                                                                        200 ns record, where the old window read
+                                                                        +0.055% in divide-by-3
+   free-running step    20 ps                   20 ps, kept             -0.037% from 10 ps at code 32, where 30 ps
+                                                                        gave -0.096% and 40 ps -0.16%
+   lock record          injection at 100 ns,    injection at 40 ns,     the old 1.80 GHz records cut to the new
+                        340 ns                  then 80 ns and 60       length: acquisition (32.44 and 33.14 ns)
+                                                output cycles           and final phase unchanged, power within
+                                                                        0.2%
+   lock step            10 ps                   30 ps                   divide-by-2 at +1%: acquisition 15.66 to
+                                                                        16.00 ns, final phase 0.509 to 0.492 rad,
+                                                                        duty 52.00 to 51.92%, power within 0.05%,
+                                                                        and 21.4 CPU-s against 47.9 for 200 ns
+   ==================== ======================= ======================= ==========================================
+
+   The free-running frequency settles to within 0.03% of its final value
+   in 40 ns at tt, which is why injection can start there. With the LO
+   present and injection off the oscillator is weakly pulled by the LO, so
+   the floor moves by about 0.003% with the LO frequency.
+
+   The benches at tt then took:
+
+   ========== ================================ ======================== =================
+   bench      runs at tt                       CPU time before          CPU time, now
+   ========== ================================ ======================== =================
+   power      2 targets, 1 point each          336 s                    82 s
+   duty       2 targets, 1 point each, one     382 s (stage 1)          85 s
+              sample
+   lock2      3 targets, 3 points each, 14 LO  1,100 s (stage 1)        543 s
+              phase runs
+   lock3      3 targets, 5 points each, 10 LO  1,490 s (stage 1)        603 s
+              phase runs
+   ========== ================================ ======================== =================
+
+   The power figure before is the old bench on the same circuit. The stage 1
+   figures are the CI run's totals divided by its corners or samples.
+
+   A search run costs about 10 CPU-s and a lock run about 21 CPU-s in
+   divide-by-2 and 26 CPU-s in divide-by-3.
+
+   LO phase runs are the largest remaining cost. Adler's equation is
+   fitted to the injection phase (N times the output phase) from the last
+   output cycle that lies a quarter cycle or more from the final phase, and
+   it holds when its relative residual is at most 0.2 and its worst case is
+   not shorter than the acquisition that the record shows. At tt the phase
+   rings once after hand-over and then creeps as the hand-over shift
+   settles, so the fit held at one of 21 locked points (residuals 0.17 to
+   0.99). Every other point needs LO phase runs. On a synthetic Adler trace
+   at 562 MHz with a 4.5% half-width and a 3.5% offset, eight phases with
+   both gaps beside the slowest halved need 18 runs to come within 10% of
+   the worst of 360 phases, where four phases read as little as 42% of it.
+   The bench therefore takes a number of LO phase runs for the whole bench
+   (``--phase-runs``), 14 for lock2 and 10 for lock3, and spends them on
+   the slowest points first. A locked point left without a worst case
+   leaves acquire_ns unprinted, so the acquisition row fails rather than
+   pass on one phase. At tt this left 5 of 6 points in lock2 and 13 of 15
+   in lock3 without a worst case. Measuring all of them would add about
+   1,800 CPU-s a corner in lock2 and 3,000 to 4,700 CPU-s in lock3,
+   depending on how soon the bisection agrees.
