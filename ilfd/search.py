@@ -83,7 +83,7 @@ def successive_approximation(measure, target):
     return SearchResult(code=code, band=trial.band, frequency=trial(code), runs=runs)
 
 
-def bracketing(measure, target, base_units=BASE_UNITS, max_runs=12):
+def bracketing(measure, target, base_units=BASE_UNITS, max_runs=16):
     """Find the logic's code in about four runs.
 
     The frequency is taken as nearly proportional to the DAC current
