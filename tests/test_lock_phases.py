@@ -121,6 +121,8 @@ def test_handover_fit_on_injection_phase(ratio):
     print(f"divide-by-{ratio}: fit from {fit.start_ns:.1f} ns, worst {fit.worst_ns:.1f} ns, "
           f"Adler alone {fit.fit.worst_acquire_ns:.1f} ns against {reference:.1f} ns, measured {result.acquire_ns:.1f}")
     assert result.locked
+    assert fit.fit.omega_lock == pytest.approx(omega_lock, rel=0.05)
+    assert abs(fit.fit.delta_omega) == pytest.approx(delta_omega, rel=0.05)
     assert fit.fit.worst_acquire_ns == pytest.approx(reference, rel=0.05)
     assert fit.worst_ns == pytest.approx(fit.start_ns + fit.fit.worst_acquire_ns)
     assert fit.start_ns >= 2.0
@@ -130,11 +132,11 @@ def test_handover_fit_wrong_ratio_fails():
     result, t_inj, delta_omega, omega_lock = injection_record(3, transient_ns=3.0)
     reference = worst_of_360(delta_omega, omega_lock)
     try:
-        wrong = adler_after_handover(result, 2, t_inj).fit.worst_acquire_ns
+        wrong = adler_after_handover(result, 2, t_inj).fit
     except ValueError:
         wrong = None
-    print(f"divide-by-3 record fitted as divide-by-2: {wrong} against {reference:.1f} ns")
-    assert wrong is None or abs(wrong - reference) > 0.1 * reference
+    print(f"divide-by-3 record fitted as divide-by-2: {wrong}, 360 phases {reference:.1f} ns")
+    assert wrong is None or abs(wrong.omega_lock / omega_lock - 1) > 0.25
 
 
 def test_handover_fit_rejects_overshoot():
