@@ -276,8 +276,13 @@ CPU time
                                                                         and 21.4 CPU-s against 47.9 for 200 ns
    ==================== ======================= ======================= ==========================================
 
-   The free-running frequency settles to within 0.03% of its final value
-   in 40 ns at tt, which is why injection can start there. With the LO
+   The search comparison was run with the bench's own classes (six-trial
+   search on the same ngspice process, sharing the runs that both made),
+   the record cut on the waveforms of the old bench's power run, and the
+   step and settling checks with throw-away decks of the bench's analog
+   top at code 32 (LO at 1.80 GHz, and 1.3597 GHz for the lock). The
+   free-running frequency settles to within 0.03% of its final value in
+   40 ns at tt, which is why injection can start there. With the LO
    present and injection off the oscillator is weakly pulled by the LO, so
    the floor moves by about 0.003% with the LO frequency.
 
