@@ -118,8 +118,8 @@ def bracketing(measure, target, base_units=BASE_UNITS, max_runs=16):
             (c0, f0), (c1, f1) = (points[-2], points[-1]) if len(points) > 1 else ((-base_units, 0.0), points[0])
         crossing = c0 + (target - f0) * (c1 - c0) / (f1 - f0) if f1 > f0 else (low + high) / 2
 
-        # Bisect when the secant keeps landing on one side
-        code = math.floor(crossing) if same_side < 2 else (low + high) // 2
+        # Bisect when the secant lands on one side three times running
+        code = math.floor(crossing) if same_side < 3 else (low + high) // 2
         code = min(max(code, low + 1), high - 1)
 
         value = trial(code)
