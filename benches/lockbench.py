@@ -197,10 +197,11 @@ def lock_points(bench, points, acquire):
         outcome["seen"] = result.acquire_ns
         outcome["record"] = (time[-1] - t_inj) * 1e9
 
-        # Measure power and duty over the hold window
-        start = result.phase_t[-HOLD_CYCLES]
-        outcome["power_mw"] = mean_power_mw(time, waves["idd"], bench.vdd, start)
-        outcome["duty"] = [duty_cycle(time, waves[name], 0.5 * bench.vdd, start) for name in ("out_p", "out_n")]
+        # Measure power and duty over the hold window at the centre
+        if offset == 0:
+            start = result.phase_t[-HOLD_CYCLES]
+            outcome["power_mw"] = mean_power_mw(time, waves["idd"], bench.vdd, start)
+            outcome["duty"] = [duty_cycle(time, waves[name], 0.5 * bench.vdd, start) for name in ("out_p", "out_n")]
         if not acquire:
             log(f"{label}: locked in {result.acquire_ns:.1f} ns")
             continue
