@@ -310,10 +310,13 @@ CPU time
    fitted to the injection phase (N times the output phase) from the last
    output cycle that lies a quarter cycle or more from the final phase, and
    it holds when its relative residual is at most 0.2 and its worst case is
-   not shorter than the acquisition that the record shows. At tt the phase
-   rings once after hand-over and then creeps as the hand-over shift
-   settles, so the fit held at one of 21 locked points (residuals 0.17 to
-   0.99). Every other point needs LO phase runs. On a synthetic Adler trace
+   not shorter than the acquisition that the record shows. At tt the
+   output period grows at hand-over (from 1.67 ns to 2.2 to 2.9 ns for
+   about 10 ns in divide-by-3 at 1.80 GHz, and from 1.49 ns to 1.88 ns for
+   about 5 ns in divide-by-2), the injection phase slips by up to ten
+   cycles, and it then creeps to its final value over about 40 ns. The
+   fit therefore held at one of 21 locked points (residuals 0.17 to 0.99),
+   and every other point needs LO phase runs. On a synthetic Adler trace
    at 562 MHz with a 4.5% half-width and a 3.5% offset, eight phases with
    both gaps beside the slowest halved need 18 runs to come within 10% of
    the worst of 360 phases, where four phases read as little as 42% of it.
