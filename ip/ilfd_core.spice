@@ -6,9 +6,4 @@ xinj inj_p inj_n outp outn cs v_inj div3_q inj_en vdd vss ilfd_inj
 xgyr outp outn i_dac div3_q band vdd vss ilfd_gyrator
 xnegm outp outn cs div3_q v_tar i_neg vdd vss ilfd_negm
 
-* wire loads between blocks
-cwop outp vss 10f
-cwon outn vss 10f
-cwcs cs vss 10f
-
 .ends ilfd_core

@@ -66,10 +66,4 @@ xb3pb ch3 div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xb3na ch3 band b3m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb3nb b3m div3_q vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-cwop outp vss 2f
-cwon outn vss 2f
-cwxp xp vss 2f
-cwxn xn vss 2f
-
 .ends ilfd_gyrator

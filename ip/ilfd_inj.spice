@@ -61,8 +61,4 @@ xdn3 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xdn4 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn5 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads
-cwgp gp vss 2f
-cwgn gn vss 2f
-
 .ends ilfd_inj

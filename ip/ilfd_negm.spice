@@ -58,8 +58,4 @@ xtx_7 t gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * tail node held at AC ground
 xct t vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, 130 ohm at 1.2 GHz
 
-* wire loads
-cwcs cs vss 2f
-cwt t vss 2f
-
 .ends ilfd_negm
