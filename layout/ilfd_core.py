@@ -1,0 +1,628 @@
+# ILFD23 core layout
+
+import argparse
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "capm": (89, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+NFET = "sky130_fd_pr__nfet_01v8"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+RES = "sky130_fd_pr__res_high_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Device rules, um
+SD = 0.33            # contacted source/drain strip
+CUT = 0.17           # licon and mcon
+CUT_PITCH = 0.34
+HEAD_LOW = 0.155     # gate pad above the diffusion
+HEAD_HIGH = 0.485
+ISLAND_GAP = 0.30
+TAP_GAP = 0.40
+WIRE = 0.26          # met1 riser
+TRACK = 0.30         # met2 track
+TRACK_PITCH = 0.46
+SPINE = 0.40         # met3 spine
+SPINE_PITCH = 0.70
+STRAP = 0.60         # met4 strap
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+# Netlist reading
+
+class Device:
+    def __init__(self, name, model, nets, params):
+        self.name = name
+        self.model = model
+        self.nets = nets
+        self.w = params.get("w")
+        self.l = params.get("l")
+
+
+def read_netlist(paths, top):
+    subckts = {}
+    for path in paths:
+        current = None
+        for raw in open(path):
+            line = raw.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            key = words[0].lower()
+            if key == ".subckt":
+                current = subckts[words[1]] = {"ports": words[2:], "lines": []}
+            elif key == ".ends":
+                current = None
+            elif current is not None:
+                current["lines"].append(words)
+    devices = {}
+
+    def flatten(name, prefix, netmap):
+        for words in subckts[name]["lines"]:
+            if not words[0].lower().startswith("x"):
+                sys.exit(f"layout: {prefix}{words[0]} is an ideal element, which the layout cannot draw")
+            params = {}
+            nodes = []
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    params[key.lower()] = float(value)
+                else:
+                    nodes.append(word)
+            model = nodes[-1]
+            nets = [netmap.get(n, prefix + n) for n in nodes[:-1]]
+            inst = prefix + words[0]
+            if model in subckts:
+                flatten(model, inst + "/", dict(zip(subckts[model]["ports"], nets)))
+            else:
+                devices[inst] = Device(inst, model, nets, params)
+
+    flatten(top, "", {p: p for p in subckts[top]["ports"]})
+    return subckts[top]["ports"], devices
+
+
+# Drawing surface
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYER[layer])
+        self.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)),
+                                              nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, x, y, name):
+        index = self.layout.layer(*TEXT[layer])
+        self.cell.shapes(index).insert(db.Text(name, db.Trans(nm(x), nm(y))))
+
+    def region(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYER[layer])))
+
+
+def cut_centres(low, high, enclosure=0.0):
+    """Centres of a column of 0.17 um cuts that fits in [low, high] with its enclosure."""
+    span = high - low - 2 * enclosure
+    count = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
+    first = (low + high) / 2 - (count - 1) * CUT_PITCH / 2
+    return [snap(first + i * CUT_PITCH) for i in range(count)]
+
+
+# Fingers and islands
+
+class Finger:
+    def __init__(self, device, gate, left, right, length, width):
+        self.device = device
+        self.gate = gate
+        self.left = left
+        self.right = right
+        self.length = length
+        self.width = width
+
+
+def unit_fingers(device, count, source_left=True):
+    """A device as count fingers that alternate drain and source, starting with the source."""
+    drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
+    width = device.w / count
+    fingers = []
+    left = source if source_left else drain
+    for _ in range(count):
+        right = drain if left == source else source
+        fingers.append(Finger(device, gate, left, right, device.l, width))
+        left = right
+    return fingers
+
+
+def dummy(net, length, width):
+    return Finger(None, net, net, net, length, width)
+
+
+def chain(*groups):
+    fingers = [f for group in groups for f in group]
+    for a, b in zip(fingers, fingers[1:]):
+        if a.right != b.left:
+            sys.exit(f"layout: fingers of {a.device and a.device.name} and {b.device and b.device.name} "
+                     f"do not share a strip ({a.right} and {b.left})")
+    return fingers
+
+
+def with_dummies(fingers):
+    """Shorted dummy fingers at both ends, gate tied to the outer strip."""
+    first, last = fingers[0], fingers[-1]
+    return [dummy(first.left, first.length, first.width)] + fingers + \
+        [dummy(last.right, last.length, last.width)]
+
+
+class Island:
+    kind = "mos"
+
+    def __init__(self, fingers, model):
+        self.fingers = fingers
+        self.model = model
+        self.width = fingers[0].width
+        for f in fingers:
+            if abs(f.width - self.width) > 1e-6:
+                sys.exit(f"layout: island of {f.device.name} mixes finger widths")
+        self.size = SD * (len(fingers) + 1) + sum(f.length for f in fingers)
+        self.height = self.width
+
+    def draw(self, canvas, x0, y0, sd_pins, gate_pins):
+        w = self.width
+        nets = [self.fingers[0].left] + [f.right for f in self.fingers]
+        canvas.box("diff", x0, y0, x0 + self.size, y0 + w)
+        if self.model == LVT:
+            canvas.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.size + 0.18, y0 + w + 0.18)
+        centres = cut_centres(y0 + 0.06, y0 + w - 0.125)
+        x = x0
+        strips = []
+        for index, net in enumerate(nets):
+            xs = snap(x + SD / 2)
+            strips.append(xs)
+            for yc in centres:
+                canvas.square("licon", xs, yc, CUT)
+            canvas.box("li", xs - 0.085, centres[0] - 0.165, xs + 0.085, centres[-1] + 0.165)
+            canvas.square("mcon", xs, centres[0], CUT)
+            sd_pins.append((net, xs, centres[0] + 0.145))
+            x += SD
+            if index < len(self.fingers):
+                x += self.fingers[index].length
+        heads = []
+        x = x0 + SD
+        for index, f in enumerate(self.fingers):
+            xg = snap(x + f.length / 2)
+            canvas.box("poly", x, y0 - 0.13, x + f.length, y0 + w + HEAD_HIGH)
+            if f.length < 0.27:
+                canvas.box("poly", xg - 0.135, y0 + w + HEAD_LOW, xg + 0.135, y0 + w + HEAD_HIGH)
+            canvas.square("licon", xg, y0 + w + 0.32, CUT)
+            canvas.box("li", xg - 0.085, y0 + w + HEAD_LOW, xg + 0.085, y0 + w + HEAD_HIGH)
+            heads.append(xg)
+            if f.device is None:
+                outer = strips[0] if index == 0 else strips[-1]
+                canvas.box("li", outer - 0.085, centres[0] - 0.165, outer + 0.085, y0 + w + HEAD_HIGH)
+                canvas.box("li", min(outer, xg) - 0.085, y0 + w + HEAD_LOW,
+                           max(outer, xg) + 0.085, y0 + w + HEAD_HIGH)
+            else:
+                canvas.square("mcon", xg, y0 + w + 0.32, CUT)
+                gate_pins.append((f.gate, xg, y0 + w + 0.175))
+            x += f.length + SD
+        canvas.box("npc", heads[0] - 0.185, y0 + w + 0.135, heads[-1] + 0.185, y0 + w + 0.505)
+
+
+class Tap(Island):
+    kind = "tap"
+
+    def __init__(self, net, well):
+        self.net = net
+        self.well = well
+        self.size = 0.41
+        self.height = 0.5
+        self.model = None
+
+    def draw(self, canvas, x0, y0, sd_pins, gate_pins):
+        canvas.box("tap", x0, y0, x0 + self.size, y0 + self.height)
+        implant = "nsdm" if self.well else "psdm"
+        canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.size + 0.125, y0 + self.height + 0.125)
+        xs = snap(x0 + self.size / 2)
+        yc = y0 + 0.25
+        canvas.square("licon", xs, yc, CUT)
+        canvas.box("li", xs - 0.085, yc - 0.165, xs + 0.085, yc + 0.165)
+        canvas.square("mcon", xs, yc, CUT)
+        sd_pins.append((self.net, xs, yc + 0.145))
+
+
+class Resistor:
+    """Straight res_high_po along x, both heads wired down."""
+    kind = "res"
+    HEAD = 2.08
+
+    def __init__(self, device):
+        self.device = device
+        self.w = device.w
+        self.l = device.l
+        self.size = self.l + 2 * self.HEAD
+        self.height = self.w
+        self.model = RES
+
+    def draw(self, canvas, x0, y0, sd_pins, gate_pins):
+        w, l, head = self.w, self.l, self.HEAD
+        x1, x2 = x0 + head, x0 + head + l
+        y1, y2 = y0, y0 + w
+        yc = snap(y0 + w / 2)
+        canvas.box("poly", x0, y1, x0 + self.size, y2)
+        canvas.box("polyres", x1, y1, x2, y2)
+        canvas.box("npc", x0 - 0.095, y1 - 0.095, x0 + self.size + 0.095, y2 + 0.095)
+        canvas.box("psdm", x0 - 0.2, yc - 0.635, x0 + self.size + 0.2, yc + 0.635)
+        rows = [yc] if w < 0.5 else [snap(yc - 0.18), snap(yc + 0.18)]
+        metal = 0.13 if w < 0.5 else w / 2 - 0.05
+        for body_end, outward, net in ((x1, -1, self.device.nets[0]), (x2, 1, self.device.nets[1])):
+            far = body_end + outward * 2.0
+            canvas.box("licon", body_end, yc - 0.095, far, yc + 0.095)
+            near_li = body_end - outward * 0.08
+            canvas.box("li", near_li, y1, body_end + outward * head, y2)
+            start = body_end + outward * 0.01
+            for i in range(6):
+                xm = snap(start + outward * (0.085 + i * 0.36))
+                for ym in rows:
+                    canvas.square("mcon", xm, ym, CUT)
+            canvas.box("met1", body_end - outward * 0.055, yc - metal, body_end + outward * 2.05, yc + metal)
+            xp = snap(body_end + outward * 1.0)
+            sd_pins.append((net, xp, yc + metal))
+
+
+# Rows and channels
+
+class Row:
+    def __init__(self, name, islands, tap=None, well=False, bottom_order=(), top_order=()):
+        self.name = name
+        self.items = ([Tap(tap, well)] if tap else []) + list(islands)
+        self.well = well
+        self.bottom_order = list(bottom_order)
+        self.top_order = list(top_order)
+        self.sd_pins = []
+        self.gate_pins = []
+        self.height = max(item.height for item in self.items)
+        self.width = 0.0
+
+    def draw(self, canvas, x0, y0):
+        x = x0
+        previous = None
+        self.origins = []
+        for item in self.items:
+            if previous is not None:
+                x += TAP_GAP if (item.kind == "tap" or previous.kind == "tap") else \
+                    (0.9 if item.kind == "res" else ISLAND_GAP)
+            self.origins.append(x)
+            item.draw(canvas, x, y0, self.sd_pins, self.gate_pins)
+            x += item.size
+            previous = item
+        self.width = x - x0
+        transistors = [(item, at) for item, at in zip(self.items, self.origins) if item.kind == "mos"]
+        if transistors:
+            low = transistors[0][1]
+            high = transistors[-1][1] + transistors[-1][0].size
+            implant = "psdm" if self.well else "nsdm"
+            canvas.box(implant, low - 0.125, y0 - 0.125, high + 0.125,
+                       y0 + max(item.height for item, _ in transistors) + 0.125)
+        if self.well:
+            canvas.box("nwell", x0 - 0.18, y0 - 0.18, x + 0.18, y0 + self.height + 0.18)
+        resistors = [item for item in self.items if item.kind == "res"]
+        if resistors:
+            yc = y0 + resistors[0].w / 2
+            canvas.box("rpm", x0 - 0.2, yc - 0.635, x + 0.2, yc + 0.635)
+
+
+class Channel:
+    def __init__(self, pins, below, order):
+        self.pins = pins
+        self.below = below
+        nets = []
+        for net in list(order) + [p[0] for p in sorted(pins, key=lambda p: p[1])]:
+            if net not in nets and any(p[0] == net for p in pins):
+                nets.append(net)
+        self.nets = nets
+        self.track_y = {}
+        self.extent = {}
+
+    def depth(self):
+        return 0.0 if not self.nets else 0.55 + (len(self.nets) - 1) * TRACK_PITCH + TRACK / 2
+
+    def place(self, edge):
+        sign = -1 if self.below else 1
+        for index, net in enumerate(self.nets):
+            self.track_y[net] = snap(edge + sign * (0.55 + index * TRACK_PITCH))
+        for net in self.nets:
+            xs = [p[1] for p in self.pins if p[0] == net]
+            self.extent[net] = [min(xs), max(xs)]
+
+    def draw(self, canvas):
+        for net, x, y in self.pins:
+            yt = self.track_y[net]
+            if self.below:
+                canvas.box("met1", x - WIRE / 2, yt - 0.16, x + WIRE / 2, y)
+            else:
+                canvas.box("met1", x - WIRE / 2, y, x + WIRE / 2, yt + 0.16)
+            canvas.square("via1", x, yt, 0.15)
+        for net, (low, high) in self.extent.items():
+            yt = self.track_y[net]
+            canvas.box("met2", low - 0.165, yt - TRACK / 2, high + 0.165, yt + TRACK / 2)
+
+
+def place_rows(canvas, rows, x0, gap=0.6):
+    """Stack the rows upwards from y = 0 with their channels."""
+    y = 0.0
+    placed = []
+    for row in rows:
+        # draw once aside to learn the pins, which set the channel depth
+        row.draw(Canvas(db.Layout(), "probe"), 0, 0)
+        bottom = Channel(row.sd_pins, True, row.bottom_order)
+        base = y + bottom.depth() + (0.3 if bottom.nets else 0.0)
+        row.sd_pins.clear()
+        row.gate_pins.clear()
+        row.draw(canvas, x0, base)
+        bottom = Channel(row.sd_pins, True, row.bottom_order)
+        top = Channel(row.gate_pins, False, row.top_order)
+        bottom.place(base)
+        top.place(base + row.height + HEAD_HIGH)
+        row.base = base
+        placed += [bottom, top]
+        y = base + row.height + HEAD_HIGH + top.depth() + gap
+    return placed, y
+
+
+class Spines:
+    """Vertical met3 lines left of the rows, one for each net that leaves its channel."""
+
+    def __init__(self, channels, extra, x_right):
+        self.channels = channels
+        spans = {}
+        count = {}
+        for channel in channels:
+            for net, y in channel.track_y.items():
+                spans.setdefault(net, []).append(y)
+                count[net] = count.get(net, 0) + 1
+        for net, ys in extra.items():
+            spans.setdefault(net, []).extend(ys)
+            count[net] = count.get(net, 0) + 2
+        self.x = {}
+        self.span = {}
+        slots = []
+        for net in sorted((n for n in spans if count[n] > 1), key=lambda n: min(spans[n])):
+            low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
+            for index, last in enumerate(slots):
+                if last < low - 0.5:
+                    slots[index] = high
+                    break
+            else:
+                index = len(slots)
+                slots.append(high)
+            self.x[net] = snap(x_right - index * SPINE_PITCH)
+            self.span[net] = (low, high)
+        self.left = x_right - max(len(slots) - 1, 0) * SPINE_PITCH - SPINE / 2
+
+    def draw(self, canvas):
+        for net, x in self.x.items():
+            low, high = self.span[net]
+            canvas.box("met3", x - SPINE / 2, low, x + SPINE / 2, high)
+        for channel in self.channels:
+            for net, y in channel.track_y.items():
+                if net in self.x:
+                    channel.extent[net][0] = min(channel.extent[net][0], self.x[net] - 0.02)
+                    canvas.square("via2", self.x[net], y, 0.2)
+
+
+def via3_array(canvas, x1, y1, x2, y2):
+    columns = max(1, int((x2 - x1 - 0.2) / 0.4) + 1)
+    rows = max(1, int((y2 - y1 - 0.2) / 0.4) + 1)
+    sx = (x1 + x2) / 2 - (columns - 1) * 0.2
+    sy = (y1 + y2) / 2 - (rows - 1) * 0.2
+    for i in range(columns):
+        for j in range(rows):
+            canvas.square("via3", snap(sx + i * 0.4), snap(sy + j * 0.4), 0.2)
+
+
+def draw_mim(canvas, device, x0, y0, spines):
+    """MIM with its plate on the left; both plates strap left in met4 to their spines."""
+    w, l = device.w, device.l
+    top, bottom = device.nets[0], device.nets[1]
+    cx1, cy1, cx2, cy2 = x0 + 1.6, y0, x0 + 1.6 + w, y0 + l
+    canvas.box("capm", cx1, cy1, cx2, cy2)
+    canvas.box("met3", x0, cy1 - 0.2, cx2 + 0.2, cy2 + 0.2)
+    canvas.box("met4", cx1 + 0.195, cy1 + 0.195, cx2 - 0.195, cy2 - 0.195)
+    via3_array(canvas, cx1 + 0.35, cy1 + 0.35, cx2 - 0.35, cy2 - 0.35)
+    # bottom plate contact on the plate's left margin, low; top plate strap leaves high
+    yb = snap(cy1 + 0.6)
+    yt = snap(cy2 - 0.6)
+    via3_array(canvas, x0 + 0.3, yb - 0.1, x0 + 0.9, yb + 0.1)
+    straps = []
+    for net, y, x_from in ((bottom, yb, x0 + 1.0), (top, yt, cx1 + 0.5)):
+        if net in spines.x:
+            xs = spines.x[net]
+            canvas.box("met4", xs - 0.2, y - STRAP / 2, x_from, y + STRAP / 2)
+            via3_array(canvas, xs - 0.1, y - 0.1, xs + 0.1, y + 0.1)
+        straps.append((net, y))
+    return straps
+
+
+def mim_strap_heights(device, y0):
+    return {device.nets[1]: [snap(y0 + 0.6)], device.nets[0]: [snap(y0 + device.l - 0.6)]}
+
+
+# Floorplans
+
+def units(devices, prefix):
+    found = [d for name, d in devices.items() if re.fullmatch(re.escape(prefix) + r"\d+", name)]
+    return sorted(found, key=lambda d: int(d.name[len(prefix):]))
+
+
+def singles(devices, names, model):
+    islands = []
+    for name in names:
+        device = devices[name]
+        if device.model != model:
+            sys.exit(f"layout: {name} is {device.model}, drawn in a row of {model}")
+        islands.append(Island(unit_fingers(device, 1), model))
+    return islands
+
+
+def core_floorplan(devices):
+    d = devices
+
+    def pair_units(a_units, b_units, per_unit):
+        """A and B units of two fingers each around their own drain, ABBA from the left."""
+        fingers = []
+        order = []
+        pattern = "ABBA"
+        a, b = list(a_units), list(b_units)
+        index = 0
+        while a or b:
+            pick = pattern[index % 4]
+            source = a if (pick == "A" and a) or not b else b
+            order.append(source.pop(0))
+            index += 1
+        for device in order:
+            fingers += unit_fingers(device, per_unit)
+        return fingers
+
+    # gyrator tails: single fingers sharing drains, tail1 and tail2 strips ABBA
+    t1, t2 = units(d, "xgyr/xt1_"), units(d, "xgyr/xt2_")
+    tails = []
+    strips = []
+    for k in range(max(len(t1), len(t2))):
+        strips.append("ABBA"[k % 4])
+    a, b = list(t1), list(t2)
+    left_source = True
+    for pick in strips:
+        group = a if pick == "A" else b
+        for _ in range(2):
+            if group:
+                device = group.pop(0)
+                tails += unit_fingers(device, 1, source_left=left_source)
+                left_source = not left_source
+    tails = with_dummies(chain(tails))
+
+    # negative-gm tails: i_neg and switched units
+    tn, tx = units(d, "xnegm/xtn_"), units(d, "xnegm/xtx_")
+    half = [[], []]
+    for k, device in enumerate(tn):
+        half[k % 2].append(device)
+    for k, device in enumerate(tx):
+        half[k % 2].append(device)
+    neg_rows = []
+    for group in half:
+        fixed = [x for x in group if x in tn]
+        extra = [x for x in group if x in tx]
+        ordered = []
+        # switched units in the middle of each row
+        split = len(fixed) // 2
+        ordered = fixed[:split] + extra + fixed[split:]
+        fingers = []
+        left_source = True
+        for device in ordered:
+            fingers += unit_fingers(device, 1, source_left=left_source)
+            left_source = not left_source
+        neg_rows.append(with_dummies(chain(fingers)))
+
+    g1 = with_dummies(chain(pair_units([d["xgyr/xg1p"]], [d["xgyr/xg1n"]], 2) +
+                            pair_units([d["xgyr/xg1n"]], [d["xgyr/xg1p"]], 2)))
+    g1 = None
+    g1 = with_dummies(chain(unit_fingers(d["xgyr/xg1p"], 2) + unit_fingers(d["xgyr/xg1n"], 4) +
+                            unit_fingers(d["xgyr/xg1p"], 2)))
+    return tails, neg_rows, g1
+
+
+def build_core(layout, devices, ports):
+    sys.exit("layout: the core floorplan is not written yet")
+
+
+def build_primitives(layout, devices, ports):
+    d = devices
+    canvas = Canvas(layout, "layout_primitives")
+    rows = [
+        Row("nmos", [Island(with_dummies(unit_fingers(d["xn1"], 2)), NFET),
+                     Island(unit_fingers(d["xn2"], 1), NFET)], tap="vss"),
+        Row("lvt", [Island(with_dummies(unit_fingers(d["xl1"], 4)), LVT)], tap="vss"),
+        Row("pmos", [Island(unit_fingers(d["xp1"], 2), PFET)], tap="vdd", well=True),
+        Row("res", [Resistor(d["xr1"]), Resistor(d["xr2"])]),
+    ]
+    channels, height = place_rows(canvas, rows, 0.0)
+    mim = d["xc1"]
+    spines = Spines(channels, mim_strap_heights(mim, 0.5), -1.0)
+    spines.draw(canvas)
+    for channel in channels:
+        channel.draw(canvas)
+    draw_mim(canvas, mim, 1.0, 0.5, spines)
+    label_ports(canvas, ports, channels, spines, {})
+    return canvas
+
+
+def label_ports(canvas, ports, channels, spines, top_plates):
+    for port in ports:
+        if port in top_plates:
+            x, y = top_plates[port]
+            canvas.text("met4", x, y, port)
+        elif port in spines.x:
+            low, high = spines.span[port]
+            canvas.text("met3", spines.x[port], (low + high) / 2, port)
+        else:
+            for channel in channels:
+                if port in channel.track_y:
+                    low, high = channel.extent[port]
+                    canvas.text("met2", (low + high) / 2, channel.track_y[port], port)
+                    break
+            else:
+                sys.exit(f"layout: port {port} has no metal to carry its label")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the ILFD23 core from its schematic")
+    parser.add_argument("gds", help="GDS file to write")
+    parser.add_argument("--primitives", action="store_true",
+                        help="draw the device test cell of tests/cases/layout_primitives.spice instead")
+    args = parser.parse_args()
+
+    if args.primitives:
+        ports, devices = read_netlist([os.path.join(ROOT, "tests/cases/layout_primitives.spice")],
+                                      "layout_primitives")
+        build = build_primitives
+    else:
+        files = ["ilfd_core", "ilfd_inj", "ilfd_gyrator", "ilfd_negm"]
+        ports, devices = read_netlist([os.path.join(ROOT, "ip", f + ".spice") for f in files], "ilfd_core")
+        build = build_core
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    canvas = build(layout, devices, ports)
+    box = canvas.cell.dbbox()
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    layout.write(args.gds)
+    print(f"layout: wrote {args.gds}, {canvas.cell.name} {box.width():.2f} x {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
