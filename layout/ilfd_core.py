@@ -129,8 +129,8 @@ def cut_centres(low, high, enclosure=0.0):
     """Centres of a column of 0.17 um cuts that fits in [low, high] with its enclosure."""
     span = high - low - 2 * enclosure
     count = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
-    first = (low + high) / 2 - (count - 1) * CUT_PITCH / 2
-    return [snap(first + i * CUT_PITCH) for i in range(count)]
+    first = snap((low + high) / 2 - (count - 1) * CUT_PITCH / 2)
+    return [round(first + i * CUT_PITCH, 3) for i in range(count)]
 
 
 # Fingers and islands
@@ -265,14 +265,14 @@ class Resistor:
         self.w = device.w
         self.l = device.l
         self.size = self.l + 2 * self.HEAD
-        self.height = self.w
+        self.height = 0.69
         self.model = RES
 
     def draw(self, canvas, x0, y0, sd_pins, gate_pins):
         w, l, head = self.w, self.l, self.HEAD
         x1, x2 = x0 + head, x0 + head + l
-        y1, y2 = y0, y0 + w
-        yc = snap(y0 + w / 2)
+        yc = snap(y0 + self.height / 2)
+        y1, y2 = yc - w / 2, yc + w / 2
         canvas.box("poly", x0, y1, x0 + self.size, y2)
         canvas.box("polyres", x1, y1, x2, y2)
         canvas.box("npc", x0 - 0.095, y1 - 0.095, x0 + self.size + 0.095, y2 + 0.095)
@@ -328,12 +328,31 @@ class Row:
             implant = "psdm" if self.well else "nsdm"
             canvas.box(implant, low - 0.125, y0 - 0.125, high + 0.125,
                        y0 + max(item.height for item, _ in transistors) + 0.125)
+        taps = [at for item, at in zip(self.items, self.origins) if item.kind == "tap"]
+        if taps:
+            self.draw_rail(canvas, taps[0], x, y0)
         if self.well:
-            canvas.box("nwell", x0 - 0.18, y0 - 0.18, x + 0.18, y0 + self.height + 0.18)
+            canvas.box("nwell", x0 - 0.18, y0 - 0.9, x + 0.18, y0 + self.height + 0.18)
         resistors = [item for item in self.items if item.kind == "res"]
         if resistors:
-            yc = y0 + resistors[0].w / 2
+            yc = y0 + resistors[0].height / 2
             canvas.box("rpm", x0 - 0.2, yc - 0.635, x + 0.2, yc + 0.635)
+
+
+    def draw_rail(self, canvas, x1, x2, y0):
+        """Tap strip under the whole row, joined to the end tap, for the latch-up distance."""
+        low, high = y0 - 0.72, y0 - 0.42
+        canvas.box("tap", x1, low, x2, high)
+        canvas.box("tap", x1, low, x1 + 0.41, y0)
+        implant = "nsdm" if self.well else "psdm"
+        canvas.box(implant, x1 - 0.125, low - 0.125, x2 + 0.125, high + 0.125)
+        canvas.box(implant, x1 - 0.125, low - 0.125, x1 + 0.535, y0 + 0.125)
+        yc = snap((low + high) / 2)
+        canvas.box("li", x1 + 0.04, yc - 0.085, x2 - 0.04, yc + 0.085)
+        canvas.box("li", x1 + 0.12, yc - 0.085, x1 + 0.29, y0 + 0.415)
+        count = int((x2 - x1 - 0.4) / 1.0) + 1
+        for i in range(count):
+            canvas.square("licon", snap(x1 + 0.205 + i * 1.0), yc, CUT)
 
 
 class Channel:
@@ -489,74 +508,169 @@ def singles(devices, names, model):
     return islands
 
 
-def core_floorplan(devices):
-    d = devices
+def split(device, units, fingers, source_left=True):
+    """One device as several units of a few fingers each, for interleaving."""
+    width = device.w / (units * fingers)
+    drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
+    parts = []
+    for _ in range(units):
+        part = []
+        left = source if source_left else drain
+        for _ in range(fingers):
+            right = drain if left == source else source
+            part.append(Finger(device, gate, left, right, device.l, width))
+            left = right
+        parts.append(part)
+    return parts
 
-    def pair_units(a_units, b_units, per_unit):
-        """A and B units of two fingers each around their own drain, ABBA from the left."""
-        fingers = []
-        order = []
-        pattern = "ABBA"
-        a, b = list(a_units), list(b_units)
-        index = 0
-        while a or b:
-            pick = pattern[index % 4]
-            source = a if (pick == "A" and a) or not b else b
-            order.append(source.pop(0))
-            index += 1
-        for device in order:
-            fingers += unit_fingers(device, per_unit)
-        return fingers
 
-    # gyrator tails: single fingers sharing drains, tail1 and tail2 strips ABBA
-    t1, t2 = units(d, "xgyr/xt1_"), units(d, "xgyr/xt2_")
-    tails = []
-    strips = []
-    for k in range(max(len(t1), len(t2))):
-        strips.append("ABBA"[k % 4])
-    a, b = list(t1), list(t2)
+def abba(a_parts, b_parts):
+    """Interleave two lists of units as A B B A A B ..."""
+    a, b = list(a_parts), list(b_parts)
+    out = []
+    index = 0
+    while a or b:
+        take_a = "ABBA"[index % 4] == "A"
+        group = a if (take_a and a) or not b else b
+        out += group.pop(0)
+        index += 1
+    return out
+
+
+def paired_singles(a_units, b_units):
+    """Single-finger units, two around each drain strip, drain strips ordered A B B A."""
+    a, b = list(a_units), list(b_units)
+    fingers = []
+    index = 0
     left_source = True
-    for pick in strips:
-        group = a if pick == "A" else b
+    while a or b:
+        take_a = "ABBA"[index % 4] == "A"
+        group = a if (take_a and a) or not b else b
         for _ in range(2):
             if group:
-                device = group.pop(0)
-                tails += unit_fingers(device, 1, source_left=left_source)
+                fingers += split(group.pop(0), 1, 1, left_source)[0]
                 left_source = not left_source
-    tails = with_dummies(chain(tails))
+        index += 1
+    return fingers
 
-    # negative-gm tails: i_neg and switched units
-    tn, tx = units(d, "xnegm/xtn_"), units(d, "xnegm/xtx_")
-    half = [[], []]
-    for k, device in enumerate(tn):
-        half[k % 2].append(device)
-    for k, device in enumerate(tx):
-        half[k % 2].append(device)
-    neg_rows = []
-    for group in half:
-        fixed = [x for x in group if x in tn]
-        extra = [x for x in group if x in tx]
-        ordered = []
-        # switched units in the middle of each row
-        split = len(fixed) // 2
-        ordered = fixed[:split] + extra + fixed[split:]
-        fingers = []
-        left_source = True
-        for device in ordered:
-            fingers += unit_fingers(device, 1, source_left=left_source)
-            left_source = not left_source
-        neg_rows.append(with_dummies(chain(fingers)))
 
-    g1 = with_dummies(chain(pair_units([d["xgyr/xg1p"]], [d["xgyr/xg1n"]], 2) +
-                            pair_units([d["xgyr/xg1n"]], [d["xgyr/xg1p"]], 2)))
-    g1 = None
-    g1 = with_dummies(chain(unit_fingers(d["xgyr/xg1p"], 2) + unit_fingers(d["xgyr/xg1n"], 4) +
-                            unit_fingers(d["xgyr/xg1p"], 2)))
-    return tails, neg_rows, g1
+def alternating_singles(devices):
+    fingers = []
+    left_source = True
+    for device in devices:
+        fingers += split(device, 1, 1, left_source)[0]
+        left_source = not left_source
+    return fingers
+
+
+def mirrored_units(centre_left, centre_right, left_side, right_side, fingers):
+    """Units mirrored about the centre, each partner on the other side, outermost last."""
+    left, right = [], []
+    for k, (p, n) in enumerate(zip(left_side, right_side)):
+        if k % 2:
+            left.append(p)
+            right.append(n)
+        else:
+            left.append(n)
+            right.append(p)
+    order = left[::-1] + [centre_left, centre_right] + right
+    out = []
+    for device in order:
+        out += split(device, 1, fingers)[0]
+    return out
 
 
 def build_core(layout, devices, ports):
-    sys.exit("layout: the core floorplan is not written yet")
+    d = devices
+    canvas = Canvas(layout, "ilfd_core")
+
+    def dev(name):
+        return d[name]
+
+    # gyrator: loads, tank capacitance, G1 and G2, tails
+    resistor_rows = [
+        Row("loads p", [Resistor(dev("xgyr/xrlp")), Resistor(dev("xinj/xrbp"))]),
+        Row("loads n", [Resistor(dev("xgyr/xrln")), Resistor(dev("xinj/xrbn"))]),
+        Row("inner loads", [Resistor(dev("xgyr/xrxp")), Resistor(dev("xgyr/xrxn"))]),
+    ]
+    tank = singles(d, ["xgyr/xcop", "xgyr/xcon", "xgyr/xcxp", "xgyr/xcxn", "xgyr/xcbp", "xgyr/xcbn",
+                       "xgyr/xcsp", "xgyr/xcsn", "xgyr/xc3p", "xgyr/xc3n"], NFET)
+    g1 = with_dummies(chain(abba(split(dev("xgyr/xg1p"), 2, 2), split(dev("xgyr/xg1n"), 2, 2))))
+    g2 = with_dummies(chain(abba(split(dev("xgyr/xg2p"), 2, 2), split(dev("xgyr/xg2n"), 2, 2))))
+    tails = with_dummies(chain(paired_singles(units(d, "xgyr/xt1_"), units(d, "xgyr/xt2_"))))
+
+    # negative-gm pair and its tail units, two rows with the switched units in the middle
+    pair = with_dummies(chain(abba(split(dev("xnegm/xnp"), 2, 2), split(dev("xnegm/xnn"), 2, 2))))
+    fixed, switched = units(d, "xnegm/xtn_"), units(d, "xnegm/xtx_")
+    negm_rows = []
+    for half in (0, 1):
+        a, b = fixed[half::2], switched[half::2]
+        order = a[:len(a) // 2] + b + a[len(a) // 2:]
+        negm_rows.append(with_dummies(chain(alternating_singles(order))))
+
+    # injectors mirrored about the centre, dummy-pair units around them
+    side_p = units(d, "xinj/xdp") + units(d, "xinj/xdq")
+    side_n = units(d, "xinj/xdn")
+    injectors = with_dummies(chain(mirrored_units(dev("xinj/xinp"), dev("xinj/xinn"), side_p, side_n, 2)))
+
+    # switches and gates
+    placed = {f.device.name for group in (g1, g2, tails, pair, injectors, *negm_rows) for f in group if f.device}
+    placed |= {i.fingers[0].device.name for i in tank}
+    placed |= {r.items[k].device.name for r in resistor_rows for k in range(2)}
+    logic_n = [n for n, x in d.items() if x.model == NFET and n not in placed]
+    logic_p = [n for n, x in d.items() if x.model == PFET and n not in placed]
+    mims = [x for x in d.values() if x.model == MIM]
+    for name in logic_n + logic_p:
+        if d[name].w / max(1, round(d[name].w / 4)) < 0.42:
+            sys.exit(f"layout: {name} is too narrow")
+
+    outputs = ["outp", "outn", "xgyr/xp", "xgyr/xn"]
+    rows = resistor_rows + [
+        Row("tank", tank, tap="vss", bottom_order=["vss"]),
+        Row("g1 g2", [Island(g1, NFET), Island(g2, NFET)], tap="vss",
+            bottom_order=["xgyr/tail1", "xgyr/tail2"] + outputs, top_order=outputs),
+        Row("gyrator tails", [Island(tails, NFET)], tap="vss"),
+        Row("pair", [Island(pair, LVT)], tap="vss", bottom_order=["cs", "outp", "outn"]),
+        Row("injectors", [Island(injectors, NFET)], tap="vss", bottom_order=["cs", "outp", "outn"]),
+        Row("negm tails a", [Island(negm_rows[0], NFET)], tap="vss"),
+        Row("negm tails b", [Island(negm_rows[1], NFET)], tap="vss"),
+        Row("switches n", singles(d, logic_n, NFET), tap="vss"),
+        Row("switches p", singles(d, logic_p, PFET), tap="vdd", well=True),
+    ]
+    channels, height = place_rows(canvas, rows, 0.0)
+
+    # capacitors stacked over the rows, right of the spines
+    x_caps = 0.5
+    y = 0.5
+    positions = []
+    extra = {}
+    for mim in sorted(mims, key=lambda m: -m.w * m.l):
+        positions.append((mim, x_caps, y))
+        for net, ys in mim_strap_heights(mim, y).items():
+            extra.setdefault(net, []).extend(ys)
+        y += mim.l + 1.6
+    spines = Spines(channels, extra, -1.0)
+    spines.draw(canvas)
+    for channel in channels:
+        channel.draw(canvas)
+    top_plates = {}
+    for mim, x, y in positions:
+        draw_mim(canvas, mim, x, y, spines)
+        top_plates[mim.nets[0]] = (x + 1.6 + mim.w / 2, y + mim.l / 2)
+    label_ports(canvas, ports, channels, spines, top_plates)
+    check_widths(devices, [group for group in (g1, g2, tails, pair, injectors, *negm_rows)])
+    return canvas
+
+
+def check_widths(devices, groups):
+    drawn = {}
+    for group in groups:
+        for f in group:
+            if f.device:
+                drawn[f.device.name] = drawn.get(f.device.name, 0.0) + f.width
+    for name, width in drawn.items():
+        if abs(width - devices[name].w) > 0.01 * devices[name].w:
+            sys.exit(f"layout: {name} drawn {width} um wide, schematic {devices[name].w} um")
 
 
 def build_primitives(layout, devices, ports):
