@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners clean
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners clean layout
 
 all: cosim
 
@@ -67,3 +67,7 @@ clean:
 # Free-running frequency at code 32 over the corners and the crossings
 corners:
 	$(PYTHON) benches/freerun_corners.py 2
+
+# Core layout, drawn from the schematic
+layout:
+	$${PYTHON_EXE:-$(PYTHON)} layout/ilfd_core.py build/layout/ilfd_core.gds
