@@ -34,8 +34,8 @@ HEAD_HIGH = 0.485
 ISLAND_GAP = 0.30
 TAP_GAP = 0.40
 WIRE = 0.26          # met1 riser
-TRACK = 0.30         # met2 track
-TRACK_PITCH = 0.46
+TRACK = 0.28         # met2 track
+TRACK_PITCH = 0.42
 SPINE = 0.40         # met3 spine
 SPINE_PITCH = 0.70
 STRAP = 0.60         # met4 strap
@@ -414,7 +414,13 @@ def place_rows(canvas, rows, x0, gap=0.6):
 
 
 class Spines:
-    """Vertical met3 lines left of the rows, one for each net that leaves its channel."""
+    """Vertical lines left of the rows, one for each net that leaves its channel.
+
+    Nets that reach a capacitor plate run in met3, so that a met4 strap can land on
+    them; the others run in met1 at a closer pitch, under the met3 ones.
+    """
+
+    LAYERS = {"met3": (SPINE, SPINE_PITCH, "via2", 0.2), "met1": (WIRE, 0.40, "via1", 0.15)}
 
     def __init__(self, channels, extra, x_right):
         self.channels = channels
@@ -425,33 +431,41 @@ class Spines:
                 spans.setdefault(net, []).append(y)
                 count[net] = count.get(net, 0) + 1
         for net, ys in extra.items():
-            spans.setdefault(net, []).extend(ys)
-            count[net] = count.get(net, 0) + 2
+            if net in spans:
+                spans[net].extend(ys)
+                count[net] += 2
         self.x = {}
         self.span = {}
-        slots = []
+        self.layer = {}
+        slots = {"met3": [], "met1": []}
         for net in sorted((n for n in spans if count[n] > 1), key=lambda n: min(spans[n])):
+            layer = "met3" if net in extra else "met1"
+            pitch = self.LAYERS[layer][1]
             low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
-            for index, last in enumerate(slots):
+            for index, last in enumerate(slots[layer]):
                 if last < low - 0.5:
-                    slots[index] = high
+                    slots[layer][index] = high
                     break
             else:
-                index = len(slots)
-                slots.append(high)
-            self.x[net] = snap(x_right - index * SPINE_PITCH)
+                index = len(slots[layer])
+                slots[layer].append(high)
+            self.x[net] = snap(x_right - index * pitch)
             self.span[net] = (low, high)
-        self.left = x_right - max(len(slots) - 1, 0) * SPINE_PITCH - SPINE / 2
+            self.layer[net] = layer
+        self.left = x_right - max(max(len(slots[k]) - 1, 0) * self.LAYERS[k][1] + self.LAYERS[k][0] / 2
+                                  for k in slots)
 
     def draw(self, canvas):
         for net, x in self.x.items():
             low, high = self.span[net]
-            canvas.box("met3", x - SPINE / 2, low, x + SPINE / 2, high)
+            width = self.LAYERS[self.layer[net]][0]
+            canvas.box(self.layer[net], x - width / 2, low, x + width / 2, high)
         for channel in self.channels:
             for net, y in channel.track_y.items():
                 if net in self.x:
+                    _, _, via, size = self.LAYERS[self.layer[net]]
                     channel.extent[net][0] = min(channel.extent[net][0], self.x[net] - 0.02)
-                    canvas.square("via2", self.x[net], y, 0.2)
+                    canvas.square(via, self.x[net], y, size)
 
 
 def via3_array(canvas, x1, y1, x2, y2):
@@ -625,15 +639,16 @@ def build_core(layout, devices, ports):
             sys.exit(f"layout: {name} is too narrow")
 
     outputs = ["outp", "outn", "xgyr/xp", "xgyr/xn"]
-    rows = resistor_rows + [
+    rows = [
+        resistor_rows[2],
         Row("tank", tank, tap="vss", bottom_order=["vss"]),
-        Row("g1 g2", [Island(g1, NFET), Island(g2, NFET)], tap="vss",
-            bottom_order=["xgyr/tail1", "xgyr/tail2"] + outputs, top_order=outputs),
         Row("gyrator tails", [Island(tails, NFET)], tap="vss"),
-        Row("pair", [Island(pair, LVT)], tap="vss", bottom_order=["cs", "outp", "outn"]),
-        Row("injectors", [Island(injectors, NFET)], tap="vss", bottom_order=["cs", "outp", "outn"]),
+        Row("pairs", [Island(g1, NFET), Island(g2, NFET), Island(pair, LVT), Island(injectors, NFET)],
+            tap="vss", bottom_order=["xgyr/tail1", "xgyr/tail2", "cs"] + outputs, top_order=outputs),
         Row("negm tails a", [Island(negm_rows[0], NFET)], tap="vss"),
         Row("negm tails b", [Island(negm_rows[1], NFET)], tap="vss"),
+        resistor_rows[0],
+        resistor_rows[1],
         Row("switches n", singles(d, logic_n, NFET), tap="vss"),
         Row("switches p", singles(d, logic_p, PFET), tap="vdd", well=True),
     ]
@@ -701,7 +716,7 @@ def label_ports(canvas, ports, channels, spines, top_plates):
             canvas.text("met4", x, y, port)
         elif port in spines.x:
             low, high = spines.span[port]
-            canvas.text("met3", spines.x[port], (low + high) / 2, port)
+            canvas.text(spines.layer[port], spines.x[port], (low + high) / 2, port)
         else:
             for channel in channels:
                 if port in channel.track_y:
