@@ -408,6 +408,9 @@ def place_rows(canvas, rows, x0, gap=0.6):
         bottom.place(base)
         top.place(base + row.height + HEAD_HIGH)
         row.base = base
+        row.x0 = x0
+        row.low = (min(bottom.track_y.values()) if bottom.nets else base) - 0.3
+        row.high = (max(top.track_y.values()) if top.nets else base + row.height + HEAD_HIGH) + 0.3
         placed += [bottom, top]
         y = base + row.height + HEAD_HIGH + top.depth() + gap
     return placed, y
@@ -422,8 +425,10 @@ class Spines:
 
     LAYERS = {"met3": (SPINE, SPINE_PITCH, "via2", 0.2), "met1": (WIRE, 0.40, "via1", 0.15)}
 
-    def __init__(self, channels, extra, x_right):
+    def __init__(self, channels, extra, x_right, rows=()):
         self.channels = channels
+        limit = max((r.x0 + r.width for r in rows), default=None)
+        right = []
         spans = {}
         count = {}
         for channel in channels:
@@ -442,6 +447,20 @@ class Spines:
             layer = "met3" if net in extra else "met1"
             pitch = self.LAYERS[layer][1]
             low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
+            # a net among narrow rows only takes a spine right of them, in the free corner
+            if layer == "met1" and limit is not None:
+                crossed = [r.x0 + r.width for r in rows if r.low < high + 0.5 and r.high > low - 0.5]
+                x = snap(max(crossed) + 0.6)
+                while x <= limit:
+                    if all(abs(x - xo) >= 0.4 or lo > high + 0.5 or ho < low - 0.5 for xo, lo, ho in right):
+                        break
+                    x = snap(x + 0.4)
+                if x <= limit:
+                    right.append((x, low, high))
+                    self.x[net] = x
+                    self.span[net] = (low, high)
+                    self.layer[net] = layer
+                    continue
             for index, last in enumerate(slots[layer]):
                 if last < low - 0.5:
                     slots[layer][index] = high
@@ -465,6 +484,7 @@ class Spines:
                 if net in self.x:
                     _, _, via, size = self.LAYERS[self.layer[net]]
                     channel.extent[net][0] = min(channel.extent[net][0], self.x[net] - 0.02)
+                    channel.extent[net][1] = max(channel.extent[net][1], self.x[net] + 0.02)
                     canvas.square(via, self.x[net], y, size)
 
 
@@ -664,7 +684,7 @@ def build_core(layout, devices, ports):
         for net, ys in mim_strap_heights(mim, y).items():
             extra.setdefault(net, []).extend(ys)
         y += mim.l + 1.6
-    spines = Spines(channels, extra, -1.0)
+    spines = Spines(channels, extra, -1.0, rows)
     spines.draw(canvas)
     for channel in channels:
         channel.draw(canvas)

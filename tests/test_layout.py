@@ -1,0 +1,73 @@
+"""Core layout script tests."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from tests.conftest import ROOT
+
+SCRIPT = ROOT / "layout" / "ilfd_core.py"
+PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+METAL_TEXT = {(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)}
+
+
+def subckt_ports(path, name):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError(f"no .subckt {name} in {path}")
+
+
+def draw(tmp_path, *options):
+    gds = tmp_path / "cell.gds"
+    done = subprocess.run([PYTHON, str(SCRIPT), str(gds), *options], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0, done.stderr
+    assert gds.exists()
+    return gds
+
+
+def labels(gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    assert len(tops) == 1
+    top = tops[0]
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text_string, set()).add((info.layer, info.datatype))
+    return top.name, found
+
+
+@pytest.mark.parametrize("cell, spice, options", [
+    ("ilfd_core", "ip/ilfd_core.spice", ()),
+    ("layout_primitives", "tests/cases/layout_primitives.spice", ("--primitives",)),
+])
+def test_every_port_labelled_on_metal(tmp_path, cell, spice, options):
+    name, found = labels(draw(tmp_path, *options))
+    assert name == cell
+    for port in subckt_ports(ROOT / spice, cell):
+        assert port in found, f"port {port} has no label"
+        assert found[port] & METAL_TEXT, f"port {port} is labelled off metal: {found[port]}"
+
+
+def test_ideal_element_is_refused(tmp_path):
+    spice = tmp_path / "layout_primitives.spice"
+    text = (ROOT / "tests/cases/layout_primitives.spice").read_text()
+    spice.write_text(text.replace(".ends", "cstray a vss 1f\n.ends"))
+    sys.path.insert(0, str(ROOT / "layout"))
+    try:
+        import ilfd_core
+    finally:
+        sys.path.pop(0)
+    with pytest.raises(SystemExit, match="ideal element"):
+        ilfd_core.read_netlist([str(spice)], "layout_primitives")
