@@ -39,8 +39,8 @@ def main():
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.name = name
-        props.fill_color = colour
-        props.frame_color = colour
+        props.fill_color = 0xff000000 | colour
+        props.frame_color = 0xff000000 | colour
         props.dither_pattern = stipple
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
@@ -53,7 +53,7 @@ def main():
     box = view.cellview(0).cell.dbbox()
     height = int(args.width * box.height() / box.width())
     print(f"plot_layout: {args.gds} to {args.png}, {args.width} x {height} px")
-    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, db.DBox(), False)
     print(f"plot_layout: {os.path.getsize(args.png) // 1024} kB")
 
 
