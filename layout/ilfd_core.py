@@ -184,6 +184,7 @@ class Island:
     def __init__(self, fingers, model):
         self.fingers = fingers
         self.model = model
+        self.internal = set()
         self.width = fingers[0].width
         for f in fingers:
             if abs(f.width - self.width) > 1e-6:
@@ -206,8 +207,9 @@ class Island:
             for yc in centres:
                 canvas.square("licon", xs, yc, CUT)
             canvas.box("li", xs - 0.085, centres[0] - 0.165, xs + 0.085, centres[-1] + 0.165)
-            canvas.square("mcon", xs, centres[0], CUT)
-            sd_pins.append((net, xs, centres[0] + 0.145))
+            if net not in self.internal:
+                canvas.square("mcon", xs, centres[0], CUT)
+                sd_pins.append((net, xs, centres[0] + 0.145))
             x += SD
             if index < len(self.fingers):
                 x += self.fingers[index].length
@@ -297,10 +299,11 @@ class Resistor:
 # Rows and channels
 
 class Row:
+    """Islands side by side on one baseline; each tap starts a segment with its own rail and well."""
+
     def __init__(self, name, islands, tap=None, well=False, bottom_order=(), top_order=()):
         self.name = name
         self.items = ([Tap(tap, well)] if tap else []) + list(islands)
-        self.well = well
         self.bottom_order = list(bottom_order)
         self.top_order = list(top_order)
         self.sd_pins = []
@@ -311,40 +314,49 @@ class Row:
     def draw(self, canvas, x0, y0):
         x = x0
         previous = None
-        self.origins = []
+        segments = []
         for item in self.items:
             if previous is not None:
-                x += TAP_GAP if (item.kind == "tap" or previous.kind == "tap") else \
-                    (0.9 if item.kind == "res" else ISLAND_GAP)
-            self.origins.append(x)
+                if item.kind == "tap":
+                    x += 1.0
+                elif previous.kind == "tap":
+                    x += TAP_GAP
+                else:
+                    x += 0.9 if item.kind == "res" else ISLAND_GAP
+            if item.kind == "tap" or not segments:
+                segments.append([item, x, []])
+            if item.kind != "tap":
+                segments[-1][2].append((item, x))
             item.draw(canvas, x, y0, self.sd_pins, self.gate_pins)
             x += item.size
             previous = item
         self.width = x - x0
-        transistors = [(item, at) for item, at in zip(self.items, self.origins) if item.kind == "mos"]
-        if transistors:
-            low = transistors[0][1]
-            high = transistors[-1][1] + transistors[-1][0].size
-            implant = "psdm" if self.well else "nsdm"
-            canvas.box(implant, low - 0.125, y0 - 0.125, high + 0.125,
-                       y0 + max(item.height for item, _ in transistors) + 0.125)
-        taps = [at for item, at in zip(self.items, self.origins) if item.kind == "tap"]
-        if taps:
-            self.draw_rail(canvas, taps[0], x, y0)
-        if self.well:
-            canvas.box("nwell", x0 - 0.18, y0 - 0.9, x + 0.18, y0 + self.height + 0.18)
+
+        for tap, start, members in segments:
+            transistors = [(item, at) for item, at in members if item.kind == "mos"]
+            end = members[-1][1] + members[-1][0].size if members else start + tap.size
+            if transistors:
+                kinds = {item.model == PFET for item, _ in transistors}
+                if len(kinds) > 1:
+                    sys.exit(f"layout: row {self.name} mixes nfet and pfet islands in one segment")
+                implant = "psdm" if kinds.pop() else "nsdm"
+                canvas.box(implant, transistors[0][1] - 0.125, y0 - 0.125, end + 0.125,
+                           y0 + max(item.height for item, _ in transistors) + 0.125)
+            if tap.kind == "tap":
+                self.draw_rail(canvas, start, end, y0, tap.well)
+                if tap.well:
+                    canvas.box("nwell", start - 0.18, y0 - 0.9, end + 0.18, y0 + self.height + 0.18)
         resistors = [item for item in self.items if item.kind == "res"]
         if resistors:
             yc = y0 + resistors[0].height / 2
             canvas.box("rpm", x0 - 0.2, yc - 0.635, x + 0.2, yc + 0.635)
 
-
-    def draw_rail(self, canvas, x1, x2, y0):
-        """Tap strip under the whole row, joined to the end tap, for the latch-up distance."""
+    def draw_rail(self, canvas, x1, x2, y0, well):
+        """Tap strip under the segment, joined to its tap, for the latch-up distance."""
         low, high = y0 - 0.72, y0 - 0.42
         canvas.box("tap", x1, low, x2, high)
         canvas.box("tap", x1, low, x1 + 0.41, y0)
-        implant = "nsdm" if self.well else "psdm"
+        implant = "nsdm" if well else "psdm"
         canvas.box(implant, x1 - 0.125, low - 0.125, x2 + 0.125, high + 0.125)
         canvas.box(implant, x1 - 0.125, low - 0.125, x1 + 0.535, y0 + 0.125)
         yc = snap((low + high) / 2)
@@ -542,6 +554,51 @@ def singles(devices, names, model):
     return islands
 
 
+def series(devices, names):
+    """Single fingers in a row that share their common strips, or None if they do not chain."""
+    group = [devices[n] for n in names if n in devices]
+    if not group or len({round(x.w, 3) for x in group}) > 1:
+        return None
+    for first_source in (True, False):
+        fingers = []
+        left_source = first_source
+        for index, device in enumerate(group):
+            drain, source = device.nets[0], device.nets[2]
+            if fingers:
+                if fingers[-1].right == source:
+                    left_source = True
+                elif fingers[-1].right == drain:
+                    left_source = False
+                else:
+                    break
+            fingers += split(device, 1, 1, left_source)[0]
+        else:
+            return fingers
+    return None
+
+
+def switch_islands(devices, groups, model, placed):
+    """Islands of the switches and gates: the chained groups, then every other device alone."""
+    islands = []
+    for names in groups:
+        fingers = series(devices, names)
+        if fingers and all(devices[n].model == model for n in names if n in devices):
+            islands.append(Island(fingers, model))
+            placed |= {f.device.name for f in fingers}
+    for name, device in devices.items():
+        if device.model == model and name not in placed:
+            islands.append(Island(unit_fingers(device, 1), model))
+            placed.add(name)
+    for island in islands:
+        members = {f.device.name for f in island.fingers}
+        strips = {f.left for f in island.fingers} | {f.right for f in island.fingers}
+        for net in strips:
+            users = [x for x in devices.values() if net in x.nets[:3]]
+            if all(x.name in members and x.nets[1] != net for x in users):
+                island.internal.add(net)
+    return islands
+
+
 def split(device, units, fingers, source_left=True):
     """One device as several units of a few fingers each, for interleaving."""
     width = device.w / (units * fingers)
@@ -651,12 +708,19 @@ def build_core(layout, devices, ports):
     placed = {f.device.name for group in (g1, g2, tails, pair, injectors, *negm_rows) for f in group if f.device}
     placed |= {i.fingers[0].device.name for i in tank}
     placed |= {r.items[k].device.name for r in resistor_rows for k in range(2)}
-    logic_n = [n for n, x in d.items() if x.model == NFET and n not in placed]
-    logic_p = [n for n, x in d.items() if x.model == PFET and n not in placed]
+    switches_n = switch_islands(d, [
+        ["xinj/xrep"], ["xinj/xnennna", "xinj/xnennnb"], ["xinj/xndmnna", "xinj/xndmnnb"],
+        ["xinj/xgbp", "xinj/xgbn"], ["xinj/xclp", "xinj/xcln"], ["xinj/xgdp", "xinj/xgdn"],
+        ["xinj/xienpn"], ["xinj/xidivn"], ["xnegm/xdbn"], ["xnegm/xtar"], ["xnegm/xgtn"],
+        ["xnegm/xgxp", "xnegm/xgxn"], ["xgyr/xchn", "xgyr/xbhn"], ["xgyr/xb3na", "xgyr/xb3nb"],
+    ], NFET, placed)
+    switches_p = switch_islands(d, [
+        ["xinj/xienpp", "xinj/xnennpa", "xinj/xnennpb", "xinj/xidivp"], ["xinj/xndmnpa", "xinj/xndmnpb"],
+        ["xinj/xsbp", "xinj/xsbn"], ["xinj/xsdp", "xinj/xsdn"],
+        ["xnegm/xdbp", "xnegm/xgup", "xnegm/xgtp"],
+        ["xgyr/xchp", "xgyr/xb3pa", "xgyr/xb3pb", "xgyr/xbhp"],
+    ], PFET, placed)
     mims = [x for x in d.values() if x.model == MIM]
-    for name in logic_n + logic_p:
-        if d[name].w / max(1, round(d[name].w / 4)) < 0.42:
-            sys.exit(f"layout: {name} is too narrow")
 
     outputs = ["outp", "outn", "xgyr/xp", "xgyr/xn"]
     rows = [
@@ -669,8 +733,7 @@ def build_core(layout, devices, ports):
         Row("negm tails b", [Island(negm_rows[1], NFET)], tap="vss"),
         resistor_rows[0],
         resistor_rows[1],
-        Row("switches n", singles(d, logic_n, NFET), tap="vss"),
-        Row("switches p", singles(d, logic_p, PFET), tap="vdd", well=True),
+        Row("switches", [Tap("vss", False)] + switches_n + [Tap("vdd", True)] + switches_p),
     ]
     channels, height = place_rows(canvas, rows, 0.0)
 
