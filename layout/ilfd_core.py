@@ -64,10 +64,14 @@ def read_netlist(paths, top):
     subckts = {}
     for path in paths:
         current = None
+        lines = []
         for raw in open(path):
             line = raw.split("$")[0].strip()
-            if not line or line.startswith("*"):
-                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
             words = line.split()
             key = words[0].lower()
             if key == ".subckt":
@@ -121,13 +125,10 @@ class Canvas:
         index = self.layout.layer(*TEXT[layer])
         self.cell.shapes(index).insert(db.Text(name, db.Trans(nm(x), nm(y))))
 
-    def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYER[layer])))
 
-
-def cut_centres(low, high, enclosure=0.0):
-    """Centres of a column of 0.17 um cuts that fits in [low, high] with its enclosure."""
-    span = high - low - 2 * enclosure
+def cut_centres(low, high):
+    """Centres of a column of 0.17 um cuts that fits in [low, high]."""
+    span = high - low
     count = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
     first = snap((low + high) / 2 - (count - 1) * CUT_PITCH / 2)
     return [round(first + i * CUT_PITCH, 3) for i in range(count)]
@@ -483,8 +484,6 @@ class Spines:
             self.x[net] = snap(x_right - index * pitch)
             self.span[net] = (low, high)
             self.layer[net] = layer
-        self.left = x_right - max(max(len(slots[k]) - 1, 0) * self.LAYERS[k][1] + self.LAYERS[k][0] / 2
-                                  for k in slots)
 
     def draw(self, canvas):
         for net, x in self.x.items():
@@ -675,23 +674,21 @@ def build_core(layout, devices, ports):
     d = devices
     canvas = Canvas(layout, "ilfd_core")
 
-    def dev(name):
-        return d[name]
-
     # gyrator: loads, tank capacitance, G1 and G2, tails
     resistor_rows = [
-        Row("loads p", [Resistor(dev("xgyr/xrlp")), Resistor(dev("xinj/xrbp"))]),
-        Row("loads n", [Resistor(dev("xgyr/xrln")), Resistor(dev("xinj/xrbn"))]),
-        Row("inner loads", [Resistor(dev("xgyr/xrxp")), Resistor(dev("xgyr/xrxn"))]),
+        Row("loads p", [Resistor(d["xgyr/xrlp"]), Resistor(d["xinj/xrbp"])]),
+        Row("loads n", [Resistor(d["xgyr/xrln"]), Resistor(d["xinj/xrbn"])]),
+        Row("inner loads", [Resistor(d["xgyr/xrxp"]), Resistor(d["xgyr/xrxn"])]),
     ]
-    tank = singles(d, ["xgyr/xcop", "xgyr/xcon", "xgyr/xcxp", "xgyr/xcxn", "xgyr/xcbp", "xgyr/xcbn",
-                       "xgyr/xcsp", "xgyr/xcsn", "xgyr/xc3p", "xgyr/xc3n"], NFET)
-    g1 = with_dummies(chain(abba(split(dev("xgyr/xg1p"), 2, 2), split(dev("xgyr/xg1n"), 2, 2))))
-    g2 = with_dummies(chain(abba(split(dev("xgyr/xg2p"), 2, 2), split(dev("xgyr/xg2n"), 2, 2))))
+    # tank capacitance mirrored about the centre, p side on the left
+    tank_p = ["xgyr/xc3p", "xgyr/xcbp", "xgyr/xcsp", "xgyr/xcxp", "xgyr/xcop"]
+    tank = singles(d, tank_p + [name[:-1] + "n" for name in reversed(tank_p)], NFET)
+    g1 = with_dummies(chain(abba(split(d["xgyr/xg1p"], 2, 2), split(d["xgyr/xg1n"], 2, 2))))
+    g2 = with_dummies(chain(abba(split(d["xgyr/xg2p"], 2, 2), split(d["xgyr/xg2n"], 2, 2))))
     tails = with_dummies(chain(paired_singles(units(d, "xgyr/xt1_"), units(d, "xgyr/xt2_"))))
 
     # negative-gm pair and its tail units, two rows with the switched units in the middle
-    pair = with_dummies(chain(abba(split(dev("xnegm/xnp"), 2, 2), split(dev("xnegm/xnn"), 2, 2))))
+    pair = with_dummies(chain(abba(split(d["xnegm/xnp"], 2, 2), split(d["xnegm/xnn"], 2, 2))))
     fixed, switched = units(d, "xnegm/xtn_"), units(d, "xnegm/xtx_")
     negm_rows = []
     for half in (0, 1):
@@ -702,7 +699,7 @@ def build_core(layout, devices, ports):
     # injectors mirrored about the centre, dummy-pair units around them
     side_p = units(d, "xinj/xdp") + units(d, "xinj/xdq")
     side_n = units(d, "xinj/xdn")
-    injectors = with_dummies(chain(mirrored_units(dev("xinj/xinp"), dev("xinj/xinn"), side_p, side_n, 2)))
+    injectors = with_dummies(chain(mirrored_units(d["xinj/xinp"], d["xinj/xinn"], side_p, side_n, 2)))
 
     # switches and gates
     placed = {f.device.name for group in (g1, g2, tails, pair, injectors, *negm_rows) for f in group if f.device}
@@ -735,7 +732,7 @@ def build_core(layout, devices, ports):
         resistor_rows[1],
         Row("switches", [Tap("vss", False)] + switches_n + [Tap("vdd", True)] + switches_p),
     ]
-    channels, height = place_rows(canvas, rows, 0.0)
+    channels, _ = place_rows(canvas, rows, 0.0)
 
     # capacitors stacked over the rows, right of the spines
     x_caps = 0.5
@@ -781,7 +778,7 @@ def build_primitives(layout, devices, ports):
         Row("pmos", [Island(unit_fingers(d["xp1"], 2), PFET)], tap="vdd", well=True),
         Row("res", [Resistor(d["xr1"]), Resistor(d["xr2"])]),
     ]
-    channels, height = place_rows(canvas, rows, 0.0)
+    channels, _ = place_rows(canvas, rows, 0.0)
     mim = d["xc1"]
     spines = Spines(channels, mim_strap_heights(mim, 0.5), -1.0)
     spines.draw(canvas)
