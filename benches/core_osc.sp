@@ -1,6 +1,6 @@
 * ILFD23 core free-running in divide-by-2
 
-* supply and bias lines from bench sources
+* feed the supply and bias lines from bench sources
 vdd vdd 0 {vdd}
 iidac vdd i_dac 53u
 iineg vdd i_neg 11u
@@ -13,13 +13,14 @@ xdd3 i_dac i_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xdn0 i_neg i_neg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn1 i_neg i_neg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* injection off, LO inputs terminated, divide-by-2, low band
+* hold injection off in divide-by-2 and the low band, LO inputs terminated
 rinp inj_p 0 50
 rinn inj_n 0 50
 vinj inj_en 0 0
 vdiv div3_q 0 0
 vband band 0 0
 
+* run the core with a few fF on each output
 xcore inj_p inj_n outp outn div3_q band inj_en v_inj v_tar i_dac i_neg vdd 0 ilfd_core
 cloadp outp 0 5f
 cloadn outn 0 5f

@@ -518,7 +518,7 @@ def draw_mim(canvas, device, x0, y0, spines):
     canvas.box("met3", x0, cy1 - 0.2, cx2 + 0.2, cy2 + 0.2)
     canvas.box("met4", cx1 + 0.195, cy1 + 0.195, cx2 - 0.195, cy2 - 0.195)
     via3_array(canvas, cx1 + 0.35, cy1 + 0.35, cx2 - 0.35, cy2 - 0.35)
-    # bottom plate contact on the plate's left margin, low; top plate strap leaves high
+    # contact the bottom plate low on its left margin and strap the top plate high
     yb = snap(cy1 + 0.6)
     yt = snap(cy2 - 0.6)
     via3_array(canvas, x0 + 0.3, yb - 0.1, x0 + 0.9, yb + 0.1)
@@ -674,20 +674,20 @@ def build_core(layout, devices, ports):
     d = devices
     canvas = Canvas(layout, "ilfd_core")
 
-    # gyrator: loads, tank capacitance, G1 and G2, tails
+    # draw the gyrator loads, G1, G2 and their tails
     resistor_rows = [
         Row("loads p", [Resistor(d["xgyr/xrlp"]), Resistor(d["xinj/xrbp"])]),
         Row("loads n", [Resistor(d["xgyr/xrln"]), Resistor(d["xinj/xrbn"])]),
         Row("inner loads", [Resistor(d["xgyr/xrxp"]), Resistor(d["xgyr/xrxn"])]),
     ]
-    # tank capacitance mirrored about the centre, p side on the left
+    # mirror the tank capacitance about the centre, p side on the left
     tank_p = ["xgyr/xc3p", "xgyr/xcbp", "xgyr/xcsp", "xgyr/xcxp", "xgyr/xcop"]
     tank = singles(d, tank_p + [name[:-1] + "n" for name in reversed(tank_p)], NFET)
     g1 = with_dummies(chain(abba(split(d["xgyr/xg1p"], 2, 2), split(d["xgyr/xg1n"], 2, 2))))
     g2 = with_dummies(chain(abba(split(d["xgyr/xg2p"], 2, 2), split(d["xgyr/xg2n"], 2, 2))))
     tails = with_dummies(chain(paired_singles(units(d, "xgyr/xt1_"), units(d, "xgyr/xt2_"))))
 
-    # negative-gm pair and its tail units, two rows with the switched units in the middle
+    # split the negative-gm tail into two rows, switched units in the middle
     pair = with_dummies(chain(abba(split(d["xnegm/xnp"], 2, 2), split(d["xnegm/xnn"], 2, 2))))
     fixed, switched = units(d, "xnegm/xtn_"), units(d, "xnegm/xtx_")
     negm_rows = []
@@ -696,12 +696,12 @@ def build_core(layout, devices, ports):
         order = a[:len(a) // 2] + b + a[len(a) // 2:]
         negm_rows.append(with_dummies(chain(alternating_singles(order))))
 
-    # injectors mirrored about the centre, dummy-pair units around them
+    # mirror the injectors about the centre, dummy-pair units around them
     side_p = units(d, "xinj/xdp") + units(d, "xinj/xdq")
     side_n = units(d, "xinj/xdn")
     injectors = with_dummies(chain(mirrored_units(d["xinj/xinp"], d["xinj/xinn"], side_p, side_n, 2)))
 
-    # switches and gates
+    # chain the switches and gates that share a strip
     placed = {f.device.name for group in (g1, g2, tails, pair, injectors, *negm_rows) for f in group if f.device}
     placed |= {i.fingers[0].device.name for i in tank}
     placed |= {r.items[k].device.name for r in resistor_rows for k in range(2)}
@@ -734,7 +734,7 @@ def build_core(layout, devices, ports):
     ]
     channels, _ = place_rows(canvas, rows, 0.0)
 
-    # capacitors stacked over the rows, right of the spines
+    # stack the capacitors over the rows, right of the spines
     x_caps = 0.5
     y = 0.5
     positions = []
