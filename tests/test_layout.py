@@ -31,21 +31,32 @@ def draw(tmp_path, *options):
     return gds
 
 
-def labels(gds):
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    assert len(tops) == 1
-    top = tops[0]
-    found = {}
+LABELS = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+for top in layout.top_cells():
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         for shape in top.shapes(index).each():
             if shape.is_text():
-                found.setdefault(shape.text_string, set()).add((info.layer, info.datatype))
-    return top.name, found
+                print(top.name, shape.text_string, info.layer, info.datatype)
+"""
+
+
+def labels(gds):
+    """Top cell name and the layers each label sits on, read with the kit's KLayout module."""
+    done = subprocess.run([PYTHON, "-c", LABELS, str(gds)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    tops = set()
+    found = {}
+    for line in done.stdout.splitlines():
+        top, text, layer, datatype = line.split()
+        tops.add(top)
+        found.setdefault(text, set()).add((int(layer), int(datatype)))
+    assert len(tops) == 1, tops
+    return tops.pop(), found
 
 
 @pytest.mark.parametrize("cell, spice, options", [
@@ -64,10 +75,8 @@ def test_ideal_element_is_refused(tmp_path):
     spice = tmp_path / "layout_primitives.spice"
     text = (ROOT / "tests/cases/layout_primitives.spice").read_text()
     spice.write_text(text.replace(".ends", "cstray a vss 1f\n.ends"))
-    sys.path.insert(0, str(ROOT / "layout"))
-    try:
-        import ilfd_core
-    finally:
-        sys.path.pop(0)
-    with pytest.raises(SystemExit, match="ideal element"):
-        ilfd_core.read_netlist([str(spice)], "layout_primitives")
+    code = ("import sys; sys.path.insert(0, 'layout'); import ilfd_core; "
+            f"ilfd_core.read_netlist([{str(spice)!r}], 'layout_primitives')")
+    done = subprocess.run([PYTHON, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "ideal element" in done.stderr
