@@ -1,4 +1,5 @@
 # Device primitives of the core layout, drawn alone
+# Run it with --only drc,lvs: the test cell has no specification rows.
 kind = "analog"
 kit = "sky130"
 
