@@ -61,8 +61,4 @@ xtx_5 cs gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 xtx_6 cs gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtx_7 cs gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cwcs cs vss 2f
-cwtm tm vss 2f
-
 .ends ilfd_negm
