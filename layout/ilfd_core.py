@@ -681,7 +681,7 @@ def build_core(layout, devices, ports):
         Row("inner loads", [Resistor(d["xgyr/xrxp"]), Resistor(d["xgyr/xrxn"])]),
     ]
     # mirror the tank capacitance about the centre, p side on the left
-    tank_p = ["xgyr/xc3p", "xgyr/xcbp", "xgyr/xcsp", "xgyr/xcxp", "xgyr/xcop"]
+    tank_p = ["xgyr/xc3p", "xgyr/xcbp", "xgyr/xcsp", "xgyr/xcop"]
     tank = singles(d, tank_p + [name[:-1] + "n" for name in reversed(tank_p)], NFET)
     g1 = with_dummies(chain(abba(split(d["xgyr/xg1p"], 2, 2), split(d["xgyr/xg1n"], 2, 2))))
     g2 = with_dummies(chain(abba(split(d["xgyr/xg2p"], 2, 2), split(d["xgyr/xg2n"], 2, 2))))
@@ -708,7 +708,7 @@ def build_core(layout, devices, ports):
     switches_n = switch_islands(d, [
         ["xinj/xrep"], ["xinj/xnennna", "xinj/xnennnb"], ["xinj/xndmnna", "xinj/xndmnnb"],
         ["xinj/xgbp", "xinj/xgbn"], ["xinj/xclp", "xinj/xcln"], ["xinj/xgdp", "xinj/xgdn"],
-        ["xinj/xienpn"], ["xinj/xidivn"], ["xnegm/xdbn"], ["xnegm/xtar"], ["xnegm/xgtn"],
+        ["xinj/xienpn"], ["xinj/xidivn"], ["xnegm/xdbn"], ["xnegm/xtar"], ["xnegm/xrtar"], ["xnegm/xgtn"],
         ["xnegm/xgxp", "xnegm/xgxn"], ["xgyr/xchn", "xgyr/xbhn"], ["xgyr/xb3na", "xgyr/xb3nb"],
     ], NFET, placed)
     switches_p = switch_islands(d, [
