@@ -17,8 +17,9 @@ setup: build/.setup
 build/.setup: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in ngspice verilator iverilog yosys signoff g++ patch; do \
+	@for tool in ngspice verilator iverilog yosys magic netgen signoff g++ patch; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool not found on PATH"; exit 1; }; done
+	@$${PYTHON_EXE:-$(PYTHON)} -c "import klayout.db" || { echo "setup: no klayout module in $${PYTHON_EXE:-$(PYTHON)}"; exit 1; }
 	@touch $@
 
 # Verilator model of the search logic for d_cosim
@@ -32,7 +33,7 @@ whole: setup cosim
 	signoff sim signoff/ilfd.toml whole --corner tt
 
 # Unit tests, then sign-off of every configuration
-test: setup cosim pytest signoff
+test: setup cosim layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -58,15 +59,17 @@ core:
 blocks:
 	signoff sim signoff/ilfd.toml startup --corner $(CORNERS)
 	signoff sim signoff/ilfd.toml dac --corner $(CORNERS)
+	signoff sim signoff/ilfd.toml dac_step --corner $(CORNERS)
 	signoff sim signoff/ilfd.toml buf --corner $(CORNERS)
 	signoff sim signoff/ilfd.toml tff --corner $(CORNERS)
 
 clean:
 	rm -rf build spec
 
-# Free-running frequency at code 32 over the corners and the crossings
-corners:
-	$(PYTHON) benches/freerun_corners.py 2
+# Band ends of the extracted core over the corners and the crossings
+corners: layout
+	signoff extract signoff/ilfd_core.toml ilfd_core
+	$(PYTHON) benches/freerun_corners.py $(JOBS)
 
 # Core layout, drawn from the schematic
 layout:

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""ILFD23 free-running frequency at code 32 over corners and crossings"""
+"""ILFD23 band ends over corners and crossings"""
 import os
 import subprocess
 import sys
 import tempfile
+
+import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -44,7 +46,7 @@ def header(process, vdd, temp, passive):
     return "\n".join(lines)
 
 
-DECK = """ILFD23 free-running at code 32
+DECK = """ILFD23 free-running band end
 {header}
 .include {cells}
 {ip}
@@ -53,21 +55,25 @@ DECK = """ILFD23 free-running at code 32
 set num_threads=1
 set wr_singlescale
 save out_p
-tran 20p 120n
+tran 20p 70n
 wrdata {wave} out_p
 .endc
 .end
 """
 
 
+CORE = ROOT / "build" / "extracted" / "ilfd_core.spice"
+
+
 def run(job):
-    work, name, process, vdd, temp, passive, ratio = job
-    ip = "\n".join(f".include {ROOT / 'ip' / f}.spice" for f in
-                   ("ilfd_inj", "ilfd_gyrator", "ilfd_negm", "ilfd_bias", "ilfd_buf", "ilfd_core", "ilfd_analog"))
-    wave = work / f"{name}_{ratio}.txt"
-    top = TOP.format(code=32, band=0, target="1.8e9", div3_level="{vdd}" if ratio == 3 else "0")
+    work, name, process, vdd, temp, passive, ratio, band, code = job
+    ip = "\n".join([f".include {CORE}"] + [f".include {ROOT / 'ip' / f}.spice" for f in
+                                           ("ilfd_bias", "ilfd_buf", "ilfd_analog")])
+    tag = f"{name}_{ratio}_{band}_{code}"
+    wave = work / f"{tag}.txt"
+    top = TOP.format(code=code, band=band, target="1.8e9", div3_level="{vdd}" if ratio == 3 else "0")
     deck = DECK.format(header=header(process, vdd, temp, passive), cells=CELLS, ip=ip, top=top, wave=wave)
-    path = work / f"{name}_{ratio}.sp"
+    path = work / f"{tag}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
     if done.returncode != 0 or not wave.exists():
@@ -76,30 +82,37 @@ def run(job):
     try:
         edges = rising_edges(time, waves["out_p"], vdd / 2)
     except ValueError:
-        print(f"freerun_corners: {name}, divide-by-{ratio}: no output", flush=True)
-        return name, ratio, float("nan")
-    late = edges[edges > 60e-9]
+        edges = np.array([])
+    late = edges[edges > 40e-9]
     if len(late) < 10:
-        print(f"freerun_corners: {name}, divide-by-{ratio}: output stops", flush=True)
-        return name, ratio, float("nan")
-    print(f"freerun_corners: {name}, divide-by-{ratio}: {(len(late) - 1) / (late[-1] - late[0]) / 1e6:.1f} MHz",
-          flush=True)
-    return name, ratio, (len(late) - 1) / (late[-1] - late[0])
+        print(f"freerun_corners: {tag}: no output", flush=True)
+        return (name, ratio, band, code), float("nan")
+    frequency = (len(late) - 1) / (late[-1] - late[0])
+    print(f"freerun_corners: {tag}: {frequency / 1e6:.1f} MHz", flush=True)
+    return (name, ratio, band, code), frequency
 
 
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 2
+    if not CORE.is_file():
+        raise SystemExit(f"freerun_corners: no extracted core at {CORE}; run make layout and signoff extract first")
     work = Path(tempfile.mkdtemp(prefix="freerun_"))
-    print(f"freerun_corners: code 32, LO present, injection off, work in {work}", flush=True)
-    todo = [(work, *corner, ratio) for corner in CORNERS for ratio in (2, 3)]
+    print(f"freerun_corners: extracted core, LO present, injection off, work in {work}", flush=True)
+    todo = [(work, *corner, ratio, band, code) for corner in CORNERS for ratio in (2, 3)
+            for band, code in ((0, 63), (0, 0), (1, 63), (1, 0))]
     with ThreadPoolExecutor(jobs) as pool:
-        results = {(name, ratio): f for name, ratio, f in pool.map(run, todo)}
-    print("| corner | divide-by-2, MHz | ratio to tt | divide-by-3, MHz | ratio to tt |")
-    print("|---|---|---|---|---|")
+        results = dict(pool.map(run, todo))
+
+    # check each ratio's band ends against its targets with 3% margin
+    print("| corner | ratio | band 0, code 0 to 63, MHz | band 1, code 0 to 63, MHz | top margin | bottom margin |")
+    print("|---|---|---|---|---|---|")
     for name, *_ in CORNERS:
-        f2, f3 = results[(name, 2)], results[(name, 3)]
-        t2, t3 = results[("tt", 2)], results[("tt", 3)]
-        print(f"| {name} | {f2 / 1e6:.1f} | {f2 / t2:.3f} | {f3 / 1e6:.1f} | {f3 / t3:.3f} |")
+        for ratio in (2, 3):
+            f = {key[2:]: value / 1e6 for key, value in results.items() if key[:2] == (name, ratio)}
+            top = f[(0, 63)] / (1900 / ratio) - 1
+            bottom = 1 - f[(1, 0)] / (1700 / ratio)
+            print(f"| {name} | {ratio} | {f[(0, 0)]:.1f} to {f[(0, 63)]:.1f} | {f[(1, 0)]:.1f} to {f[(1, 63)]:.1f} "
+                  f"| {100 * top:+.1f}% | {100 * bottom:+.1f}% |")
 
 
 if __name__ == "__main__":

@@ -77,7 +77,6 @@ cwh clk_half 0 10f
 DECK = """ILFD23 lock bench, LO target {target_ghz} GHz, divide-by-{ratio}
 .include {header}
 .include {netlist}
-.include {root}/ip/ilfd_core.spice
 .include {root}/ip/ilfd_analog.spice
 {top}
 .end

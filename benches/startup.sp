@@ -106,10 +106,12 @@ xtail_7 drain i_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * injector diode, source at 0.6 V
 vinj_source inj_s 0 0.6
 vinj_sense v_inj inj_d 0
-xinj inj_d inj_d inj_s 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinj inj_d inj_d inj_s 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* TAR gate and wire loads
-ctar v_tar 0 25f
+* wire loads
+* TAR replica as in ilfd_negm, source at the cs level
+vcs cs_level 0 0.8
+xrep v_tar v_tar cs_level 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_i_dac i_dac 0 10f
 cw_i_buf i_buf 0 10f
 cw_v_inj v_inj 0 10f

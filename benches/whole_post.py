@@ -13,20 +13,28 @@ RATIO = 2
 def main():
     path = os.path.join(os.environ["SIGNOFF_DIR"], "whole.txt")
     print(f"whole_post: reading {path}", file=sys.stderr)
-    time, waves = load_wrdata(path, ["lo_p", "out_p", "inj_en"])
+    time, waves = load_wrdata(path, ["lo_p", "out_p", "inj_en", "ready"])
 
     # find the injection start
     enable = rising_edges(time, waves["inj_en"], 0.9, min_edges=1)
     t_inj = enable[0]
 
-    # judge the output against the LO halved
+    # judge lock from the restore of the chosen code, which sets ready
+    # The second verify window runs at the neighbouring code, so the output
+    # leaves lock there and must lock again once the chosen code is back.
+    try:
+        t_ready = rising_edges(time, waves["ready"], 0.9, min_edges=1)[0]
+    except ValueError:
+        print("whole_post: ready never rose, lock is judged from injection", file=sys.stderr)
+        t_ready = t_inj
     lo_edges = rising_edges(time, waves["lo_p"], 0.0)
     out_edges = rising_edges(time, waves["out_p"], 0.9)
-    result = detect_lock(lo_edges, out_edges, RATIO, t_inj, t_end=time[-1])
-    print(f"whole_post: {len(out_edges)} output edges, injection at {t_inj * 1e9:.1f} ns", file=sys.stderr)
+    print(f"whole_post: {len(out_edges)} output edges, injection at {t_inj * 1e9:.1f} ns, "
+          f"ready at {t_ready * 1e9:.1f} ns", file=sys.stderr)
+    result = detect_lock(lo_edges, out_edges, RATIO, t_ready, t_end=time[-1])
     print(f"locked = {int(result.locked)}")
     if result.locked:
-        print(f"acquire_ns = {result.acquire_ns:.2f}")
+        print(f"relock_ns = {result.acquire_ns:.2f}")
 
 
 if __name__ == "__main__":

@@ -91,6 +91,10 @@ are otherwise unchanged.
 Bias
 ----
 
+Parallel runs of one bench
+   Two ``signoff sim`` runs of the same bench share one output folder, and
+   the second stops with an error. Give each its own ``--out``.
+
 Simulation time of the bias
    The first bias had a switch and a mirror for every 0.5 uA unit, about
    640 devices, and 100 ns of the analog top took 60 s of CPU. The fixed
@@ -156,14 +160,80 @@ Stopped oscillator read as a truncated waveform
 Adler fit on hand-over transients
    At some points the phase trace after hand-over is no Adler trajectory
    (the fitted offset exceeds the fitted lock range), so no 360-phase worst
-   case exists there. The lock bench then takes the measured acquisition,
-   and the row takes the larger of the two figures over all points.
+   case exists there. The first lock bench then took the measured
+   acquisition from one phase. The bench now fits from the end of the
+   hand-over transient and samples LO phases where the fit still fails
+   (CPU time, below).
 
 Initial conditions on the wrong nodes
    The ``.ic`` lines of the lock and corner benches named the tank nodes
    inside ilfd_core, which ngspice ignored with a warning, and the tank
    started from its own asymmetry. The lines were removed, which leaves the
    decks' results unchanged.
+
+Corners and the drawn core
+--------------------------
+
+TAR out of the DC path
+   The TAR carried the pair's tail current, so its drop set the tail's
+   headroom and its gate had to be an I R product from ground, which fell
+   to 0.87 V at ss_cold and stopped divide-by-3. Of the plan's two
+   arrangements the TAR and a 1 pF MIM now sit in series from cs to vss,
+   and the tail mirror is on cs. The TAR carries no DC, so its resistance
+   depends on V_GS alone, and a diode replica from v_tar to cs, fed 5 uA
+   by the bias, sets that V_GS. With the series arrangement divide-by-3
+   oscillates at every corner and crossing (``make corners``). At ss_cold
+   the replica needs 0.875 V, so v_tar reaches 1.675 V of the 1.71 V
+   supply and its PMOS source leaves saturation (``signoff sim
+   signoff/ilfd.toml startup --corner ss_cold``). The TAR is then nearly
+   fully on there. R_TAR per corner is not printed yet.
+
+Band capacitance
+   The first band capacitance (about 120 fF on each inner node, plus 170 fF
+   more in divide-by-3) lowered f by only 1.22 and 1.31, because even
+   depleted the switched MOS capacitors add load. The band parts were
+   enlarged and the fixed C_x part removed, which gave 1.38 to 1.5 in both
+   ratios on the extracted core.
+
+Frequency plan on the extracted core
+   The drawn core carries about 35 to 40 fF of wiring on outp, outn, xp
+   and xn, and 132 fF on cs. At tt band 0 code 63 fell from 1506 MHz on
+   the schematic to 1145 MHz extracted in divide-by-2, and ss_hot reached
+   only 853 MHz against the 978 MHz that 1.90 GHz needs with 3% margin.
+   The tank's own MOS capacitors were removed, which gave 1333 MHz at tt
+   and 990 MHz at ss_hot. A gyrator tail of four times i_dac instead of
+   three raised f further but compressed the code range to 1.53:1, so it
+   was not kept. Figures from throw-away decks of the analog top with the
+   extracted core, 70 ns free-running.
+
+DAC unit geometry
+   A single wide I0 device does not track the units: at L = 2 a W = 4
+   device carried a third of four W = 1 devices at the DAC's low current
+   density, and a four-finger device (nf = 4) stops ngspice with a BSIM4
+   parameter error in the kit's models. I0 is therefore 84 separate unit
+   devices. That raised the CPU time of 100 ns of the analog top by 25%
+   (31.6 to 39.6 CPU-s for two runs at tt). The units are steered between
+   i_dac and a dump diode, so a code change forms or removes no channel:
+   the ``dac_step`` bench shows the MSB step settling to 0.1% in 1.0 ns at
+   tt and 2.6 ns at ss_cold, and i_neg moving by 0.06%.
+
+Bias settling with the larger DAC
+   The 84-unit I0 adds gate area on pgate. The startup bench now measures
+   398 ns at tt, 449 ns at ss_cold and 432 ns at ss_hot, inside the 24
+   reference cycles (480 ns at 50 MHz) that the search waits, with 31 ns to
+   spare at ss_cold.
+
+Injection on the extracted core
+   With the drawn core, divide-by-2 at tt locked only at -2% of 1.80 GHz
+   and divide-by-3 at none of its points (lock2 and lock3 at tt, 1.80 GHz
+   only). The injector gates carry 35 fF of wiring against a 40 fF
+   coupling MIM, which halved the LO at the gate. The coupling MIMs are
+   now 128 fF, after which every 1.80 GHz point locked at tt in both
+   ratios, but in 70 to 124 ns, about the same at every offset. The cause
+   is the reservoir on v_inj: two 128 fF gates take about a fifth of its
+   charge at hand-over, and the 5 uA line took some 80 ns to refill it.
+   The line is now 20 uA, with a replica four injectors wide so that v_inj
+   keeps its level.
 
 Logic
 -----

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it.
 They worked cases by hand and ran no simulation. A second reading of the
-plan added cases 16 to 20. The table keeps each finding with its severity,
-the fix and the test or run that covers it. A run named "stage 2" or
+plan added cases S1 to S5. Findings 16 to 27 came from simulating the
+typical build over corners and from one more reading of the revised plan,
+and have a table of their own below. Each row keeps the finding with its
+severity, the fix and the test or run that covers it. A run named
 "stage 3" does not exist yet, and its row in ``signoff/pending`` says so.
 
 .. list-table::
@@ -109,35 +111,130 @@ the fix and the test or run that covers it. A run named "stage 2" or
      - The dummy is sized for the frequency at hand-over, not only for the
        current.
      - ``make core`` (hand-over shift).
-   * - 16
+   * - S1
      - The lock, acquisition and power rows can pass on the schematic while
        the drawn core is never judged.
      - serious
-     - A configuration of kind analog for ilfd_core once it is drawn.
-     - Stage 2. The layout and its configuration are pending.
-   * - 17
+     - ilfd_core is drawn by ``layout/ilfd_core.py`` and has its own
+       configuration of kind analog. The lock, power and duty benches
+       simulate its extracted netlist.
+     - ``signoff run signoff/ilfd_core.toml`` (DRC, LVS, extraction, the
+       core_swing row and the planted layout fault).
+   * - S2
      - Three starting phases cannot show the worst acquisition.
      - serious
      - The lock detector fits Adler's equation to each record and reports
        the worst of 360 starting phases.
      - ``tests/test_lockdet.py`` (47 ns and 56 ns cases of the budget).
-   * - 18
+   * - S3
      - The bias starts on a supply ramp in the bench but from osc_en in use.
      - moderate
      - The startup bench also toggles osc_en twice with vdd steady. The
        settling time measured up to 338 ns at the ss corners, so the settle
        wait is 24 reference cycles (480 ns at 50 MHz).
      - ``startup`` bench at every corner, ``startup_cut`` fault.
-   * - 19
+   * - S4
      - A 6-bit range cannot cover the passive crossings with steps below
        1.65%.
      - serious
-     - Still open. The frequency now goes nearly as i_dac, so a 1.75:1
-       range needs I0 of 84 units and the first step is about 1.4%.
-     - The crossings run, stage 2 (pending).
-   * - 20
+     - The band bit (finding 16 below) adds 1.38 to 1.5 of reach, so the
+       DAC keeps its 1.735:1 range and 1.17% largest step.
+     - ``make corners`` prints both bands' ends at every corner and
+       crossing. The trim bench of stage 3 is pending.
+   * - S5
      - A long verify window reads a locked divider as an error when the
        reference is 40 ppm off.
      - moderate
      - The verify accepts 2 + (target >> 13) counts.
      - Logic bench case with a reference 100 ppm slow at W = 2048.
+
+Findings from simulation and the revised plan
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 16
+     - The code range cannot cover the spread of 0.85 to 1.32 at code 32.
+     - serious
+     - A band bit switches a MOS capacitance on xp/xn (one part in both
+       ratios, one more in divide-by-3). The search picks the band from the
+       floor count at code 0.
+     - ``make corners`` (both bands' ends at every corner and crossing),
+       lock2 and lock3 at every corner, the logic bench's band cases.
+   * - 17
+     - v_tar, an I R product, falls to 0.87 V at ss_cold and divide-by-3
+       stops.
+     - serious
+     - The TAR and a MIM sit in series from cs to vss and carry no DC. A
+       diode replica from v_tar to cs, fed 5 uA, sets the TAR's V_GS.
+     - ``make corners``: divide-by-3 oscillates at every corner and
+       crossing. lock3 at ss_cold.
+   * - 18
+     - Divide-by-3 trims but does not lock at ff, 1.71 V, 105 C.
+     - serious
+     - Not reproduced yet on the new core. The lock bench was not run at the
+       crossings (``signoff/pending``).
+     - ``make corners`` shows the crossing oscillating in both bands. Lock
+       at the crossings is pending.
+   * - 19
+     - The hand-over shift of -2.78% eats the divide-by-3 lock range.
+     - serious
+     - Not closed. On the extracted core the gate node carries 35 fF of
+       wiring, so the coupling MIM grew to 128 fF, and the injector bias to
+       20 uA to refill the reservoir after hand-over.
+     - lock2 and lock3 at tt (``doc/design_notes.rst``, Hand-over on the
+       extracted core). The shift per corner is not printed yet.
+   * - 20
+     - The acquisition figure falls back to one phase.
+     - serious
+     - The Adler fit starts from the end of the hand-over transient. Where it
+       fails, eight LO phases with bisection, up to a run cap. A point left
+       without a worst case leaves acquire_ns unprinted.
+     - lock2 and lock3 (adler_fits, phase_sampled, unresolved),
+       ``tests/test_lock_phases.py``.
+   * - 21
+     - I0 and the DAC units differ in length.
+     - moderate
+     - I0 is 84 copies of the bits' unit (W = 1, L = 4).
+     - ``dac`` bench: range 1.735 at tt and 1.736 at ss_cold.
+   * - 22
+     - CI takes 42 to 45 minutes and would not land on 2 cores.
+     - serious
+     - A bracketing search, shorter records, a 30 ps lock step.
+     - The README's CPU table from the final CI run.
+   * - 23
+     - A DC-biased dummy cannot hold the shift to 0.5% over temperature.
+     - serious
+     - Not closed (finding 19).
+     - lock2 and lock3 at every corner.
+   * - 24
+     - Four LO phases under-report the worst acquisition.
+     - serious
+     - Eight phases, bisecting both gaps beside the slowest to 1 degree.
+     - ``tests/test_lock_phases.py`` (synthetic Adler trace).
+   * - 25
+     - The CPU budget does not close as first allocated.
+     - serious
+     - 100 ns of the top measured first (15 s at tt, 20 s with the 84-unit
+       I0, about 40 s with the extracted core on a loaded machine), then the
+       levers of finding 22.
+     - The README's CPU table.
+   * - 26
+     - A code change kicks the shared gate line.
+     - moderate
+     - The units always conduct and are steered between i_dac and a dump
+       diode.
+     - ``dac_step`` bench: the MSB settles to 0.1% in 1.0 ns (tt) and
+       2.6 ns (ss_cold), i_neg moves by 0.06%.
+   * - 27
+     - ready is set without lock at W = 256.
+     - moderate
+     - A second verify window at the neighbouring code.
+     - Logic bench: dead-injection cases and sweeps end in error.

@@ -241,8 +241,8 @@ xmp_neg i_neg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=
 xmn_neg_0 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the negm tail's mirror unit
 xmn_neg_1 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* injector bias, 5 uA
-xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds to 1.3 V at 1.71 V
+* injector bias, 20 uA
+xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 uA refills the reservoir after hand-over in about 20 ns
 
 * TAR replica current, 5 uA into the replica diode in ilfd_negm
 xmp_tar v_tar pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -42,9 +42,8 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=7.4
 xrxp vdd xp vss sky130_fd_pr__res_high_po w=0.69 l=11 $ 6 kohm, keeps G2 inputs near 1.4 V
 xrxn vdd xn vss sky130_fd_pr__res_high_po w=0.69 l=11
 
-* tank capacitance, inverted nfet gates
-xcop vss outp vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 60 fF, tracks tox against the resistor
-xcon vss outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The tank capacitance is the devices' own and the drawn wiring's. The
+* extracted core carries about 40 fF on each of outp, outn, xp and xn.
 
 * C_x raised for divide-by-3: channel at vss inverts, at vdd depletes
 xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 170 fF inverted
@@ -53,7 +52,7 @@ xchp chan div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xchn chan div3_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band capacitance on C_x, lowers f by about 1.37 in either ratio
-xcbp chb xp chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ band part for both ratios
+xcbp chb xp chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ band part for both ratios, k near 1.38 drawn
 xcbn chb xn chb vss sky130_fd_pr__nfet_01v8 w=6 l=2.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc3p ch3 xp ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=3.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ extra band part in divide-by-3, where C_x is larger
 xc3n ch3 xn ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=3.2 ad=1.74 as=1.74 pd=12.58 ps=12.58

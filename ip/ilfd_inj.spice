@@ -3,11 +3,11 @@
 .subckt ilfd_inj inj_p inj_n outp outn cs v_inj div3_q inj_en vdd vss
 
 * gate bias replica, one V_GS above cs
-xrep v_inj v_inj cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as an injector, 5 uA from ilfd_bias
+xrep v_inj v_inj cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four injectors wide at 20 uA, the density of the 5 uA first sized
 
 * The reservoir recharges the coupling MIM at hand-over, which the 5 uA of
 * v_inj alone would take about 40 ns to do.
-xcres v_inj cs sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 4% droop at hand-over
+xcres v_inj cs sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, the two 128 fF gates take about a fifth of its charge at hand-over
 
 * side enables: p in both ratios, n in divide-by-3 only
 xienpp en_pb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,8 +24,8 @@ xndmnna dm_nb en_pb ndmn_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xndmnnb ndmn_s div3_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LO coupling
-xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, over 10 x the gate
-xccn inj_n gn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF, four times the drawn gate node, so the gate keeps 3/4 of the LO
+xccn inj_n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xrbp bp gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 1 ns to recharge the gate at hand-over
 xrbn bn gn vss sky130_fd_pr__res_high_po w=0.35 l=20
 

@@ -681,7 +681,7 @@ def build_core(layout, devices, ports):
         Row("inner loads", [Resistor(d["xgyr/xrxp"]), Resistor(d["xgyr/xrxn"])]),
     ]
     # mirror the tank capacitance about the centre, p side on the left
-    tank_p = ["xgyr/xc3p", "xgyr/xcbp", "xgyr/xcsp", "xgyr/xcop"]
+    tank_p = [name for name in ("xgyr/xc3p", "xgyr/xcbp", "xgyr/xcsp", "xgyr/xcop") if name in d]
     tank = singles(d, tank_p + [name[:-1] + "n" for name in reversed(tank_p)], NFET)
     g1 = with_dummies(chain(abba(split(d["xgyr/xg1p"], 2, 2), split(d["xgyr/xg1n"], 2, 2))))
     g2 = with_dummies(chain(abba(split(d["xgyr/xg2p"], 2, 2), split(d["xgyr/xg2n"], 2, 2))))

@@ -1,6 +1,6 @@
 # ILFD23
 
-ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC trims the free-running frequency, and a search in SystemVerilog finds the code at each enable with injection off.
+ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC and a band bit trim the free-running frequency, and a search in SystemVerilog finds band and code at each enable with injection off.
 
 The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus Injection-Locked Frequency Divider with Large Locking Range" (Microwave and Optical Technology Letters, 2013), Sections 2 and 3.
 
@@ -15,17 +15,17 @@ The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus I
       | cs         |      | toggle FF  |--> clk_half --> ilfd_trim
  +----v------------+-+   ++-----------++
  | ilfd_negm         |   | ilfd_gyrator |
- | lvt pair, TAR,    |<->| G1, G2,      |
- | tail on i_neg     |   | switched C_x |
+ | lvt pair, TAR,    |<->| G1, G2, C_x  |
+ | tail on i_neg     |   | div3, band   |
  +----^--------------+   +------^-------+
       | div3_q, v_tar, i_neg    | i_dac
  +----+-------------------------+---------+   +--------------------------+
  | ilfd_bias: constant-gm, start-up,      |<--| ilfd_trim (SystemVerilog)|
- |   6-bit DAC, i_neg, v_tar, v_inj, i_buf|   | code, osc_en, inj_en     |
+ |   6-bit DAC, i_neg, v_tar, v_inj, i_buf|   | band, code, osc_en,inj_en|
  +----------------------------------------+   +--------------------------+
 ```
 
-ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, the part that will be drawn.
+ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/ilfd_core.py` and simulated as extracted in every lock, power, duty and whole-divider bench.
 
 ## Results
 
@@ -80,24 +80,27 @@ CPU time of the benches in that run:
 | div3 | in | 0 divides by 2, 1 by 3, a change restarts the search |
 | target[17:0] | in | round(f_in / (2 N) * W / f_ref) |
 | win[1:0] | in | window W = 4, 32, 256 or 2048 reference cycles |
+| band | out | 1 when the band capacitance is switched in, which lowers the free-running frequency by 1.38 to 1.5 |
 | code[5:0] | out | trim code in use |
-| ready | out | search done, injection on, verify window within 2 + (target >> 13) counts |
-| error | out | search done but the verify window missed the target |
+| ready | out | search done, injection on, and both verify windows (chosen code and its neighbour) within 2 + (target >> 13) counts |
+| error | out | search done but a verify window missed the target: target out of range, stalled oscillator or no lock |
 
 ## Trim procedure
 
-Set div3, win and target for the channel, then raise en. The logic waits 24 reference cycles for the bias, counts one window at code 0, and searches the code MSB first with injection off. It keeps the nearer of the code and the code + 1, turns injection on, and counts a verify window. ready is asserted when that count lies within 2 + (target >> 13) of the target, which allows about 100 ppm between reference and LO. Use W = 256 or more in operation, because a window of 4 cannot tell lock from a trimmed free-running oscillator.
+Set div3, win and target for the channel, then raise en. The logic starts the oscillator in band 0 at code 0, waits 24 reference cycles for the bias and counts a floor window. If the floor count exceeds the target, the target lies below band 0. band is then set, and after 8 cycles the floor is counted again in band 1. The code is searched MSB first within that band with injection off, waiting 2 cycles after each code change. A trial that counts less than the floor or the last kept count is treated as too fast, because a toggle flip-flop that misses edges reads slow. The nearer of the code and code + 1 is kept. Injection is then turned on. After 8 cycles a verify window is counted at the chosen code, and after 8 more a second one at its neighbour (code + 1, or 62 at code 63). The chosen code is then restored. ready is asserted when both windows count within 2 + (target >> 13) of the target. A divider that has not locked moves by a code step (about 1.2%) between them and asserts error. Use W = 256 or more, because at W = 4 a code step is under one count. A search takes 2648 reference cycles at W = 256 (53 us at 50 MHz).
 
 ## Using it
 
-The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, make, g++ and patch. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, make, g++ and patch. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make whole` | builds the d_cosim model and runs the whole divider at typical, printing lock, code and acquisition time |
-| `make test` | builds, runs the unit tests and signs off every configuration in `signoff/`, printing `signoff/pending` first |
+| `make test` | builds, draws the core, runs the unit tests and signs off every configuration in `signoff/`, printing `signoff/pending` first |
+| `make layout` | draws ilfd_core into `build/layout/ilfd_core.gds` |
 | `make core` | core and buffer at typical with ideal bias lines: trims to 900 MHz and sweeps the LO (`make core RATIO=3` for divide-by-3) |
-| `make blocks` | the block benches (start-up, DAC, buffer, toggle flip-flop) at every corner |
+| `make blocks` | the block benches (start-up, DAC, DAC step, buffer, toggle flip-flop) at every corner |
+| `make corners` | both bands' ends of the extracted core, in both ratios, at every corner and crossing |
 | `make logic` | the search logic's Icarus benches |
 
 `.ci/run` installs what it uses and calls `make test`.
@@ -106,10 +109,11 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 
 | folder | holds |
 |---|---|
-| ip/ | one SPICE subcircuit a block, and `make_bias.py`, which writes `ilfd_bias.spice` |
+| ip/ | one hand-written SPICE subcircuit a block |
+| layout/ | the klayout.db script that draws ilfd_core, and its picture |
 | rtl/ | `ilfd_trim.sv`, its d_cosim wrapper and the Verilator build |
 | benches/ | ngspice decks and bench scripts |
-| ilfd/ | lock detector and waveform reader |
-| signoff/ | locked limits, configuration, pending list |
+| ilfd/ | lock detector, waveform reader, trim search and ngspice session of the lock benches |
+| signoff/ | locked limits, the divider's configuration (`ilfd.toml`), the drawn core's (`ilfd_core.toml`), pending list |
 | tests/ | pytest, planted faults |
 | doc/ | design review and design notes |
