@@ -235,6 +235,43 @@ Injection on the extracted core
    The line is now 20 uA, with a replica four injectors wide so that v_inj
    keeps its level.
 
+Band ends over corners and crossings
+   ``make corners`` on the final core (extracted, LO present, injection
+   off, 70 ns free-running) gave, in MHz:
+
+   ==================== ===== ================== ================== ========== ==========
+   corner               ratio band 0, code 0-63  band 1, code 0-63  top        bottom
+   ==================== ===== ================== ================== ========== ==========
+   tt                   2     830 to 1384        596 to 991         +45.7%     +29.9%
+   tt                   3     470 to 825         344 to 598         +30.3%     +39.4%
+   ss_cold              2     827 to none        590 to 963         see below  +30.6%
+   ss_cold              3     478 to 811         347 to 588         +28.1%     +38.7%
+   ss_hot               2     642 to 1040        462 to 746         +9.5%      +45.7%
+   ss_hot               3     373 to 623         none to 451        -1.6%      see below
+   ff_cold              2     1091 to 1827       775 to 1303        +92.3%     +8.8%
+   ff_cold              3     610 to 1085        443 to 785         +71.4%     +21.9%
+   ss, low passives     2     777 to 1197        572 to 858         +26.0%     +32.7%
+   ss, 105 C, 1.71 V    3     471 to 744         341 to 528         +17.5%     +39.9%
+   ss, low passives     2     983 to none        710 to 1155        see below  +16.5%
+   ss, -40 C, 1.71 V    3     568 to 967         416 to 701         +52.7%     +26.7%
+   ff, high passives    2     920 to 1525        644 to 1073        +60.5%     +24.3%
+   ff, -40 C, 1.89 V    3     511 to 898         369 to 645         +41.7%     +34.8%
+   ff, low passives     2     854 to 1348        620 to 970         +41.9%     +27.1%
+   ff, 105 C, 1.71 V    3     469 to 804         335 to 571         +27.0%     +40.9%
+   ==================== ===== ================== ================== ========== ==========
+
+   The top margin is band 0 at code 63 over f_in / N at 1.90 GHz, the
+   bottom margin band 1 at code 0 under f_in / N at 1.70 GHz, and each
+   needs 3%. Divide-by-3 at ss_hot misses 1.90 GHz by 1.6%, which the
+   lock bench confirms (6 of 9 points). Where the table says none, the
+   buffer's output did not toggle: band 0 at code 63 in divide-by-2 at
+   -40 C with ss transistors (about 1.4 GHz and above), and band 1 at
+   code 0 in divide-by-3 at ss_hot, where the oscillator does not start
+   at the lowest current with the largest C_x. Neither point lies on a
+   target's search path, but the first is one that the search can visit
+   for a target above band 0's floor, where the logic's floor and
+   monotonic checks treat a slow count as too fast.
+
 Logic
 -----
 
@@ -398,3 +435,13 @@ CPU time
    in lock3 without a worst case. Measuring all of them would add about
    1,800 CPU-s a corner in lock2 and 3,000 to 4,700 CPU-s in lock3,
    depending on how soon the bisection agrees.
+
+   The first full sign-off run on the drawn core (``.ci/run`` on a clean
+   clone of commit 307bc39) took 774 to 1,020 CPU-s a corner in lock2 and
+   1,064 to 1,283 CPU-s in lock3 with 14 and 10 LO phase runs, and still
+   left points without a worst case at seven of the eight corners. The
+   target that spent the phase runs cost 465 to 714 CPU-s against 146 to
+   295 CPU-s for the others. The cap is now 4 LO phase runs a bench, so
+   that the run fits its budget, and the acquisition rows stay pending
+   until the hand-over transient is mended. The duty bench took 155 to
+   197 CPU-s a sample.

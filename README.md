@@ -29,43 +29,43 @@ ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/i
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/ilfd.toml`, as `.ci/run` ran it on a clean clone of commit 5f8aa37 with an empty HOME (2731 s on 8 cores, SIGNOFF OPEN). Every figure is from the schematic. The rows that are missed or not measured are listed with their reasons in `signoff/pending`.
+The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 307bc39 with an empty HOME (48 minutes on 8 cores). The lock, duty, power and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The rows that are missed or not measured are listed with their reasons in `signoff/pending`. That run ended SIGNOFF FAIL only because the pending list still held the duty row, which it met; the list has been corrected since. The drawn core's own configuration, `signoff run signoff/ilfd_core.toml`, ended SIGNOFF PASS in the working tree (DRC clean in KLayout and Magic, LVS matched, core_swing met at tt, ss_cold and ff_cold, the layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Divide-by-2 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side, 300 mV peak per side | at least 9 | 3 | points | ss_hot | 3 | 9 | missed on the schematic |
-| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 0 | points | ss_cold | 0 | 9 | missed on the schematic |
-| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 0 | points | ss_cold | 0 | 9 | missed on the schematic (stretch) |
+| Divide-by-2 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side, 300 mV peak per side | at least 9 | 7 | points | ss_cold | 7 | 9 | missed on the schematic |
+| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 3 | points | ss_cold | 3 | 9 | missed on the schematic |
+| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 3 | points | ss_cold | 3 | 9 | missed on the schematic (stretch) |
 | Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 |  | % |  |  |  | not measured |
 | Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 |  | % |  |  |  | not measured |
-| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 |  | % |  |  |  | not measured |
-| Divide-by-2 lock acquired after injection is enabled | at most 80 | 45.08 | ns | ss_cold | 31.4 | 45.08 | met on the schematic |
+| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 51.937 | % | tt sample 12 | 48.749 | 51.937 | met on the schematic |
+| Divide-by-2 lock acquired after injection is enabled | at most 80 |  | ns |  |  |  | not measured |
 | Divide-by-3 lock acquired after injection is enabled | at most 80 |  | ns |  |  |  | not measured |
 | Constant-gm bias starts up after a slow supply ramp, at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole divider with its search logic in d_cosim: search converges and the output locks, divide-by-2 at 1.80 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Supply power, locked, at typical | at most 3.6 | 1.6981 | mW | tt | 1.6981 | 1.6981 | met on the schematic |
-| Supply power, locked, at typical | at most 2.5 | 1.6981 | mW | tt | 1.6981 | 1.6981 | met on the schematic (stretch) |
+| Supply power, locked, at typical | at most 3.6 | 1.5477 | mW | tt | 1.5477 | 1.5477 | met on the schematic |
+| Supply power, locked, at typical | at most 2.5 | 1.5477 | mW | tt | 1.5477 | 1.5477 | met on the schematic (stretch) |
 | Model's divide-by-2 lock width against transistors | at most 20 |  | % |  |  |  | not measured |
 | Self-checking bench of the search logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs with an unknown value after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Core area, blocks 1 to 3, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Core area, blocks 1 to 3, drawn | no limit | 2966.6 | um2 | the bounding box of ilfd_core | 2966.6 | 2966.6 | measured (stretch) |
 
-In that run the whole divider (`whole` bench) searched to code 44, set ready, and locked 24.2 ns after injection, with 1.70 mW from the supply.
+In that run the whole divider (`whole` bench) chose band 0 and code 6, set ready after both verify windows, and was locked after the chosen code was restored, with 1.56 mW from the supply. The lock benches chose band 0 at every target of every corner (codes 3 to 14 in divide-by-2 and 16 to 63 in divide-by-3 at ss_cold and ss_hot).
 
-CPU time of the benches in that run:
+CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 
 | bench | runs | CPU time |
 |---|---|---|
-| startup | 4 corners | 53 s |
-| whole | tt | 622 s |
-| lock2 | 4 corners | 4410 s |
-| lock3 | 4 corners | 5947 s |
-| power | tt | 354 s |
-| duty | 20 samples at tt | 7641 s |
-| logic | once | 6 s |
+| lock2 | 4 corners, 14 LO phase runs a corner | 3,586 s (774 to 1,020 a corner) |
+| lock3 | 4 corners, 10 LO phase runs a corner | 4,520 s (1,064 to 1,283 a corner) |
+| duty | 20 samples at tt | 3,895 s (155 to 197 a sample) |
+| power | tt | 185 s |
+| whole | tt, 2.75 us at a 20 ps step | about 1,400 s (the ngspice process ran for about 24 minutes on one core; the deck prints no CPU figure) |
+
+The whole `.ci/run` used 13,717 CPU-s (user time) and 48 minutes, against the budget of 12,000 CPU-s and 30 minutes. The LO phase runs are now capped at 4 a bench and the whole run steps at 30 ps, which removes about 3,000 CPU-s. The next full run's times were not yet measured when this table was written.
 
 ## Macro ports
 
