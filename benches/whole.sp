@@ -59,7 +59,7 @@ xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 save lo_p out_p inj_en vdd ready_a error_a band_a code0_a code1_a code2_a code3_a code4_a code5_a vdd#branch
-tran 30p 2.75u 0 30p
+tran 20p 2.75u 0 20p
 
 * record the waveforms for the lock detector
 wrdata whole.txt lo_p out_p inj_en ready_a

@@ -65,7 +65,7 @@ CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 | power | tt | 185 s |
 | whole | tt, 2.75 us at a 20 ps step | about 1,400 s (the ngspice process ran for about 24 minutes on one core; the deck prints no CPU figure) |
 
-The whole `.ci/run` used 13,717 CPU-s (user time) and 48 minutes, against the budget of 12,000 CPU-s and 30 minutes. The LO phase runs are now capped at 4 a bench and the whole run steps at 30 ps, which removes about 3,000 CPU-s. The next full run's times were not yet measured when this table was written.
+The whole `.ci/run` used 13,717 CPU-s (user time) and 48 minutes, against the budget of 12,000 CPU-s and 30 minutes. The LO phase runs are now capped at 4 a bench, which removes about 2,600 CPU-s. The next full run's times were not yet measured when this table was written.
 
 ## Macro ports
 
