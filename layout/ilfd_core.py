@@ -146,10 +146,10 @@ class Finger:
         self.width = width
 
 
-def unit_fingers(device, count, source_left=True):
+def unit_fingers(device, count, source_left=True, width=None):
     """A device as count fingers that alternate drain and source, starting with the source."""
     drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
-    width = device.w / count
+    width = device.w / count if width is None else width
     fingers = []
     left = source if source_left else drain
     for _ in range(count):
@@ -601,17 +601,7 @@ def switch_islands(devices, groups, model, placed):
 def split(device, units, fingers, source_left=True):
     """One device as several units of a few fingers each, for interleaving."""
     width = device.w / (units * fingers)
-    drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
-    parts = []
-    for _ in range(units):
-        part = []
-        left = source if source_left else drain
-        for _ in range(fingers):
-            right = drain if left == source else source
-            part.append(Finger(device, gate, left, right, device.l, width))
-            left = right
-        parts.append(part)
-    return parts
+    return [unit_fingers(device, fingers, source_left, width) for _ in range(units)]
 
 
 def abba(a_parts, b_parts):
