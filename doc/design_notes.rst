@@ -218,10 +218,14 @@ DAC unit geometry
    tt and 2.6 ns at ss_cold, and i_neg moving by 0.06%.
 
 Bias settling with the larger DAC
-   The 84-unit I0 adds gate area on pgate. The startup bench now measures
-   398 ns at tt, 449 ns at ss_cold and 432 ns at ss_hot, inside the 24
-   reference cycles (480 ns at 50 MHz) that the search waits, with 31 ns to
-   spare at ss_cold.
+   The 84-unit I0 and the 20 uA injector line add gate area on pgate. In
+   the first full run on the drawn core (``.ci/run`` on commit 307bc39) the
+   startup bench measured 423 ns at tt, 476 ns at ss_cold, 457 ns at ss_hot
+   and 369 ns at ff_cold, inside the 24 reference cycles (480 ns at 50 MHz)
+   that the search waits, with only 4 ns to spare at ss_cold. Before the
+   injector line was raised the same bench gave 398 and 449 ns at tt and
+   ss_cold. The wait or the pgate line's slew must be given more margin
+   before the next change that loads pgate.
 
 Injection on the extracted core
    With the drawn core, divide-by-2 at tt locked only at -2% of 1.80 GHz
