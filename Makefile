@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners clean layout
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners clean layout layout-png
 
 all: cosim
 
@@ -74,3 +74,7 @@ corners: layout
 # Core layout, drawn from the schematic
 layout:
 	$${PYTHON_EXE:-$(PYTHON)} layout/ilfd_core.py build/layout/ilfd_core.gds
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py build/layout/ilfd_core.gds doc/ilfd_core_layout.png
