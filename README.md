@@ -29,7 +29,7 @@ ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/i
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 307bc39 with an empty HOME (48 minutes on 8 cores). The lock, duty, power and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The rows that are missed or not measured are listed with their reasons in `signoff/pending`. That run ended SIGNOFF FAIL only because the pending list still held the duty row, which it met; the list has been corrected since. The drawn core's own configuration, `signoff run signoff/ilfd_core.toml`, ended SIGNOFF PASS in the working tree (DRC clean in KLayout and Magic, LVS matched, core_swing met at tt, ss_cold and ff_cold, the layout fault caught).
+The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 68edb37 with an empty HOME (exit 0, SIGNOFF OPEN, 2141 s on 8 cores). The lock, duty, power and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The rows that are missed or not measured are listed with their reasons in `signoff/pending`. In the same run the drawn core's own configuration, `signoff/ilfd_core.toml`, ended SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, core_swing met at tt, ss_cold and ff_cold, and the planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,19 +53,19 @@ The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Core area, blocks 1 to 3, drawn | no limit | 2966.6 | um2 | the bounding box of ilfd_core | 2966.6 | 2966.6 | measured (stretch) |
 
-In that run the whole divider (`whole` bench) chose band 0 and code 6, set ready after both verify windows, and was locked after the chosen code was restored, with 1.56 mW from the supply. The lock benches chose band 0 at every target of every corner (codes 3 to 14 in divide-by-2 and 16 to 63 in divide-by-3 at ss_cold and ss_hot).
+In that run the whole divider (`whole` bench) chose band 0 and code 6, set ready after both verify windows, and was locked after the chosen code was restored, with 1.56 mW from the supply. The lock benches chose band 0 at every target of every corner.
 
 CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 
 | bench | runs | CPU time |
 |---|---|---|
-| lock2 | 4 corners, 14 LO phase runs a corner | 3,586 s (774 to 1,020 a corner) |
-| lock3 | 4 corners, 10 LO phase runs a corner | 4,520 s (1,064 to 1,283 a corner) |
-| duty | 20 samples at tt | 3,895 s (155 to 197 a sample) |
-| power | tt | 185 s |
-| whole | tt, 2.75 us at a 20 ps step | about 1,400 s (the ngspice process ran for about 24 minutes on one core; the deck prints no CPU figure) |
+| lock2 | 4 corners, 4 LO phase runs a corner | 1,912 s (424 to 578 a corner) |
+| lock3 | 4 corners, 4 LO phase runs a corner | 2,830 s (655 to 808 a corner) |
+| duty | 20 samples at tt | 3,402 s (146 to 186 a sample) |
+| power | tt | 167 s |
+| whole, startup, logic, faults, builds and unit tests | | about 1,300 s together (the decks print no CPU figure; this is the run's total less the figures above) |
 
-The whole `.ci/run` used 13,717 CPU-s (user time) and 48 minutes, against the budget of 12,000 CPU-s and 30 minutes. The LO phase runs are now capped at 4 a bench, which removes about 2,600 CPU-s. The next full run's times were not yet measured when this table was written.
+The whole `.ci/run` used 9,653 CPU-s (user and system) and 35.7 minutes. That is inside the budget of 12,000 CPU-s, but over the 30-minute aim, because the whole-divider run (2.75 us of the top on one core, about 20 minutes) starts after the lock and duty benches. The first full run on the drawn core, with 14 and 10 LO phase runs, took 13,717 CPU-s and 48 minutes.
 
 ## Macro ports
 
