@@ -22,11 +22,13 @@ def main():
     # judge lock from the restore of the chosen code, which sets ready
     # The second verify window runs at the neighbouring code, so the output
     # leaves lock there and must lock again once the chosen code is back.
+    # A search that never sets ready has not converged, whatever the output does.
     try:
         t_ready = rising_edges(time, waves["ready"], 0.9, min_edges=1)[0]
     except ValueError:
-        print("whole_post: ready never rose, lock is judged from injection", file=sys.stderr)
-        t_ready = t_inj
+        print("whole_post: ready never rose, so the search did not converge", file=sys.stderr)
+        print("locked = 0")
+        return
     lo_edges = rising_edges(time, waves["lo_p"], 0.0)
     out_edges = rising_edges(time, waves["out_p"], 0.9)
     print(f"whole_post: {len(out_edges)} output edges, injection at {t_inj * 1e9:.1f} ns, "
