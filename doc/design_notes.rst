@@ -165,6 +165,15 @@ Adler fit on hand-over transients
    hand-over transient and samples LO phases where the fit still fails
    (CPU time, below).
 
+Whole run judged across the second verify window
+   The search now verifies at the chosen code and then at its neighbour,
+   so the whole run's output leaves lock during the second window. The
+   first 2.3 us record ended inside that window (a run of the new
+   logic on the older core: code 62, ready 0, locked 1). The record is
+   now 2.75 us, lock is judged from the rise of ready, when the chosen
+   code is restored, and a run in which ready never rises counts as not
+   locked.
+
 Initial conditions on the wrong nodes
    The ``.ic`` lines of the lock and corner benches named the tank nodes
    inside ilfd_core, which ngspice ignored with a warning, and the tank
