@@ -69,7 +69,7 @@ clean:
 # Band ends of the extracted core over the corners and the crossings
 corners: layout
 	signoff extract signoff/ilfd_core.toml ilfd_core
-	$(PYTHON) benches/freerun_corners.py $(JOBS)
+	$(PYTHON) benches/corners.py $(JOBS) --lock
 
 # Core layout, drawn from the schematic
 layout:

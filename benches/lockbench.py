@@ -7,9 +7,11 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ilfd.lockdet import adler_after_handover, detect_lock, phase_sampled_worst  # noqa: E402
+from ilfd.lockdet import adler_after_handover, adler_from_target, detect_lock, phase_sampled_worst  # noqa: E402
 from ilfd.search import bracketing, successive_approximation  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
 from ilfd.waves import duty_cycle, edge_frequency, load_wrdata, mean_power_mw, rising_edges  # noqa: E402
@@ -25,6 +27,7 @@ T_INJ = 40e-9
 ACQUIRE_LIMIT = 80e-9
 HOLD_CYCLES = 30
 PHASE_RUNS = 18
+LONG_ARC = 0.5 * math.pi
 
 TOP = """.param code={code} band={band} fin={target} tinj=1 alo=0.3 lophase=0
 .param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
@@ -195,6 +198,8 @@ def lock_points(bench, points, acquire):
             continue
         outcome["seen"] = result.acquire_ns
         outcome["record"] = (time[-1] - t_inj) * 1e9
+        outcome["result"] = result
+        outcome["t_inj"] = t_inj
 
         # Measure power and duty over the hold window at the centre
         if offset == 0:
@@ -205,7 +210,13 @@ def lock_points(bench, points, acquire):
             log(f"{label}: locked in {result.acquire_ns:.1f} ns")
             continue
 
-        # Fit Adler's equation from the end of the hand-over
+        # Fit Adler's equation from the end of the hand-over, on a record that
+        # starts a quarter cycle or more from lock; a shorter arc trades the
+        # offset against the lock range and is not used
+        away = arc(result, bench.ratio, t_inj)
+        if away < LONG_ARC:
+            log(f"{label}: locked in {result.acquire_ns:.1f} ns, starts {away:.2f} rad from lock, too near to fit")
+            continue
         try:
             fit = adler_after_handover(result, bench.ratio, t_inj)
         except ValueError as error:
@@ -213,9 +224,59 @@ def lock_points(bench, points, acquire):
             continue
         outcome["worst"] = fit.worst_ns
         outcome["way"] = "adler"
+        outcome["fit"] = fit.fit
         log(f"{label}: locked in {result.acquire_ns:.1f} ns, Adler worst {fit.worst_ns:.1f} ns "
             f"from {fit.start_ns:.1f} ns, residual {fit.fit.fit_rms:.3f}")
     return outcomes
+
+
+def start_and_final(result, ratio, t_inj):
+    """Injection phase at injection and when locked."""
+    theta = ratio * np.asarray(result.phase_rad)
+    first = int(np.searchsorted(result.phase_t, t_inj))
+    return float(theta[min(first, theta.size - 1)]), ratio * result.final_phase_rad
+
+
+def arc(result, ratio, t_inj):
+    """How far (rad) the injection phase starts from its lock phase."""
+    start, final = start_and_final(result, ratio, t_inj)
+    return abs(math.remainder(start - final, 2 * math.pi))
+
+
+def far_start(outcome):
+    """Run a point again from an injection phase opposite its lock phase, and fit Adler's equation there.
+
+    A record that starts near its lock phase moves too little for the fit. A
+    shift of the LO phase by delta moves the injection phase at injection by
+    -delta, so delta = start - final - pi starts it half a cycle from lock.
+    If the record starts less than a quarter cycle from lock, the other sign
+    is tried once. A far record that locks but does not fit returns its
+    record with no fit. Returns (fit or None, LO phase in degrees, record).
+    """
+    bench, fin = outcome["bench"], outcome["fin"]
+    start, final = start_and_final(outcome["result"], bench.ratio, outcome["t_inj"])
+    label = f"{bench.tag}, {fin / 1e9:.4f} GHz"
+    for sign in (1, -1):
+        phase = math.degrees(sign * (start - final - math.pi)) % 360.0
+        result, _, _, t_inj = bench.judge(bench.lock_run(fin, phase), fin)
+        if result is None or not result.locked:
+            log(f"{label}: not locked from LO phase {phase:.1f} deg")
+            return None, phase, None
+        away = arc(result, bench.ratio, t_inj)
+        last = result
+        if away < LONG_ARC:
+            log(f"{label}: LO phase {phase:.1f} deg starts {away:.2f} rad from lock, locked in {result.acquire_ns:.1f} ns")
+            continue
+        try:
+            fit = adler_after_handover(result, bench.ratio, t_inj)
+        except ValueError as error:
+            log(f"{label}: LO phase {phase:.1f} deg starts {away:.2f} rad from lock, locked in "
+                f"{result.acquire_ns:.1f} ns, no Adler fit ({error})")
+            return None, phase, result
+        log(f"{label}: LO phase {phase:.1f} deg starts {away:.2f} rad from lock, locked in {result.acquire_ns:.1f} ns, "
+            f"Adler worst {fit.worst_ns:.1f} ns, residual {fit.fit.fit_rms:.3f}")
+        return fit, phase, result
+    return None, phase, last
 
 
 def sample_phases(outcome, max_runs):
@@ -279,7 +340,44 @@ def main():
             figures[f"band_{name}"] = found.band
             outcomes += lock_points(bench, points, args.acquire)
 
-    # Sample LO phases where the fit fails, slowest points first
+    # A target with no fit runs its widest locked point again from a far phase
+    for bench in benches if args.acquire else []:
+        mine = [outcome for outcome in outcomes if outcome["bench"] is bench and outcome["locked"]]
+        if not mine or any(outcome["way"] == "adler" for outcome in mine):
+            continue
+        outcome = max(mine, key=lambda item: (abs(item["offset"]), item["seen"]))
+        fit, phase, result = far_start(outcome)
+        if fit is not None:
+            outcome["fit"] = fit.fit
+            outcome["worst"] = max(fit.worst_ns, outcome["seen"], result.acquire_ns)
+            outcome["way"] = "adler"
+            outcome["far"] = True
+        elif result is None:
+            # not locked from that phase within the record: count the whole record
+            outcome["worst"] = outcome["record"]
+            outcome["way"] = "phases"
+            log(f"{bench.tag}, {outcome['fin'] / 1e9:.4f} GHz: counted as the record after injection, "
+                f"{outcome['record']:.1f} ns")
+
+    # Where a point's own fit fails, carry the lock range and centre fitted at
+    # the same target's other offsets (same band and code) to it
+    for outcome in outcomes:
+        if not (args.acquire and outcome["locked"] and outcome["way"] is None):
+            continue
+        bench = outcome["bench"]
+        fits = [(other["fin"], other["fit"]) for other in outcomes if other["bench"] is bench and other["way"] == "adler"]
+        label = f"{bench.tag}, {outcome['fin'] / 1e9:.4f} GHz"
+        try:
+            worst = adler_from_target(fits, outcome["fin"])
+        except ValueError as error:
+            log(f"{label}: no worst case from the target's fits ({error})")
+            continue
+        ranges = ", ".join(f"{fit.omega_lock / (2 * math.pi) / 1e6:.1f} MHz at {fin / 1e9:.4f} GHz" for fin, fit in fits)
+        outcome["worst"] = max(worst, outcome["seen"])
+        outcome["way"] = "target"
+        log(f"{label}: Adler worst {worst:.1f} ns from the lock range fitted at the target's other offsets ({ranges})")
+
+    # Sample LO phases where neither fit holds, slowest points first
     unresolved = [outcome for outcome in outcomes if outcome["locked"] and outcome["way"] is None]
     runs_left = args.phase_runs if args.acquire else 0
     for outcome in sorted(unresolved, key=lambda item: -item["seen"]):
@@ -305,6 +403,8 @@ def main():
     if args.acquire:
         ways = [outcome["way"] for outcome in locked]
         print(f"adler_fits = {ways.count('adler')}")
+        print(f"target_fits = {ways.count('target')}")
+        print(f"far_start_fits = {sum(bool(outcome.get('far')) for outcome in locked)}")
         print(f"phase_sampled = {ways.count('phases')}")
         print(f"unresolved = {ways.count(None)}")
         if locked and None not in ways:

@@ -248,6 +248,59 @@ Injection on the extracted core
    The line is now 20 uA, with a replica four injectors wide so that v_inj
    keeps its level.
 
+Hand-over shift of the DC-biased dummies
+   ``benches/lockrange.py`` (search, then both edges of the locked band
+   by bisection to 0.2%, lock within 80 ns) at 1.80 GHz on the extracted
+   core of commit c2a7382 found divide-by-3 locked from -6.9% to between
+   +2% and +4% of the target at tt, from +0.6% to above +5% at ss_cold,
+   and from -6.9% to below +2% at ss_hot; divide-by-2 from -3.4% at tt and
+   from -1.1% at ss_cold. The locked band moved by about +3% at -40 C
+   and -3% at 105 C against the trimmed frequency, which is why only the
+   +0.8% points locked in divide-by-3 at ss_cold. The cause is the one the
+   plan named: an injector's mean current under the LO goes as K A^2 and
+   follows mobility over temperature, while the dummy units carried a
+   fixed DC current from v_inj. Each injector's dummy is now two devices of
+   half its width, one gated by LO+ and one by LO-, coupled and biased as
+   the injector, with both drains on the injector's own side, so that the
+   mean current is the injector's at every corner and the LO's
+   fundamental cancels between them. Removing the twelve DC units also
+   removed their drain capacitance from outp and outn, which raised the
+   frequency plan by 5 to 10%.
+
+Hand-over at the gates
+   With the new dummies switched as before, at their gates, every point
+   took 45 to 66 ns to lock even at zero offset, at every corner
+   (lockrange runs at 1.80 GHz, working tree). A record of divide-by-3 at
+   ss_cold showed why: the injector gates charged from 0 V to v_inj
+   (1.37 V there) from the 1 pF reservoir, v_inj drooped by 0.18 V and took
+   about 50 ns to recover at 20 uA, and while the gates were low the
+   output ran 10 to 20% slow, losing seven cycles of phase. Hand-over is
+   now made at the sources: the gates of the injectors and of the dummies
+   are always biased from v_inj and always see the LO, and inj_en swaps a
+   source switch (W = 4, about 150 ohm) of each injector for that of its
+   dummy. The same runs then locked in 0 to 16 ns at every offset, and the
+   locked band's centre lay within 0.5 to 1% of the trimmed frequency in
+   divide-by-2 (tt -4.8% to +3.8%, ss_cold -5.8% to +3.8%, ss_hot -3.1%
+   to +3.2%, ff_cold -5.9% to above +2%) and divide-by-3 locked from -6.6%
+   (tt), -8.1% (ss_cold), -4.4% (ss_hot) and below -10% (ff_cold) to
+   +2% and above.
+
+Frequency plan after the new dummies
+   ``make corners`` (now ``benches/corners.py``) after the dummy change
+   gave a divide-by-2 bottom margin of +1.0% at ff_cold and a divide-by-3
+   top margin of +0.1% at ss_hot, against 3%. The band part of C_x grew
+   from L = 2.6 to 2.85 um, a fixed 10 fF MOS capacitor went on each inner
+   node, and the divide-by-3 part shrank from L = 3.4 to 2.7 um. With
+   L = 2.85 for the divide-by-3 part the margins were +4.8% and +3.0%;
+   the last step to 2.7 um raises divide-by-3 by about 1% more.
+
+The band-ends table made without ngspice's HSPICE mode
+   ``make corners`` ran ngspice without the start-up file that signoff
+   gives it (``set ngbehavior=hsa``), which the kit's models need: the
+   same deck gave 827 MHz there and 819 MHz under signoff. The table
+   below is therefore about 1% off. The script now writes the same
+   start-up file into its work folder.
+
 Band ends over corners and crossings
    ``make corners`` on the final core (extracted, LO present, injection
    off, 70 ns free-running) gave, in MHz:

@@ -308,6 +308,37 @@ def adler_after_handover(result, ratio, t_inj, settle_ns=2.0, far_rad=0.5 * math
     return HandoverFit(fit=fit, start_ns=start_ns, worst_ns=worst_ns)
 
 
+def adler_worst_of_starts(delta_omega, omega_lock, tolerance_rad=0.1, start_count=360, nearest_start_deg=0.5):
+    """Worst time (ns) of Adler's equation over start_count starts placed as adler_worst_acquire does."""
+    if not abs(delta_omega) < omega_lock:
+        raise ValueError(f"offset {delta_omega:.4g} rad/s is outside the lock range {omega_lock:.4g} rad/s")
+    unstable = math.pi - math.asin(delta_omega / omega_lock)
+    starts = unstable + math.radians(nearest_start_deg) + TWO_PI / start_count * np.arange(start_count)
+    return float(np.max(_adler_times(delta_omega, omega_lock, starts, tolerance_rad, 1_000_000))) * 1e9
+
+
+def adler_from_target(fits, fin, settle_ns=2.0):
+    """Adler worst case of a locked point from the fits at other offsets of the same target.
+
+    fits is a list of (f_in, AdlerFit) taken on the same target, band and code,
+    so that the lock range omega_lock and the centre are the same. On the
+    injection phase, delta_omega = N omega_centre - omega_in, so the centre
+    seen by each fit is omega_in + delta_omega, and the point at fin has
+    delta_omega = centre - 2 pi fin. The point is integrated with each fit's
+    lock range and centre, and the slowest is returned, with settle_ns added
+    as adler_after_handover adds the start of its fit. ValueError is raised
+    when there is no fit, or when the point lies outside a fitted lock range.
+    """
+    if not fits:
+        raise ValueError("no Adler fit on this target")
+    worst = 0.0
+    for f_fit, fit in fits:
+        centre = TWO_PI * f_fit + fit.delta_omega
+        delta = centre - TWO_PI * fin
+        worst = max(worst, adler_worst_of_starts(delta, fit.omega_lock))
+    return settle_ns + worst
+
+
 @dataclass
 class PhaseSampling:
     worst_ns: float

@@ -2,63 +2,65 @@
 
 .subckt ilfd_inj inj_p inj_n outp outn cs v_inj div3_q inj_en vdd vss
 
+* Hand-over is made at the sources. The gates of the injectors and of their
+* dummies are always biased and always see the LO, so no gate is charged at
+* hand-over; each device reaches cs through its own switch, and inj_en swaps
+* the injectors' switches for the dummies'. Switching the gates instead
+* drained the v_inj reservoir and left a 20 ns transient that slowed lock.
+
 * gate bias replica, one V_GS above cs
-xrep v_inj v_inj cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four injectors wide at 20 uA, the density of the 5 uA first sized
+xrep v_inj v_inj cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four injectors wide at 20 uA, 5 uA an injector
+xcres v_inj cs sky130_fd_pr__cap_mim_m3_1 w=32 l=15 $ 1 pF, holds v_inj to cs against the LO that the gate resistors pass
 
-* The reservoir recharges the coupling MIM at hand-over, which the 5 uA of
-* v_inj alone would take about 40 ns to do.
-xcres v_inj cs sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, the two 128 fF gates take about a fifth of its charge at hand-over
-
-* side enables: p in both ratios, n in divide-by-3 only
+* enables: injector p in both ratios, injector n in divide-by-3 only, each
+* dummy while its injector is off
 xienpp en_pb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xienpn en_pb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnennpa en_nb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnennpb en_nb div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnennna en_nb inj_en nenn_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnennnb nenn_s div3_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xidivp div3_b div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xidivn div3_b div3_q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinonp in_on en_nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinonn in_on en_nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xndmnpa dm_nb en_pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndmnpb dm_nb div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndmnna dm_nb en_pb ndmn_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndmnnb ndmn_s div3_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnonp dn_on dm_nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnonn dn_on dm_nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* LO coupling
-xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF, four times the drawn gate node, so the gate keeps 3/4 of the LO
-xccn inj_n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrbp bp gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 1 ns to recharge the gate at hand-over
-xrbn bn gn vss sky130_fd_pr__res_high_po w=0.35 l=20
+* LO coupling and gate bias of the injectors
+xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=16 l=4 $ 128 fF, four times the drawn gate node, so the gate keeps 3/4 of the LO; low, to stack
+xccn inj_n gn sky130_fd_pr__cap_mim_m3_1 w=16 l=4
+xrbp v_inj gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 22 kohm, far above the 0.7 kohm of the coupling at 1.8 GHz
+xrbn v_inj gn vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* bias switches: PMOS passes v_inj, NMOS grounds the bias and clamps the gate
-xsbp bp en_pb v_inj vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbn bn en_nb v_inj vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgbp bp en_pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgbn bn en_nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclp gp en_pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the LO swing at the gate near 0 V when off
-xcln gn en_nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* injectors and their source switches
+xinp outp gp sip vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the lock range with a 300 mV LO
+xinn outn gn sin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsip sip inj_en cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, well under the injector's 1/gm
+xsin sin in_on cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* injectors
-xinp outp gp cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the lock range with a 300 mV LO
-xinn outn gn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* dummy pair gate switches
-xsdp dp inj_en v_inj vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdn dn dm_nb v_inj vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgdp dp inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdn dn dm_nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* dummy pair: injector units biased like the injectors
-xdp0 outp dp cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 units hold the divide-by-2 frequency across hand-over
-xdp1 outp dp cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp2 outp dp cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp3 outp dp cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp4 outp dp cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdq0 outp dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixth p unit, divide-by-3 only
-xdn0 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 units hold the divide-by-3 frequency across hand-over
-xdn1 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn2 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn3 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn4 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn5 outn dn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Dummies. An injector's mean current under the LO goes as K A^2 and moves
+* with mobility over temperature, which a DC-biased dummy does not follow:
+* that left a hand-over shift of +3% at -40 C and -3% at 105 C. Each
+* injector's dummy is two devices of half its width, one gated by LO+ and
+* one by LO-, coupled and biased as the injector, with both drains on the
+* injector's own side. Their mean current is the injector's at every corner,
+* and the LO's fundamental cancels between them, so they do not inject.
+xcdpa inj_p dpa sky130_fd_pr__cap_mim_m3_1 w=16 l=4 $ as the injector's coupling, so the gates see the same LO
+xcdpb inj_n dpb sky130_fd_pr__cap_mim_m3_1 w=16 l=4
+xcdna inj_p dna sky130_fd_pr__cap_mim_m3_1 w=16 l=4
+xcdnb inj_n dnb sky130_fd_pr__cap_mim_m3_1 w=16 l=4
+xrdpa v_inj dpa vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, still far above the coupling's 0.7 kohm
+xrdpb v_inj dpb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrdna v_inj dna vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrdnb v_inj dnb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdp0 outp dpa sdp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xinp, LO+
+xdp1 outp dpb sdp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xinp, LO-
+xdn0 outn dna sdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xinn, LO+, divide-by-3 only
+xdn1 outn dnb sdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xinn, LO-
+xssdp sdp en_pb cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the injectors' switches
+xssdn sdn dn_on cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends ilfd_inj

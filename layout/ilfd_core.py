@@ -452,6 +452,10 @@ class Spines:
             if net in spans:
                 spans[net].extend(ys)
                 count[net] += 2
+            elif len(ys) > 1:
+                # a net on several MIM plates and nothing else, such as the LO inputs
+                spans[net] = list(ys)
+                count[net] = len(ys)
         self.x = {}
         self.span = {}
         self.layer = {}
@@ -669,6 +673,8 @@ def build_core(layout, devices, ports):
         Row("loads p", [Resistor(d["xgyr/xrlp"]), Resistor(d["xinj/xrbp"])]),
         Row("loads n", [Resistor(d["xgyr/xrln"]), Resistor(d["xinj/xrbn"])]),
         Row("inner loads", [Resistor(d["xgyr/xrxp"]), Resistor(d["xgyr/xrxn"])]),
+        Row("dummy bias p", [Resistor(d["xinj/xrdpa"]), Resistor(d["xinj/xrdpb"])]),
+        Row("dummy bias n", [Resistor(d["xinj/xrdna"]), Resistor(d["xinj/xrdnb"])]),
     ]
     # mirror the tank capacitance about the centre, p side on the left
     tank_p = [name for name in ("xgyr/xc3p", "xgyr/xcbp", "xgyr/xcsp", "xgyr/xcop") if name in d]
@@ -686,15 +692,16 @@ def build_core(layout, devices, ports):
         order = a[:len(a) // 2] + b + a[len(a) // 2:]
         negm_rows.append(with_dummies(chain(alternating_singles(order))))
 
-    # mirror the injectors about the centre, dummy-pair units around them
-    side_p = units(d, "xinj/xdp") + units(d, "xinj/xdq")
-    side_n = units(d, "xinj/xdn")
-    injectors = with_dummies(chain(mirrored_units(d["xinj/xinp"], d["xinj/xinn"], side_p, side_n, 2)))
+    # the injectors, each with its own source switch, then their LO-driven dummies
+    inj_p = with_dummies(split(d["xinj/xinp"], 1, 2)[0])
+    inj_n = with_dummies(split(d["xinj/xinn"], 1, 2)[0])
+    dum_p = with_dummies(chain(alternating_singles(units(d, "xinj/xdp"))))
+    dum_n = with_dummies(chain(alternating_singles(units(d, "xinj/xdn"))))
 
     # chain the switches and gates that share a strip
-    placed = {f.device.name for group in (g1, g2, tails, pair, injectors, *negm_rows) for f in group if f.device}
+    placed = {f.device.name for group in (g1, g2, tails, pair, inj_p, inj_n, dum_p, dum_n, *negm_rows) for f in group if f.device}
     placed |= {i.fingers[0].device.name for i in tank}
-    placed |= {r.items[k].device.name for r in resistor_rows for k in range(2)}
+    placed |= {item.device.name for r in resistor_rows for item in r.items}
     switches_n = switch_islands(d, [
         ["xinj/xrep"], ["xinj/xnennna", "xinj/xnennnb"], ["xinj/xndmnna", "xinj/xndmnnb"],
         ["xinj/xgbp", "xinj/xgbn"], ["xinj/xclp", "xinj/xcln"], ["xinj/xgdp", "xinj/xgdn"],
@@ -714,12 +721,15 @@ def build_core(layout, devices, ports):
         resistor_rows[2],
         Row("tank", tank, tap="vss", bottom_order=["vss"]),
         Row("gyrator tails", [Island(tails, NFET)], tap="vss"),
-        Row("pairs", [Island(g1, NFET), Island(g2, NFET), Island(pair, LVT), Island(injectors, NFET)],
+        Row("pairs", [Island(g1, NFET), Island(g2, NFET), Island(pair, LVT), Island(inj_p, NFET),
+                     Island(inj_n, NFET), Island(dum_p, NFET), Island(dum_n, NFET)],
             tap="vss", bottom_order=["xgyr/tail1", "xgyr/tail2", "cs"] + outputs, top_order=outputs),
         Row("negm tails a", [Island(negm_rows[0], NFET)], tap="vss"),
         Row("negm tails b", [Island(negm_rows[1], NFET)], tap="vss"),
         resistor_rows[0],
         resistor_rows[1],
+        resistor_rows[3],
+        resistor_rows[4],
         Row("switches", [Tap("vss", False)] + switches_n + [Tap("vdd", True)] + switches_p),
     ]
     channels, _ = place_rows(canvas, rows, 0.0)
@@ -743,7 +753,7 @@ def build_core(layout, devices, ports):
         draw_mim(canvas, mim, x, y, spines)
         top_plates[mim.nets[0]] = (x + 1.6 + mim.w / 2, y + mim.l / 2)
     label_ports(canvas, ports, channels, spines, top_plates)
-    check_widths(devices, [group for group in (g1, g2, tails, pair, injectors, *negm_rows)])
+    check_widths(devices, [group for group in (g1, g2, tails, pair, inj_p, inj_n, dum_p, dum_n, *negm_rows)])
     return canvas
 
 

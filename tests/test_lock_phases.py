@@ -153,3 +153,43 @@ def test_handover_fit_rejects_unlocked_and_bad_ratio():
         adler_after_handover(unlocked, 2, t_inj)
     with pytest.raises(ValueError, match="ratio"):
         adler_after_handover(result, 4, t_inj)
+
+
+def test_target_fit_carries_to_other_offsets():
+    """A fit at one offset predicts the worst case at another offset of the same target."""
+    from ilfd.lockdet import AdlerFit, adler_from_target
+    ratio, f_centre = 2, 900e6
+    omega_lock = 2 * math.pi * ratio * f_centre * 0.04
+    fins = [ratio * f_centre * (1 + x) for x in (-0.02, 0.0, 0.02)]
+
+    def fit_at(fin):
+        delta = ratio * 2 * math.pi * f_centre - 2 * math.pi * fin
+        return AdlerFit(delta_omega=delta, omega_lock=omega_lock, offset_rad=0.0, lock_phase_rad=0.0,
+                        worst_acquire_ns=worst_of_360(delta, omega_lock), worst_start_rad=0.0, fit_rms=0.0)
+    for source in fins:
+        for point in fins:
+            expected = 2.0 + worst_of_360(ratio * 2 * math.pi * f_centre - 2 * math.pi * point, omega_lock)
+            assert adler_from_target([(source, fit_at(source))], point) == pytest.approx(expected, rel=1e-6)
+    # two fits that disagree give the slower answer
+    slow = AdlerFit(**{**fit_at(fins[0]).__dict__, "omega_lock": 0.8 * omega_lock})
+    both = adler_from_target([(fins[0], fit_at(fins[0])), (fins[0], slow)], fins[1])
+    assert both == pytest.approx(2.0 + worst_of_360(ratio * 2 * math.pi * f_centre - 2 * math.pi * fins[1],
+                                                    0.8 * omega_lock), rel=1e-6)
+
+
+def test_target_fit_on_a_record_agrees_with_itself():
+    from ilfd.lockdet import adler_from_target
+    result, t_inj, delta_omega, omega_lock = injection_record(2, transient_ns=3.0)
+    fit = adler_after_handover(result, 2, t_inj)
+    assert adler_from_target([(F_IN, fit.fit)], F_IN, settle_ns=0.0) == pytest.approx(
+        fit.fit.worst_acquire_ns, rel=1e-6)
+
+
+def test_target_fit_refuses_points_outside_the_range_and_no_fit():
+    from ilfd.lockdet import AdlerFit, adler_from_target
+    fit = AdlerFit(delta_omega=0.0, omega_lock=2 * math.pi * 30e6, offset_rad=0.0, lock_phase_rad=0.0,
+                   worst_acquire_ns=1.0, worst_start_rad=0.0, fit_rms=0.0)
+    with pytest.raises(ValueError, match="outside the lock range"):
+        adler_from_target([(1.8e9, fit)], 1.8e9 + 40e6)
+    with pytest.raises(ValueError, match="no Adler fit"):
+        adler_from_target([], 1.8e9)

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""ILFD23 lock range: edges of the locked band after a trim, and the hand-over shift
+
+For each ratio and target the search sets band and code as in the lock bench,
+then the lower and upper edges of the locked band of f_in are found by
+bisection of the offset, to a resolution of RESOLUTION. A point counts as
+locked when the lock detector holds within the acquisition limit, so the
+edges are those of lock within that limit. Printed per target:
+
+    free_mhz     the trimmed free-running output, injection off
+    shift_pct    centre of the locked band over the trimmed frequency, less 1
+    half_pct     half the locked band's width, in % of its centre
+    lo_pct hi_pct  the edges as offsets of f_in from the target
+
+Run by signoff as a command bench, or by hand with SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lockbench  # noqa: E402
+
+RESOLUTION = 0.002
+SCAN = [0.0, 0.01, -0.01, 0.02, -0.02, 0.035, -0.035, 0.05, -0.05]
+FAR = 0.12
+
+
+def locked(bench, target, offset):
+    fin = target * (1 + offset)
+    result, *_ = bench.judge(bench.lock_run(fin), fin)
+    state = bool(result and result.locked)
+    lockbench.log(f"{bench.tag}: {offset * 100:+.2f}% {'locked' if state else 'not locked'}"
+                  + (f" in {result.acquire_ns:.1f} ns" if state else ""))
+    return state
+
+
+def edge(bench, target, inside, outside):
+    """Bisect between a locked offset and an unlocked one."""
+    while abs(outside - inside) > RESOLUTION:
+        middle = 0.5 * (inside + outside)
+        if locked(bench, target, middle):
+            inside = middle
+        else:
+            outside = middle
+    return 0.5 * (inside + outside)
+
+
+def outward(bench, target, start, step):
+    """From a locked offset, step outward until lock is lost."""
+    inside = start
+    while abs(inside + step) <= FAR:
+        if not locked(bench, target, inside + step):
+            return edge(bench, target, inside, inside + step)
+        inside += step
+    return None
+
+
+def lock_range(bench, target):
+    seed = next((offset for offset in SCAN if locked(bench, target, offset)), None)
+    if seed is None:
+        return None
+    return outward(bench, target, seed, -0.02), outward(bench, target, seed, 0.02)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ratios", default="2,3")
+    parser.add_argument("--targets", default="1.80", help="LO targets in GHz")
+    parser.add_argument("--acquire-limit", type=float, default=80.0, help="ns from injection")
+    args = parser.parse_args()
+    lockbench.ACQUIRE_LIMIT = args.acquire_limit * 1e-9
+    work = Path(os.environ["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+
+    for ratio in [int(x) for x in args.ratios.split(",")]:
+        for target in [float(x) * 1e9 for x in args.targets.split(",")]:
+            bench = lockbench.Target(work, target, ratio)
+            found = bench.search()
+            name = f"n{ratio}_{target / 1e9:.2f}".replace(".", "p")
+            print(f"free_mhz_{name} = {found.frequency / 1e6:.3f}")
+            edges = lock_range(bench, target)
+            if edges is None or None in edges:
+                lockbench.log(f"{bench.tag}: no locked band found within {FAR * 100:.0f}%: {edges}")
+                print(f"locked_{name} = 0")
+            else:
+                lo, hi = edges
+                f_lo, f_hi = target * (1 + lo) / ratio, target * (1 + hi) / ratio
+                centre = 0.5 * (f_lo + f_hi)
+                print(f"locked_{name} = 1")
+                print(f"lo_pct_{name} = {lo * 100:.2f}")
+                print(f"hi_pct_{name} = {hi * 100:.2f}")
+                print(f"shift_pct_{name} = {(centre / found.frequency - 1) * 100:.2f}")
+                print(f"half_pct_{name} = {(f_hi - f_lo) / (2 * centre) * 100:.2f}")
+            lockbench.log(f"{bench.tag}: {bench.runs} runs, {bench.close():.1f} CPU-s")
+
+
+if __name__ == "__main__":
+    main()
