@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings clean layout layout-png
 
 all: cosim
 
@@ -70,6 +70,10 @@ clean:
 corners: layout
 	signoff extract signoff/ilfd_core.toml ilfd_core
 	$(PYTHON) benches/corners.py $(JOBS) --lock
+
+# Blocks' shortest benches and lock at 1.80 GHz at the four crossings, outside CI
+crossings: setup cosim layout
+	signoff sim benches/crossings.toml startup dac dac_step buf tff lock -j $(JOBS) --out build/crossings
 
 # Core layout, drawn from the schematic
 layout:

@@ -191,8 +191,14 @@ def main():
             top = f[(0, 63)] / (1900 / ratio) - 1
             bottom = 1 - f[(1, 0)] / (1700 / ratio)
             lock = ranges.get((name, ratio), {})
-            shift = f"{lock['shift_pct']:+.2f}%" if "shift_pct" in lock else ("no lock" if lock else "not run")
-            half = f"{lock['half_pct']:.2f}%" if "half_pct" in lock else "-"
+            bound = lock.get("lo_beyond") or lock.get("hi_beyond")
+            if "shift_pct" in lock:
+                edges = (f"{'<' if lock.get('lo_beyond') else ''}{lock['lo_pct']:+.1f}% to "
+                         f"{'>' if lock.get('hi_beyond') else ''}{lock['hi_pct']:+.1f}%")
+                shift = f"{lock['shift_pct']:+.2f}%{' (bound)' if bound else ''}, locked {edges}"
+            else:
+                shift = "no lock" if lock else "not run"
+            half = (f"{'>' if bound else ''}{lock['half_pct']:.2f}%") if "half_pct" in lock else "-"
             detail = (f"{mid['swing_mv']:.0f} | {mid['cs2f_mv']:.1f} | "
                       + (f"{mid['r_tar']:.0f}" if ratio == 3 else "gate at vdd")) if "swing_mv" in mid else "- | - | -"
             print(f"| {name} | {ratio} | {f[(0, 0)]:.1f} to {f[(0, 63)]:.1f} | {f[(1, 0)]:.1f} to {f[(1, 63)]:.1f} "

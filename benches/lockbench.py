@@ -247,17 +247,17 @@ def far_start(outcome):
     """Run a point again from an injection phase opposite its lock phase, and fit Adler's equation there.
 
     A record that starts near its lock phase moves too little for the fit. A
-    shift of the LO phase by delta moves the injection phase at injection by
-    -delta, so delta = start - final - pi starts it half a cycle from lock.
-    If the record starts less than a quarter cycle from lock, the other sign
-    is tried once. A far record that locks but does not fit returns its
+    shift of the LO phase by delta moved the injection phase at injection by
+    +delta in the runs of the lock benches, so delta = final + pi - start
+    starts it half a cycle from lock. If the record starts less than a
+    quarter cycle from lock, the other sign is tried once. A far record that locks but does not fit returns its
     record with no fit. Returns (fit or None, LO phase in degrees, record).
     """
     bench, fin = outcome["bench"], outcome["fin"]
     start, final = start_and_final(outcome["result"], bench.ratio, outcome["t_inj"])
     label = f"{bench.tag}, {fin / 1e9:.4f} GHz"
     for sign in (1, -1):
-        phase = math.degrees(sign * (start - final - math.pi)) % 360.0
+        phase = math.degrees(sign * (final + math.pi - start)) % 360.0
         result, _, _, t_inj = bench.judge(bench.lock_run(fin, phase), fin)
         if result is None or not result.locked:
             log(f"{label}: not locked from LO phase {phase:.1f} deg")

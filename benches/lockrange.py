@@ -10,7 +10,9 @@ edges are those of lock within that limit. Printed per target:
     free_mhz     the trimmed free-running output, injection off
     shift_pct    centre of the locked band over the trimmed frequency, less 1
     half_pct     half the locked band's width, in % of its centre
-    lo_pct hi_pct  the edges as offsets of f_in from the target
+    lo_pct hi_pct  the edges as offsets of f_in from the target; an edge
+                 beyond FAR is printed at FAR with lo_beyond or hi_beyond = 1,
+                 and shift and half-width are then bounds
 
 Run by signoff as a command bench, or by hand with SIGNOFF_DIR,
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
@@ -82,11 +84,14 @@ def main():
             name = f"n{ratio}_{target / 1e9:.2f}".replace(".", "p")
             print(f"free_mhz_{name} = {found.frequency / 1e6:.3f}")
             edges = lock_range(bench, target)
-            if edges is None or None in edges:
-                lockbench.log(f"{bench.tag}: no locked band found within {FAR * 100:.0f}%: {edges}")
+            if edges is None:
+                lockbench.log(f"{bench.tag}: no locked point found within {FAR * 100:.0f}%")
                 print(f"locked_{name} = 0")
             else:
-                lo, hi = edges
+                # an edge beyond FAR is printed at FAR and flagged, and so are shift and half-width
+                lo, hi = (-FAR if edges[0] is None else edges[0]), (FAR if edges[1] is None else edges[1])
+                print(f"lo_beyond_{name} = {int(edges[0] is None)}")
+                print(f"hi_beyond_{name} = {int(edges[1] is None)}")
                 f_lo, f_hi = target * (1 + lo) / ratio, target * (1 + hi) / ratio
                 centre = 0.5 * (f_lo + f_hi)
                 print(f"locked_{name} = 1")

@@ -294,6 +294,62 @@ Frequency plan after the new dummies
    L = 2.85 for the divide-by-3 part the margins were +4.8% and +3.0%;
    the last step to 2.7 um raises divide-by-3 by about 1% more.
 
+Injector width
+   With the source hand-over and W = 2 injectors, lock2 missed one point
+   at ss_hot (1.938 GHz, +2% of 1.90 GHz, after a trim to 946.9 MHz), where
+   the locked band at 1.80 GHz had reached only +3.2% (lockrange,
+   working tree). The injectors are now W = 3, their dummies W = 1.5 a
+   device. At 1.90 GHz lockrange then found divide-by-2 locked from -6.4%
+   to +3.6% at ss_hot (centre -1.4% from the trimmed frequency, half-width
+   5.1%) and from -8.1% to +4.9% at tt (centre -1.7%, half-width 6.6%). The
+   centre now lies below the trimmed frequency by more than the 0.5% that
+   the plan aims at; this is the injection's own pull, not the hand-over,
+   since it grew with the injector and not with the dummies, and the
+   half-width grew more. lock2 then locked 9 of 9 points at every corner.
+   The larger mean current of the injectors lowered the pair's share and
+   the swing, which raised divide-by-3 by about 10%, so the fixed inner-node
+   capacitor went to L = 0.9 um, the divide-by-3 part back to 3.05 um and
+   the band part to 3.0 um; ``make corners`` then gave divide-by-2 margins
+   of +9.8% (top, ss_hot) and +3.0% (bottom, ff_cold, before the band part
+   grew from 2.85 to 3.0 um), and divide-by-3 margins of +5.6% (top,
+   ss_hot) and +7.2% (bottom, ff_cold).
+
+Acquisition figure
+   Three ways were tried to give acquire2 and acquire3 a worst case over
+   the LO phase, and none gives one for every point within the CPU budget.
+   First (stage 2, commit 68edb37), Adler's equation fitted from the end of
+   the hand-over transient held at few points, and four LO phase runs a
+   bench left the rest without a worst case. Second, with the source
+   hand-over the transient is gone, but every point now locks in 0 to
+   16 ns from one phase, so most records start within a quarter cycle of
+   lock and move too little for the fit. The lock bench therefore fits only
+   records that start a quarter cycle or more from lock, runs the widest
+   point of a target again from an LO phase half a cycle from lock where
+   none does, and carries the lock range and centre fitted at a target's
+   offsets to its other points (``adler_from_target``, tested on known
+   laws). Third, with the W = 3 injectors the lock is faster still: in the
+   lock2 run of four corners, records started 1.9 to 2.9 rad from lock
+   locked in 3.2 to 6.4 ns, yet the fit's residual was 0.25 to 0.5 against
+   the 0.2 it must meet, and on the records where it held it gave 7 to
+   42 ns. Locking in two to eight output cycles is as fast as the tank's
+   amplitude settles, which Adler's first-order equation leaves out, so the
+   fit cannot describe it; cutting the fit's record after the lock (tried
+   on the same records) moved the worst case by up to 25% and still failed
+   the residual at most points. Eight LO phases with bisection at every
+   point would take about 24 points by 7 runs by 20 CPU-s a corner, some
+   13,000 CPU-s over the four corners, more than the whole budget. The rows
+   stay in ``signoff/pending`` with the single-phase and half-cycle figures.
+
+R_TAR over corners and crossings
+   ``make corners`` reads R_TAR as 1/gds of the extracted TAR at code 32,
+   band 0, in divide-by-3: 3.7 to 4.5 kohm at the four corners but 2.2 to
+   7.7 kohm over the crossings, against the plan's factor of 1.5. The
+   replica sets V_GS from a bias current that goes as 1/R of the bias
+   resistor, so R_TAR follows the res_high_po corner and its temperature
+   coefficient. Divide-by-3 still locks at every corner and at the
+   crossings (``make crossings``), so the spread is recorded and not
+   mended here.
+
 The band-ends table made without ngspice's HSPICE mode
    ``make corners`` ran ngspice without the start-up file that signoff
    gives it (``set ngbehavior=hsa``), which the kit's models need: the
@@ -337,6 +393,44 @@ Band ends over corners and crossings
    target's search path, but the first is one that the search can visit
    for a target above band 0's floor, where the logic's floor and
    monotonic checks treat a slow count as too fast.
+
+Crossings
+   ``make crossings`` (``benches/crossings.toml``, the extracted core of the
+   working tree after the band part went to L = 3.0 um) ran each block's
+   shortest bench and the lock bench at 1.80 GHz, both ratios, at the target
+   and +/-0.8%, at the four crossings:
+
+   ====================== ========= ============ =========== ============= ======== ========= ==========
+   crossing               started,  DAC range,   MSB settle  buffer duty   tff top  lock      band, code
+                          settle    largest step                                   points    (2, 3)
+   ====================== ========= ============ =========== ============= ======== ========= ==========
+   ff, low passives,      yes,      1.730,       3.0 ns      52.0%         1.8 GHz  6 of 6    0/5, 0/15
+   1.71 V, 105 C          215 ns    1.17%
+   ss, low passives,      yes,      1.736,       2.4 ns      51.5%         1.6 GHz  6 of 6    1/21, 1/23
+   1.71 V, -40 C          350 ns    1.17%
+   ss, low passives,      yes,      1.729,       3.3 ns      51.7%         1.8 GHz  6 of 6    0/15, 0/23
+   1.71 V, 105 C          233 ns    1.17%
+   ff, high passives,     yes,      1.736,       0.9 ns      49.4%         1.8 GHz  6 of 6    1/25, 1/22
+   1.89 V, -40 C          477 ns    1.17%
+   ====================== ========= ============ =========== ============= ======== ========= ==========
+
+   Every crossing passes, so none is kept as a row of its own. The fast,
+   hot, low-supply crossing where divide-by-3 once trimmed but did not lock
+   (finding 18) now locks all three points; its divide-by-3 tank swing is
+   578 mV and its 2f at cs 19.2 mV (``make corners``). The bias settles in
+   477 ns at ff with high passives and -40 C, as at ss_cold, inside the
+   480 ns wait with little to spare.
+
+Whole-run time step
+   The whole-divider run is the longest single run of CI (2.75 us of the
+   top at 20 ps, about 20 minutes on one core) and ends last. At 30 ps
+   (``signoff sim`` of a copy of the deck with only the step changed, tt,
+   working tree with the W = 3 injectors) it ran about 1.8 times faster and
+   still set ready and locked, but the search chose code 4 where the 20 ps
+   run chose code 3, both in band 0: the coarser step reads the
+   free-running frequency lower, which moves the count across a code
+   boundary. The step stays at 20 ps, and the 30-minute aim for CI is
+   not met by that margin.
 
 Logic
 -----

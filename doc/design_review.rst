@@ -179,26 +179,37 @@ Findings from simulation and the revised plan
    * - 18
      - Divide-by-3 trims but does not lock at ff, 1.71 V, 105 C.
      - serious
-     - Not reproduced yet on the new core. The lock bench was not run at the
-       crossings (``signoff/pending``).
-     - ``make corners`` shows the crossing oscillating in both bands. Lock
-       at the crossings is pending.
+     - Not reproduced on the new core: with the TAR out of the DC path and
+       the source hand-over, divide-by-3 locks the target and +/-0.8% at
+       1.80 GHz at this crossing and at the other three.
+     - ``make crossings`` (lock bench and each block's shortest bench at the
+       four crossings) and ``make corners`` (swing, 2f at cs, R_TAR, shift
+       and half-width there), recorded in the design notes, Crossings.
    * - 19
      - The hand-over shift of -2.78% eats the divide-by-3 lock range.
      - serious
-     - Not closed. On the extracted core the gate node carries 35 fF of
-       wiring, so the coupling MIM grew to 128 fF, and the injector bias to
-       20 uA to refill the reservoir after hand-over.
-     - lock2 and lock3 at tt (``doc/design_notes.rst``, Hand-over on the
-       extracted core). The shift per corner is not printed yet.
+     - Each injector's dummy is two half-width devices gated by LO+ and
+       LO-, and hand-over swaps source switches, so the dummies' mean
+       current follows the injectors' and no gate is charged. The locked
+       band's centre is 0.5 to 1% from the trimmed frequency with W = 2
+       injectors and 1.4 to 1.7% below it with W = 3, where the half-width
+       is 5 to 6.6% (design notes, Hand-over shift, Injector width).
+     - ``benches/lockrange.py``; ``make corners`` prints shift and
+       half-width at 1.80 GHz per corner and crossing; lock2 and lock3 at
+       every corner.
    * - 20
      - The acquisition figure falls back to one phase.
      - serious
-     - The Adler fit starts from the end of the hand-over transient. Where it
-       fails, eight LO phases with bisection, up to a run cap. A point left
-       without a worst case leaves acquire_ns unprinted.
-     - lock2 and lock3 (adler_fits, phase_sampled, unresolved),
-       ``tests/test_lock_phases.py``.
+     - The Adler fit starts from the end of the hand-over transient, on
+       records that start a quarter cycle or more from lock; a target with
+       no such record runs one again from half a cycle away, and its fit
+       carries to the target's other points. Where none holds, eight LO
+       phases with bisection, up to a run cap. A point left without a worst
+       case leaves acquire_ns unprinted. Not closed: locking in 2 to 8
+       output cycles does not follow Adler's first-order equation (design
+       notes, Acquisition figure).
+     - lock2 and lock3 (adler_fits, target_fits, far_start_fits,
+       phase_sampled, unresolved), ``tests/test_lock_phases.py``.
    * - 21
      - I0 and the DAC units differ in length.
      - moderate
@@ -212,8 +223,10 @@ Findings from simulation and the revised plan
    * - 23
      - A DC-biased dummy cannot hold the shift to 0.5% over temperature.
      - serious
-     - Not closed (finding 19).
-     - lock2 and lock3 at every corner.
+     - Confirmed: the DC dummies moved the locked band by +3% at -40 C and
+       -3% at 105 C. Replaced by LO-driven dummies (finding 19).
+     - lockrange at 1.80 GHz before and after (design notes); lock2 and
+       lock3 at every corner.
    * - 24
      - Four LO phases under-report the worst acquisition.
      - serious

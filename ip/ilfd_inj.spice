@@ -36,8 +36,8 @@ xrbp v_inj gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 22 kohm, far above the
 xrbn v_inj gn vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * injectors and their source switches
-xinp outp gp sip vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the lock range with a 300 mV LO
-xinn outn gn sin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp outp gp sip vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the lock range with a 300 mV LO
+xinn outn gn sin vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsip sip inj_en cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, well under the injector's 1/gm
 xsin sin in_on cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -56,10 +56,10 @@ xrdpa v_inj dpa vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, still far a
 xrdpb v_inj dpb vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdna v_inj dna vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdnb v_inj dnb vss sky130_fd_pr__res_high_po w=0.35 l=10
-xdp0 outp dpa sdp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xinp, LO+
-xdp1 outp dpb sdp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xinp, LO-
-xdn0 outn dna sdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xinn, LO+, divide-by-3 only
-xdn1 outn dnb sdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xinn, LO-
+xdp0 outp dpa sdp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinp, LO+
+xdp1 outp dpb sdp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinp, LO-
+xdn0 outn dna sdn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinn, LO+, divide-by-3 only
+xdn1 outn dnb sdn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinn, LO-
 xssdp sdp en_pb cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the injectors' switches
 xssdn sdn dn_on cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

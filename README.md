@@ -1,6 +1,6 @@
 # ILFD23
 
-ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC and a band bit trim the free-running frequency, and a search in SystemVerilog finds band and code at each enable with injection off.
+ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC and a band bit trim the free-running frequency, and a search in SystemVerilog finds band and code at each enable with injection off. While it searches, a dummy of each injector, two half-width devices gated by LO+ and LO-, draws the injector's mean current without injecting; at hand-over the injectors' source switches take over from the dummies', so the trimmed frequency is the one that locks.
 
 The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus Injection-Locked Frequency Divider with Large Locking Range" (Microwave and Optical Technology Letters, 2013), Sections 2 and 3.
 
@@ -100,7 +100,8 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | `make layout` | draws ilfd_core into `build/layout/ilfd_core.gds` |
 | `make core` | core and buffer at typical with ideal bias lines: trims to 900 MHz and sweeps the LO (`make core RATIO=3` for divide-by-3) |
 | `make blocks` | the block benches (start-up, DAC, DAC step, buffer, toggle flip-flop) at every corner |
-| `make corners` | both bands' ends of the extracted core, in both ratios, at every corner and crossing |
+| `make corners` | per corner and crossing, in both ratios, from the extracted core: both bands' ends and their margins, tank swing, 2f at cs and R_TAR at code 32, and the locked band's shift and half-width at 1.80 GHz (`benches/lockrange.py`) |
+| `make crossings` | each block's shortest bench and the lock bench at 1.80 GHz (target and +/-0.8%, both ratios) at the four crossings (`benches/crossings.toml`), outside CI |
 | `make logic` | the search logic's Icarus benches |
 
 `.ci/run` installs what it uses and calls `make test`.
