@@ -11,8 +11,9 @@ edges are those of lock within that limit. Printed per target:
     shift_pct    centre of the locked band over the trimmed frequency, less 1
     half_pct     half the locked band's width, in % of its centre
     lo_pct hi_pct  the edges as offsets of f_in from the target; an edge
-                 beyond FAR is printed at FAR with lo_beyond or hi_beyond = 1,
-                 and shift and half-width are then bounds
+                 not reached by FAR is printed as the last locked offset with
+                 lo_beyond or hi_beyond = 1, and shift and half-width are then
+                 bounds
 
 Run by signoff as a command bench, or by hand with SIGNOFF_DIR,
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
@@ -51,13 +52,13 @@ def edge(bench, target, inside, outside):
 
 
 def outward(bench, target, start, step):
-    """From a locked offset, step outward until lock is lost."""
+    """From a locked offset, step outward until lock is lost: (edge, False), or (last locked offset, True) at FAR."""
     inside = start
-    while abs(inside + step) <= FAR:
+    while abs(inside + step) <= FAR + 1e-9:
         if not locked(bench, target, inside + step):
-            return edge(bench, target, inside, inside + step)
+            return edge(bench, target, inside, inside + step), False
         inside += step
-    return None
+    return inside, True
 
 
 def lock_range(bench, target):
@@ -88,10 +89,11 @@ def main():
                 lockbench.log(f"{bench.tag}: no locked point found within {FAR * 100:.0f}%")
                 print(f"locked_{name} = 0")
             else:
-                # an edge beyond FAR is printed at FAR and flagged, and so are shift and half-width
-                lo, hi = (-FAR if edges[0] is None else edges[0]), (FAR if edges[1] is None else edges[1])
-                print(f"lo_beyond_{name} = {int(edges[0] is None)}")
-                print(f"hi_beyond_{name} = {int(edges[1] is None)}")
+                # an edge not reached by FAR is printed as the last locked offset and flagged,
+                # and shift and half-width are then bounds
+                (lo, lo_beyond), (hi, hi_beyond) = edges
+                print(f"lo_beyond_{name} = {int(lo_beyond)}")
+                print(f"hi_beyond_{name} = {int(hi_beyond)}")
                 f_lo, f_hi = target * (1 + lo) / ratio, target * (1 + hi) / ratio
                 centre = 0.5 * (f_lo + f_hi)
                 print(f"locked_{name} = 1")

@@ -357,42 +357,55 @@ The band-ends table made without ngspice's HSPICE mode
    below is therefore about 1% off. The script now writes the same
    start-up file into its work folder.
 
-Band ends over corners and crossings
-   ``make corners`` on the final core (extracted, LO present, injection
-   off, 70 ns free-running) gave, in MHz:
+Corners and crossings of the final core
+   ``make corners`` (``benches/corners.py 6 --lock``) on the extracted core
+   of commit 7ef57d2 gave, per corner and crossing and ratio N: both bands'
+   ends (code 0 to 63, LO present, injection off), the margins of band 0 at
+   code 63 over 1.90 GHz / N and of band 1 at code 0 under 1.70 GHz / N
+   (each needs 3%), at band 0 code 32 the tank swing (peak differential),
+   the 2f swing at cs and R_TAR (divide-by-3; in divide-by-2 the TAR gate
+   is at vdd), and the locked band of f_in around 1.80 GHz after the search
+   (lockrange, lock within 80 ns). Its outward steps stopped at 10%, so
+   "below -10%" means still locked at -10%; the script now prints such an
+   edge as the last locked offset, flagged as a bound.
 
-   ==================== ===== ================== ================== ========== ==========
-   corner               ratio band 0, code 0-63  band 1, code 0-63  top        bottom
-   ==================== ===== ================== ================== ========== ==========
-   tt                   2     830 to 1384        596 to 991         +45.7%     +29.9%
-   tt                   3     470 to 825         344 to 598         +30.3%     +39.4%
-   ss_cold              2     827 to none        590 to 963         see below  +30.6%
-   ss_cold              3     478 to 811         347 to 588         +28.1%     +38.7%
-   ss_hot               2     642 to 1040        462 to 746         +9.5%      +45.7%
-   ss_hot               3     373 to 623         none to 451        -1.6%      see below
-   ff_cold              2     1091 to 1827       775 to 1303        +92.3%     +8.8%
-   ff_cold              3     610 to 1085        443 to 785         +71.4%     +21.9%
-   ss, low passives     2     777 to 1197        572 to 858         +26.0%     +32.7%
-   ss, 105 C, 1.71 V    3     471 to 744         341 to 528         +17.5%     +39.9%
-   ss, low passives     2     983 to none        710 to 1155        see below  +16.5%
-   ss, -40 C, 1.71 V    3     568 to 967         416 to 701         +52.7%     +26.7%
-   ff, high passives    2     920 to 1525        644 to 1073        +60.5%     +24.3%
-   ff, -40 C, 1.89 V    3     511 to 898         369 to 645         +41.7%     +34.8%
-   ff, low passives     2     854 to 1348        620 to 970         +41.9%     +27.1%
-   ff, 105 C, 1.71 V    3     469 to 804         335 to 571         +27.0%     +40.9%
-   ==================== ===== ================== ================== ========== ==========
+   ================================ = ================ =============== ========= ========= ======== ======== ========= ===================
+   corner                           N band 0, MHz      band 1, MHz     top       bottom    swing mV 2f cs mV R_TAR ohm locked at 1.80 GHz 
+   ================================ = ================ =============== ========= ========= ======== ======== ========= ===================
+   tt                               2 848.8 to 1400.6  607.4 to 1009.5 +47.4%    +28.5%    251      6.3      vdd       -8.3% to +4.8%     
+   tt                               3 536.4 to 908.9   383.0 to 653.0  +43.5%    +32.4%    402      14.7     3933      below -10% to +7.7%
+   ss_cold                          2 871.8 to none    621.6 to 1014.8 see below +26.9%    -        -        -         below -10% to +5.6%
+   ss_cold                          3 597.5 to 980.2   422.1 to 700.6  +54.8%    +25.5%    205      5.5      4036      below -10% to +3.1%
+   ss_hot                           2 649.9 to 1038.3  469.1 to 749.9  +9.3%     +44.8%    297      7.4      vdd       -6.2% to +3.8%     
+   ss_hot                           3 407.4 to 667.0   none to 475.1   +5.3%     see below 484      17.5     3687      -7.8% to +4.6%     
+   ff_cold                          2 1143.2 to 1835.6 812.7 to 1356.8 +93.2%    +4.4%     210      4.4      vdd       below -10% to +5.6%
+   ff_cold                          3 737.4 to 1264.4  521.7 to 900.1  +99.6%    +7.9%     327      10.5     4534      below -10% to +9.6%
+   ss, low passives, 1.71 V, 105 C  2 769.7 to 1158.5  568.5 to 835.9  +22.0%    +33.1%    439      12.3     vdd       -6.2% to +4.9%     
+   ss, low passives, 1.71 V, 105 C  3 464.7 to 754.3   329.0 to 525.4  +19.1%    +41.9%    629      21.4     2205      below -10% to +7.1%
+   ss, low passives, 1.71 V, -40 C  2 1005.5 to none   725.7 to 1182.1 see below +14.6%    232      5.8      vdd       -9.2% to +4.6%     
+   ss, low passives, 1.71 V, -40 C  3 653.6 to 1081.7  466.2 to 772.3  +70.8%    +17.7%    331      11.9     2568      below -10% to +7.4%
+   ff, high passives, 1.89 V, -40 C 2 999.3 to 1647.6  698.0 to 1166.2 +73.4%    +17.9%    108      1.5      vdd       below -10% to +5.1%
+   ff, high passives, 1.89 V, -40 C 3 674.4 to 1140.6  473.3 to 808.4  +80.1%    +16.5%    181      3.9      7703      below -10% to +2.7%
+   ff, low passives, 1.71 V, 105 C  2 840.2 to 1311.7  612.6 to 949.6  +38.1%    +27.9%    383      9.9      vdd       -7.3% to +4.4%     
+   ff, low passives, 1.71 V, 105 C  3 489.4 to 830.2   347.3 to 579.6  +31.1%    +38.7%    579      19.4     2815      below -10% to +8.3%
+   ================================ = ================ =============== ========= ========= ======== ======== ========= ===================
 
-   The top margin is band 0 at code 63 over f_in / N at 1.90 GHz, the
-   bottom margin band 1 at code 0 under f_in / N at 1.70 GHz, and each
-   needs 3%. Divide-by-3 at ss_hot misses 1.90 GHz by 1.6%, which the
-   lock bench confirms (6 of 9 points). Where the table says none, the
-   buffer's output did not toggle: band 0 at code 63 in divide-by-2 at
-   -40 C with ss transistors (about 1.4 GHz and above), and band 1 at
-   code 0 in divide-by-3 at ss_hot, where the oscillator does not start
-   at the lowest current with the largest C_x. Neither point lies on a
-   target's search path, but the first is one that the search can visit
-   for a target above band 0's floor, where the logic's floor and
-   monotonic checks treat a slow count as too fast.
+   Every margin is 3% or more. Where the table says none, the buffer's
+   output did not toggle: band 0 at code 63 in divide-by-2 at -40 C with
+   ss transistors (about 1.4 GHz and above), and band 1 at code 0 in
+   divide-by-3 at ss_hot, where the oscillator does not start at the
+   lowest current with the largest C_x. Neither lies on a target's search
+   path: at ss_hot divide-by-3 always stays in band 0, and the search's
+   floor and monotonic checks treat a slow count as too fast. At ss_cold in
+   divide-by-2 the run at code 32 (about 1.15 GHz) gave no buffer output
+   either, so its swing is not printed; the lock bench's searches there
+   visit that code and drop the bit as too fast. The locked
+   band lies below the trimmed frequency: its centre is 0.7 to 2.3% below
+   in divide-by-2 (3.5% with fast transistors and high passives) and its
+   upper edge is +2.7% (ff, high passives, divide-by-3) to +9.6%, against
+   the +2% and +0.8% of the lock rows. The hand-over shift aimed at 0.5% in
+   the plan is therefore not met as such; the shift now comes from the
+   injection's own pull and the half-width grew with it.
 
 Crossings
    ``make crossings`` (``benches/crossings.toml``, the extracted core of the
@@ -417,7 +430,7 @@ Crossings
    Every crossing passes, so none is kept as a row of its own. The fast,
    hot, low-supply crossing where divide-by-3 once trimmed but did not lock
    (finding 18) now locks all three points; its divide-by-3 tank swing is
-   578 mV and its 2f at cs 19.2 mV (``make corners``). The bias settles in
+   579 mV and its 2f at cs 19.4 mV (``make corners``). The bias settles in
    477 ns at ff with high passives and -40 C, as at ss_cold, inside the
    480 ns wait with little to spare.
 
@@ -431,6 +444,19 @@ Whole-run time step
    free-running frequency lower, which moves the count across a code
    boundary. The step stays at 20 ps, and the 30-minute aim for CI is
    not met by that margin.
+
+Duty sample without lock
+   In the ``.ci/run`` of commit 7ef57d2, duty sample 10 (tt, mismatch
+   seed 10) trimmed divide-by-2 at 1.90 GHz to band 0, code 15,
+   950.3 MHz, and did not lock at the target: the output slipped a cycle
+   about every 27 ns for the whole record. Its search read 950.4 MHz at
+   code 16 and 950.3 MHz at code 15, a step of almost nothing where the
+   others are near 1%, which suggests that the count was pulled towards
+   f_in / 2 during the search, as the dummies would pull it if mismatch
+   left part of the LO's fundamental uncancelled. That is not yet shown;
+   the sample's free-running frequencies with the dummies off, and the
+   dummies' injection under mismatch, are the next runs. The other 19
+   samples locked and gave 48.73 to 52.56%.
 
 Logic
 -----
