@@ -210,17 +210,9 @@ def lock_points(bench, points, acquire):
             log(f"{label}: locked in {result.acquire_ns:.1f} ns")
             continue
 
-        # Fit Adler's equation from the end of the hand-over, on a record that
-        # starts a quarter cycle or more from lock; a shorter arc trades the
-        # offset against the lock range and is not used
-        away = arc(result, bench.ratio, t_inj)
-        if away < LONG_ARC:
-            log(f"{label}: locked in {result.acquire_ns:.1f} ns, starts {away:.2f} rad from lock, too near to fit")
-            continue
-        try:
-            fit = adler_after_handover(result, bench.ratio, t_inj)
-        except ValueError as error:
-            log(f"{label}: locked in {result.acquire_ns:.1f} ns, no Adler fit ({error})")
+        fit, away, why = long_arc_fit(result, bench.ratio, t_inj)
+        if fit is None:
+            log(f"{label}: locked in {result.acquire_ns:.1f} ns, starts {away:.2f} rad from lock, {why}")
             continue
         outcome["worst"] = fit.worst_ns
         outcome["way"] = "adler"
@@ -243,6 +235,18 @@ def arc(result, ratio, t_inj):
     return abs(math.remainder(start - final, 2 * math.pi))
 
 
+def long_arc_fit(result, ratio, t_inj):
+    """(fit or None, arc, reason): Adler's fit from the end of the hand-over, on a record that starts a
+    quarter cycle or more from lock; a shorter arc trades the offset against the lock range and is not used."""
+    away = arc(result, ratio, t_inj)
+    if away < LONG_ARC:
+        return None, away, "too near to fit"
+    try:
+        return adler_after_handover(result, ratio, t_inj), away, ""
+    except ValueError as error:
+        return None, away, f"no Adler fit ({error})"
+
+
 def far_start(outcome):
     """Run a point again from an injection phase opposite its lock phase, and fit Adler's equation there.
 
@@ -262,19 +266,15 @@ def far_start(outcome):
         if result is None or not result.locked:
             log(f"{label}: not locked from LO phase {phase:.1f} deg")
             return None, phase, None
-        away = arc(result, bench.ratio, t_inj)
+        fit, away, why = long_arc_fit(result, bench.ratio, t_inj)
         last = result
-        if away < LONG_ARC:
-            log(f"{label}: LO phase {phase:.1f} deg starts {away:.2f} rad from lock, locked in {result.acquire_ns:.1f} ns")
-            continue
-        try:
-            fit = adler_after_handover(result, bench.ratio, t_inj)
-        except ValueError as error:
-            log(f"{label}: LO phase {phase:.1f} deg starts {away:.2f} rad from lock, locked in "
-                f"{result.acquire_ns:.1f} ns, no Adler fit ({error})")
+        head = f"{label}: LO phase {phase:.1f} deg starts {away:.2f} rad from lock, locked in {result.acquire_ns:.1f} ns"
+        if fit is None:
+            log(f"{head}, {why}")
+            if away < LONG_ARC:
+                continue
             return None, phase, result
-        log(f"{label}: LO phase {phase:.1f} deg starts {away:.2f} rad from lock, locked in {result.acquire_ns:.1f} ns, "
-            f"Adler worst {fit.worst_ns:.1f} ns, residual {fit.fit.fit_rms:.3f}")
+        log(f"{head}, Adler worst {fit.worst_ns:.1f} ns, residual {fit.fit.fit_rms:.3f}")
         return fit, phase, result
     return None, phase, last
 
