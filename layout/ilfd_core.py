@@ -363,7 +363,8 @@ class Row:
         yc = snap((low + high) / 2)
         canvas.box("li", x1 + 0.04, yc - 0.085, x2 - 0.04, yc + 0.085)
         canvas.box("li", x1 + 0.12, yc - 0.085, x1 + 0.29, y0 + 0.415)
-        count = int((x2 - x1 - 0.4) / 1.0) + 1
+        # the last cut keeps 0.12 um of tap and 0.08 um of li beyond it at x2
+        count = int((x2 - x1 - 0.41) / 1.0 + 1e-6) + 1
         for i in range(count):
             canvas.square("licon", snap(x1 + 0.205 + i * 1.0), yc, CUT)
 
@@ -702,8 +703,12 @@ def build_core(layout, devices, ports):
     placed = {f.device.name for group in (g1, g2, tails, pair, inj_p, inj_n, dum_p, dum_n, *negm_rows) for f in group if f.device}
     placed |= {i.fingers[0].device.name for i in tank}
     placed |= {item.device.name for r in resistor_rows for item in r.items}
-    switches_n = switch_islands(d, [
-        ["xinj/xrep"], ["xinj/xnennna", "xinj/xnennnb"], ["xinj/xndmnna", "xinj/xndmnnb"],
+    # the injectors' bias replica, W = 16 um, as four fingers, so that no diffusion lies
+    # farther from the row's tap than the latch-up distance
+    replica = Island(unit_fingers(d["xinj/xrep"], 4), NFET)
+    placed.add("xinj/xrep")
+    switches_n = [replica] + switch_islands(d, [
+        ["xinj/xnennna", "xinj/xnennnb"], ["xinj/xndmnna", "xinj/xndmnnb"],
         ["xinj/xgbp", "xinj/xgbn"], ["xinj/xclp", "xinj/xcln"], ["xinj/xgdp", "xinj/xgdn"],
         ["xinj/xienpn"], ["xinj/xidivn"], ["xnegm/xdbn"], ["xnegm/xtar"], ["xnegm/xrtar"], ["xnegm/xgtn"],
         ["xnegm/xgxp", "xnegm/xgxn"], ["xgyr/xchn", "xgyr/xbhn"], ["xgyr/xb3na", "xgyr/xb3nb"],
