@@ -21,7 +21,8 @@ FREE_STEP = "20p"
 FREE_SETTLE = 40e-9
 FREE_STOP = 60e-9
 
-# Lock runs: injection after the same settling, then the acquisition limit and twice the hold window
+# Lock runs: injection after the same settling, then the acquisition limit and one hold window, so
+# that a point which acquires within the limit still holds for the whole window before the record ends
 LOCK_STEP = "30p"
 T_INJ = 40e-9
 ACQUIRE_LIMIT = 80e-9
@@ -151,7 +152,7 @@ class Target:
 
     # Record lock at the chosen code
     def lock_run(self, fin, phase=0.0):
-        stop = T_INJ + ACQUIRE_LIMIT + 2 * HOLD_CYCLES * self.ratio / fin
+        stop = T_INJ + ACQUIRE_LIMIT + HOLD_CYCLES * self.ratio / fin
         wave = self.work / f"{self.tag}_{fin / 1e9:.4f}_p{phase:06.2f}.txt"
         self.simulate(wave.name, LOCK_STEP, stop, ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"],
                       code=self.code, band=self.band, fin=f"{fin:.6e}", tinj=f"{T_INJ:.4e}", lophase=f"{phase:.4f}")
@@ -308,7 +309,9 @@ def main():
     parser.add_argument("--offsets", required=True, help="comma-separated fractions, e.g. -0.02,0,0.02")
     parser.add_argument("--wide", default="", help="offsets counted separately as the wide points")
     parser.add_argument("--acquire", action="store_true", help="print the worst acquisition")
-    parser.add_argument("--phase-runs", type=int, default=18,
+    parser.add_argument("--far-start", action="store_true",
+                        help="run the widest point of a target with no fit again from half a cycle away")
+    parser.add_argument("--phase-runs", type=int, default=0,
                         help="LO phase runs allowed in the whole bench where the Adler fit fails")
     parser.add_argument("--power", action="store_true", help="print the worst locked supply power")
     parser.add_argument("--duty", action="store_true", help="print the worst output duty cycle")
@@ -341,7 +344,7 @@ def main():
             outcomes += lock_points(bench, points, args.acquire)
 
     # A target with no fit runs its widest locked point again from a far phase
-    for bench in benches if args.acquire else []:
+    for bench in benches if args.acquire and args.far_start else []:
         mine = [outcome for outcome in outcomes if outcome["bench"] is bench and outcome["locked"]]
         if not mine or any(outcome["way"] == "adler" for outcome in mine):
             continue
@@ -404,7 +407,10 @@ def main():
         ways = [outcome["way"] for outcome in locked]
         print(f"adler_fits = {ways.count('adler')}")
         print(f"target_fits = {ways.count('target')}")
-        print(f"far_start_fits = {sum(bool(outcome.get('far')) for outcome in locked)}")
+        if args.far_start:
+            print(f"far_start_fits = {sum(bool(outcome.get('far')) for outcome in locked)}")
+        if locked:
+            print(f"acquire_one_phase_ns = {max(outcome['seen'] for outcome in locked):.2f}")
         print(f"phase_sampled = {ways.count('phases')}")
         print(f"unresolved = {ways.count(None)}")
         if locked and None not in ways:

@@ -12,8 +12,11 @@ vlon lo_n 0 sin(0 {-alo} {fin})
 rlop lo_p inj_p 50
 rlon lo_n inj_n 50
 
-* reference clock 50 MHz and enable
-vref ref_a 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+* reference clock 50 MHz and enable. The reference feeds only the bridge into
+* the logic, which makes its edges at vdd/2, so it is drawn as a sine: a
+* pulse source's corners cut the time step four times a period, which made
+* 300 ns of this deck 33% slower
+vref ref_a 0 sin({vdd/2} {vdd/2} 50e6)
 ven en_a 0 pwl(0 0 40n 0 40.1n {vdd})
 vlow low_a 0 0
 vhigh high_a 0 {vdd}

@@ -449,14 +449,52 @@ Duty sample without lock
    In the ``.ci/run`` of commit 7ef57d2, duty sample 10 (tt, mismatch
    seed 10) trimmed divide-by-2 at 1.90 GHz to band 0, code 15,
    950.3 MHz, and did not lock at the target: the output slipped a cycle
-   about every 27 ns for the whole record. Its search read 950.4 MHz at
-   code 16 and 950.3 MHz at code 15, a step of almost nothing where the
-   others are near 1%, which suggests that the count was pulled towards
-   f_in / 2 during the search, as the dummies would pull it if mismatch
-   left part of the LO's fundamental uncancelled. That is not yet shown;
-   the sample's free-running frequencies with the dummies off, and the
-   dummies' injection under mismatch, are the next runs. The other 19
-   samples locked and gave 48.73 to 52.56%.
+   about every 27 ns for the whole record. The same happened in the
+   ``.ci/run`` of commit e06e8fd. Runs of lockbench's classes on that
+   sample's netlist and seed (extracted core of e06e8fd, tt) showed two
+   causes, both from mismatch of the injector and its dummies
+   (W = 3 and 1.5 um, L = 0.15 um):
+
+   - with injection off, codes 15 and 17 both ran at 950.1 MHz, where code
+     13 ran at 921.8 MHz and the nominal step is about 1% a code: the
+     dummies' LO+ and LO- halves no longer cancelled, and their residue
+     locked the oscillator over at least +/-1% during the search;
+   - at hand-over the injector's mean current was 12.7 uA against the
+     dummies' 20.4 uA (nominal 16.4 and 18.4 uA, 0 V sources in series
+     with the source switches, LO at 1.90 GHz, code 15), and the locked
+     band at 1.90 GHz ran from below -9% to between -1% and 0% (lockrange),
+     where the nominal core locks from -7.8% to +4.9%.
+
+   The shift of the mean current is gm times the V_T difference, and the
+   injection is gm times the LO, so their ratio is set by the V_T spread
+   alone, and device area is the first lever. Attempt 1: injectors
+   W = 6, L = 0.3 um, each dummy W = 3, L = 0.3 um and the replica
+   W = 16, L = 0.3 um (four times the area, half the V_T spread, the same
+   W/L; commit 96571f6). On the same seed the search then chose code 18 in
+   divide-by-2 and code 17 in divide-by-3, both locked (7.2 and 2.6 ns),
+   duty 49.32% (lockbench --duty on the netlist of ``signoff sim`` power
+   at tt). But ``benches/corners.py`` gave no toggling output at ss_cold
+   from band 0, code 0 upwards in divide-by-2, and 1.80 GHz (the LO
+   itself) at code 63 with ff transistors, high passives and -40 C. At
+   ss_cold, band 0, code 0, the tank swung 87 mV peak to peak against 184
+   mV before (schematic core, LO present, injection off). The same run
+   with only the injectors resized gave 197 mV, with only the dummies
+   146 mV, with the dummies at W = 1.5, L = 0.3 um 226 mV, and with the
+   LO off 253 mV: at L = 0.3 um the LO-driven dummies follow the square
+   law more closely than at 0.15 um, where velocity saturation limits
+   them, and their LO-driven current (mean and 2 f_LO) takes the swing.
+   The resize was withdrawn, and the core is the drawn core of e8b9c77
+   again (the extraction is identical, so the mismatch draws are the
+   same). Sample 10 stays in ``signoff/pending``.
+
+   The first layout with those sizes also failed DRC in two places. The
+   replica, 16 um wide in one finger, left diffusion more than 15 um from
+   the row's tap (LU.2), which four fingers mended. The tap rail under the
+   pairs row put its last contact 0.07 um from the rail's end, under the
+   0.08 um of li and 0.12 um of tap that li.5 and licon.7 ask: the rail's
+   contact count did not keep the end enclosure, which the row widths of
+   the present core meet by chance. The count now keeps it, which leaves
+   the present core's layout unchanged.
 
 Logic
 -----

@@ -9,7 +9,7 @@
 * drained the v_inj reservoir and left a 20 ns transient that slowed lock.
 
 * gate bias replica, one V_GS above cs
-xrep v_inj v_inj cs vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the injectors' length, at 20 uA; sets their quiescent V_GS
+xrep v_inj v_inj cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four injectors wide at 20 uA, 5 uA an injector
 xcres v_inj cs sky130_fd_pr__cap_mim_m3_1 w=32 l=15 $ 1 pF, holds v_inj to cs against the LO that the gate resistors pass
 
 * enables: injector p in both ratios, injector n in divide-by-3 only, each
@@ -36,8 +36,8 @@ xrbp v_inj gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 22 kohm, far above the
 xrbn v_inj gn vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * injectors and their source switches
-xinp outp gp sip vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the lock range with a 300 mV LO; L = 0.3 um for four times the area of W = 3, L = 0.15 um, which halves the V_T spread that shifts the band at hand-over
-xinn outn gn sin vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xinp outp gp sip vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the lock range with a 300 mV LO
+xinn outn gn sin vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsip sip inj_en cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, well under the injector's 1/gm
 xsin sin in_on cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -56,10 +56,10 @@ xrdpa v_inj dpa vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, still far a
 xrdpb v_inj dpb vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdna v_inj dna vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdnb v_inj dnb vss sky130_fd_pr__res_high_po w=0.35 l=10
-xdp0 outp dpa sdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xinp, LO+
-xdp1 outp dpb sdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xinp, LO-
-xdn0 outn dna sdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xinn, LO+, divide-by-3 only
-xdn1 outn dnb sdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xinn, LO-
+xdp0 outp dpa sdp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinp, LO+
+xdp1 outp dpb sdp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinp, LO-
+xdn0 outn dna sdn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinn, LO+, divide-by-3 only
+xdn1 outn dnb sdn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinn, LO-
 xssdp sdp en_pb cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the injectors' switches
 xssdn sdn dn_on cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -703,12 +703,8 @@ def build_core(layout, devices, ports):
     placed = {f.device.name for group in (g1, g2, tails, pair, inj_p, inj_n, dum_p, dum_n, *negm_rows) for f in group if f.device}
     placed |= {i.fingers[0].device.name for i in tank}
     placed |= {item.device.name for r in resistor_rows for item in r.items}
-    # the injectors' bias replica, W = 16 um, as four fingers, so that no diffusion lies
-    # farther from the row's tap than the latch-up distance
-    replica = Island(unit_fingers(d["xinj/xrep"], 4), NFET)
-    placed.add("xinj/xrep")
-    switches_n = [replica] + switch_islands(d, [
-        ["xinj/xnennna", "xinj/xnennnb"], ["xinj/xndmnna", "xinj/xndmnnb"],
+    switches_n = switch_islands(d, [
+        ["xinj/xrep"], ["xinj/xnennna", "xinj/xnennnb"], ["xinj/xndmnna", "xinj/xndmnnb"],
         ["xinj/xgbp", "xinj/xgbn"], ["xinj/xclp", "xinj/xcln"], ["xinj/xgdp", "xinj/xgdn"],
         ["xinj/xienpn"], ["xinj/xidivn"], ["xnegm/xdbn"], ["xnegm/xtar"], ["xnegm/xrtar"], ["xnegm/xgtn"],
         ["xnegm/xgxp", "xnegm/xgxn"], ["xgyr/xchn", "xgyr/xbhn"], ["xgyr/xb3na", "xgyr/xb3nb"],
