@@ -483,9 +483,27 @@ Duty sample without lock
    LO off 253 mV: at L = 0.3 um the LO-driven dummies follow the square
    law more closely than at 0.15 um, where velocity saturation limits
    them, and their LO-driven current (mean and 2 f_LO) takes the swing.
-   The resize was withdrawn, and the core is the drawn core of e8b9c77
-   again (the extraction is identical, so the mismatch draws are the
-   same). Sample 10 stays in ``signoff/pending``.
+   The resize was withdrawn.
+
+   Attempt 2, the split injector: each side is now three half-width
+   devices (W = 1.5, L = 0.15 um, as the old dummies) with their drains on
+   that side's output: A, gated by the side's own LO phase and on in its
+   ratio; B, gated by the other phase, on while injection is off; C, gated
+   by the side's own phase, on while injection is on. Off, A and B are the
+   old dummy pair; on, A and C are the old injector. Hand-over swaps B for
+   C only, so the mean-current step at hand-over has the spread of two
+   half devices, 1/sqrt(2) of that of a full injector against two half
+   dummies, with no device larger and 1.5 W instead of 2 W of drain on
+   each output. At tt the locked band after the search was -8.44% to
+   +5.31% at 1.90 GHz in divide-by-2 and -11.69% to +8.31% at 1.80 GHz in
+   divide-by-3 (lockrange on the netlist of ``signoff sim`` power, split
+   core before the frequency plan below), against -7.8% to +4.9% and below
+   -10% to +7.7% before. The drawn layout of the new devices moved 4.2 fF
+   of wiring onto the inner node xp (extraction: 31.6 against 27.6 fF), so
+   the bands fell by about 4% and the divide-by-3 top margin at ss_hot
+   came to +1.0%; the fixed inner-node capacitor went from L = 0.9 to
+   0.65 um and the divide-by-3 part of C_x from L = 3.05 to 2.75 um
+   (Frequency plan after the split injector).
 
    The first layout with those sizes also failed DRC in two places. The
    replica, 16 um wide in one finger, left diffusion more than 15 um from

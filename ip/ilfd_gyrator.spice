@@ -47,12 +47,12 @@ xrxn vdd xn vss sky130_fd_pr__res_high_po w=0.69 l=11
 
 * fixed part of C_x, always inverted: lowers divide-by-2 at ff_cold, where
 * band 1 at code 0 must stay 3% under 850 MHz
-xcop vss xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 18 fF
-xcon vss xn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcop vss xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.65 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 13 fF, sets the frequency plan with the drawn inner-node wiring
+xcon vss xn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.65 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * C_x raised for divide-by-3: channel at vss inverts, at vdd depletes
-xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.05 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 155 fF inverted; sets the divide-by-3 top at ss_hot
-xcsn chan xn chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.05 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=2.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 140 fF inverted; sets the divide-by-3 top at ss_hot
+xcsn chan xn chan vss sky130_fd_pr__nfet_01v8 w=6 l=2.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xchp chan div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ channel driver, div3_q low pulls it to vdd
 xchn chan div3_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -4,8 +4,8 @@
 
 * Hand-over is made at the sources. The gates of the injectors and of their
 * dummies are always biased and always see the LO, so no gate is charged at
-* hand-over; each device reaches cs through its own switch, and inj_en swaps
-* the injectors' switches for the dummies'. Switching the gates instead
+* hand-over; the switched devices reach cs through their own switches, and
+* inj_en swaps them (below). Switching the gates instead
 * drained the v_inj reservoir and left a 20 ns transient that slowed lock.
 
 * gate bias replica, one V_GS above cs
@@ -29,38 +29,44 @@ xndmnnb ndmn_s div3_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xdnonp dn_on dm_nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdnonn dn_on dm_nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* LO coupling and gate bias of the injectors
-xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=16 l=4 $ 128 fF, four times the drawn gate node, so the gate keeps 3/4 of the LO; low, to stack
+* Each side is three half-width devices with their drains on that side's
+* output: A, gated by the side's own LO phase and always on in its ratio; B,
+* gated by the other phase, on while injection is off; C, gated by the
+* side's own phase, on while injection is on. Off, A and B cancel the LO's
+* fundamental and carry the injector's mean current (K A^2, which follows
+* mobility over temperature); on, A and C inject as one device of twice
+* their width. Hand-over swaps B for C only, so only those two halves'
+* mismatch moves the mean current at hand-over: 1/sqrt(2) of the spread of a
+* full injector against two half dummies, with the same devices. Side p
+* injects in both ratios, side n in divide-by-3 only.
+
+* LO coupling and gate bias, the same for every half, so that B and C match
+xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=16 l=4 $ 128 fF, several times the gate node, so the gate keeps most of the LO; low, to stack
 xccn inj_n gn sky130_fd_pr__cap_mim_m3_1 w=16 l=4
-xrbp v_inj gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 22 kohm, far above the 0.7 kohm of the coupling at 1.8 GHz
-xrbn v_inj gn vss sky130_fd_pr__res_high_po w=0.35 l=20
-
-* injectors and their source switches
-xinp outp gp sip vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the lock range with a 300 mV LO
-xinn outn gn sin vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsip sip inj_en cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, well under the injector's 1/gm
-xsin sin in_on cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Dummies. An injector's mean current under the LO goes as K A^2 and moves
-* with mobility over temperature, which a DC-biased dummy does not follow:
-* that left a hand-over shift of +3% at -40 C and -3% at 105 C. Each
-* injector's dummy is two devices of half its width, one gated by LO+ and
-* one by LO-, coupled and biased as the injector, with both drains on the
-* injector's own side. Their mean current is the injector's at every corner,
-* and the LO's fundamental cancels between them, so they do not inject.
-xcdpa inj_p dpa sky130_fd_pr__cap_mim_m3_1 w=16 l=4 $ as the injector's coupling, so the gates see the same LO
+xrbp v_inj gp vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, far above the coupling's 0.7 kohm at 1.8 GHz
+xrbn v_inj gn vss sky130_fd_pr__res_high_po w=0.35 l=10
+xcdpa inj_p dpa sky130_fd_pr__cap_mim_m3_1 w=16 l=4
 xcdpb inj_n dpb sky130_fd_pr__cap_mim_m3_1 w=16 l=4
 xcdna inj_p dna sky130_fd_pr__cap_mim_m3_1 w=16 l=4
 xcdnb inj_n dnb sky130_fd_pr__cap_mim_m3_1 w=16 l=4
-xrdpa v_inj dpa vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, still far above the coupling's 0.7 kohm
+xrdpa v_inj dpa vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdpb v_inj dpb vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdna v_inj dna vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdnb v_inj dnb vss sky130_fd_pr__res_high_po w=0.35 l=10
-xdp0 outp dpa sdp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinp, LO+
-xdp1 outp dpb sdp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinp, LO-
-xdn0 outn dna sdn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinn, LO+, divide-by-3 only
-xdn1 outn dnb sdn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xinn, LO-
-xssdp sdp en_pb cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the injectors' switches
-xssdn sdn dn_on cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* side p: A (LO+), B (LO-), C (LO+)
+xdp0 outp dpa cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ A; with C, sets the lock range with a 300 mV LO
+xdp1 outp dpb sdp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ B
+xinp outp gp sip vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ C
+xssdp sdp en_pb cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 ohm, well under a half's 1/gm
+xsip sip inj_en cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as B's
+
+* side n, divide-by-3 only: A (LO-), B (LO+), C (LO-)
+xdn1 outn dnb san vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ A
+xdn0 outn dna sdn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ B
+xinn outn gn sin vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ C
+xssan san div3_q cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as B's
+xssdn sdn dn_on cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsin sin in_on cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ilfd_inj

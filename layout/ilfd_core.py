@@ -693,9 +693,9 @@ def build_core(layout, devices, ports):
         order = a[:len(a) // 2] + b + a[len(a) // 2:]
         negm_rows.append(with_dummies(chain(alternating_singles(order))))
 
-    # the injectors, each with its own source switch, then their LO-driven dummies
-    inj_p = with_dummies(split(d["xinj/xinp"], 1, 2)[0])
-    inj_n = with_dummies(split(d["xinj/xinn"], 1, 2)[0])
+    # C of each side alone, then A and B of each side
+    inj_p = with_dummies(unit_fingers(d["xinj/xinp"], 1))
+    inj_n = with_dummies(unit_fingers(d["xinj/xinn"], 1))
     dum_p = with_dummies(chain(alternating_singles(units(d, "xinj/xdp"))))
     dum_n = with_dummies(chain(alternating_singles(units(d, "xinj/xdn"))))
 
