@@ -74,7 +74,7 @@ def main():
     parser.add_argument("--targets", default="1.80", help="LO targets in GHz")
     parser.add_argument("--acquire-limit", type=float, default=80.0, help="ns from injection")
     args = parser.parse_args()
-    lockbench.ACQUIRE_LIMIT = args.acquire_limit * 1e-9
+    lockbench.LOCK_WINDOW = args.acquire_limit * 1e-9
     work = Path(os.environ["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 

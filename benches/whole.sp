@@ -58,11 +58,17 @@ xbi inj_en_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
 xbd div3_q_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
 xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
 
+* A functional run: the search's counts and the lock, not a measurement. A
+* relative tolerance of 2e-3 and a 30 ps step take 28% less CPU than 1e-3 and
+* 20 ps (700 ns of this deck); the comparison of the whole run at both
+* settings is in the design notes (Whole-run time step)
+.option reltol=2e-3
+
 .control
 set num_threads=1
 set wr_singlescale
 save lo_p out_p inj_en vdd ready_a error_a band_a code0_a code1_a code2_a code3_a code4_a code5_a vdd#branch
-tran 20p 2.75u 0 20p
+tran 30p 2.75u 0 30p
 
 * record the waveforms for the lock detector
 wrdata whole.txt lo_p out_p inj_en ready_a

@@ -357,7 +357,7 @@ The band-ends table made without ngspice's HSPICE mode
    below is therefore about 1% off. The script now writes the same
    start-up file into its work folder.
 
-Corners and crossings of the final core
+Corners and crossings of the W = 3 injector core
    ``make corners`` (``benches/corners.py 6 --lock``) on the extracted core
    of commit 7ef57d2 gave, per corner and crossing and ratio N: both bands'
    ends (code 0 to 63, LO present, injection off), the margins of band 0 at
@@ -415,7 +415,7 @@ Crossings
 
    ====================== ========= ============ =========== ============= ======== ========= ==========
    crossing               started,  DAC range,   MSB settle  buffer duty   tff top  lock      band, code
-                          settle    largest step                                   points    (2, 3)
+                          settle    largest step                                    points    (2, 3)
    ====================== ========= ============ =========== ============= ======== ========= ==========
    ff, low passives,      yes,      1.730,       3.0 ns      52.0%         1.8 GHz  6 of 6    0/5, 0/15
    1.71 V, 105 C          215 ns    1.17%
@@ -436,14 +436,44 @@ Crossings
 
 Whole-run time step
    The whole-divider run is the longest single run of CI (2.75 us of the
-   top at 20 ps, about 20 minutes on one core) and ends last. At 30 ps
-   (``signoff sim`` of a copy of the deck with only the step changed, tt,
-   working tree with the W = 3 injectors) it ran about 1.8 times faster and
-   still set ready and locked, but the search chose code 4 where the 20 ps
-   run chose code 3, both in band 0: the coarser step reads the
-   free-running frequency lower, which moves the count across a code
-   boundary. The step stays at 20 ps, and the 30-minute aim for CI is
-   not met by that margin.
+   top) and starts last, because signoff starts runs in the order of the
+   specification's rows. At 20 ps it took 19 to 20 minutes on one core. A
+   30 ps step alone (``signoff sim`` of the deck, tt, W = 3 injectors)
+   chose code 4 where 20 ps chose code 3, both in band 0, both ready and
+   locked; at W = 4 one count is 2.8% of the target and a code step 1.2%,
+   so the choice between neighbouring codes lies inside one count, and
+   the step was at first kept at 20 ps for the same code. Runs of 700 ns of
+   the deck (``rusage all``, tt, one process each on an otherwise idle
+   machine except where said) then showed where the time goes:
+
+   ================================== ========= ========== ===========
+   setting                            CPU-s     accepted   rejected
+   ================================== ========= ========== ===========
+   as built, 20 ps                    226       39,991     7,521
+   20 ps, clk_half not bridged        255 [1]_  39,992     7,507
+   Gear integration                   279 [1]_  48,617     13,476
+   30 ps                              213 [1]_  33,257     9,666
+   reltol 2e-3                        187 [1]_  36,155     3,204
+   30 ps and reltol 2e-3              163       28,156     6,360
+   ================================== ========= ========== ===========
+
+   .. [1] with three to five other runs on the machine; the as-built run
+      at the same load took 368 CPU-s, so clk_half's events cost about
+      30% of the deck (113 of 368 CPU-s), all of it inside ngspice's event
+      handling (``perf``: 0.02% in the Verilated model).
+
+   A pulse source for the reference cut the step at every corner: 300 ns
+   of the deck took 33% more CPU than with the reference held (53.4 against
+   71.5 CPU-s without the logic); the reference now is a sine, which the
+   bridge turns into the same edges at vdd/2. The deck now runs at 30 ps
+   and reltol 2e-3: it is a functional run (the search's counts and the
+   lock), and its figures are the code, ready and lock. On the
+   split-injector core the whole run at 20 ps and reltol 1e-3 (in the
+   sign-off run of 0cb1810) chose band 0, code 4, set ready at 2560.0 ns and
+   was locked, in 959 s with other runs on the machine; at 30 ps and
+   reltol 2e-3 (``signoff sim``, tt) it chose band 0, code 5, set ready at
+   the same time and was locked, in 759 s with four to seven other runs on
+   the machine. Codes 4 and 5 lie within one count of each other at W = 4.
 
 Duty sample without lock
    In the ``.ci/run`` of commit 7ef57d2, duty sample 10 (tt, mismatch
@@ -503,7 +533,26 @@ Duty sample without lock
    the bands fell by about 4% and the divide-by-3 top margin at ss_hot
    came to +1.0%; the fixed inner-node capacitor went from L = 0.9 to
    0.65 um and the divide-by-3 part of C_x from L = 3.05 to 2.75 um
-   (Frequency plan after the split injector).
+   (Frequency plan after the split injector). In the sign-off run of
+   commit 0cb1810 (working tree, the lock record of 742cb21) every one of
+   the 20 duty samples trimmed and locked in both ratios, at 48.02 to
+   52.32%, lock2 and lock3 locked 9 of 9 points at every corner, and
+   div3_lock_wide 9 of 9 at every corner. A new layout draws new mismatch
+   values, so sample 10 of this core is not the draw that failed; the
+   spread that moves the band at hand-over is 1/sqrt(2) of the old one.
+
+Frequency plan after the split injector
+   ``benches/corners.py`` on the extracted split core with the fixed
+   inner-node capacitor at L = 0.65 um and the divide-by-3 part at
+   L = 2.75 um gave, against 1.90 GHz / N at band 0, code 63 and
+   1.70 GHz / N at band 1, code 0: divide-by-2 top +6.2% (ss_hot) and
+   bottom +4.8% (ff_cold), divide-by-3 top +4.7% (ss_hot) and bottom
+   +8.8% (ff_cold); every crossing's margin was +15.9% or more where its
+   end toggled. Band 1 at code 0 gave no output in divide-by-3 at ss_hot
+   and at ss with low passives at 105 C, and band 0 at code 63 none in
+   divide-by-2 at -40 C with ss transistors, as before (Corners and
+   crossings of the W = 3 injector core). The swing, 2f and R_TAR columns were not
+   run again for this core.
 
    The first layout with those sizes also failed DRC in two places. The
    replica, 16 um wide in one finger, left diffusion more than 15 um from
@@ -687,3 +736,31 @@ CPU time
    that the run fits its budget, and the acquisition rows stay pending
    until the hand-over transient is mended. The duty bench took 155 to
    197 CPU-s a sample.
+
+   The clean-clone run of 7ef57d2 still took 13,529 CPU-s and 45.8
+   minutes, and a sign-off run of the split-injector core (commit 0cb1810
+   with the levers of 742cb21 below, ``signoff run`` in the working tree,
+   with two or three other runs on the machine for part of it) 9,621 CPU-s
+   and 37.0 minutes: lock2 448 to 667 CPU-s a corner, lock3 641 to 887,
+   duty 142 to 211 a sample, and the whole-divider run started 20.7
+   minutes in, after 32 runs that the specification's rows put before it.
+   Its start is set by the CPU of those runs over the cores, so the levers
+   went into them and into the whole run itself, each checked once at tt:
+
+   ======================= ================================ ======================== ===============================
+   lever                   before                           now                      check
+   ======================= ================================ ======================== ===============================
+   lock record             80 ns window and two hold        one hold window after    same points locked; the lock
+                           windows after injection          the lock window          detector's 60 cycles kept
+   far-start runs          a target with no fit ran its     only with --far-start    they gave no acquisition
+                           widest point again, 1 or 2 runs                           figure in any run
+   lock window             80 ns                            40 ns, stricter; every   lock2 tt 9 of 9 (254 against
+                                                            point locked in 10.4 ns  448 CPU-s), lock3 tt 9 of 9 and
+                                                            or less                  wide 9 of 9 (417 against 641)
+   free-running step       20 ps                            30 ps                    -0.12%, -0.28%, +0.12% at codes
+                                                                                     0, 20, 40 (1.80 GHz, divide-by-2,
+                                                                                     tt), 23% less CPU
+   duty                    both of the above                                         3 samples at tt: 104 CPU-s a
+                                                                                     sample against 142 to 211,
+                                                                                     duty 51.00 to 52.00%
+   ======================= ================================ ======================== ===============================

@@ -188,9 +188,13 @@ Findings from simulation and the revised plan
    * - 19
      - The hand-over shift of -2.78% eats the divide-by-3 lock range.
      - serious
-     - Each injector's dummy is two half-width devices gated by LO+ and
-       LO-, and hand-over swaps source switches, so the dummies' mean
-       current follows the injectors' and no gate is charged. The locked
+     - Each side's injector is three half-width devices: A (the side's LO
+       phase, always on), B (the other phase, on while the search runs) and
+       C (the side's phase, on with injection). A and B draw the injector's
+       mean current without injecting; hand-over swaps the source switches
+       of B and C, so the mean current follows the injector's, no gate is
+       charged, and only one half device's mismatch moves it (design notes,
+       Duty sample without lock). The locked
        band's centre is 0.5 to 1% from the trimmed frequency with W = 2
        injectors and 1.4 to 1.7% below it with W = 3, where the half-width
        is 5 to 6.6% (design notes, Hand-over shift, Injector width).

@@ -2,8 +2,8 @@
 
 .subckt ilfd_inj inj_p inj_n outp outn cs v_inj div3_q inj_en vdd vss
 
-* Hand-over is made at the sources. The gates of the injectors and of their
-* dummies are always biased and always see the LO, so no gate is charged at
+* Hand-over is made at the sources. The gates of all the injector halves
+* are always biased and always see the LO, so no gate is charged at
 * hand-over; the switched devices reach cs through their own switches, and
 * inj_en swaps them (below). Switching the gates instead
 * drained the v_inj reservoir and left a 20 ns transient that slowed lock.

@@ -1,6 +1,6 @@
 # ILFD23
 
-ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC and a band bit trim the free-running frequency, and a search in SystemVerilog finds band and code at each enable with injection off. While it searches, a dummy of each injector, two half-width devices gated by LO+ and LO-, draws the injector's mean current without injecting; at hand-over the injectors' source switches take over from the dummies', so the trimmed frequency is the one that locks.
+ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC and a band bit trim the free-running frequency, and a search in SystemVerilog finds band and code at each enable with injection off. Each side's injector is three half-width devices on that side's output: A, gated by the side's own LO phase and always on in its ratio; B, gated by the other phase and on while the search runs, so that A and B draw the injector's mean current without injecting; and C, gated by the side's own phase, whose source switch takes over from B's at hand-over. Only one half-width device changes at hand-over, so the trimmed frequency is the one that locks, and mismatch moves it about 0.7 times as much (1/sqrt 2) as a full injector against two half-width dummies would.
 
 The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus Injection-Locked Frequency Divider with Large Locking Range" (Microwave and Optical Technology Letters, 2013), Sections 2 and 3.
 
