@@ -764,3 +764,10 @@ CPU time
                                                                                      sample against 142 to 211,
                                                                                      duty 51.00 to 52.00%
    ======================= ================================ ======================== ===============================
+
+   ``.ci/run`` on a clean clone of commit 658865e with an empty HOME then
+   took 26.3 minutes and 7,088 CPU-s: lock2 1,380 CPU-s (281 to 479 a
+   corner), lock3 2,107 (472 to 664), duty 2,453 (100 to 145 a sample),
+   power 101, the whole run about 774 s from 11.9 minutes into the
+   sign-off, and both configurations ended as listed (ilfd OPEN on its
+   pending rows, ilfd_core PASS).

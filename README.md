@@ -29,43 +29,45 @@ ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/i
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 7ef57d2 with an empty HOME. That run ended SIGNOFF FAIL (exit 2 from `.ci/run`, 2749 s on 8 cores): one duty sample gave no value, and the duty row was not yet on the pending list; it is now, with its reason. Every other failing row was on the list. With the duty row listed, the same results would read SIGNOFF OPEN, by signoff's rule that a listed row covers a failed or errored item (read in its source, `cli.py`); `.ci/run` was not run again after the list changed. The lock, duty, power and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". Because `make signoff` stops at the first configuration that fails, the drawn core's own configuration did not run in that `.ci/run`; `signoff run signoff/ilfd_core.toml`, run afterwards on the same clean clone, ended SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, core_swing met, the planted layout fault caught.
+The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 658865e with an empty HOME. `.ci/run` exited 0 after 26.3 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending` (the stage 3 rows and the two acquisition rows), and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing met, the planted layout fault caught). The lock, duty, power and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Divide-by-2 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
 | Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
-| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 8 | points | ss_cold | 8 | 9 | missed on the schematic (stretch) |
+| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic (stretch) |
 | Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 |  | % |  |  |  | not measured |
 | Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 |  | % |  |  |  | not measured |
-| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 |  | % |  |  |  | not measured |
+| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 52.322 | % | tt sample 18 | 48.017 | 52.322 | met on the schematic |
 | Divide-by-2 lock acquired after injection is enabled | at most 80 |  | ns |  |  |  | not measured |
 | Divide-by-3 lock acquired after injection is enabled | at most 80 |  | ns |  |  |  | not measured |
 | Constant-gm bias starts up after a slow supply ramp, at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole divider with its search logic in d_cosim: search converges and the output locks, divide-by-2 at 1.80 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Supply power, locked, at typical | at most 3.6 | 1.5382 | mW | tt | 1.5382 | 1.5382 | met on the schematic |
-| Supply power, locked, at typical | at most 2.5 | 1.5382 | mW | tt | 1.5382 | 1.5382 | met on the schematic (stretch) |
+| Supply power, locked, at typical | at most 3.6 | 1.5429 | mW | tt | 1.5429 | 1.5429 | met on the schematic |
+| Supply power, locked, at typical | at most 2.5 | 1.5429 | mW | tt | 1.5429 | 1.5429 | met on the schematic (stretch) |
 | Model's divide-by-2 lock width against transistors | at most 20 |  | % |  |  |  | not measured |
 | Self-checking bench of the search logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs with an unknown value after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Core area, blocks 1 to 3, drawn | no limit | 3699.4 | um2 | the bounding box of ilfd_core | 3699.4 | 3699.4 | measured (stretch) |
+| Core area, blocks 1 to 3, drawn | no limit | 3658.1 | um2 | the bounding box of ilfd_core | 3658.1 | 3658.1 | measured (stretch) |
 
-In that run the whole divider (`whole` bench) chose band 0 and code 3, set ready after both verify windows, and was locked after the chosen code was restored, with 1.54 mW from the supply. lock2 and lock3 locked 9 of 9 points at every corner. acquire2 was printed at one corner (43.85 ns) and left without a worst case at the other three, acquire3 at all four; every point locked in 3.5 to 10.6 ns from one LO phase (see `doc/design_notes.rst`, Acquisition figure). The duty cycle was 48.73 to 52.56% over 19 samples; in sample 10 divide-by-2 at 1.90 GHz did not lock at its centre.
+In that run lock2 and lock3 locked 9 of 9 points at every corner, and the wide divide-by-3 points 9 of 9 at every corner. Every point locked within 10.4 ns of injection from its one LO phase (acquire_one_phase_ns, 2.75 to 10.34 ns over the benches and corners), but acquire2 and acquire3 have no worst case over the LO phase (`doc/design_notes.rst`, Acquisition figure), so they stay on the pending list. The duty cycle was 48.02 to 52.32% over the 20 mismatch samples, every one trimmed and locked in both ratios. The whole divider (`whole` bench) chose band 0 and code 5, set ready at 2560.1 ns after both verify windows, and was locked after the chosen code was restored, with 1.55 mW from the supply.
 
-CPU time of the benches in that run, from the benches' own `cpu_s` figures:
+CPU time of the benches in that run, from the benches' own `cpu_s` figures, and for the decks (which print none) from their logs' times, each deck being one single-threaded ngspice process:
 
 | bench | runs | CPU time |
 |---|---|---|
-| lock2 | 4 corners | 3,154 s (589 to 919 a corner) |
-| lock3 | 4 corners | 4,271 s (913 to 1,323 a corner) |
-| duty | 20 samples at tt | 4,008 s over the 19 that printed it (174 to 291 a sample) |
-| power | tt | 189 s |
-| whole, startup, logic, faults, builds and unit tests | | about 1,900 s together (the decks print no CPU figure; this is the run's total less the figures above) |
+| lock2 | 4 corners | 1,380 s (281 to 479 a corner) |
+| lock3 | 4 corners | 2,107 s (472 to 664 a corner) |
+| duty | 20 samples at tt | 2,453 s (100 to 145 a sample) |
+| power | tt | 101 s |
+| whole | tt | about 774 s (start to end of its run, the last run of the sign-off) |
+| startup | 4 corners | about 55 s (11 to 16 s a corner) |
+| logic, faults, the core's configuration, builds and unit tests | | about 220 s together (the run's total less the figures above) |
 
-The whole `.ci/run` used 13,529 CPU-s (user and system) and 45.8 minutes. Both are over the budget of 12,000 CPU-s and 30 minutes: the lock benches grew with the far-start runs and the stronger injection's longer searches, and the whole-divider run (2.75 us of the top at 20 ps, about 20 minutes on one core) starts only after the lock and duty runs. A 30 ps step would make it 1.8 times faster but changes the code that the search chooses, so it was not taken.
+The whole `.ci/run` used 7,088 CPU-s (user and system, `/usr/bin/time`) and 26.3 minutes, inside the budget of 12,000 CPU-s and 30 minutes; on 2 cores the same CPU time is about 59 minutes. The whole-divider run starts last (signoff starts runs in the order of the specification's rows), 11.9 minutes into the sign-off, and sets the end.
 
 ## Macro ports
 
