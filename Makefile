@@ -33,7 +33,9 @@ whole: setup cosim
 	signoff sim signoff/ilfd.toml whole --corner tt
 
 # Unit tests, then sign-off of every configuration
-test: setup cosim layout pytest signoff
+# The unit tests work in temporary folders, so they run beside the sign-off
+test: setup cosim layout
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -42,10 +44,17 @@ signoff:
 	@mkdir -p build
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@set -o pipefail; for config in signoff/*.toml; do \
+	@# every configuration at once, each log printed when its run ends; any failure fails
+	@status=0; runs=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $(JOBS) $$config | tee build/signoff.$$(basename $$config .toml).log || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run -j $(JOBS) $$config > build/signoff.$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "== signoff $${run#*:}"; cat build/signoff.$${run#*:}.log; \
+	done; \
+	exit $$status
 
 # Logic bench alone
 logic:

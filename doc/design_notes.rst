@@ -434,6 +434,14 @@ Crossings
    477 ns at ff with high passives and -40 C, as at ss_cold, inside the
    480 ns wait with little to spare.
 
+   ``make crossings`` again on the split-injector core (commit 70641d2,
+   lock window of 40 ns): the block benches gave the same figures as in
+   the table, and the lock bench locked 6 of 6 points at every crossing,
+   at band/code 0/6 and 0/14 (ff, low passives, 105 C), 1/22 and 1/24
+   (ss, low passives, -40 C), 0/17 and 0/24 (ss, low passives, 105 C) and
+   1/25 and 1/24 (ff, high passives, -40 C) in divide-by-2 and
+   divide-by-3.
+
 Whole-run time step
    The whole-divider run is the longest single run of CI (2.75 us of the
    top) and starts last, because signoff starts runs in the order of the
@@ -551,8 +559,19 @@ Frequency plan after the split injector
    end toggled. Band 1 at code 0 gave no output in divide-by-3 at ss_hot
    and at ss with low passives at 105 C, and band 0 at code 63 none in
    divide-by-2 at -40 C with ss transistors, as before (Corners and
-   crossings of the W = 3 injector core). The swing, 2f and R_TAR columns were not
-   run again for this core.
+   crossings of the W = 3 injector core). ``make corners``
+   (``benches/corners.py 8 --lock``, commit 70641d2, outward steps to 12%)
+   then gave, per corner and crossing, the locked band of f_in at 1.80 GHz
+   after the search (lock within 80 ns): upper edges +3.9% (ss_hot,
+   divide-by-2) to +11.4%, lower edges -6.7% (ss_hot, divide-by-3) or
+   lower, centres 3.5% below (ss_cold, divide-by-3, a bound) to 0.1% above
+   the trimmed frequency, half-widths 5.5% or more. Tank swing at band 0,
+   code 32: 114 to 638 mV (ss_cold in divide-by-2 gave no buffer output at
+   that code, as before); 2f at cs 1.4 to 22.4 mV; R_TAR 3.7 to 4.5 kohm at
+   the corners and 2.2 to 7.6 kohm with the crossings. The band-0 end of
+   1800.0 MHz at ff_cold in divide-by-2 is the LO itself: at code 63 the
+   oscillator runs near 1.8 GHz and the LO, present with injection off,
+   pulls it.
 
    The first layout with those sizes also failed DRC in two places. The
    replica, 16 um wide in one finger, left diffusion more than 15 um from
