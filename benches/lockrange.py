@@ -4,7 +4,8 @@
 For each ratio and target the search sets band and code as in the lock bench,
 then the lower and upper edges of the locked band of f_in are found by
 bisection of the offset, to a resolution of RESOLUTION. A point counts as
-locked when the lock detector holds within the acquisition limit, so the
+locked when the lock detector holds within the lock window (the
+specification's 80 ns here, against the lock bench's stricter 40 ns), so the
 edges are those of lock within that limit. Printed per target:
 
     free_mhz     the trimmed free-running output, injection off
@@ -72,9 +73,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratios", default="2,3")
     parser.add_argument("--targets", default="1.80", help="LO targets in GHz")
-    parser.add_argument("--acquire-limit", type=float, default=80.0, help="ns from injection")
+    parser.add_argument("--lock-window", type=float, default=80.0, help="ns from injection within which a point must lock")
     args = parser.parse_args()
-    lockbench.LOCK_WINDOW = args.acquire_limit * 1e-9
+    lockbench.LOCK_WINDOW = args.lock_window * 1e-9
     work = Path(os.environ["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 
