@@ -784,6 +784,14 @@ CPU time
                                                                                      duty 51.00 to 52.00%
    ======================= ================================ ======================== ===============================
 
+   The first record with one hold window after a 40 ns lock window
+   stopped lock3 at tt with "59 output cycles after injection, need at
+   least 60": at 1.666 GHz in divide-by-3 a hold window of 30 output cycles
+   is 54 ns, so max(window, hold) + hold gave exactly the detector's 60
+   cycles and the first edge after injection fell outside. The record now
+   keeps two output cycles spare; lock3 at tt then locked 9 of 9 and the
+   wide 9 of 9.
+
    ``.ci/run`` on a clean clone of commit 658865e with an empty HOME then
    took 26.3 minutes and 7,088 CPU-s: lock2 1,380 CPU-s (281 to 479 a
    corner), lock3 2,107 (472 to 664), duty 2,453 (100 to 145 a sample),
