@@ -10,8 +10,18 @@ import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from ilfd.count_tables import WINDOW_SETTINGS, ss_cold_chain, write_table  # noqa: E402
+
 BENCH_DIR = ROOT / "benches" / "logic"
 RUN_TIMEOUT = 900
+
+# ss_cold table at W = 256 and 32 MHz: targets from 900 to 1100 MHz in band 0
+# and 750 MHz in band 1, each locking within 4.5%
+TABLE_WINDOW = 256
+TABLE_REFERENCE = 32e6
+TABLE_OUTPUTS = (900e6, 950e6, 1000e6, 1100e6, 750e6)
+LOCK_WIDTH = 0.045
 
 BENCHES = {
     "search": ("tb_ilfd_trim", re.compile(r"^summary failures=(\d+) cases=(\d+)$")),
@@ -44,7 +54,7 @@ def run(command, what):
     return result
 
 
-def simulate(bench, rtl_dir, build_dir, pattern):
+def simulate(bench, rtl_dir, build_dir, pattern, plusargs=()):
     iverilog = require_tool("iverilog")
     vvp = require_tool("vvp")
     image = build_dir / f"{bench}.vvp"
@@ -61,7 +71,7 @@ def simulate(bench, rtl_dir, build_dir, pattern):
         sys.stderr.write(compiled.stderr)
 
     # Simulate, echoing the bench's own log as it runs
-    command = [vvp, "-n", image]
+    command = [vvp, "-n", image, *plusargs]
     print(f"logic: simulate {bench}: {' '.join(str(part) for part in command)}", flush=True)
     summary = None
     with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -89,6 +99,18 @@ def simulate(bench, rtl_dir, build_dir, pattern):
     return summary
 
 
+def write_ss_cold_table(build_dir):
+    read, true = ss_cold_chain(TABLE_WINDOW, TABLE_REFERENCE)
+    cases = []
+    for f_out in TABLE_OUTPUTS:
+        target = round(f_out / 2 * TABLE_WINDOW / TABLE_REFERENCE)
+        cases.append((target, WINDOW_SETTINGS[TABLE_WINDOW], round(LOCK_WIDTH * target)))
+    path = build_dir / "ss_cold_table.txt"
+    write_table(path, cases, read, true)
+    print(f"logic: wrote {len(cases)} table cases to {path}", flush=True)
+    return path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl",
@@ -103,8 +125,9 @@ def main():
     print(f"logic: RTL from {rtl_dir}", flush=True)
 
     try:
+        table = write_ss_cold_table(build_dir)
         bench, pattern = BENCHES["search"]
-        failures, cases = simulate(bench, rtl_dir, build_dir, pattern)
+        failures, cases = simulate(bench, rtl_dir, build_dir, pattern, [f"+table={table}"])
         print(f"logic: search bench ran {cases} cases", flush=True)
 
         bench, pattern = BENCHES["reset"]

@@ -68,26 +68,26 @@ xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 save lo_p out_p inj_en vdd ready_a error_a band_a code0_a code1_a code2_a code3_a code4_a code5_a vdd#branch
-tran 30p 2.75u 0 30p
+tran 30p 3.25u 0 30p
 
 * record the waveforms for the lock detector
 wrdata whole.txt lo_p out_p inj_en ready_a
 
 * report the search
-meas tran ready_end find v(ready_a) at=2.749u
-meas tran error_end find v(error_a) at=2.749u
+meas tran ready_end find v(ready_a) at=3.249u
+meas tran error_end find v(error_a) at=3.249u
 meas tran t_inj when v(inj_en)=0.9 rise=1
 let code_end = 0
 let weight = 1
 foreach bit code0_a code1_a code2_a code3_a code4_a code5_a
-  meas tran level find v($bit) at=2.749u
+  meas tran level find v($bit) at=3.249u
   let code_end = code_end + weight * (level gt 0.9)
   let weight = weight * 2
 end
 let ready_flag = ready_end gt 0.9
 let error_flag = error_end gt 0.9
 let t_inj_ns = t_inj * 1e9
-meas tran band_level find v(band_a) at=2.749u
+meas tran band_level find v(band_a) at=3.249u
 let band_end = band_level gt 0.9
 echo "code = $&code_end"
 echo "band = $&band_end"
@@ -98,7 +98,7 @@ echo "inj_ns = $&t_inj_ns"
 * average supply power once injection is on
 let supply = -i(vdd) * v(vdd)
 let t_from = t_inj + 50e-9
-meas tran supply_avg avg supply from=$&t_from to=2.75u
+meas tran supply_avg avg supply from=$&t_from to=3.25u
 let power = supply_avg * 1e3
 echo "power_mw = $&power"
 .endc

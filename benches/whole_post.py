@@ -33,6 +33,7 @@ def main():
     out_edges = rising_edges(time, waves["out_p"], 0.9)
     print(f"whole_post: {len(out_edges)} output edges, injection at {t_inj * 1e9:.1f} ns, "
           f"ready at {t_ready * 1e9:.1f} ns", file=sys.stderr)
+    print(f"ready_ns = {t_ready * 1e9:.1f}")
     result = detect_lock(lo_edges, out_edges, RATIO, t_ready, t_end=time[-1])
     print(f"locked = {int(result.locked)}")
     if result.locked:

@@ -1,137 +1,165 @@
 """Trim search."""
 
 import math
-from dataclasses import dataclass, field
+import numbers
 
+BASE_UNITS = 84
 CODES = 64
-BASE_UNITS = 83.0
+SETTLE = 48
+TRIAL_WAIT = 2
+BAND_WAIT = 8
+VERIFY_WAIT = 8
+
+STEP_CODES = 4
+TARGET_LIMIT = (1 << 18) - 1
+COUNT_LIMIT = (1 << 17) - 1
 
 
-@dataclass
-class SearchResult:
-    code: int
-    band: int
-    frequency: float
-    runs: list = field(default_factory=list)
+def tolerance(target):
+    return 2 + (target >> 13)
 
 
-class Trial:
-    """Frequencies measured in one band, with the logic's plausibility rule."""
-
-    def __init__(self, measure, band, runs):
-        self.measure = measure
-        self.band = band
-        self.runs = runs
-        self.seen = {}
-
-    def __call__(self, code):
-        if code not in self.seen:
-            value = float(self.measure(code, self.band))
-            if math.isnan(value) or value < 0:
-                raise ValueError(f"measured frequency {value} at code {code}, band {self.band}")
-            self.seen[code] = value
-            self.runs.append((self.band, code, value))
-        return self.seen[code]
+def target_count(f_in, ratio, window_cycles, f_ref):
+    return round(f_in / (2 * ratio) * window_cycles / f_ref)
 
 
-def _check_target(target):
-    if not (math.isfinite(target) and target > 0):
-        raise ValueError(f"target must be a positive frequency, got {target}")
+def window_count(f_half, window_cycles, f_ref):
+    """Rising edges of clk_half at f_half in a window of window_cycles reference cycles."""
+    if not math.isfinite(f_half) or f_half < 0:
+        raise ValueError(f"clk_half frequency must be finite and not negative, got {f_half}")
+    return math.floor(f_half * window_cycles / f_ref)
 
 
-def _floor(measure, target, runs):
-    """Count the floor at code 0, in band 1 as well when band 0 starts above the target."""
-    trial = Trial(measure, 0, runs)
-    if trial(0) > target:
-        trial = Trial(measure, 1, runs)
-        trial(0)
-    return trial
+def _read(count):
+    """Count as the counter reads it: its upper 14 bits hold at all ones, and then it reads all ones."""
+    return COUNT_LIMIT if count >= COUNT_LIMIT & ~7 else count
 
 
-def _nearer(trial, code, kept, target):
-    """Keep code + 1 only if it is plausible and nearer the target, as the logic does."""
-    if code == CODES - 1:
-        return code
-    floor = trial(0)
-    above = trial(code + 1)
-    plausible = above >= floor and above >= kept
-    if plausible and abs(above - target) < abs(kept - target):
-        return code + 1
-    return code
+def _count(value, what):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{what} must be an integer, got {value!r}")
+    if value < 0:
+        raise ValueError(f"{what} must not be negative, got {value}")
+    return int(value)
 
 
-def successive_approximation(measure, target):
-    """Search MSB first, six trials and a neighbour, as ilfd_trim does.
+class TrimSearch:
+    """ilfd_trim's search, driven one window count at a time.
 
-    measure(code, band) returns the free-running output frequency (Hz); a
-    stopped oscillator returns 0. A trial is kept when its frequency is below
-    the target and not below the floor or the last kept frequency.
+    request() names the (band, code) to count next, and report(count) gives
+    that window's count of clk_half rising edges.
     """
-    _check_target(target)
-    runs = []
-    trial = _floor(measure, target, runs)
-    floor = trial(0)
-    kept = floor
-    code = 0
-    for bit in range(5, -1, -1):
-        candidate = code | (1 << bit)
-        value = trial(candidate)
-        if value < target and value >= floor and value >= kept:
-            code = candidate
-            kept = value
-    code = _nearer(trial, code, kept, target)
-    return SearchResult(code=code, band=trial.band, frequency=trial(code), runs=runs)
 
+    def __init__(self, target):
+        self.target = _count(target, "target")
+        if self.target > TARGET_LIMIT:
+            raise ValueError(f"target {target} does not fit the 18-bit target port")
+        self.band = 0
+        self.code = 0
+        self.floor = None
+        self.predicted = None
+        self.trials = []
+        self.done = False
+        self._pending = None
+        self._floor_step = True
+        self._low = 0
+        self._kept = None
+        self._high = None
+        self._high_count = None
 
-def bracketing(measure, target, base_units=BASE_UNITS, max_runs=16):
-    """Find the logic's code in about four runs.
+    def request(self):
+        if self.done:
+            return None
+        self._pending = (self.band, self.code)
+        return self._pending
 
-    The frequency is taken as nearly proportional to the DAC current
-    base_units + code, so the floor predicts the crossing, each new run
-    corrects it by secant, and the search stops once the largest code below
-    the target (low) and the code above it (high) are both measured. The
-    choice between them is the logic's nearest-neighbour rule.
-    """
-    _check_target(target)
-    runs = []
-    trial = _floor(measure, target, runs)
-    floor = trial(0)
-
-    # Bracket the crossing
-    low = 0 if floor < target else None
-    high = CODES
-    if low is None:
-        high = 0
-    last_side = None
-    same_side = 0
-    while low is not None and high - low > 1:
-        if len(runs) >= max_runs:
-            raise RuntimeError(f"search did not bracket the target in {max_runs} runs: {runs}")
-
-        # Predict the crossing from the nearest measured points
-        below = [(code, value) for code, value in trial.seen.items() if code <= low]
-        above = [(code, value) for code, value in trial.seen.items() if high <= code < CODES]
-        if above:
-            (c0, f0), (c1, f1) = max(below), min(above)
+    def report(self, count):
+        if self._pending is None:
+            raise ValueError("no window count was requested")
+        count = _read(_count(count, "window count"))
+        band, code = self._pending
+        self._pending = None
+        if self._floor_step:
+            self.trials.append((band, code, count, None))
+            self._floor_done(count)
         else:
-            points = sorted(trial.seen.items())
-            (c0, f0), (c1, f1) = (points[-2], points[-1]) if len(points) > 1 else ((-base_units, 0.0), points[0])
-        crossing = c0 + (target - f0) * (c1 - c0) / (f1 - f0) if f1 > f0 else (low + high) / 2
+            self._trial_done(count)
 
-        # Bisect when the secant lands on one side three times running
-        code = math.floor(crossing) if same_side < 3 else (low + high) // 2
-        code = min(max(code, low + 1), high - 1)
+    # Floor and band
+    def _floor_done(self, count):
+        if self.band == 0 and count > self.target:
+            self.band = 1
+            return
+        self._floor_step = False
+        self.floor = count
+        self._low = 0
+        self._kept = count
+        self._high = None
+        self.predicted = self._predict(count)
+        self.code = max(self.predicted - 2, 1)
 
-        value = trial(code)
-        side = value < target and value >= floor and value >= trial(low)
-        same_side = same_side + 1 if side == last_side else 1
-        last_side = side
-        if side:
-            low = code
+    # Largest code whose linear prediction stays at or below the target
+    def _predict(self, floor):
+        predicted = 0
+        for code in range(CODES):
+            if floor * (BASE_UNITS + code) <= self.target * BASE_UNITS:
+                predicted = code
+        return predicted
+
+    # A count below the floor or the kept count is taken as too fast, because
+    # a chain that misses edges reads slow
+    def _plausible(self, count):
+        return count >= self.floor and count >= self._kept
+
+    def _trial_done(self, count):
+        kept = self._plausible(count) and count < self.target
+        self.trials.append((self.band, self.code, count, kept))
+        if kept:
+            self._low = self.code
+            self._kept = count
         else:
-            high = code
+            self._high = self.code
+            self._high_count = count
 
-    if low is None:
-        low = 0
-    code = _nearer(trial, low, trial(low), target)
-    return SearchResult(code=code, band=trial.band, frequency=trial(code), runs=runs)
+        # Step up until a count reaches the target, then bisect the last step
+        if self._high is None:
+            if self._low == CODES - 1:
+                self._finish()
+            else:
+                self.code = min(self._low + STEP_CODES, CODES - 1)
+        elif self._high - self._low >= 2:
+            self.code = (self._low + self._high) // 2
+        else:
+            self._finish()
+
+    # Keep the nearer of low and low + 1
+    def _finish(self):
+        self.code = self._low
+        if self._high == self._low + 1 and self._plausible(self._high_count):
+            if abs(self._high_count - self.target) < abs(self._kept - self.target):
+                self.code = self._high
+        self.done = True
+
+    def verify_codes(self):
+        if not self.done:
+            raise ValueError("the search has not ended")
+        neighbour = CODES - 2 if self.code == CODES - 1 else self.code + 1
+        return self.code, neighbour
+
+    def verify(self, count_code, count_neighbour):
+        """Return (ready, error) from the two verify windows, counted with injection on."""
+        if not self.done:
+            raise ValueError("the search has not ended")
+        limit = tolerance(self.target)
+        counts = [_read(_count(value, "verify count"))
+                  for value in (count_code, count_neighbour)]
+        ready = all(abs(value - self.target) <= limit for value in counts)
+        return ready, not ready
+
+
+def search(counts, target):
+    """Run a TrimSearch to its end, with counts(band, code) giving each window's count."""
+    trim = TrimSearch(target)
+    while (wanted := trim.request()) is not None:
+        trim.report(counts(*wanted))
+    return trim

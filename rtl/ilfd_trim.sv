@@ -89,7 +89,7 @@ endmodule
 
 
 module ilfd_trim #(
-    parameter int SETTLE     = 24,
+    parameter int SETTLE     = 48,
     parameter int TRIAL_WAIT = 2
 ) (
     input  logic        clk_half,
@@ -111,19 +111,21 @@ module ilfd_trim #(
     localparam int TimerBits = $clog2((LongestWait > 2048) ? LongestWait : 2048);
     localparam int BandWait = 8;
     localparam int VerifyWait = 8;
+    localparam int BaseUnits = 84;
+    localparam int StepCodes = 4;
 
     typedef enum logic [2:0] {
         PREPARE,
         WINDOW,
         DRAIN,
         EVALUATE,
+        PREDICT,
         DONE
     } phase_t;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [1:0] {
         FLOOR,
         TRIAL,
-        NEIGHBOUR,
         VERIFY,
         VERIFY_NEIGHBOUR
     } step_t;
@@ -135,13 +137,18 @@ module ilfd_trim #(
     phase_t               phase;
     step_t                step;
     logic [TimerBits-1:0] timer;
-    logic [2:0]           trial_bit;
     logic                 gate;
     logic                 count_clear;
     logic [13:0]          sample_upper;
     logic [3:0]           sample_johnson;
     logic [16:0]          floor_count;
     logic [16:0]          kept_count;
+    logic [16:0]          high_count;
+    logic [5:0]           low_code;
+    logic [5:0]           high_code;
+    logic                 high_known;
+    logic [2:0]           predict_bit;
+    logic [5:0]           predicted;
     logic                 verify_passed;
     logic                 verify_below;
 
@@ -153,12 +160,30 @@ module ilfd_trim #(
     logic [2:0]           low_count;
     logic [16:0]          measured;
     logic [17:0]          measured_error;
-    logic [17:0]          kept_error;
     logic [17:0]          tolerance;
-    logic                 plausible;
-    logic [5:0]           trial_code;
-    logic [5:0]           searched_code;
     logic                 within_tolerance;
+
+    logic [5:0]           candidate;
+    logic [7:0]           candidate_units;
+    logic [24:0]          candidate_load;
+    logic [24:0]          target_load;
+    logic [5:0]           predicted_next;
+    logic [5:0]           first_code;
+
+    logic                 plausible;
+    logic                 kept;
+    logic [5:0]           next_low_code;
+    logic [16:0]          next_kept_count;
+    logic [5:0]           next_high_code;
+    logic [16:0]          next_high_count;
+    logic                 next_high_known;
+    logic                 high_plausible;
+    logic [17:0]          high_error;
+    logic [17:0]          kept_error;
+    logic [5:0]           step_code;
+    logic [5:0]           bisect_code;
+    logic                 search_done;
+    logic [5:0]           chosen_code;
 
     // The clear is released one cycle before the gate opens, so every wait
     // needs two cycles at least.
@@ -224,21 +249,54 @@ module ilfd_trim #(
         measured = (&sample_upper) ? '1 : {sample_upper, low_count};
     end
 
-    // Compare against the target
+    // Predict the first trial from the floor on a linear law, one bit a cycle
+    always_comb begin
+        candidate = predicted | (6'd1 << predict_bit);
+        candidate_units = 8'(BaseUnits) + {2'b00, candidate};
+        candidate_load = floor_count * candidate_units;
+        target_load = target * 7'(BaseUnits);
+        predicted_next = (candidate_load <= target_load) ? candidate : predicted;
+        first_code = (predicted_next > 6'd3) ? predicted_next - 6'd2 : 6'd1;
+    end
+
+    // Judge a trial and pick the next code. A count below the floor or the
+    // kept count is taken as too fast, because a chain that misses edges
+    // reads slow.
+    always_comb begin
+        plausible = (measured >= floor_count) && (measured >= kept_count);
+        kept = plausible && ({1'b0, measured} < target);
+
+        next_low_code   = kept ? code : low_code;
+        next_kept_count = kept ? measured : kept_count;
+        next_high_code  = kept ? high_code : code;
+        next_high_count = kept ? high_count : measured;
+        next_high_known = high_known || !kept;
+
+        step_code = (next_low_code > 6'(63 - StepCodes)) ? 6'd63 : next_low_code + 6'(StepCodes);
+        bisect_code = 6'(({1'b0, next_low_code} + {1'b0, next_high_code}) >> 1);
+        if (next_high_known)
+            search_done = (next_high_code - next_low_code) < 6'd2;
+        else
+            search_done = (next_low_code == 6'd63);
+
+        high_plausible = (next_high_count >= floor_count) && (next_high_count >= next_kept_count);
+        high_error = ({1'b0, next_high_count} > target) ? {1'b0, next_high_count} - target
+                                                        : target - {1'b0, next_high_count};
+        kept_error = ({1'b0, next_kept_count} > target) ? {1'b0, next_kept_count} - target
+                                                        : target - {1'b0, next_kept_count};
+        if (next_high_known && next_high_code == next_low_code + 6'd1 && high_plausible
+            && high_error < kept_error)
+            chosen_code = next_high_code;
+        else
+            chosen_code = next_low_code;
+    end
+
+    // Check a verify window
     always_comb begin
         measured_error = ({1'b0, measured} > target) ? {1'b0, measured} - target
                                                      : target - {1'b0, measured};
-        kept_error = ({1'b0, kept_count} > target) ? {1'b0, kept_count} - target
-                                                   : target - {1'b0, kept_count};
         tolerance = 18'd2 + (target >> 13);
         within_tolerance = (measured_error <= tolerance);
-        plausible = (measured >= floor_count) && (measured >= kept_count);
-        trial_code = code;
-        if (!(plausible && ({1'b0, measured} < target)))
-            trial_code[trial_bit] = 1'b0;
-        searched_code = trial_code;
-        if (trial_bit != 3'd0)
-            searched_code[trial_bit - 3'd1] = 1'b1;
     end
 
     // Run the search
@@ -247,13 +305,18 @@ module ilfd_trim #(
             phase          <= PREPARE;
             step           <= FLOOR;
             timer          <= '0;
-            trial_bit      <= 3'd5;
             gate           <= 1'b0;
             count_clear    <= 1'b1;
             sample_upper   <= '0;
             sample_johnson <= '0;
             floor_count    <= '0;
             kept_count     <= '0;
+            high_count     <= '0;
+            low_code       <= '0;
+            high_code      <= '0;
+            high_known     <= 1'b0;
+            predict_bit    <= 3'd5;
+            predicted      <= '0;
             verify_passed  <= 1'b0;
             verify_below   <= 1'b0;
             code           <= '0;
@@ -322,33 +385,28 @@ module ilfd_trim #(
                             else begin
                                 floor_count <= measured;
                                 kept_count  <= measured;
-                                trial_bit   <= 3'd5;
-                                code        <= 6'b100000;
-                                step        <= TRIAL;
+                                low_code    <= '0;
+                                high_known  <= 1'b0;
+                                predicted   <= '0;
+                                predict_bit <= 3'd5;
+                                phase       <= PREDICT;
                             end
 
+                        // Step up until a count reaches the target, then bisect
                         TRIAL: begin
-                            if (plausible && ({1'b0, measured} < target))
-                                kept_count <= measured;
-                            if (trial_bit != 3'd0) begin
-                                trial_bit <= trial_bit - 3'd1;
-                                code      <= searched_code;
-                            end else if (trial_code != 6'd63) begin
-                                code <= trial_code + 6'd1;
-                                step <= NEIGHBOUR;
-                            end else begin
-                                code   <= trial_code;
+                            low_code   <= next_low_code;
+                            kept_count <= next_kept_count;
+                            high_code  <= next_high_code;
+                            high_count <= next_high_count;
+                            high_known <= next_high_known;
+                            if (search_done) begin
+                                code   <= chosen_code;
                                 inj_en <= 1'b1;
                                 step   <= VERIFY;
-                            end
-                        end
-
-                        // Keep code + 1 only if it counted nearer the target
-                        NEIGHBOUR: begin
-                            if (!(plausible && (measured_error < kept_error)))
-                                code <= code - 6'd1;
-                            inj_en <= 1'b1;
-                            step   <= VERIFY;
+                            end else if (next_high_known)
+                                code <= bisect_code;
+                            else
+                                code <= step_code;
                         end
 
                         // Move to the neighbouring code for the second verify
@@ -371,6 +429,19 @@ module ilfd_trim #(
                                 error <= 1'b1;
                         end
                     endcase
+                end
+
+                // Start two codes below the prediction, and never at code 0,
+                // which the floor has already counted
+                PREDICT: begin
+                    predicted <= predicted_next;
+                    if (predict_bit == 3'd0) begin
+                        code  <= first_code;
+                        step  <= TRIAL;
+                        phase <= PREPARE;
+                        timer <= '0;
+                    end else
+                        predict_bit <= predict_bit - 3'd1;
                 end
 
                 default:

@@ -2,9 +2,9 @@ ILFD23 trim search in d_cosim, digital smoke test
 
 * Run from the project root after rtl/build_cosim.sh: ngspice -b benches/logic/cosim_smoke.sp
 * The halved output is a fixed 450 MHz clock that counts 36 in each window against
-* a target of 37. The floor stays below the target, so band 0 is kept, every trial
-* keeps its bit, the search ends at code 63, and both verify windows (codes 63 and 62)
-* pass within 2 counts.
+* a target of 37. The floor stays below the target, so band 0 is kept, the search
+* starts at code 1 and keeps every trial on its way up in steps of 4 codes, it ends
+* at code 63, and both verify windows (codes 63 and 62) pass within 2 counts.
 
 .option num_threads=1
 
@@ -33,18 +33,18 @@ adac [band error ready div3_q osc_en inj_en code5 code4 code3 code2 code1 code0]
 .control
 set num_threads=1
 save en_a osc_en_a inj_en_a ready_a error_a band_a code5_a code4_a code3_a code2_a code1_a code0_a
-tran 50p 3u
+tran 50p 6u
 
 meas tran osc_before find v(osc_en_a) at=99n
 meas tran osc_after find v(osc_en_a) at=200n
-meas tran ready_end find v(ready_a) at=3u
-meas tran error_end find v(error_a) at=3u
-meas tran band_end find v(band_a) at=3u
+meas tran ready_end find v(ready_a) at=6u
+meas tran error_end find v(error_a) at=6u
+meas tran band_end find v(band_a) at=6u
 meas tran t_osc_en when v(osc_en_a)=0.9 rise=1
 let code_end = 0
 let bit_weight = 32
 foreach name code5_a code4_a code3_a code2_a code1_a code0_a
-  meas tran level find v($name) at=3u
+  meas tran level find v($name) at=6u
   let code_end = code_end + bit_weight * (level gt 0.9)
   let bit_weight = bit_weight / 2
 end

@@ -6,6 +6,8 @@ module tb_ilfd_trim;
 
     localparam real RefNominal = 20.0;
     localparam real BaseNominal = 640.0e6;
+    localparam real ExponentNominal = 0.83;
+    localparam int  MostSearchWindows = 20;
 
     logic        ref_clk = 1'b0;
     logic        en = 1'b0;
@@ -16,6 +18,7 @@ module tb_ilfd_trim;
     logic        clk_half;
     logic        live_clk_half;
     logic        dead_clk_half;
+    logic        table_clk_half;
     logic [5:0]  code;
     logic        band;
     logic        inj_en;
@@ -25,6 +28,7 @@ module tb_ilfd_trim;
     logic        error;
 
     bit          use_dead = 1'b0;
+    bit          use_table = 1'b0;
     real         ref_period = RefNominal;
     int          failures = 0;
     int          cases = 0;
@@ -32,6 +36,9 @@ module tb_ilfd_trim;
     int          verify_windows = 0;
     logic [5:0]  verify_codes[2];
     int          ready_rises = 0;
+    int          search_windows = 0;
+    real         highest_trial = 0.0;
+    string       window_log = "";
 
     ilfd_trim dut (
         .clk_half (clk_half),
@@ -50,7 +57,7 @@ module tb_ilfd_trim;
     );
 
     ilfd_osc_model osc (
-        .osc_en   (osc_en & ~use_dead),
+        .osc_en   (osc_en & ~use_dead & ~use_table),
         .inj_en   (inj_en),
         .div3_q   (div3_q),
         .band     (band),
@@ -67,7 +74,17 @@ module tb_ilfd_trim;
         .clk_half (dead_clk_half)
     );
 
-    assign clk_half = use_dead ? dead_clk_half : live_clk_half;
+    ilfd_table_osc table_osc (
+        .ref_clk  (ref_clk),
+        .osc_en   (osc_en & use_table),
+        .inj_en   (inj_en),
+        .band     (band),
+        .code     (code),
+        .target   (target),
+        .clk_half (table_clk_half)
+    );
+
+    assign clk_half = use_table ? table_clk_half : use_dead ? dead_clk_half : live_clk_half;
 
     always #(ref_period / 2.0) ref_clk = ~ref_clk;
 
@@ -81,6 +98,30 @@ module tb_ilfd_trim;
 
     always @(posedge ready)
         ready_rises++;
+
+    // Record every search window: its band, code and count, and the highest
+    // free-running frequency that a trial visits
+    always @(posedge dut.gate)
+        if (inj_en === 1'b0) begin
+            logic       window_band;
+            logic [5:0] window_code;
+            bit         trial;
+            real        visited;
+            window_band = band;
+            window_code = code;
+            trial = (dut.step == dut.TRIAL);
+            search_windows++;
+            if (trial) begin
+                visited = osc.free_running(window_code, div3_q, window_band);
+                if (visited > highest_trial)
+                    highest_trial = visited;
+            end
+            @(negedge dut.gate);
+            repeat (2) @(posedge ref_clk);
+            @(negedge ref_clk);
+            window_log = {window_log, $sformatf(" %0d:%0d:%0d", window_band, window_code,
+                                                dut.measured)};
+        end
 
     // Bound the whole run in simulated time
     initial begin
@@ -159,11 +200,19 @@ module tb_ilfd_trim;
         dead_osc.f_base = f_base;
     endtask
 
+    task automatic set_exponent(input real exponent);
+        osc.exponent = exponent;
+        dead_osc.exponent = exponent;
+    endtask
+
     task automatic clear_record();
         verify_windows = 0;
         verify_codes[0] = 'x;
         verify_codes[1] = 'x;
         ready_rises = 0;
+        search_windows = 0;
+        highest_trial = 0.0;
+        window_log = "";
     endtask
 
     task automatic apply_reset();
@@ -193,8 +242,9 @@ module tb_ilfd_trim;
         end
     endtask
 
+    // Two floors, 18 trials, the prediction and two verify windows
     function automatic int search_limit(input logic [1:0] setting);
-        return 64 + 12 * (window_cycles(setting) + 16);
+        return 128 + 22 * (window_cycles(setting) + 16);
     endfunction
 
     task automatic report(input string name, input bit pass, input string detail);
@@ -208,8 +258,9 @@ module tb_ilfd_trim;
     endtask
 
     function automatic string outcome();
-        return $sformatf("ready=%0b error=%0b band=%0b code=%0d div3_q=%0b inj_en=%0b target=%0d %s",
-                         ready, error, band, code, div3_q, inj_en, target, verify_summary());
+        return $sformatf("ready=%0b error=%0b band=%0b code=%0d div3_q=%0b inj_en=%0b target=%0d %s searched=%0d",
+                         ready, error, band, code, div3_q, inj_en, target, verify_summary(),
+                         search_windows);
     endfunction
 
     function automatic bit ended_ready(input real f_lo, input logic ratio3);
@@ -217,7 +268,7 @@ module tb_ilfd_trim;
         lower_band = expected_band(f_lo, ratio3);
         return ready && !error && ready_rises == 1 && div3_q == ratio3 && inj_en
                && band == lower_band && code_acceptable(code, f_lo, ratio3, lower_band, target)
-               && verify_sequence_ok();
+               && verify_sequence_ok() && search_windows <= MostSearchWindows;
     endfunction
 
     // Run one search that must end ready on an acceptable band and code
@@ -419,9 +470,177 @@ module tb_ilfd_trim;
         use_dead = 1'b0;
     endtask
 
+    // Tuning laws from the slowest to the fastest growth
+    task automatic exponent_case(input string name, input real exponent, input real f_lo,
+                                 input logic ratio3);
+        set_exponent(exponent);
+        expect_ready(name, f_lo, ratio3, 2'd2);
+        set_exponent(ExponentNominal);
+    endtask
+
+    // The chain reads low above 1.05 times the target while staying above the
+    // floor. The search must never visit such a code, and must land within one
+    // code of the nearest or end in error. The chain must follow band 0's floor
+    // whatever the target, so for a band 1 target the misreads start above it.
+    task automatic misread_chain(input string name, input real f_lo, input logic ratio3,
+                                 input real exponent, input real fraction);
+        bit finished;
+        bit pass;
+        logic lower_band;
+        logic [5:0] nearest;
+        real f_target;
+        real threshold;
+        int distance;
+        set_exponent(exponent);
+        f_target = output_target(f_lo, ratio3);
+        lower_band = expected_band(f_lo, ratio3);
+        nearest = nearest_code(f_lo, ratio3, lower_band);
+        threshold = 1.05 * f_target;
+        if (lower_band)
+            threshold = 1.05 * osc.free_running(6'd0, ratio3, 1'b0);
+        if (threshold * (1.0 - fraction) <= osc.free_running(6'd0, ratio3, lower_band)) begin
+            report(name, 1'b0, "the misread would fall under the floor");
+            set_exponent(ExponentNominal);
+            return;
+        end
+
+        apply_reset();
+        osc.misread_above = threshold;
+        osc.misread_fraction = fraction;
+        configure(f_lo, ratio3, 2'd2);
+        en = 1'b1;
+        wait_done(search_limit(2'd2), finished);
+        repeat (4) @(negedge ref_clk);
+        distance = int'(code) - int'(nearest);
+        if (ready)
+            pass = !error && ready_rises == 1 && band == lower_band && distance >= -1
+                   && distance <= 1 && verify_sequence_ok() && search_windows <= MostSearchWindows;
+        else
+            pass = error && ready_rises == 0;
+        pass = pass && finished && highest_trial <= 1.05 * f_target;
+        report(name, pass, $sformatf("%s nearest=%0d/%0d highest_trial=%0.4f", outcome(),
+                                     lower_band, nearest, highest_trial / f_target));
+        osc.misread_above = 0.0;
+        osc.misread_fraction = 0.0;
+        set_exponent(ExponentNominal);
+    endtask
+
+    // The bias starts the oscillator one reference cycle before the first
+    // wait ends, so the floor window must still count in full
+    task automatic late_start();
+        bit finished;
+        realtime enabled_at;
+        realtime started_at;
+        realtime opened_at;
+        int expected_floor;
+        int floor_error;
+        apply_reset();
+        osc.start_delay = (dut.SETTLE - 2) * RefNominal;
+        configure(1.80e9, 1'b0, 2'd2);
+        en = 1'b1;
+        @(posedge osc_en);
+        enabled_at = $realtime;
+        @(posedge dut.gate);
+        opened_at = $realtime;
+        started_at = osc.enabled_at + osc.start_delay;
+        wait_done(search_limit(2'd2), finished);
+        osc.start_delay = 0.0;
+
+        expected_floor = $rtoi(osc.free_running(6'd0, 1'b0, 1'b0) / 2.0 * window_cycles(2'd2)
+                               * RefNominal * 1.0e-9);
+        floor_error = int'(dut.floor_count) - expected_floor;
+        report("bias_starts_late",
+               finished && ended_ready(1.80e9, 1'b0) && started_at < opened_at
+               && opened_at - started_at <= 2.0 * RefNominal && floor_error >= -1 && floor_error <= 1,
+               $sformatf("%s started=%0.1fns opened=%0.1fns after osc_en floor=%0d expected=%0d",
+                         outcome(), started_at - enabled_at, opened_at - enabled_at,
+                         dut.floor_count, expected_floor));
+    endtask
+
+    // Searches on window counts read from the file named by +table=. The file
+    // holds the number of cases, a "target window_setting lock_counts" line
+    // for each, and "band code count true_count" for every band and code.
+    task automatic table_cases();
+        string path;
+        int file;
+        int case_count;
+        int targets[16];
+        int settings[16];
+        int locks[16];
+        bit loaded;
+        bit finished;
+        bit pass;
+        logic lower_band;
+        int nearest;
+        int distance;
+        if (!$value$plusargs("table=%s", path)) begin
+            report("table_file", 1'b0, "no +table= file given");
+            return;
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            report("table_file", 1'b0, {"cannot open ", path});
+            return;
+        end
+        loaded = ($fscanf(file, "%d\n", case_count) == 1) && case_count > 0 && case_count <= 16;
+        for (int index = 0; loaded && index < case_count; index++)
+            loaded = ($fscanf(file, "%d %d %d\n", targets[index], settings[index],
+                              locks[index]) == 3) && settings[index] >= 0 && settings[index] <= 3;
+        if (loaded)
+            table_osc.load(file, loaded);
+        $fclose(file);
+        if (!loaded) begin
+            report("table_file", 1'b0, {"unreadable table ", path});
+            return;
+        end
+
+        table_osc.ref_period = RefNominal;
+        for (int index = 0; index < case_count; index++) begin
+            apply_reset();
+            use_table = 1'b1;
+            div3 = 1'b0;
+            win = settings[index][1:0];
+            target = targets[index][17:0];
+            table_osc.window = window_cycles(win);
+            table_osc.lock_counts = locks[index];
+            en = 1'b1;
+            wait_done(search_limit(win), finished);
+            repeat (4) @(negedge ref_clk);
+            $display("TABLE target=%0d window=%0d lock=%0d finished=%0b band=%0b code=%0d ready=%0b error=%0b windows=%0s",
+                     target, table_osc.window, locks[index], finished, band, code, ready, error,
+                     window_log);
+
+            // The nearest code by the true counts, and whether it can lock
+            lower_band = table_osc.true_counts[0][0] > targets[index];
+            nearest = 0;
+            for (int c = 1; c < 64; c++)
+                if ($abs(table_osc.true_counts[lower_band][c] - targets[index])
+                    < $abs(table_osc.true_counts[lower_band][nearest] - targets[index]))
+                    nearest = c;
+            distance = int'(code) - nearest;
+            if (ready)
+                pass = !error && ready_rises == 1 && band == lower_band && distance >= -1
+                       && distance <= 1 && verify_sequence_ok() && search_windows <= MostSearchWindows;
+            else
+                pass = error && ready_rises == 0
+                       && $abs(table_osc.true_counts[lower_band][nearest] - targets[index]) > locks[index];
+            report($sformatf("table_target_%0d", targets[index]), finished && pass,
+                   $sformatf("%s nearest=%0d/%0d", outcome(), lower_band, nearest));
+        end
+        use_table = 1'b0;
+    endtask
+
     initial begin
         $display("tb_ilfd_trim: reference %0.1f MHz, SETTLE %0d, TRIAL_WAIT %0d",
                  1.0e3 / RefNominal, dut.SETTLE, dut.TRIAL_WAIT);
+        set_exponent(ExponentNominal);
+
+        // Tables alone, for the comparison with the Python search
+        if ($test$plusargs("table_only")) begin
+            table_cases();
+            $display("summary failures=%0d cases=%0d", failures, cases);
+            $finish;
+        end
 
         // Normal searches at every window
         expect_ready("divide2_window4", 1.80e9, 1'b0, 2'd0);
@@ -458,6 +677,34 @@ module tb_ilfd_trim;
         // Missed edges in the toggle flip-flop
         missed_edges("missed_edges_in_range", 1.80e9, 0.91e9);
         missed_edges("missed_edges_above", 2.10e9, 0.95e9);
+
+        // Tuning laws at both ends of the measured exponents
+        exponent_case("exponent_068_low", 0.68, 1.70e9, 1'b0);
+        exponent_case("exponent_068_high", 0.68, 1.86e9, 1'b0);
+        exponent_case("exponent_068_divide3", 0.68, 1.80e9, 1'b1);
+        exponent_case("exponent_097_low", 0.97, 1.70e9, 1'b0);
+        exponent_case("exponent_097_high", 0.97, 1.90e9, 1'b0);
+        exponent_case("exponent_097_divide3", 0.97, 1.90e9, 1'b1);
+        exponent_case("exponent_097_band1", 0.97, 1.10e9, 1'b0);
+
+        // A chain that reads 5 to 20% low above 1.05 times the target
+        for (int percent = 5; percent <= 20; percent += 5) begin
+            misread_chain($sformatf("misread_%0d_divide2_1p70", percent), 1.70e9, 1'b0, 0.83,
+                          percent / 100.0);
+            misread_chain($sformatf("misread_%0d_divide2_1p90", percent), 1.90e9, 1'b0, 0.83,
+                          percent / 100.0);
+            misread_chain($sformatf("misread_%0d_slow_law", percent), 1.80e9, 1'b0, 0.68,
+                          percent / 100.0);
+            misread_chain($sformatf("misread_%0d_fast_law", percent), 1.80e9, 1'b0, 0.97,
+                          percent / 100.0);
+            misread_chain($sformatf("misread_%0d_divide3", percent), 1.80e9, 1'b1, 0.89,
+                          percent / 100.0);
+            misread_chain($sformatf("misread_%0d_band1", percent), 1.20e9, 1'b0, 0.89,
+                          percent / 100.0);
+        end
+
+        late_start();
+        table_cases();
 
         slow_reference();
         stalled_oscillator();
