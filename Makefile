@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks clean layout layout-png
 
 all: cosim
 
@@ -83,6 +83,11 @@ corners: layout
 # Blocks' shortest benches and lock at 1.80 GHz at the four crossings, outside CI
 crossings: setup cosim layout
 	signoff sim benches/crossings.toml startup dac dac_step buf tff lock -j $(JOBS) --out build/crossings
+
+# Recorded lock-bench cases at typical, outside CI: the search record against
+# separate records, and a search made with the LO off
+checks: setup cosim layout
+	signoff sim benches/checks.toml record lo_off -j 2 --out build/checks
 
 # Core layout, drawn from the schematic
 layout:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ILFD23 lock bench: trim search and lock points on the analog top"""
+"""ILFD23 lock bench: the product's trim search and lock points on the analog top"""
 import argparse
 import math
 import os
@@ -12,15 +12,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ilfd.lockdet import adler_after_handover, adler_from_target, detect_lock, phase_sampled_worst  # noqa: E402
-from ilfd.search import bracketing, successive_approximation  # noqa: E402
+from ilfd.search import TrimSearch, target_count, window_count  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
-from ilfd.waves import duty_cycle, edge_frequency, load_wrdata, mean_power_mw, rising_edges  # noqa: E402
+from ilfd.waves import duty_cycle, load_wrdata, mean_power_mw, rising_edges  # noqa: E402
 
-# Free-running runs settle to 0.03% in 40 ns and are counted over the next 20 ns. A 30 ps step reads
-# within 0.3% of 20 ps (a quarter of a code step) for 23% less CPU
-FREE_STEP = "30p"
-FREE_SETTLE = 40e-9
-FREE_STOP = 60e-9
+# Search record: one transient with the LO on and injection off, in which the code steps as the
+# rule asks. The oscillator starts from the operating point and settles for 40 ns; after each code or
+# band change it settles for CODE_SETTLE and clk_half is timed over WINDOW_CYCLES of its cycles at the
+# target. The count is that frequency over the stated window, with the counter's quantization.
+SEARCH_STEP = "30p"
+FIRST_SETTLE = 40e-9
+CODE_SETTLE = 25e-9
+WINDOW_CYCLES = 10
+RECORD_LIMIT = 4e-6
 
 # Lock runs: injection after the same settling, then a lock window and one hold window, so that a
 # point which acquires within the window still holds for the whole hold before the record ends. The
@@ -34,7 +38,11 @@ HOLD_CYCLES = 30
 PHASE_RUNS = 18
 LONG_ARC = 0.5 * math.pi
 
-TOP = """.param code={code} band={band} fin={target} tinj=1 alo=0.3 lophase=0
+# Control pins are DC sources, changed between stops of the transient, behind 10 kohm and 10 fF so
+# that the kit buffers see edges of about 100 ps rather than a step
+CONTROLS = ["band", "c0", "c1", "c2", "c3", "c4", "c5", "inj"]
+
+TOP = """.param code={code} band={band} fin={target} alo=0.3 lophase=0
 .param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
 .param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)-2*floor(code/32)}} b5={{floor(code/32)-2*floor(code/64)}}
 
@@ -46,17 +54,18 @@ vlon lo_n 0 sin(0 {{-alo}} {{fin}} 0 0 {{lophase}})
 rlop lo_p inj_p 50
 rlon lo_n inj_n 50
 
-* control pins through kit buffers with real edges
+* control pins through kit buffers
 vosc osc_a 0 {{vdd}}
-vinj inj_a 0 pwl(0 0 {{tinj}} 0 {{tinj+100p}} {{vdd}})
 vdiv div_a 0 {div3_level}
-vband band_a 0 {{band*vdd}}
-vc0 c0_a 0 {{b0*vdd}}
-vc1 c1_a 0 {{b1*vdd}}
-vc2 c2_a 0 {{b2*vdd}}
-vc3 c3_a 0 {{b3*vdd}}
-vc4 c4_a 0 {{b4*vdd}}
-vc5 c5_a 0 {{b5*vdd}}
+vinj inj_s 0 0
+vband band_s 0 {{band*vdd}}
+vc0 c0_s 0 {{b0*vdd}}
+vc1 c1_s 0 {{b1*vdd}}
+vc2 c2_s 0 {{b2*vdd}}
+vc3 c3_s 0 {{b3*vdd}}
+vc4 c4_s 0 {{b4*vdd}}
+vc5 c5_s 0 {{b5*vdd}}
+{edges}
 xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
 xbi inj_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
 xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
@@ -80,7 +89,7 @@ cwlp out_p 0 20f
 cwln out_n 0 20f
 xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
 cwh clk_half 0 10f
-"""
+""".replace("{edges}", "\n".join(f"r{name} {name}_s {name}_a 10k\nc{name} {name}_a 0 10f" for name in CONTROLS))
 
 DECK = """ILFD23 lock bench, LO target {target_ghz} GHz, divide-by-{ratio}
 .include {header}
@@ -95,14 +104,23 @@ def log(text):
     print(f"lockbench: {text}", file=sys.stderr, flush=True)
 
 
-class Target:
-    """One ngspice process for one target: the search and its lock runs."""
+def control_levels(code, band, inj, vdd):
+    """Source level of each control pin for a code, band and injection state."""
+    levels = {"band": band, "inj": inj}
+    levels.update({f"c{bit}": (code >> bit) & 1 for bit in range(6)})
+    return {name: level * vdd for name, level in levels.items()}
 
-    def __init__(self, work, target, ratio):
+
+class Target:
+    """One ngspice process for one target: the search record and its lock runs."""
+
+    def __init__(self, work, target, ratio, window, f_ref):
         self.work = work
         self.target = target
         self.ratio = ratio
         self.fout = target / ratio
+        self.window = window
+        self.f_ref = f_ref
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.tag = f"n{ratio}_t{target / 1e9:.2f}"
         top = TOP.format(code=0, band=0, target=f"{target:.6e}", div3_level="{vdd}" if ratio == 3 else "0")
@@ -111,61 +129,110 @@ class Target:
                                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
         self.session = Session(deck, work, log=work / f"{self.tag}.log")
         self.session.command(["set num_threads=1", "set wr_singlescale",
-                              "save lo_p out_p out_n inj_en vdut#branch"])
+                              "save lo_p out_p out_n clk_half inj_en vdut#branch"])
         self.runs = 0
         self.code = None
         self.band = None
+        self.levels = {}
+        self.now = 0.0
 
-    def simulate(self, wave, step, stop, vectors, **params):
+    # Start a record with the given parameters and pause it
+    def start(self, stop, code, band, fin, phase=0.0, alo=0.3):
         self.runs += 1
-        lines = [f"alterparam {name}={value}" for name, value in params.items()]
-        lines += ["reset", f"tran {step} {stop:.4e} 0 {step}", f"wrdata {wave} {' '.join(vectors)}"]
-        self.session.command(lines)
+        self.levels = control_levels(code, band, 0, self.vdd)
+        self.now = stop
+        self.session.command([f"alterparam code={code}", f"alterparam band={band}", f"alterparam fin={fin:.6e}",
+                              f"alterparam lophase={phase:.4f}", f"alterparam alo={alo}", "reset",
+                              "delete all", f"stop when time > {stop:.5e}",
+                              f"tran {SEARCH_STEP} {RECORD_LIMIT:.4e} 0 {SEARCH_STEP}"])
 
-    # Measure the free-running frequency with injection off
-    def free_running(self, code, band):
-        wave = self.work / f"{self.tag}_free_b{band}_c{code}.txt"
-        self.simulate(wave.name, FREE_STEP, FREE_STOP, ["out_p"], code=code, band=band,
-                      fin=f"{self.target:.6e}", tinj=1, lophase=0)
-        time, waves = load_wrdata(wave, ["out_p"])
+    # Run the paused record on to a later time
+    def advance(self, stop):
+        self.now = stop
+        self.session.command(["delete all", f"stop when time > {stop:.5e}", "resume"])
+
+    # Change the control pins at the present time
+    def drive(self, code, band, inj):
+        levels = control_levels(code, band, inj, self.vdd)
+        changes = [f"alter v{name} {level:g}" for name, level in levels.items() if self.levels.get(name) != level]
+        if changes:
+            self.session.command(changes)
+        self.levels = levels
+        return bool(changes)
+
+    def write(self, name, vectors):
+        wave = self.work / name
+        self.session.command([f"wrdata {wave.name} {' '.join(vectors)}"])
+        return wave
+
+    def count(self, wave, start, end):
+        """Frequency of clk_half between start and end, and its count over the stated window."""
+        time, waves = load_wrdata(wave, ["clk_half"])
         try:
-            edges = rising_edges(time, waves["out_p"], 0.5 * self.vdd, min_edges=4)
-            frequency, drift = edge_frequency(edges, FREE_SETTLE, time[-1])
-        except ValueError as error:
-            log(f"band {band}, code {code}: no free-running output ({error}), read as 0 Hz")
-            return 0.0
-        log(f"band {band}, code {code}: free-running {frequency / 1e6:.3f} MHz "
-            f"(halves differ by {drift * 100:+.3f}%), target {self.fout / 1e6:.3f} MHz")
-        return frequency
+            edges = rising_edges(time, waves["clk_half"], 0.5 * self.vdd, min_edges=0)
+        except ValueError:
+            edges = np.array([])
+        inside = edges[(edges >= start) & (edges <= end)]
+        if inside.size >= 3:
+            f_half = (inside.size - 1) / (inside[-1] - inside[0])
+        else:
+            f_half = inside.size / (end - start)
+        return f_half, window_count(f_half, self.window, self.f_ref)
 
-    def search(self, check=False):
-        result = bracketing(self.free_running, self.fout)
-        self.code, self.band = result.code, result.band
-        log(f"{self.tag}: band {result.band}, code {result.code}, {result.frequency / 1e6:.3f} MHz "
-            f"after {len(result.runs)} runs")
-        if check:
-            known = {(band, code): value for band, code, value in result.runs}
-            reference = successive_approximation(
-                lambda code, band: known[(band, code)] if (band, code) in known else self.free_running(code, band),
-                self.fout)
-            log(f"{self.tag}: six-trial search gives band {reference.band}, code {reference.code} "
-                f"after {len(reference.runs)} runs, bracketing gives band {result.band}, code {result.code}")
-            if (reference.band, reference.code) != (result.band, result.code):
-                raise RuntimeError(f"{self.tag}: the searches disagree")
-        return result
+    def search(self, lo_on=True):
+        """Run the trim rule on clk_half counts in one record; leave it paused after the last window."""
+        rule = TrimSearch(target_count(self.target, self.ratio, self.window, self.f_ref))
+        span = WINDOW_CYCLES * 2 / self.fout
+        self.start(FIRST_SETTLE + span, 0, 0, self.target, alo=0.3 if lo_on else 0.0)
+        end = self.now
+        visited = []
+        wave = self.work / f"{self.tag}_search.txt"
+        while True:
+            band, code = rule.request()
+            if visited:
+                self.drive(code, band, 0)
+                end = self.now + CODE_SETTLE + span
+                self.advance(end)
+            self.write(wave.name, ["clk_half"])
+            f_half, count = self.count(wave, end - span, end)
+            rule.report(count)
+            visited.append((band, code, count))
+            log(f"{self.tag}: band {band}, code {code}: clk_half {f_half / 1e6:.3f} MHz "
+                f"({2 * f_half / 1e6:.3f} MHz out), count {count} against {rule.target}")
+            if rule.request() is None:
+                break
+        self.code, self.band = rule.code, rule.band
+        log(f"{self.tag}: band {rule.band}, code {rule.code} after {len(visited)} windows, visited "
+            + " ".join(f"{b}/{c}" for b, c, _ in visited))
+        return rule, visited
 
-    # Record lock at the chosen code
+    def hand_over(self, fin):
+        """Set the chosen code with injection on, as the logic does at the end of its search, and record lock."""
+        t_inj = self.now
+        self.drive(self.code, self.band, 1)
+        hold = HOLD_CYCLES * self.ratio / fin
+        self.advance(t_inj + max(LOCK_WINDOW, hold) + hold + 2 * self.ratio / fin)
+        return self.write(f"{self.tag}_{fin / 1e9:.4f}_centre.txt", ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"])
+
+    # Record lock at the chosen code from a fresh start
     def lock_run(self, fin, phase=0.0):
         hold = HOLD_CYCLES * self.ratio / fin
-        stop = T_INJ + max(LOCK_WINDOW, hold) + hold + 2 * self.ratio / fin  # two output cycles spare
-        wave = self.work / f"{self.tag}_{fin / 1e9:.4f}_p{phase:06.2f}.txt"
-        self.simulate(wave.name, LOCK_STEP, stop, ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"],
-                      code=self.code, band=self.band, fin=f"{fin:.6e}", tinj=f"{T_INJ:.4e}", lophase=f"{phase:.4f}")
-        return wave
+        self.start(T_INJ, self.code, self.band, fin, phase)
+        self.drive(self.code, self.band, 1)
+        self.advance(T_INJ + max(LOCK_WINDOW, hold) + hold + 2 * self.ratio / fin)
+        return self.write(f"{self.tag}_{fin / 1e9:.4f}_p{phase:06.2f}.txt",
+                          ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"])
+
+    # Count one code in a fresh record, to check the search record against separate runs
+    def separate_count(self, code, band):
+        span = WINDOW_CYCLES * 2 / self.fout
+        self.start(FIRST_SETTLE + span, code, band, self.target)
+        wave = self.write(f"{self.tag}_separate_b{band}_c{code}.txt", ["clk_half"])
+        return self.count(wave, FIRST_SETTLE, FIRST_SETTLE + span)
 
     def judge(self, wave, fin):
         time, waves = load_wrdata(wave, ["lo_p", "out_p", "out_n", "inj_en", "idd"])
-        t_inj = rising_edges(time, waves["inj_en"], 0.5 * self.vdd, min_edges=1)[0]
+        t_inj = rising_edges(time, waves["inj_en"], 0.5 * self.vdd, min_edges=1)[-1]
         lo = rising_edges(time, waves["lo_p"], 0.0)
         try:
             out = rising_edges(time, waves["out_p"], 0.5 * self.vdd, min_edges=10)
@@ -190,11 +257,13 @@ class Target:
         return self.session.close()
 
 
-def lock_points(bench, points, acquire):
+def lock_points(bench, points, acquire, centre_wave=None):
+    """Judge each lock point; the centre comes from the search record's hand-over when given."""
     outcomes = []
-    for offset, only_wide in points:
+    for offset, only_wide in sorted(points, key=lambda point: point[0] != 0):
         fin = bench.target * (1 + offset)
-        result, time, waves, t_inj = bench.judge(bench.lock_run(fin), fin)
+        wave = centre_wave if offset == 0 and centre_wave else bench.lock_run(fin)
+        result, time, waves, t_inj = bench.judge(wave, fin)
         outcome = {"bench": bench, "fin": fin, "offset": offset, "only_wide": only_wide,
                    "locked": bool(result and result.locked), "way": None}
         outcomes.append(outcome)
@@ -307,12 +376,33 @@ def sample_phases(outcome, max_runs):
     return worst, sampled.runs - 1
 
 
+def check_record(bench, rule, visited):
+    """Count each visited code in a fresh record and say whether the rule would choose the same code."""
+    separate = {}
+    for band, code, count in visited:
+        f_half, again = bench.separate_count(code, band)
+        separate[(band, code)] = again
+        log(f"{bench.tag}: band {band}, code {code}: record count {count}, separate count {again} "
+            f"({(again - count) / max(count, 1) * 100:+.3f}%)")
+    replay = TrimSearch(rule.target)
+    while replay.request() is not None:
+        key = replay.request()
+        if key not in separate:
+            log(f"{bench.tag}: separate counts leave the record's path at band {key[0]}, code {key[1]}")
+            separate[key] = bench.separate_count(key[1], key[0])[1]
+        replay.report(separate[key])
+    log(f"{bench.tag}: separate counts choose band {replay.band}, code {replay.code}; "
+        f"the record chose band {rule.band}, code {rule.code}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratios", default="2", help="2, 3 or 2,3")
     parser.add_argument("--targets", default="1.70,1.80,1.90", help="LO targets in GHz")
     parser.add_argument("--offsets", required=True, help="comma-separated fractions, e.g. -0.02,0,0.02")
     parser.add_argument("--wide", default="", help="offsets counted separately as the wide points")
+    parser.add_argument("--window", type=int, default=256, help="search window in reference cycles")
+    parser.add_argument("--fref", type=float, default=32e6, help="reference clock, Hz")
     parser.add_argument("--acquire", action="store_true", help="print the worst acquisition")
     parser.add_argument("--far-start", action="store_true",
                         help="run the widest point of a target with no fit again from half a cycle away")
@@ -320,8 +410,10 @@ def main():
                         help="LO phase runs allowed in the whole bench where the Adler fit fails")
     parser.add_argument("--power", action="store_true", help="print the worst locked supply power")
     parser.add_argument("--duty", action="store_true", help="print the worst output duty cycle")
-    parser.add_argument("--check-search", action="store_true",
-                        help="also run the six-trial search and stop if the codes differ")
+    parser.add_argument("--lo-off-search", action="store_true",
+                        help="search with the LO off, then run every lock point, the centre too, from a fresh start")
+    parser.add_argument("--check-record", action="store_true",
+                        help="count every visited code again in a separate record and print both")
     args = parser.parse_args()
 
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -330,7 +422,10 @@ def main():
     targets = [float(x) * 1e9 for x in args.targets.split(",")]
     offsets = [float(x) for x in args.offsets.split(",")]
     wide = [float(x) for x in args.wide.split(",")] if args.wide else []
-    log(f"{corner}, ratios {ratios}, offsets {offsets}, wide {wide}")
+    if 0.0 not in offsets:
+        raise SystemExit("lockbench: the offsets must include the centre, 0, which the search record locks")
+    log(f"{corner}, ratios {ratios}, offsets {offsets}, wide {wide}, window {args.window} cycles of "
+        f"{args.fref / 1e6:g} MHz")
 
     # Search and lock each target
     figures = {}
@@ -340,14 +435,17 @@ def main():
         for target in targets:
             points = [(o, False) for o in offsets] + [(o, True) for o in wide if o not in offsets]
             log(f"divide-by-{ratio}, target {target / 1e9:.2f} GHz, {len(points)} lock points")
-            bench = Target(work, target, ratio)
+            bench = Target(work, target, ratio, args.window, args.fref)
             benches.append(bench)
-            found = bench.search(args.check_search)
+            rule, visited = bench.search(lo_on=not args.lo_off_search)
             name = f"n{ratio}_{target / 1e9:.2f}".replace(".", "p")
-            figures[f"code_{name}"] = found.code
-            figures[f"band_{name}"] = found.band
-            outcomes += lock_points(bench, points, args.acquire)
-
+            figures[f"code_{name}"] = rule.code
+            figures[f"band_{name}"] = rule.band
+            figures[f"windows_{name}"] = len(visited)
+            centre = None if args.lo_off_search else bench.hand_over(target)
+            if args.check_record:
+                check_record(bench, rule, visited)
+            outcomes += lock_points(bench, points, args.acquire, centre)
     # A target with no fit runs its widest locked point again from a far phase
     for bench in benches if args.acquire and args.far_start else []:
         mine = [outcome for outcome in outcomes if outcome["bench"] is bench and outcome["locked"]]

@@ -74,6 +74,8 @@ def main():
     parser.add_argument("--ratios", default="2,3")
     parser.add_argument("--targets", default="1.80", help="LO targets in GHz")
     parser.add_argument("--lock-window", type=float, default=80.0, help="ns from injection within which a point must lock")
+    parser.add_argument("--window", type=int, default=256, help="search window in reference cycles")
+    parser.add_argument("--fref", type=float, default=32e6, help="reference clock, Hz")
     args = parser.parse_args()
     lockbench.LOCK_WINDOW = args.lock_window * 1e-9
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -81,10 +83,12 @@ def main():
 
     for ratio in [int(x) for x in args.ratios.split(",")]:
         for target in [float(x) * 1e9 for x in args.targets.split(",")]:
-            bench = lockbench.Target(work, target, ratio)
-            found = bench.search()
+            bench = lockbench.Target(work, target, ratio, args.window, args.fref)
+            rule, visited = bench.search()
+            counts = {(band, code): count for band, code, count in visited}
+            trimmed = 2 * counts[(rule.band, rule.code)] * args.fref / args.window
             name = f"n{ratio}_{target / 1e9:.2f}".replace(".", "p")
-            print(f"free_mhz_{name} = {found.frequency / 1e6:.3f}")
+            print(f"free_mhz_{name} = {trimmed / 1e6:.3f}")
             edges = lock_range(bench, target)
             if edges is None:
                 lockbench.log(f"{bench.tag}: no locked point found within {FAR * 100:.0f}%")
@@ -100,7 +104,7 @@ def main():
                 print(f"locked_{name} = 1")
                 print(f"lo_pct_{name} = {lo * 100:.2f}")
                 print(f"hi_pct_{name} = {hi * 100:.2f}")
-                print(f"shift_pct_{name} = {(centre / found.frequency - 1) * 100:.2f}")
+                print(f"shift_pct_{name} = {(centre / trimmed - 1) * 100:.2f}")
                 print(f"half_pct_{name} = {(f_hi - f_lo) / (2 * centre) * 100:.2f}")
             lockbench.log(f"{bench.tag}: {bench.runs} runs, {bench.close():.1f} CPU-s")
 
