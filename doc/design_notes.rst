@@ -180,6 +180,41 @@ Initial conditions on the wrong nodes
    started from its own asymmetry. The lines were removed, which leaves the
    decks' results unchanged.
 
+Search record settling
+   The lock benches count each trial in one transient that steps the code
+   between stops, rather than in a fresh record a trial. With 10 ns of
+   settling after a code change and 8 clk_half cycles a window, the record
+   disagreed with separate records by up to 1.6% at tt, and chose code 0
+   instead of 1 for divide-by-2 at 1.70 GHz (``make checks``, record case).
+   Records of 400 ns at fixed codes showed the cause. The LO, present with
+   injection off, pulls the tank onto the target over a band of about 2.5%
+   (codes 6 to 8 all count 3600 at 1.80 GHz), and after a code step the
+   frequency overshoots and is pulled back over about 20 ns. Those records
+   gave 3349 and 3400 counts at codes 0 and 1 at 1.70 GHz, against 3366
+   and 3347 in the stepped record. The settling is now 25 ns and the window
+   10 cycles. The same check then gave, at each visited code, counts within
+   1.2% of the separate records (most within 0.2%), and the same code for
+   five of the six targets. The sixth, divide-by-3 at 1.80 GHz, chose code
+   8 against 9, where both counts lie within 0.2% of the target. At the
+   codes where the two kinds of record differ, the long records side with
+   the stepped one more often than not. Codes 6 and 8 at 1.80 GHz both
+   count 3600 in 400 ns records, and code 7 between them counts 3600 in
+   the stepped record against 3572 in its separate record (code 7 itself
+   was not run for 400 ns).
+   Both kinds of record are short against the product's 8 us window, so a
+   count near the target can differ from the product's by a few tenths of
+   a percent where the tank beats slowly against the LO.
+
+Search with the LO off
+   One recorded case (``make checks``, lo_off, tt, commit c987369) searched
+   with the LO off and ran the lock points at that code with the LO on.
+   The search chose codes 10, 16 and 22 in divide-by-2 at 1.70, 1.80 and
+   1.90 GHz, against 1, 6 and 11 with the LO on, and codes 20, 26 and 31 in
+   divide-by-3, against 5, 8 and 15. Only the +2% points locked in
+   divide-by-2 (3 of 9), and no point locked in divide-by-3 at 0 and
+   +/-2% (0 of 9). The LO must therefore be present at its operating level
+   while the search runs, as the trim procedure says.
+
 Corners and the drawn core
 --------------------------
 
@@ -593,6 +628,41 @@ vlnggen library name
    vlnggen names the library after the first source ending in .v, so the
    build links the wrapper in as ``ilfd_trim_cosim.v``. ngspice exits 0 when
    Verilator fails, so the build script checks the log and the library.
+
+Choice of the trim search
+   The search starts from a code predicted from the floor count and steps
+   upward. The prediction is the largest code p at which the linear law
+   floor x (84 + p) / 84 stays at or under the target. The frequency grows
+   as i_dac to the 0.68 to 0.97 at every corner and crossing, more slowly
+   than the current, so the prediction can only fall short. The first trial
+   is at p - 2 (code 1 at least). Each kept trial is followed by one 4 codes
+   higher until a count reaches the target, and that last step is bisected.
+   The last kept code and the code above it have then both been counted,
+   and the nearer one is kept, so no separate neighbour window is needed.
+
+   The successive approximation from code 32 was dropped because its first
+   trial is code 32, about 1.14 GHz at ss_cold in divide-by-2, and later
+   trials reach band 0's top at 1.4 GHz or more. The counter chain would
+   have had to follow about 1.5 to 1.8 GHz at the slow corners and
+   crossings, against about 1.04 GHz (out_p) and 1.07 GHz (clk_half) at
+   ss_cold in the stage 2 macro. The new rule visits no code more than
+   about 5% above the target, besides the band-0 floor. In the logic bench
+   the highest trial over the 24 cases of a chain reading 5 to 20% low
+   above 1.05 times the target was 1.019 times the target
+   (``python3 benches/logic.py``, commit a638476).
+
+   The floor and kept-count tests stay. In the ss_cold table of finding 28
+   at a 1100 MHz target, code 29 reads 1068 MHz for a true 1116 MHz and is
+   rejected as too fast. Without the tests (the planted fault
+   trim_no_fast_check) that case ends at code 63.
+
+   The prediction is a 6-cycle successive approximation with one 17 x 8
+   multiplier, so it needs no divider and costs 6 reference cycles. A
+   search takes at most 18 trials. The logic bench's searches took 4 to 10,
+   and the lock benches' 4 to 8 windows with the floors. Each trial costs
+   2 + W + 3 reference cycles. A search of six trials takes 2417 reference
+   cycles at W = 256 (48 us at 50 MHz), against 2648 before, although the
+   first wait is now 48 cycles instead of 24.
 
 Measurements at tt
 ------------------

@@ -5,9 +5,11 @@ The plan was reviewed before design work by readers who had no part in it.
 They worked cases by hand and ran no simulation. A second reading of the
 plan added cases S1 to S5. Findings 16 to 27 came from simulating the
 typical build over corners and from one more reading of the revised plan,
-and have a table of their own below. Each row keeps the finding with its
-severity, the fix and the test or run that covers it. A run named
-"stage 3" does not exist yet, and its row in ``signoff/pending`` says so.
+and have a table of their own below. Findings 28 to 43 came from a review
+of the corners and the drawn core, with simulations of the landed design,
+and from one more reading of the revised plan. Each row keeps the finding
+with its severity, the fix and the test or run that covers it. Where the
+covering bench is not built yet, its row in ``signoff/pending`` says so.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +257,121 @@ Findings from simulation and the revised plan
      - moderate
      - A second verify window at the neighbouring code.
      - Logic bench: dead-injection cases and sweeps end in error.
+
+   * - 28
+     - The counter chain miscounts above about 1.04 GHz at ss_cold, where the
+       search's first trials land.
+     - serious
+     - The search starts below a code predicted from the floor count and steps up
+       by 4 codes, so it visits no code much above the target (choice of
+       the trim search, design notes). The buffer was made faster so that
+       the chain follows 10% above the highest frequency that the search
+       visits (design notes, Buffer).
+     - Logic bench cases of a chain that reads 5 to 20% low above 1.05 times the
+       target. lock2 and lock3 at every corner with the product's rule.
+       The buf and tff benches and ``make corners`` print the highest
+       frequency that out_p and clk_half follow.
+   * - 29
+     - The lock benches do not use the product's search.
+     - serious
+     - ``ilfd/search.py`` follows ilfd_trim's rule step for step, and the lock
+       benches use it on clk_half counts over a stated window of 256
+       cycles at 32 MHz.
+     - lock2, lock3, duty and power at every corner they run, which print the
+       codes they visit. ``tests/test_search_rtl.py`` runs the Python rule
+       and the SystemVerilog search in Icarus on the same tables of
+       counts.
+   * - 30
+     - The trim is valid only with the LO on at its operating level.
+     - serious
+     - The trim procedure says that the LO must be present at its operating level
+       during the search.
+     - ``make checks`` (lo_off case): a search with the LO off at tt locked 3 of
+       9 points in divide-by-2 and 0 of 9 in divide-by-3 (design notes).
+       The datasheet's curve of trimmed frequency against LO level comes
+       with the datasheet, which is not written yet.
+   * - 31
+     - The hand-over injector halves B and C are drawn apart.
+     - moderate
+     - Not yet done: A, B and C of both sides go into one common-centroid island
+       when the core is redrawn.
+     - The extracted hand-over shift in ``make corners`` and the mismatch runs of
+       finding 32, on the redrawn core.
+   * - 32
+     - Lock under mismatch is measured only at the centre.
+     - moderate
+     - Not yet done: a make target for divide-by-2 at 1.90 GHz +/-2% and divide-
+       by-3 at 1.80 GHz +/-0.8% over 20 seeds at tt, with each seed's own
+       search.
+     - That make target, on the redrawn core.
+   * - 33
+     - Acquisition has no figure.
+     - serious
+     - Not yet done: the worst over eight LO phases at the slowest outer point of
+       each ratio, with the guard of finding 39.
+     - acquire2 and acquire3 at every corner (pending).
+   * - 34
+     - The start-up wait has 3 ns of margin.
+     - moderate
+     - The first wait is 48 reference cycles, twice the worst measured settling
+       of 477 ns at 50 MHz.
+     - startup bench at every corner. Logic bench case of a bias that starts 20
+       ns before the floor window opens.
+   * - 35
+     - The longest run starts last.
+     - moderate
+     - The divide_tt row comes first in the locked limits, so the whole run
+       starts first.
+     - The README's CPU table from the final CI run.
+   * - 36
+     - The buffer, flip-flop and core benches drive harder than the macro does.
+     - moderate
+     - The buf and tff benches drive at the smallest measured tank swing through
+       the tank's output impedance with the next stage's load, and print
+       the highest frequency followed.
+     - buf and tff at every corner (``make blocks``) and at the crossings (``make
+       crossings``).
+   * - 37
+     - Mismatch spreads the trimmed code wider than the code range's end margins.
+     - serious
+     - Not yet done: the DAC's span is widened or the spread cut, from a 20-seed
+       measurement of the sigma at a fixed code.
+     - A make target over 20 seeds at the tightest corners (pending with
+       code_range).
+   * - 38
+     - A count-prediction test cannot guard the search against a slow counter
+       chain.
+     - serious
+     - No prediction test. The search starts two codes below the predicted code,
+       steps up by at most 4 codes and bisects the last step, and the
+       chain follows 10% above the highest frequency visited.
+     - As finding 28.
+   * - 39
+     - The acquisition statistic can pass a divider that does not lock in 80 ns.
+     - serious
+     - Not yet done: every phase record runs 80 ns plus 30 held cycles after
+       inj_en, and a phase that does not lock fails the row.
+     - acquire2 and acquire3 (pending), and a lock detector test of the
+       eight-phase guard.
+   * - 40
+     - The CPU allocation does not close on the costs it quotes.
+     - serious
+     - Each search is one record that steps the code inside the transient and
+       runs on into its centre lock point.
+     - The README's CPU table from the final CI run.
+   * - 41
+     - The planted DAC fault as first planned cannot fail a trim row.
+     - moderate
+     - Not yet done: bit 5's switch gate wired to code4, aimed at the trim bench.
+     - That fault (pending, with the trim bench).
+   * - 42
+     - The longer first wait moves ready past the end of the whole run.
+     - moderate
+     - The whole run ends at 3.25 us and is judged at its end.
+     - divide_tt: ready at 2620 ns at tt, locked.
+   * - 43
+     - The flow's slow corner is not the slowest for the fastest clock.
+     - moderate
+     - Not yet done: the slow corner's clk_half period is the shortest that the
+       search can meet at any corner, less 8%.
+     - flow_slack_slow (pending, with the flow).
