@@ -3,7 +3,13 @@
 
 For the four corners and the four crossings, in both ratios, prints:
   - both bands' ends, code 0 and code 63, free-running with the LO present
-    and injection off, and the margins against 1.70 and 1.90 GHz;
+    and injection off, and the margins against 1.70 and 1.90 GHz; every
+    frequency is the tank's own (rising zero crossings of outp - outn);
+  - in divide-by-2, band 0, the highest tank frequency up to which out_p and
+    clk_half follow the tank at every code swept from code 0 (codes 0 to 63
+    in steps of 8, then bisection to one code), against the 10% above the
+    larger of the band-0 floor and 1.05 times the 950 MHz top target that the
+    search asks for;
   - at band 0, code 32: the tank swing (peak differential), the 2f swing at
     cs (amplitude of its component at twice the output frequency) and R_TAR
     (1/gds of the TAR at its operating point, in divide-by-3 where it is
@@ -27,12 +33,64 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ilfd.waves import load_wrdata, rising_edges  # noqa: E402
-sys.path.insert(0, str(ROOT / "benches"))
-from lockbench import TOP  # noqa: E402
 
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
 CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORE = ROOT / "build" / "extracted" / "ilfd_core.spice"
+
+# Follow sweep: settle, count window, tolerance, and the search's highest visit
+SETTLE = 40e-9
+FOLLOW_TOLERANCE = 0.01
+FOLLOW_CODES = list(range(0, 64, 8)) + [63]
+TOP_TARGET = 950e6
+FOLLOW_MARGIN = 1.10
+
+# The macro with the LO present and injection off, control pins through kit buffers
+TOP = """.param code={code} band={band} fin={target} tinj=1 alo=0.3 lophase=0
+.param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
+.param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)-2*floor(code/32)}} b5={{floor(code/32)-2*floor(code/64)}}
+
+vdd vdd 0 {{vdd}}
+
+* LO, 300 mV peak per side behind 50 ohm
+vlop lo_p 0 sin(0 {{alo}} {{fin}} 0 0 {{lophase}})
+vlon lo_n 0 sin(0 {{-alo}} {{fin}} 0 0 {{lophase}})
+rlop lo_p inj_p 50
+rlon lo_n inj_n 50
+
+* control pins
+vosc osc_a 0 {{vdd}}
+vinj inj_a 0 pwl(0 0 {{tinj}} 0 {{tinj+100p}} {{vdd}})
+vdiv div_a 0 {div3_level}
+vband band_a 0 {{band*vdd}}
+vc0 c0_a 0 {{b0*vdd}}
+vc1 c1_a 0 {{b1*vdd}}
+vc2 c2_a 0 {{b2*vdd}}
+vc3 c3_a 0 {{b3*vdd}}
+vc4 c4_a 0 {{b4*vdd}}
+vc5 c5_a 0 {{b5*vdd}}
+xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
+xbi inj_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
+xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
+xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
+xb0 c0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
+xb1 c1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
+xb2 c2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
+xb3 c3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
+xb4 c4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
+xb5 c5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
+
+xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q band
++ code0 code1 code2 code3 code4 code5 vdd 0 ilfd_analog
+
+* LO loads and the counter clock
+xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
+xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
+cwlp out_p 0 20f
+cwln out_n 0 20f
+xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
+cwh clk_half 0 10f
+"""
 
 # name, process, vdd, temperature, resistor and capacitor corner
 CORNERS = [
@@ -86,12 +144,21 @@ DECK = """ILFD23 corner run
 .include {root}/ip/ilfd_analog.spice
 {top}
 .control
-save out_p xdut.outp xdut.outn xdut.xcore.cs {gds}
+save out_p clk_half xdut.outp xdut.outn xdut.xcore.cs {gds}
 tran 20p {stop}
-wrdata {wave} out_p xdut.outp xdut.outn xdut.xcore.cs {gds}
+wrdata {wave} out_p clk_half xdut.outp xdut.outn xdut.xcore.cs {gds}
 .endc
 .end
 """
+
+
+def late_frequency(time, wave, threshold):
+    """Mean frequency of the rising edges after SETTLE, or 0 when fewer than three."""
+    edges = rising_edges(time, wave, threshold, min_edges=0)
+    late = edges[edges > SETTLE]
+    if len(late) < 3:
+        return 0.0, late
+    return (len(late) - 1) / (late[-1] - late[0]), late
 
 
 def run(job):
@@ -108,17 +175,18 @@ def run(job):
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(work)))
     if done.returncode != 0 or not wave.exists():
         raise RuntimeError(f"ngspice failed on {path}")
-    time, waves = load_wrdata(wave, ["out_p", "outp", "outn", "cs", "gds"])
-    try:
-        edges = rising_edges(time, waves["out_p"], vdd / 2)
-    except ValueError:
-        edges = np.array([])
-    late = edges[edges > 40e-9]
+    time, waves = load_wrdata(wave, ["out_p", "clk_half", "outp", "outn", "cs", "gds"])
+
+    # the tank's own frequency, then the chain's against it
+    frequency, late = late_frequency(time, waves["outp"] - waves["outn"], 0.0)
     if len(late) < 10:
-        print(f"corners: {tag}: no output", flush=True)
-        return (name, ratio, band, code), {"f": float("nan")}
-    frequency = (len(late) - 1) / (late[-1] - late[0])
-    result = {"f": frequency}
+        print(f"corners: {tag}: the tank does not oscillate", flush=True)
+        return (name, ratio, band, code), {"f": float("nan"), "out_ok": False, "half_ok": False}
+    f_out, _ = late_frequency(time, waves["out_p"], vdd / 2)
+    f_half, _ = late_frequency(time, waves["clk_half"], vdd / 2)
+    result = {"f": frequency, "f_out": f_out, "f_half": f_half,
+              "out_ok": abs(f_out / frequency - 1) <= FOLLOW_TOLERANCE,
+              "half_ok": abs(2 * f_half / frequency - 1) <= FOLLOW_TOLERANCE}
     if detail:
         # whole cycles at the end of the record
         start, end = late[0], late[-1]
@@ -134,8 +202,44 @@ def run(job):
         b = 2 * np.sum(cs * np.sin(phase) * weights) / span
         result["cs2f_mv"] = 1000 * math.hypot(a, b)
         result["r_tar"] = 1.0 / np.mean(waves["gds"][keep])
-    print(f"corners: {tag}: {frequency / 1e6:.1f} MHz", flush=True)
+    print(f"corners: {tag}: tank {frequency / 1e6:.1f} MHz, out_p {f_out / 1e6:.1f} MHz, "
+          f"2 x clk_half {2 * f_half / 1e6:.1f} MHz", flush=True)
     return (name, ratio, band, code), result
+
+
+def follow_limits(results, name, work, vdd):
+    """Highest band-0, divide-by-2 tank frequency that out_p and clk_half follow from code 0 up.
+
+    Returns (name, {signal: (code, frequency, top)}), where top is True when the chain follows
+    up to code 63. Between the last code that follows and the first that does not,
+    codes are bisected until they are neighbours.
+    """
+    limits = {}
+    for signal in ("out_ok", "half_ok"):
+        def state(code):
+            return results[(name, 2, 0, code)][signal]
+        swept = sorted(code for key_name, ratio, band, code in results if (key_name, ratio, band) == (name, 2, 0))
+        good, bad = None, None
+        for code in swept:
+            if state(code):
+                good = code
+            else:
+                bad = code
+                break
+        while good is not None and bad is not None and bad - good > 1:
+            middle = (good + bad) // 2
+            if (name, 2, 0, middle) not in results:
+                key, value = run((work, name, vdd, 2, 0, middle, False))
+                results[key] = value
+            if state(middle):
+                good = middle
+            else:
+                bad = middle
+        if good is None:
+            limits[signal] = (None, 0.0, False)
+        else:
+            limits[signal] = (good, results[(name, 2, 0, good)]["f"], bad is None)
+    return name, limits
 
 
 def lock_range(job):
@@ -172,8 +276,11 @@ def main():
     todo = [(work, name, vdd, ratio, band, code, False) for name, _, vdd, _, _ in CORNERS for ratio in (2, 3)
             for band, code in ((0, 63), (0, 0), (1, 63), (1, 0))]
     todo += [(work, name, vdd, ratio, 0, 32, True) for name, _, vdd, _, _ in CORNERS for ratio in (2, 3)]
+    todo += [(work, name, vdd, 2, 0, code, False) for name, _, vdd, _, _ in CORNERS for code in FOLLOW_CODES
+             if code not in (0, 32, 63)]
     with ThreadPoolExecutor(jobs) as pool:
         results = dict(pool.map(run, todo))
+        follow = dict(pool.map(lambda corner: follow_limits(results, corner[0], work, corner[2]), CORNERS))
         ranges = {}
         if with_lock:
             lock_jobs = [(work, name, vdd, temp, process, ratio) for name, process, vdd, temp, _ in CORNERS
@@ -204,6 +311,29 @@ def main():
             print(f"| {name} | {ratio} | {f[(0, 0)]:.1f} to {f[(0, 63)]:.1f} | {f[(1, 0)]:.1f} to {f[(1, 63)]:.1f} "
                   f"| {100 * top:+.1f}% | {100 * bottom:+.1f}% | {detail} | {shift} | {half} |")
 
+
+    # where the chain stops following the tank, against what the search visits
+    # A chain that follows to code 63 follows every frequency the search can
+    # visit in band 0, so its margin is left to the buf and tff benches.
+    print()
+    print("| corner | band-0 floor, MHz | needed, MHz | out_p follows to | clk_half follows to | margin |")
+    print("|---|---|---|---|---|---|")
+    for name, *_ in CORNERS:
+        floor = results[(name, 2, 0, 0)]["f"]
+        needed = FOLLOW_MARGIN * max(floor, 1.05 * TOP_TARGET)
+        cells = []
+        for signal in ("out_ok", "half_ok"):
+            code, frequency, top = follow[name][signal]
+            if code is None:
+                cells.append("not at code 0")
+            else:
+                cells.append(f"{frequency / 1e6:.1f} MHz (code {code}{', band top' if top else ''})")
+        if all(follow[name][signal][2] for signal in ("out_ok", "half_ok")):
+            margin = "whole band"
+        else:
+            reach = min(follow[name][signal][1] for signal in ("out_ok", "half_ok"))
+            margin = f"{100 * (reach / needed - 1):+.1f}%"
+        print(f"| {name} | {floor / 1e6:.1f} | {needed / 1e6:.1f} | {cells[0]} | {cells[1]} | {margin} |")
 
 if __name__ == "__main__":
     main()

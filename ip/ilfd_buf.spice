@@ -31,36 +31,40 @@ xccp dp ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, six times the first stage
 xccn dn an sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xccp
 
 * self-biased first stage, p side
-* The foot switch and the pull-up park the output high when disabled, so the
+* Both devices are low-threshold. With standard devices the two thresholds
+* add up to about vdd at ss_cold (0.83 V and 0.91 V at 1.71 V), so the stage
+* idled at 3.6 uA in weak inversion and its gain fell to 1.4 at 1.2 GHz.
+* The lvt stage idles at 25 uA there and at 61 uA at tt.
+* The foot and the pull-up park the output high when disabled, so the
 * feedback resistor pulls the gate to vdd and no crowbar current flows.
-xm1pp xp1 ap vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ 3:1 p:n for a mid-rail threshold with the foot
-xm1pn xp1 ap fp vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sized for slope at ss_cold, where half this width gave 1.5 % duty sigma
-xm1pf fp osc_en vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ twice xm1pn, small drop
+xm1pp xp1 ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the kit's shortest lvt pfet, 3:1 to xm1pn
+xm1pn xp1 ap fp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two thirds of the standard-device width, to hold the added current
+xm1pf fp osc_en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice xm1pn, small drop
 xm1pu xp1 osc_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pull-up only
 xrfp xp1 ap vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm, 30 MHz corner with xccp
 
 * self-biased first stage, n side
-xm1np xn1 an vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ as xm1pp
-xm1nn xn1 an fn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as xm1pn
-xm1nf fn osc_en vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as xm1pf
+xm1np xn1 an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as xm1pp
+xm1nn xn1 an fn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xm1pn
+xm1nf fn osc_en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xm1pf
 xm1nu xn1 osc_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xm1pu
 xrfn xn1 an vss sky130_fd_pr__res_high_po w=0.35 l=107 $ as xrfp
 
 * second stage, a copy of the first
 * The copy keeps its foot, gated on, so its threshold tracks the first
 * stage's bias point over corners. A plain inverter here cost 3 to 5 % of duty.
-xm2pp xp2 xp1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ as xm1pp
-xm2pn xp2 xp1 gp vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as xm1pn
-xm2pf gp vdd vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as xm1pf
-xm2np xn2 xn1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ as xm1pp
-xm2nn xn2 xn1 gn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as xm1pn
-xm2nf gn vdd vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as xm1pf
+xm2pp xp2 xp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as xm1pp
+xm2pn xp2 xp1 gp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xm1pn
+xm2pf gp vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xm1pf
+xm2np xn2 xn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as xm1pp
+xm2nn xn2 xn1 gn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xm1pn
+xm2nf gn vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xm1pf
 
 * output drivers
-xm3pp out_p xp2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3:1, edges within 20 ps of each other at ss_cold
-xm3pn out_p xp2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF load in about 50 ps
+xm3pp out_p xp2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2.5:1 centres the duty behind the lvt stages, edges within 20 ps
+xm3pn out_p xp2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 30 fF load in about 50 ps
 xm3np out_n xn2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xm3pp
-xm3nn out_n xn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm3pn
+xm3nn out_n xn2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xm3pn
 
 * flip-flop clock driver and its dummy
 * The dummy loads xn2 as the clock driver loads xp2, so out_p and out_n keep
