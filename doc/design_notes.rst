@@ -137,6 +137,40 @@ Duty cycle
    held on. Mismatch at ss_cold gave a sigma of 1.5%, reduced to below 1%
    by 1.5 x stages.
 
+Counter chain too slow in the macro
+   At ss_cold the buffer's out_p stopped following the tank above about
+   1.04 GHz and clk_half above about 1.07 GHz in the macro, while the
+   flip-flop's own bench reached 1.6 GHz because it drove 400 mV from
+   1 kohm with ideal lines. The buf and tff benches now drive 54 mV peak
+   per side, the smallest tank swing measured (108 mV peak differential at
+   ff, high passives, -40 C), through the tank's output impedance and into
+   the next stage's load, and print the highest frequency that out_p and
+   clk_half follow in 50 MHz steps. Two causes showed. The CML stage's pole
+   sat near 0.7 GHz (50 uA into 12.5 kohm), and the self-biased inverters
+   idled in weak inversion at ss_cold, because the standard thresholds add
+   up to about the 1.71 V supply. On the buf bench at ss_cold (working-tree
+   variants of commit 0c2fa8e) the CML stage at 100 uA alone reached
+   1.00 GHz, the low-threshold nfets alone 1.05 GHz, and both together
+   1.15 GHz, which 150 uA did not raise. Low-threshold pfets as well reached
+   1.55 GHz (commit eb450c8), but the specification's device list has no low-threshold pfet,
+   so they were not kept. The buffer now runs its CML stage at 100 uA into
+   6.25 kohm with low-threshold nfets in the self-biased stages, for about
+   60 uW more at tt (power bench, 1.604 mW against 1.543 mW). The chain
+   must follow 10% above the highest frequency that the search visits, the
+   larger of the band-0 floor and 1.05 times 950 MHz, which is 1.10 GHz at
+   ss_cold, so the margin there is about 5%.
+
+   On the final buffer (commit 95b34e9) the tff bench gave clk_half
+   following to 1.2 GHz at ss_cold and to the top of its sweep, 2 GHz, at
+   tt, ss_hot and ff_cold. The buf bench gave out_p following to 1.15 GHz at
+   ss_cold, 1.75 GHz or more at ss_hot and 2 GHz at tt and ff_cold (the same
+   stages with 150 uA), and at the crossings 1.3 GHz (ss, low passives,
+   -40 C), 1.7 GHz (ss, low passives, 105 C) and 2 GHz at both fast
+   crossings, with duty 47.7 to 49.2%. The edge skew at the crossing of ss
+   transistors, low passives and -40 C was 20.6 ps, just over the 20 ps
+   aim. The tff bench was not run at the crossings, and make corners was
+   not run on this buffer.
+
 Benches
 -------
 
