@@ -171,6 +171,15 @@ Counter chain too slow in the macro
    aim. The tff bench was not run at the crossings, and make corners was
    not run on this buffer.
 
+Duty after the faster buffer
+   The duty row over 20 mismatch samples gave 45.73 to 47.44% on the
+   final buffer (CI run of commit 95b34e9), against 48.02 to 52.32% before,
+   so it is met with 0.7 points to spare. The output drivers went from 3:1
+   to 2.5:1 to centre the duty behind low-threshold pfet stages, which were
+   then replaced by standard pfets, and the ratio was not re-centred for
+   them. Re-centring the drivers is the next step, checked on the buf bench
+   at the four corners and on the duty row.
+
 Benches
 -------
 
