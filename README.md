@@ -29,22 +29,22 @@ ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/i
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 658865e with an empty HOME. `.ci/run` exited 0 after 26.3 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending` (the stage 3 rows and the two acquisition rows), and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing met, the planted layout fault caught). The lock, duty, power and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic".
+The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 0d53606 with an empty HOME. `.ci/run` exited 0 after 21.1 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending` (the trim, model, flow and acquisition rows), and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing met, the planted layout fault caught). The lock, duty, power and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| Whole divider with its search logic in d_cosim: search converges and the output locks, divide-by-2 at 1.80 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Divide-by-2 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
 | Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
 | Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic (stretch) |
 | Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 |  | % |  |  |  | not measured |
 | Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 |  | % |  |  |  | not measured |
-| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 52.322 | % | tt sample 18 | 48.017 | 52.322 | met on the schematic |
+| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 45.729 | % | tt sample 5 | 45.729 | 47.444 | met on the schematic |
 | Divide-by-2 lock acquired after injection is enabled | at most 80 |  | ns |  |  |  | not measured |
 | Divide-by-3 lock acquired after injection is enabled | at most 80 |  | ns |  |  |  | not measured |
 | Constant-gm bias starts up after a slow supply ramp, at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Whole divider with its search logic in d_cosim: search converges and the output locks, divide-by-2 at 1.80 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Supply power, locked, at typical | at most 3.6 | 1.5429 | mW | tt | 1.5429 | 1.5429 | met on the schematic |
-| Supply power, locked, at typical | at most 2.5 | 1.5429 | mW | tt | 1.5429 | 1.5429 | met on the schematic (stretch) |
+| Supply power, locked, at typical | at most 3.6 | 1.6037 | mW | tt | 1.6037 | 1.6037 | met on the schematic |
+| Supply power, locked, at typical | at most 2.5 | 1.6037 | mW | tt | 1.6037 | 1.6037 | met on the schematic (stretch) |
 | Model's divide-by-2 lock width against transistors | at most 20 |  | % |  |  |  | not measured |
 | Self-checking bench of the search logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs with an unknown value after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -53,21 +53,29 @@ The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Core area, blocks 1 to 3, drawn | no limit | 3658.1 | um2 | the bounding box of ilfd_core | 3658.1 | 3658.1 | measured (stretch) |
 
-In that run lock2 and lock3 locked 9 of 9 points at every corner, and the wide divide-by-3 points 9 of 9 at every corner. Every point locked within 10.4 ns of injection from its one LO phase (acquire_one_phase_ns, 2.75 to 10.34 ns over the benches and corners), but acquire2 and acquire3 have no worst case over the LO phase (`doc/design_notes.rst`, Acquisition figure), so they stay on the pending list. The duty cycle was 48.02 to 52.32% over the 20 mismatch samples, every one trimmed and locked in both ratios. The whole divider (`whole` bench) chose band 0 and code 5, set ready at 2560.1 ns after both verify windows, and was locked after the chosen code was restored, with 1.55 mW from the supply.
+In that run every lock bench found its band and code with the product's search rule (`ilfd/search.py`, the same rule as `rtl/ilfd_trim.sv`) on clk_half counts over a window of 256 cycles of 32 MHz, with the LO on and injection off, and lock2 and lock3 locked 9 of 9 points at every corner, the wide divide-by-3 points too. The band and code of each target (1.70, 1.80 and 1.90 GHz), which every lock point of that target used, were:
 
-CPU time of the benches in that run, from the benches' own `cpu_s` figures, and for the decks (which print none) from their logs' times, each deck being one single-threaded ngspice process:
+| corner | divide-by-2, band/code | divide-by-3, band/code |
+|---|---|---|
+| tt | 0/2, 0/6, 0/12 | 0/5, 0/11, 0/15 |
+| ss_cold | 1/36, 0/6, 0/12 | 1/34, 0/2, 0/6 |
+| ss_hot | 0/29, 0/40, 0/49 | 0/36, 0/44, 0/54 |
+| ff_cold | 1/7, 1/12, 1/17 | 1/8, 1/14, 1/19 |
+
+The duty cycle was 45.73 to 47.44% over the 20 mismatch samples, every one trimmed and locked in both ratios (met, but low in its range: `doc/design_notes.rst`, Duty after the faster buffer). The whole divider (`whole` bench) chose band 0 and code 5, set ready at 2620.1 ns after both verify windows, and was locked at the end of its 3.25 us record, with 1.60 mW from the supply at typical (power bench).
+
+CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 
 | bench | runs | CPU time |
 |---|---|---|
-| lock2 | 4 corners | 1,380 s (281 to 479 a corner) |
-| lock3 | 4 corners | 2,107 s (472 to 664 a corner) |
-| duty | 20 samples at tt | 2,453 s (100 to 145 a sample) |
-| power | tt | 101 s |
-| whole | tt | about 774 s (start to end of its run, the last run of the sign-off) |
-| startup | 4 corners | about 55 s (11 to 16 s a corner) |
-| logic, faults, the core's configuration, builds and unit tests | | about 220 s together (the run's total less the figures above) |
+| lock2 | 4 corners | 1,776 s (386 to 548 a corner) |
+| lock3 | 4 corners | 2,546 s (591 to 708 a corner) |
+| duty | 20 samples at tt | 3,167 s (142 to 185 a sample) |
+| power | tt | 136 s |
+| whole | tt | about 880 s (a run of the same deck with `signoff sim`; the deck prints no CPU time) |
+| startup, logic, faults, the core's configuration, builds and unit tests | | about 620 s together (the run's total less the figures above) |
 
-The whole `.ci/run` used 7,088 CPU-s (user and system, `/usr/bin/time`) and 26.3 minutes, inside the budget of 12,000 CPU-s and 30 minutes; on 2 cores the same CPU time is about 59 minutes. The whole-divider run starts last (signoff starts runs in the order of the specification's rows), 11.9 minutes into the sign-off, and sets the end.
+The whole `.ci/run` used 9,125 CPU-s (user and system, `/usr/bin/time`) and 21.1 minutes, inside the budget of 12,000 CPU-s and 30 minutes but over the 8,500 CPU-s planned for this point of the design (`signoff/pending`). On 2 cores the same CPU time is about 76 minutes. The whole-divider run starts first and ends last, 19.1 minutes into the sign-off. An earlier clean-clone run of commit 95b34e9 on a machine loaded by other simulations gave the same figures in 30.6 minutes and 10,347 CPU-s.
 
 ## Macro ports
 
