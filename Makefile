@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range clean layout layout-png
 
 all: cosim
 
@@ -88,6 +88,14 @@ crossings: setup cosim layout
 # separate records, and a search made with the LO off
 checks: setup cosim layout
 	signoff sim benches/checks.toml record lo_off -j 2 --out build/checks
+
+# Band ends and the mid-code frequency over 20 mismatch seeds on the extracted
+# core, outside CI, after both bands' code 0 at every corner: the mid code at tt, the band tops at ss_hot and the band
+# bottoms at ff_cold, where the ends are tightest; summarised by ends_summary.py
+code-range: setup layout
+	signoff sim benches/mismatch.toml lowest --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/code_range_lowest
+	signoff sim benches/mismatch.toml ends --corner tt,ss_hot,ff_cold --samples 20 -j $(JOBS) --out build/code_range
+	$(PYTHON) benches/ends_summary.py build/code_range
 
 # Core layout, drawn from the schematic
 layout:

@@ -660,6 +660,49 @@ Frequency plan after the split injector
    the present core meet by chance. The count now keeps it, which leaves
    the present core's layout unchanged.
 
+Code range under mismatch
+   Twenty mismatch seeds on the extracted core (``make code-range``, with
+   I0 of 84 units, commit 5769bb2) gave the free-running frequency at
+   band 0, code 32, a sigma of 2.47% in divide-by-2 and 2.80% in
+   divide-by-3 at tt. The band ends were looser at the top and wider at
+   the bottom. At ss_hot band 0, code 63 spread by 1.84% and 2.07% and
+   cleared 1.90 GHz / N by 4.97% and 3.83% on average (2.7 and 1.9
+   sigma), the lowest seed by 0.25% in divide-by-3. At ff_cold band 1,
+   code 0 spread by 3.46% and 4.38% and cleared 1.70 GHz / N by 5.63% and
+   9.38% (1.6 and 2.1 sigma). Two seeds read exactly the target there,
+   because their free-running frequency sat within the LO's pull.
+
+   The spread comes mostly from the core. Each seed's i_dac gate line
+   explains 0.8% (divide-by-2) and 1.2% (divide-by-3) of the 2.5 to 2.8% at
+   tt, which covers the DAC units, I0, the DAC diode and the constant-gm
+   cell, and the remaining 2.3 to 2.5% lies in the core (gyrator tails and
+   pairs, the lvt pair, the injectors and their dummies). The spread grows
+   at low DAC current, where the fixed-current devices of the core (the
+   lvt pair on i_neg, the injectors and dummies on v_inj) carry a larger
+   share of the tank's current. Splitting the core's part further by
+   enlarging one device group at a time was tried on the core's schematic,
+   but the schematic carries no wire loads since the core was drawn and
+   oscillates at 1.80 GHz at code 32 at tt, against 1.12 GHz extracted, so
+   that split was not made.
+
+   The DAC's span was widened instead. I0 is now 64 units rather than 84,
+   so the range is 1.96:1 against 1.76:1, and the largest step is 1.54% of
+   i_dac against 1.19%. A first try with the unit 1.22 times wider (W =
+   1.22 um) left the top current 2% lower, because the unit's current grows
+   more slowly than its width (narrow-width effect). At W = 1.38 um the top
+   gained 3% and the bottom lost 12% in frequency, and the divide-by-3 top
+   at ss_hot still cleared by only 2.84 sigma. At W = 1.46 um (0.57 uA a
+   unit, i_dac 36.3 to 71.3 uA at tt) 20 seeds give at ss_hot a top margin
+   of 9.81% at 2.18% sigma (4.5 sigma) in divide-by-2 and 9.01% at 2.36%
+   (3.8 sigma) in divide-by-3, the lowest seeds at +5.21% and +3.61%, and
+   at ff_cold a bottom margin of 15.22% at 4.34% sigma (3.5 sigma) and
+   19.07% at 5.17% (3.7 sigma), the lowest seeds at +7.51% and +11.65%.
+   Every seed reaches every target at those corners. Both bands still
+   oscillate at code 0 at the four corners (nominal), the band-0 floor
+   reaching 992.7 MHz at ff_cold in divide-by-2. The search's linear
+   prediction now uses 64 units, and the logic bench's ss_cold table keeps
+   the 84-unit law that it was recorded with.
+
 Logic
 -----
 

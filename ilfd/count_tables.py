@@ -10,11 +10,14 @@ SS_COLD_EXPONENT = 0.89
 SS_COLD_BAND_RATIO = 1.40
 SS_COLD_READ = {0: 857e6, 20: 1038e6, 24: 1072e6, 28: 1106e6, 32: 952e6, 48: 390e6}
 
+# The ss_cold readings were taken with I0 of 84 units
+SS_COLD_BASE_UNITS = 84
 
-def law(f_floor, exponent, band_ratio):
+
+def law(f_floor, exponent, band_ratio, base_units=BASE_UNITS):
     """Output frequency against band and code, growing as the DAC current to a power."""
     def frequency(band, code):
-        f = f_floor * ((BASE_UNITS + code) / BASE_UNITS) ** exponent
+        f = f_floor * ((base_units + code) / base_units) ** exponent
         return f / band_ratio if band else f
     return frequency
 
@@ -36,13 +39,13 @@ def ss_cold_chain(window, f_ref):
 
     The clk_half readings at codes 0, 20, 24, 28, 32 and 48 of band 0 are the
     measured ones (design review, finding 28). Every true frequency comes from
-    the i_dac to the 0.89 law through 857 MHz at code 0, which gives 1142 MHz
+    the i_dac to the 0.89 law of that DAC (I0 of 84 units) through 857 MHz at code 0, which gives 1142 MHz
     at code 32. Between the measured codes the reading follows the law up to
     code 28, is interpolated linearly from 28 to 32 and from 32 to 48, and is
     held at 390 MHz above code 48. Band 1 stays below 1.01 GHz, where the
     chain follows, so its readings are the law's.
     """
-    true_frequency = law(SS_COLD_FLOOR, SS_COLD_EXPONENT, SS_COLD_BAND_RATIO)
+    true_frequency = law(SS_COLD_FLOOR, SS_COLD_EXPONENT, SS_COLD_BAND_RATIO, SS_COLD_BASE_UNITS)
 
     def read_frequency(band, code):
         if band:

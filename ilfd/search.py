@@ -3,7 +3,7 @@
 import math
 import numbers
 
-BASE_UNITS = 84
+BASE_UNITS = 64
 CODES = 64
 SETTLE = 48
 TRIAL_WAIT = 2

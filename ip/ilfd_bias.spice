@@ -44,180 +44,162 @@ xpd_ibuf i_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xpd_ineg i_neg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_vinj v_inj en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* DAC base current I0, 84 units
-* I0 is built of the bits' own unit, so that the 1.75:1 range holds at
+* DAC base current I0, 64 units
+* I0 is built of the bits' own unit, so that the 1.98:1 range holds at
 * every corner. A wide device of the same L carried a third less per um.
-xmp_i0_0 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit: 0.45 uA, 4 um2 for matching
-xmp_i0_1 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_2 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_3 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_4 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_5 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_6 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_7 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_8 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_9 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_10 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_11 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_12 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_13 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_14 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_15 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_16 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_17 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_18 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_19 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_20 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_21 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_22 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_23 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_24 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_25 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_26 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_27 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_28 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_29 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_30 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_31 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_32 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_33 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_34 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_35 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_36 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_37 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_38 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_39 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_40 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_41 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_42 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_43 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_44 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_45 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_46 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_47 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_48 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_49 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_50 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_51 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_52 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_53 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_54 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_55 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_56 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_57 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_58 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_59 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_60 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_61 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_62 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_63 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_64 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_65 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_66 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_67 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_68 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_69 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_70 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_71 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_72 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_73 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_74 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_75 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_76 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_77 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_78 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_79 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_80 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_81 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_82 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_i0_83 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I0 is 64 units rather than 84 so that each band end clears its target by
+* 3 sigma of mismatch; the unit is 1.46 times wider to keep mid code in place.
+xmp_i0_0 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5 $ unit: 0.57 uA, 5.8 um2 for matching
+xmp_i0_1 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_2 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_3 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_4 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_5 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_6 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_7 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_8 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_9 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_10 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_11 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_12 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_13 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_14 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_15 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_16 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_17 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_18 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_19 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_20 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_21 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_22 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_23 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_24 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_25 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_26 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_27 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_28 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_29 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_30 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_31 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_32 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_33 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_34 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_35 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_36 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_37 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_38 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_39 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_40 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_41 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_42 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_43 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_44 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_45 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_46 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_47 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_48 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_49 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_50 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_51 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_52 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_53 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_54 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_55 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_56 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_57 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_58 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_59 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_60 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_61 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_62 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_63 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 
 * DAC bit 0, 1 unit
 * The units always conduct and are steered between i_dac and the dump, so
 * no channel forms or collapses under pgate at a code change.
-xmp_bit0_0 d_bit0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_bit0_0 d_bit0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 xsw_on0 i_dac code_b0 d_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to i_dac
 xsw_off0 dump code0 d_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
 
 * DAC bit 1, 2 units
-xmp_bit1_0 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit1_1 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_bit1_0 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit1_1 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 xsw_on1 i_dac code_b1 d_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw_off1 dump code1 d_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC bit 2, 4 units
-xmp_bit2_0 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit2_1 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit2_2 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit2_3 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_bit2_0 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit2_1 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit2_2 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit2_3 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 xsw_on2 i_dac code_b2 d_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw_off2 dump code2 d_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DAC bit 3, 8 units
-xmp_bit3_0 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit3_1 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit3_2 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit3_3 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit3_4 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit3_5 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit3_6 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit3_7 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_bit3_0 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit3_1 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit3_2 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit3_3 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit3_4 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit3_5 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit3_6 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit3_7 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 xsw_on3 i_dac code_b3 d_bit3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_off3 dump code3 d_bit3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC bit 4, 16 units
-xmp_bit4_0 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_1 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_2 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_3 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_4 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_5 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_6 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_7 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_8 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_9 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_10 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_11 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_12 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_13 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_14 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit4_15 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_bit4_0 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_1 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_2 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_3 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_4 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_5 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_6 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_7 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_8 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_9 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_10 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_11 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_12 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_13 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_14 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_15 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 xsw_on4 i_dac code_b4 d_bit4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw_off4 dump code4 d_bit4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC bit 5, 32 units
-xmp_bit5_0 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_1 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_2 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_3 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_4 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_5 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_6 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_7 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_8 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_9 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_10 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_11 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_12 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_13 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_14 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_15 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_16 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_17 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_18 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_19 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_20 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_21 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_22 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_23 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_24 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_25 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_26 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_27 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_28 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_29 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_30 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_bit5_31 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_bit5_0 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_1 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_2 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_3 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_4 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_5 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_6 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_7 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_8 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_9 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_10 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_11 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_12 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_13 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_14 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_15 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_16 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_17 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_18 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_19 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_20 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_21 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_22 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_23 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_24 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_25 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_26 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_27 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_28 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_29 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_30 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_31 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 xsw_on5 i_dac code_b5 d_bit5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_off5 dump code5 d_bit5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

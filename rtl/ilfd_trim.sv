@@ -111,7 +111,7 @@ module ilfd_trim #(
     localparam int TimerBits = $clog2((LongestWait > 2048) ? LongestWait : 2048);
     localparam int BandWait = 8;
     localparam int VerifyWait = 8;
-    localparam int BaseUnits = 84;
+    localparam int BaseUnits = 64;
     localparam int StepCodes = 4;
 
     typedef enum logic [2:0] {

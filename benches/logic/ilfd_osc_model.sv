@@ -13,11 +13,11 @@ module ilfd_osc_model #(
     output logic       clk_half
 );
 
-    localparam real BaseUnits = 84.0;
+    localparam real BaseUnits = 64.0;
 
     // Free-running frequency at code 0 of band 0 in divide-by-2, in Hz, and
-    // its growth as the DAC current (84 + code units) to this exponent
-    real f_base = 640.0e6;
+    // its growth as the DAC current (64 + code units) to this exponent
+    real f_base = 600.0e6;
     real exponent = 0.83;
     real band_ratio = 1.37;
     real f_lo = 1.80e9;

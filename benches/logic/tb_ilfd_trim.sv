@@ -413,7 +413,9 @@ module tb_ilfd_trim;
         ref_period = RefNominal * 1.0001;
         en = 1'b1;
         wait_done(search_limit(2'd3), finished);
-        report("reference_100ppm_slow", finished && ended_ready(1.80e9, 1'b0), outcome());
+        // Judge the code against the frequency that the target count stands for
+        // with this reference, 100 ppm under the nominal one
+        report("reference_100ppm_slow", finished && ended_ready(1.80e9 / 1.0001, 1'b0), outcome());
         ref_period = RefNominal;
     endtask
 
