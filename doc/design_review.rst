@@ -334,10 +334,12 @@ Findings from simulation and the revised plan
    * - 37
      - Mismatch spreads the trimmed code wider than the code range's end margins.
      - serious
-     - Not yet done: the DAC's span is widened or the spread cut, from a 20-seed
-       measurement of the sigma at a fixed code.
-     - A make target over 20 seeds at the tightest corners (pending with
-       code_range).
+     - The DAC's span is widened to 1.96:1 (I0 of 64 units, largest step
+       1.54% of i_dac), from a 20-seed measurement of the sigma at a fixed
+       code. Most of the spread lies in the core, not in the DAC.
+     - ``make code-range``: every band end reaches its target in each of 20
+       seeds at its tightest corner, by 3.5 sigma or more (design notes,
+       Code range under mismatch).
    * - 38
      - A count-prediction test cannot guard the search against a slow counter
        chain.
