@@ -704,6 +704,54 @@ Code range under mismatch
    prediction now uses 64 units, and the logic bench's ss_cold table keeps
    the 84-unit law that it was recorded with.
 
+Model agreement
+   The lock-range law, half-width = eta f0 / (2 Q) (A Dual-Modulus
+   Injection-Locked Frequency Divider with Large Locking Range, Section 2),
+   is compared at tt with the divide-by-2 band that the transistors lock
+   at 1.80 GHz (agree bench, extracted core, bias and buffer as
+   schematics). The bench searches as the product does (band 0, code 6 on
+   the 84-unit DAC), bisects the LO offset at that code to the band's
+   edges with the lock bench's detector, and then measures the tank at the
+   same code.
+
+   eta is the largest LO-synchronous differential current at the output
+   frequency in quadrature with the tank voltage, over the cross-coupled
+   pair's current in phase with it. It is taken from a record that holds
+   each output's fundamental at the locked record's value (a series L-C
+   tuned to it, 10 uH, with 10 kohm across) and turns the LO through four
+   phases. It came to 7.34 uA over 56.79 uA, so 0.129. Only the inj_p side
+   injects in divide-by-2, so the current is taken differentially. With the
+   harmonics also held at the locked values by ideal sources, eta was
+   0.062, so about half of the injection reaches the tank through the 2f
+   voltage that the injector's own current raises on outp, which the pair
+   mixes down.
+
+   Three attempts, each against the transistors' width of 7.65 to 7.72%
+   (edges -9.97% and +5.09% of 1.80 GHz in the committed run):
+
+   ======================================== ========== ===== ===== ======
+   tank                                     f0         Q     model error
+   ======================================== ========== ===== ===== ======
+   small-signal AC, pair gm taken out       1214.2 MHz 1.335 4.84% 36.7%
+   held at the locked swing, 3 points       839.8 MHz  0.690 9.38% 21.45%
+   as above, 20 kohm hold, freer harmonics  837.9 MHz  0.704 9.29% 20.3%
+   ======================================== ========== ===== ===== ======
+
+   The third attempt with longer settling gave eta 0.139, Q 0.732, a 9.52%
+   model and 23.3% error, so its 20.3% is a record that had not settled.
+   The small-signal tank resonates at 1214 MHz, where the divider never
+   runs, because the gyrator's transconductors compress at the 250 mV peak
+   differential swing. Held at that swing, the tank resonates at 840 MHz
+   with a susceptance slope of 63 fF instead of 93 fF, and its Q falls to
+   0.69. The law's first-order form still overestimates the width. It
+   places the band's centre at the tank's resonance, while the transistors'
+   band is centred at 878 MHz, 4.6% higher, and it leaves out the in-phase
+   part of the LO-synchronous current (up to 3.0 uA), which moves the swing
+   and with it the active inductor's frequency. The lock runs judge lock
+   within the lock bench's 40 ns window, which by Adler's equation at this
+   width trims the edges by about 1.7% of the width (an estimate, not a
+   run). The row stays pending at 21.45%.
+
 Logic
 -----
 
