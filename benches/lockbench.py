@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ilfd.lockdet import adler_after_handover, adler_from_target, detect_lock, phase_sampled_worst  # noqa: E402
+from ilfd.lockdet import GUARD_NS, acquisition_figure, detect_lock, phase_sampled_worst  # noqa: E402
 from ilfd.search import TrimSearch, target_count, window_count  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
 from ilfd.waves import duty_cycle, load_wrdata, mean_power_mw, rising_edges  # noqa: E402
@@ -35,8 +35,14 @@ LOCK_STEP = "30p"
 T_INJ = 40e-9
 LOCK_WINDOW = 40e-9
 HOLD_CYCLES = 30
-PHASE_RUNS = 18
-LONG_ARC = 0.5 * math.pi
+
+# Acquisition runs: the outer points and their LO phases record the specification's 80 ns and one
+# hold window after inj_en, and one output cycle for inj_en's edge, so that a phase which does not
+# lock within the limit reads as not locked. Bisection of the slowest phase stops after PHASE_CAP
+# runs of the point, the first eight included.
+ACQUIRE_LIMIT = 80e-9
+PHASES = 8
+PHASE_CAP = 18
 
 # Control pins are DC sources, changed between stops of the transient, behind 10 kohm and 10 fF so
 # that the kit buffers see edges of about 100 ps rather than a step
@@ -210,18 +216,29 @@ class Target:
         """Set the chosen code with injection on, as the logic does at the end of its search, and record lock."""
         t_inj = self.now
         self.drive(self.code, self.band, 1)
-        hold = HOLD_CYCLES * self.ratio / fin
-        self.advance(t_inj + max(LOCK_WINDOW, hold) + hold + 2 * self.ratio / fin)
+        self.advance(t_inj + self.lock_window(fin) + self.hold(fin))
         return self.write(f"{self.tag}_{fin / 1e9:.4f}_centre.txt", ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"])
 
-    # Record lock at the chosen code from a fresh start
-    def lock_run(self, fin, phase=0.0):
-        hold = HOLD_CYCLES * self.ratio / fin
+    def hold(self, fin):
+        return HOLD_CYCLES * self.ratio / fin
+
+    # Time after injection within which a lock point must settle, with two output cycles for inj_en's edge
+    def lock_window(self, fin):
+        return max(LOCK_WINDOW, self.hold(fin)) + 2 * self.ratio / fin
+
+    # Record from a fresh start at the chosen code, with injection at T_INJ
+    def record(self, fin, phase, after, kind):
         self.start(T_INJ, self.code, self.band, fin, phase)
         self.drive(self.code, self.band, 1)
-        self.advance(T_INJ + max(LOCK_WINDOW, hold) + hold + 2 * self.ratio / fin)
-        return self.write(f"{self.tag}_{fin / 1e9:.4f}_p{phase:06.2f}.txt",
+        self.advance(T_INJ + after)
+        return self.write(f"{self.tag}_{fin / 1e9:.4f}_{kind}{phase:06.2f}.txt",
                           ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"])
+
+    def lock_run(self, fin, phase=0.0):
+        return self.record(fin, phase, self.lock_window(fin) + self.hold(fin), "p")
+
+    def acquisition_run(self, fin, phase=0.0):
+        return self.record(fin, phase, ACQUIRE_LIMIT + self.hold(fin) + self.ratio / fin, "a")
 
     # Count one code in a fresh record, to check the search record against separate runs
     def separate_count(self, code, band):
@@ -247,133 +264,110 @@ class Target:
         result = detect_lock(lo, out, self.ratio, t_inj, hold_cycles=HOLD_CYCLES, t_end=time[-1])
         return result, time, waves, t_inj
 
-    def acquisition(self, fin, phase):
-        result, time, _, t_inj = self.judge(self.lock_run(fin, phase), fin)
-        if result is None or not result.locked:
-            return math.inf
-        return result.acquire_ns
+    def acquisition(self, wave, fin):
+        """Acquisition (ns, math.inf when not locked) and record after injection (ns) of an acquisition run."""
+        result, time, _, t_inj = self.judge(wave, fin)
+        record = time[-1] - t_inj
+        if record < ACQUIRE_LIMIT + self.hold(fin):
+            raise RuntimeError(f"{self.tag}: the record at {fin / 1e9:.4f} GHz ends {record * 1e9:.2f} ns after "
+                               f"inj_en, short of {ACQUIRE_LIMIT * 1e9:.0f} ns and {HOLD_CYCLES} output cycles")
+        acquire = result.acquire_ns if result is not None and result.locked else math.inf
+        return acquire, record * 1e9
 
     def close(self):
         return self.session.close()
 
 
 def lock_points(bench, points, acquire, centre_wave=None):
-    """Judge each lock point; the centre comes from the search record's hand-over when given."""
+    """Judge each lock point; the centre comes from the search record's hand-over when given.
+
+    With acquire, the outer points get acquisition runs, whose acquisition is kept for the figure. A
+    point counts towards the lock rows only where it settles within the lock window.
+    """
     outcomes = []
     for offset, only_wide in sorted(points, key=lambda point: point[0] != 0):
         fin = bench.target * (1 + offset)
-        wave = centre_wave if offset == 0 and centre_wave else bench.lock_run(fin)
+        outer = acquire and offset != 0 and not only_wide
+        if offset == 0 and centre_wave:
+            wave = centre_wave
+        elif outer:
+            wave = bench.acquisition_run(fin)
+        else:
+            wave = bench.lock_run(fin)
         result, time, waves, t_inj = bench.judge(wave, fin)
-        outcome = {"bench": bench, "fin": fin, "offset": offset, "only_wide": only_wide,
-                   "locked": bool(result and result.locked), "way": None}
+        settled = bool(result and result.locked)
+        within = settled and result.acquire_ns <= bench.lock_window(fin) * 1e9
+        outcome = {"bench": bench, "fin": fin, "offset": offset, "only_wide": only_wide, "outer": outer,
+                   "locked": within}
         outcomes.append(outcome)
-        label = f"{fin / 1e9:.4f} GHz ({offset * 100:+.1f}%)"
-        if not outcome["locked"]:
+        label = f"{bench.tag}, {fin / 1e9:.4f} GHz ({offset * 100:+.1f}%)"
+        if outer:
+            outcome["acquire_ns"], outcome["record_ns"] = bench.acquisition(wave, fin)
+        if not settled:
             log(f"{label}: not locked")
             continue
-        outcome["seen"] = result.acquire_ns
-        outcome["record"] = (time[-1] - t_inj) * 1e9
-        outcome["result"] = result
-        outcome["t_inj"] = t_inj
+        if not within:
+            log(f"{label}: locked in {result.acquire_ns:.1f} ns, outside the lock window of "
+                f"{bench.lock_window(fin) * 1e9:.1f} ns, so not locked")
+            continue
+        log(f"{label}: locked in {result.acquire_ns:.1f} ns")
 
         # Measure power and duty over the hold window at the centre
         if offset == 0:
             start = result.phase_t[-HOLD_CYCLES]
             outcome["power_mw"] = mean_power_mw(time, waves["idd"], bench.vdd, start)
             outcome["duty"] = [duty_cycle(time, waves[name], 0.5 * bench.vdd, start) for name in ("out_p", "out_n")]
-        if not acquire:
-            log(f"{label}: locked in {result.acquire_ns:.1f} ns")
-            continue
-
-        fit, away, why = long_arc_fit(result, bench.ratio, t_inj)
-        if fit is None:
-            log(f"{label}: locked in {result.acquire_ns:.1f} ns, starts {away:.2f} rad from lock, {why}")
-            continue
-        outcome["worst"] = fit.worst_ns
-        outcome["way"] = "adler"
-        outcome["fit"] = fit.fit
-        log(f"{label}: locked in {result.acquire_ns:.1f} ns, Adler worst {fit.worst_ns:.1f} ns "
-            f"from {fit.start_ns:.1f} ns, residual {fit.fit.fit_rms:.3f}")
     return outcomes
 
 
-def start_and_final(result, ratio, t_inj):
-    """Injection phase at injection and when locked."""
-    theta = ratio * np.asarray(result.phase_rad)
-    first = int(np.searchsorted(result.phase_t, t_inj))
-    return float(theta[min(first, theta.size - 1)]), ratio * result.final_phase_rad
-
-
-def arc(result, ratio, t_inj):
-    """How far (rad) the injection phase starts from its lock phase."""
-    start, final = start_and_final(result, ratio, t_inj)
-    return abs(math.remainder(start - final, 2 * math.pi))
-
-
-def long_arc_fit(result, ratio, t_inj):
-    """(fit or None, arc, reason): Adler's fit from the end of the hand-over, on a record that starts a
-    quarter cycle or more from lock; a shorter arc trades the offset against the lock range and is not used."""
-    away = arc(result, ratio, t_inj)
-    if away < LONG_ARC:
-        return None, away, "too near to fit"
-    try:
-        return adler_after_handover(result, ratio, t_inj), away, ""
-    except ValueError as error:
-        return None, away, f"no Adler fit ({error})"
-
-
-def far_start(outcome):
-    """Run a point again from an injection phase opposite its lock phase, and fit Adler's equation there.
-
-    A record that starts near its lock phase moves too little for the fit. A
-    shift of the LO phase by delta moved the injection phase at injection by
-    +delta in the runs of the lock benches, so delta = final + pi - start
-    starts it half a cycle from lock. If the record starts less than a
-    quarter cycle from lock, the other sign is tried once. A far record that locks but does not fit returns its
-    record with no fit. Returns (fit or None, LO phase in degrees, record).
-    """
-    bench, fin = outcome["bench"], outcome["fin"]
-    start, final = start_and_final(outcome["result"], bench.ratio, outcome["t_inj"])
-    label = f"{bench.tag}, {fin / 1e9:.4f} GHz"
-    for sign in (1, -1):
-        phase = math.degrees(sign * (final + math.pi - start)) % 360.0
-        result, _, _, t_inj = bench.judge(bench.lock_run(fin, phase), fin)
-        if result is None or not result.locked:
-            log(f"{label}: not locked from LO phase {phase:.1f} deg")
-            return None, phase, None
-        fit, away, why = long_arc_fit(result, bench.ratio, t_inj)
-        last = result
-        head = f"{label}: LO phase {phase:.1f} deg starts {away:.2f} rad from lock, locked in {result.acquire_ns:.1f} ns"
-        if fit is None:
-            log(f"{head}, {why}")
-            if away < LONG_ARC:
-                continue
-            return None, phase, result
-        log(f"{head}, Adler worst {fit.worst_ns:.1f} ns, residual {fit.fit.fit_rms:.3f}")
-        return fit, phase, result
-    return None, phase, last
-
-
-def sample_phases(outcome, max_runs):
-    bench, fin = outcome["bench"], outcome["fin"]
-    log(f"{bench.tag}, {fin / 1e9:.4f} GHz: sampling LO phases, at most {max_runs} runs")
+def acquire_figure(outcomes):
+    """Sample LO phases at the outer point that locks slowest and print the acquisition."""
+    outer = [outcome for outcome in outcomes if outcome["outer"]]
+    if not outer:
+        raise RuntimeError("no outer point to sample the acquisition at")
+    point = max(outer, key=lambda outcome: outcome["acquire_ns"])
+    bench, fin = point["bench"], point["fin"]
+    records = {0.0: point["record_ns"]}
+    label = f"{bench.tag}, {fin / 1e9:.4f} GHz ({point['offset'] * 100:+.1f}%)"
+    log(f"slowest outer point {label}: {point['acquire_ns']:.1f} ns at LO phase 0; sampling {PHASES} LO phases, "
+        f"bisecting from {GUARD_NS:g} ns, at most {PHASE_CAP} runs")
 
     def acquire(phase):
         if phase == 0:
-            return outcome["seen"]
-        value = bench.acquisition(fin, phase)
-        log(f"  LO phase {phase:7.3f} deg: {value:.1f} ns")
+            return point["acquire_ns"]
+        value, records[phase] = bench.acquisition(bench.acquisition_run(fin, phase), fin)
+        log(f"  LO phase {phase:7.3f} deg: " + (f"{value:.2f} ns" if math.isfinite(value) else "not locked"))
         return value
 
-    sampled = phase_sampled_worst(acquire, max_runs=max_runs)
-    worst = sampled.worst_ns
-    if math.isinf(worst):
-        worst = outcome["record"]
-        log(f"  not locked at LO phase {sampled.worst_phase_deg:.2f} deg, counted as the record after "
-            f"injection, {worst:.1f} ns")
-    log(f"  worst {worst:.1f} ns at {sampled.worst_phase_deg:.2f} deg over {sampled.runs} phases"
-        + ("" if sampled.converged else ", run cap reached"))
-    return worst, sampled.runs - 1
+    cpu_before = bench.session.cpu_now()
+    sampled = phase_sampled_worst(acquire, phases=PHASES, max_runs=PHASE_CAP, guard_ns=GUARD_NS)
+    cpu = bench.session.cpu_now() - cpu_before
+    log(f"{sampled.runs - 1} phase runs, {cpu:.1f} CPU-s")
+    figure = acquisition_figure(sampled, records[sampled.worst_phase_deg], ACQUIRE_LIMIT * 1e9)
+
+    # Print the phases run
+    print(f"acquire_offset_pct = {point['offset'] * 100:.2f}")
+    print(f"acquire_fin_ghz = {fin / 1e9:.4f}")
+    print(f"acquire_runs = {sampled.runs}")
+    print(f"acquire_bisected = {int(sampled.bisected)}")
+    for phase, value in sampled.samples.items():
+        shown = value if math.isfinite(value) else records[phase]
+        print(f"phase_{phase:07.3f}_ns = {shown:.2f}".replace(".", "p", 1))
+    print(f"phases_unlocked = {sum(math.isinf(value) for value in sampled.samples.values())}")
+    print(f"acquire_worst_phase_deg = {sampled.worst_phase_deg:.3f}")
+    print(f"cpu_s_phase_runs = {cpu:.1f}")
+
+    if figure is None:
+        log(f"bisection reached its cap of {PHASE_CAP} runs at {sampled.worst_ns:.2f} ns, LO phase "
+            f"{sampled.worst_phase_deg:.3f} deg, with its neighbours apart, so acquire_ns is not printed")
+        return
+    if math.isinf(sampled.worst_ns):
+        log(f"not locked at LO phase {sampled.worst_phase_deg:.3f} deg: acquire_ns is printed as that record's "
+            f"{figure:.2f} ns after inj_en")
+    else:
+        log(f"worst {figure:.2f} ns at LO phase {sampled.worst_phase_deg:.3f} deg over {sampled.runs} phases"
+            + (", bisected" if sampled.bisected else f", under the {GUARD_NS:g} ns guard"))
+    print(f"acquire_ns = {figure:.2f}")
 
 
 def check_record(bench, rule, visited):
@@ -403,11 +397,8 @@ def main():
     parser.add_argument("--wide", default="", help="offsets counted separately as the wide points")
     parser.add_argument("--window", type=int, default=256, help="search window in reference cycles")
     parser.add_argument("--fref", type=float, default=32e6, help="reference clock, Hz")
-    parser.add_argument("--acquire", action="store_true", help="print the worst acquisition")
-    parser.add_argument("--far-start", action="store_true",
-                        help="run the widest point of a target with no fit again from half a cycle away")
-    parser.add_argument("--phase-runs", type=int, default=0,
-                        help="LO phase runs allowed in the whole bench where the Adler fit fails")
+    parser.add_argument("--acquire", action="store_true",
+                        help="print the worst acquisition over LO phases at the slowest outer point")
     parser.add_argument("--power", action="store_true", help="print the worst locked supply power")
     parser.add_argument("--duty", action="store_true", help="print the worst output duty cycle")
     parser.add_argument("--lo-off-search", action="store_true",
@@ -424,6 +415,8 @@ def main():
     wide = [float(x) for x in args.wide.split(",")] if args.wide else []
     if 0.0 not in offsets:
         raise SystemExit("lockbench: the offsets must include the centre, 0, which the search record locks")
+    if args.acquire and (len(ratios) != 1 or offsets == [0.0] or args.lo_off_search):
+        raise SystemExit("lockbench: --acquire needs one ratio, an outer offset and the search with the LO on")
     log(f"{corner}, ratios {ratios}, offsets {offsets}, wide {wide}, window {args.window} cycles of "
         f"{args.fref / 1e6:g} MHz")
 
@@ -446,52 +439,10 @@ def main():
             if args.check_record:
                 check_record(bench, rule, visited)
             outcomes += lock_points(bench, points, args.acquire, centre)
-    # A target with no fit runs its widest locked point again from a far phase
-    for bench in benches if args.acquire and args.far_start else []:
-        mine = [outcome for outcome in outcomes if outcome["bench"] is bench and outcome["locked"]]
-        if not mine or any(outcome["way"] == "adler" for outcome in mine):
-            continue
-        outcome = max(mine, key=lambda item: (abs(item["offset"]), item["seen"]))
-        fit, phase, result = far_start(outcome)
-        if fit is not None:
-            outcome["fit"] = fit.fit
-            outcome["worst"] = max(fit.worst_ns, outcome["seen"], result.acquire_ns)
-            outcome["way"] = "adler"
-            outcome["far"] = True
-        elif result is None:
-            # not locked from that phase within the record: count the whole record
-            outcome["worst"] = outcome["record"]
-            outcome["way"] = "phases"
-            log(f"{bench.tag}, {outcome['fin'] / 1e9:.4f} GHz: counted as the record after injection, "
-                f"{outcome['record']:.1f} ns")
 
-    # Where a point's own fit fails, carry the lock range and centre fitted at
-    # the same target's other offsets (same band and code) to it
-    for outcome in outcomes:
-        if not (args.acquire and outcome["locked"] and outcome["way"] is None):
-            continue
-        bench = outcome["bench"]
-        fits = [(other["fin"], other["fit"]) for other in outcomes if other["bench"] is bench and other["way"] == "adler"]
-        label = f"{bench.tag}, {outcome['fin'] / 1e9:.4f} GHz"
-        try:
-            worst = adler_from_target(fits, outcome["fin"])
-        except ValueError as error:
-            log(f"{label}: no worst case from the target's fits ({error})")
-            continue
-        ranges = ", ".join(f"{fit.omega_lock / (2 * math.pi) / 1e6:.1f} MHz at {fin / 1e9:.4f} GHz" for fin, fit in fits)
-        outcome["worst"] = max(worst, outcome["seen"])
-        outcome["way"] = "target"
-        log(f"{label}: Adler worst {worst:.1f} ns from the lock range fitted at the target's other offsets ({ranges})")
-
-    # Sample LO phases where neither fit holds, slowest points first
-    unresolved = [outcome for outcome in outcomes if outcome["locked"] and outcome["way"] is None]
-    runs_left = args.phase_runs if args.acquire else 0
-    for outcome in sorted(unresolved, key=lambda item: -item["seen"]):
-        if not args.acquire or runs_left < 7:
-            break
-        outcome["worst"], used = sample_phases(outcome, min(runs_left + 1, PHASE_RUNS))
-        outcome["way"] = "phases"
-        runs_left -= used
+    # Acquisition at the slowest outer point
+    if args.acquire:
+        acquire_figure(outcomes)
 
     for bench in benches:
         cpu = bench.close()
@@ -504,24 +455,6 @@ def main():
         print(f"wide_points_locked = {sum(outcome['offset'] in wide for outcome in locked)}")
     for name, value in figures.items():
         print(f"{name} = {value}")
-
-    # Print the acquisition only where every locked point has a worst case
-    if args.acquire:
-        ways = [outcome["way"] for outcome in locked]
-        print(f"adler_fits = {ways.count('adler')}")
-        print(f"target_fits = {ways.count('target')}")
-        if args.far_start:
-            print(f"far_start_fits = {sum(bool(outcome.get('far')) for outcome in locked)}")
-        if locked:
-            print(f"acquire_one_phase_ns = {max(outcome['seen'] for outcome in locked):.2f}")
-        print(f"phase_sampled = {ways.count('phases')}")
-        print(f"unresolved = {ways.count(None)}")
-        if locked and None not in ways:
-            print(f"acquire_ns = {max(outcome['worst'] for outcome in locked):.2f}")
-        elif locked:
-            log(f"{ways.count(None)} locked points have no worst acquisition within {args.phase_runs} phase runs, "
-                f"so acquire_ns is not printed; the slowest single-phase acquisition was "
-                f"{max(outcome['seen'] for outcome in locked):.1f} ns")
 
     centre = [outcome for outcome in locked if outcome["offset"] == 0]
     if args.power:

@@ -20,17 +20,6 @@ class LockResult:
     held_cycles: int
 
 
-@dataclass
-class AdlerFit:
-    delta_omega: float
-    omega_lock: float
-    offset_rad: float
-    lock_phase_rad: float
-    worst_acquire_ns: float
-    worst_start_rad: float
-    fit_rms: float
-
-
 def _check_times(name, values, minimum):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1:
@@ -179,82 +168,6 @@ def _adler_times(delta_omega, omega_lock, starts, tolerance_rad, max_steps):
     return done
 
 
-def adler_worst_acquire(trace_t, trace_phi, t_inj=None, tolerance_rad=0.1, start_count=360,
-                        nearest_start_deg=0.5, max_steps=1_000_000):
-    """Fit Adler's equation to a locking phase trace and return the worst acquisition.
-
-    The trace (s, rad) must be taken after injection, or t_inj given to cut it.
-    The model is dphi/dt = delta_omega - omega_lock * sin(phi + offset_rad),
-    fitted by least squares to the steps of the unwrapped phase. The
-    fitted equation is then integrated from start_count phases spread evenly
-    over a cycle, and the worst time to come within tolerance_rad of the lock
-    phase is returned.
-
-    A start on the unstable point never leaves it, so the starts are placed
-    with the unstable point between two of them, nearest_start_deg away from
-    the nearer. With 360 starts and 0.5 degree this reproduces the 47 ns and
-    56 ns worst cases of the ILFD23 architecture (Lock range and lock time)
-    within 10%.
-    """
-    trace_t = _check_times("trace times", trace_t, 8)
-    trace_phi = np.asarray(trace_phi, dtype=float)
-    if trace_phi.shape != trace_t.shape:
-        raise ValueError(f"trace phase has shape {trace_phi.shape}, times have {trace_t.shape}")
-    if not np.all(np.isfinite(trace_phi)):
-        raise ValueError("trace phase contains NaN or infinite values")
-    if t_inj is not None:
-        keep = trace_t >= t_inj
-        trace_t = _check_times("trace times after injection", trace_t[keep], 8)
-        trace_phi = trace_phi[keep]
-    if int(start_count) != start_count or start_count < 2:
-        raise ValueError(f"start_count must be an integer of at least 2, got {start_count}")
-    if not 0 < nearest_start_deg < 360.0 / start_count:
-        raise ValueError(f"nearest_start_deg must lie between 0 and {360.0 / start_count}, got {nearest_start_deg}")
-
-    # Check the phase excursion
-    phase = np.unwrap(trace_phi)
-    span = float(np.ptp(phase))
-    if span < 0.3:
-        raise ValueError(f"phase trace moves by only {span:.3f} rad, too little to fit Adler's equation")
-
-    # Fit two-cycle phase steps by Simpson's rule
-    # The steps are matched to the integrated model rather than differentiated,
-    # because at one sample an output cycle a finite difference is off by a percent.
-    first = np.diff(trace_t)[:-1]
-    second = np.diff(trace_t)[1:]
-    weights = ((first + second) / 6.0)[:, None] * np.column_stack([
-        2.0 - second / first, (first + second) ** 2 / (first * second), 2.0 - first / second])
-    rise = phase[2:] - phase[:-2]
-
-    def simpson(values):
-        return np.sum(weights * np.column_stack([values[:-2], values[1:-1], values[2:]]), axis=1)
-
-    design = np.column_stack([first + second, simpson(np.sin(phase)), simpson(np.cos(phase))])
-    coefficients, _, rank, _ = np.linalg.lstsq(design, rise, rcond=None)
-    if rank < 3:
-        raise ValueError("phase trace does not determine Adler's equation (rank-deficient fit)")
-    delta_omega, sine, cosine = (float(value) for value in coefficients)
-    omega_lock = math.hypot(sine, cosine)
-    offset = math.atan2(-cosine, -sine)
-    residual = rise - design @ coefficients
-    fit_rms = float(np.sqrt(np.mean(residual ** 2)) / np.sqrt(np.mean(rise ** 2)))
-    if not abs(delta_omega) < omega_lock:
-        raise ValueError(f"fitted offset {delta_omega:.4g} rad/s is outside the lock range "
-                         f"{omega_lock:.4g} rad/s, so the trace is not a locking one")
-
-    # Integrate from starts spread around the unstable point
-    stable = math.asin(delta_omega / omega_lock)
-    unstable = math.pi - stable
-    spacing = TWO_PI / start_count
-    starts = unstable + math.radians(nearest_start_deg) + spacing * np.arange(start_count)
-    times = _adler_times(delta_omega, omega_lock, starts, tolerance_rad, int(max_steps))
-    worst = int(np.argmax(times))
-
-    return AdlerFit(delta_omega=delta_omega, omega_lock=omega_lock, offset_rad=offset,
-                    lock_phase_rad=_wrap(stable - offset), worst_acquire_ns=float(times[worst]) * 1e9,
-                    worst_start_rad=_wrap(float(starts[worst]) - offset), fit_rms=fit_rms)
-
-
 def adler_acquire_ns(delta_omega, omega_lock, starts_rad, tolerance_rad=0.1, max_steps=1_000_000):
     """Time (ns) for Adler's equation to come within tolerance_rad of lock from each start."""
     if not abs(delta_omega) < omega_lock:
@@ -263,53 +176,19 @@ def adler_acquire_ns(delta_omega, omega_lock, starts_rad, tolerance_rad=0.1, max
     return _adler_times(delta_omega, omega_lock, starts, tolerance_rad, int(max_steps)) * 1e9
 
 
-@dataclass
-class HandoverFit:
-    fit: AdlerFit
-    start_ns: float
-    worst_ns: float
-
-
-def adler_after_handover(result, ratio, t_inj, settle_ns=2.0, far_rad=0.5 * math.pi, max_rms=0.2):
-    """Fit Adler's equation to a locked record from the end of its hand-over transient.
-
-    The fit runs on the injection phase, ratio times the output phase that
-    detect_lock returns, because a shift of the LO phase moves that phase by
-    the same angle. It starts at the last output cycle whose injection phase
-    lies far_rad or more from its final value, and no earlier than settle_ns
-    after injection. The worst case adds that start to the Adler worst of 360
-    phases.
-
-    ValueError is raised when the fit does not hold: no lock, a fit outside
-    the lock range, a relative residual above max_rms, or a worst case
-    shorter than the acquisition that the record itself shows.
-    """
-    if not result.locked:
-        raise ValueError("the record is not locked")
-    if ratio not in (2, 3):
-        raise ValueError(f"ratio must be 2 or 3, got {ratio}")
-    theta = ratio * np.asarray(result.phase_rad, dtype=float)
-    times = np.asarray(result.phase_t, dtype=float)
-    final = ratio * result.final_phase_rad
-
-    # Find the end of the hand-over transient
-    start = t_inj + settle_ns * 1e-9
-    far = np.flatnonzero((np.abs(theta - final) >= far_rad) & (times >= start))
-    if far.size:
-        start = times[far[-1]]
-
-    fit = adler_worst_acquire(times, theta, t_inj=start)
-    if fit.fit_rms > max_rms:
-        raise ValueError(f"Adler fit residual {fit.fit_rms:.3f} exceeds {max_rms}")
-    start_ns = (start - t_inj) * 1e9
-    worst_ns = start_ns + fit.worst_acquire_ns
-    if worst_ns < result.acquire_ns:
-        raise ValueError(f"Adler worst {worst_ns:.1f} ns is shorter than the measured {result.acquire_ns:.1f} ns")
-    return HandoverFit(fit=fit, start_ns=start_ns, worst_ns=worst_ns)
-
-
 def adler_worst_of_starts(delta_omega, omega_lock, tolerance_rad=0.1, start_count=360, nearest_start_deg=0.5):
-    """Worst time (ns) of Adler's equation over start_count starts placed as adler_worst_acquire does."""
+    """Worst time (ns) of Adler's equation over start_count evenly spread starts.
+
+    A start on the unstable point never leaves it, so the starts are placed
+    with the unstable point between two of them, nearest_start_deg away from
+    the nearer. With 360 starts, 0.5 degree and 0.1 rad this gives the 47 ns
+    and 56 ns worst cases of the ILFD23 architecture (Lock range and lock
+    time) within 10%.
+    """
+    if int(start_count) != start_count or start_count < 2:
+        raise ValueError(f"start_count must be an integer of at least 2, got {start_count}")
+    if not 0 < nearest_start_deg < 360.0 / start_count:
+        raise ValueError(f"nearest_start_deg must lie between 0 and {360.0 / start_count}, got {nearest_start_deg}")
     if not abs(delta_omega) < omega_lock:
         raise ValueError(f"offset {delta_omega:.4g} rad/s is outside the lock range {omega_lock:.4g} rad/s")
     unstable = math.pi - math.asin(delta_omega / omega_lock)
@@ -317,26 +196,11 @@ def adler_worst_of_starts(delta_omega, omega_lock, tolerance_rad=0.1, start_coun
     return float(np.max(_adler_times(delta_omega, omega_lock, starts, tolerance_rad, 1_000_000))) * 1e9
 
 
-def adler_from_target(fits, fin, settle_ns=2.0):
-    """Adler worst case of a locked point from the fits at other offsets of the same target.
-
-    fits is a list of (f_in, AdlerFit) taken on the same target, band and code,
-    so that the lock range omega_lock and the centre are the same. On the
-    injection phase, delta_omega = N omega_centre - omega_in, so the centre
-    seen by each fit is omega_in + delta_omega, and the point at fin has
-    delta_omega = centre - 2 pi fin. The point is integrated with each fit's
-    lock range and centre, and the slowest is returned, with settle_ns added
-    as adler_after_handover adds the start of its fit. ValueError is raised
-    when there is no fit, or when the point lies outside a fitted lock range.
-    """
-    if not fits:
-        raise ValueError("no Adler fit on this target")
-    worst = 0.0
-    for f_fit, fit in fits:
-        centre = TWO_PI * f_fit + fit.delta_omega
-        delta = centre - TWO_PI * fin
-        worst = max(worst, adler_worst_of_starts(delta, fit.omega_lock))
-    return settle_ns + worst
+# Eight evenly spread LO phases read at least EIGHT_PHASE_FRACTION of the 360-phase worst on Adler
+# traces up to 99% of the lock range, with acquisition as detect_lock takes it (0.2 rad of output
+# phase, 0.2 N rad of injection phase). A worst of eight under GUARD_NS bounds every phase under 80 ns.
+EIGHT_PHASE_FRACTION = 0.22
+GUARD_NS = 17.0
 
 
 @dataclass
@@ -346,6 +210,7 @@ class PhaseSampling:
     samples: dict
     runs: int
     converged: bool
+    bisected: bool
 
 
 def _circular_mid(first, second):
@@ -353,15 +218,18 @@ def _circular_mid(first, second):
     return (first + gap / 2.0) % 360.0
 
 
-def phase_sampled_worst(acquire, phases=8, agree=0.10, resolution_deg=1.0, max_runs=18):
+def phase_sampled_worst(acquire, phases=8, agree=0.10, resolution_deg=1.0, max_runs=18, guard_ns=None):
     """Worst acquisition over LO phases, bisecting around the slowest.
 
     acquire(phase_deg) returns the acquisition (ns) with the LO started at
-    that phase, or math.inf when the record does not lock. The phases start
-    evenly spread. Both gaps beside the slowest are then halved until its
-    neighbours lie within agree of it and the last halving raised the worst
-    by less than agree, until the gaps are below resolution_deg, or until
-    max_runs acquisitions have been taken.
+    that phase, or math.inf when the record does not lock, which ends the
+    sampling. The phases start evenly spread, at 0, 360/phases and so on,
+    in that order. Where guard_ns is given and
+    their worst is below it, the sampling ends there. Otherwise both gaps
+    beside the slowest are halved until its neighbours lie within agree of
+    it and the last halving raised the worst by less than agree, until the
+    gaps are below resolution_deg, or until max_runs acquisitions have been
+    taken, which leaves the sampling unconverged.
 
     Both gaps are halved because Adler's acquisition is not symmetric about
     the unstable point (one side goes the long way round), so the slower
@@ -371,10 +239,12 @@ def phase_sampled_worst(acquire, phases=8, agree=0.10, resolution_deg=1.0, max_r
     """
     if int(phases) != phases or phases < 3:
         raise ValueError(f"phases must be an integer of at least 3, got {phases}")
-    if max_runs < phases:
+    if int(max_runs) != max_runs or max_runs < phases:
         raise ValueError(f"max_runs {max_runs} is below the {phases} starting phases")
     if not 0 < agree < 1:
         raise ValueError(f"agree must lie between 0 and 1, got {agree}")
+    if guard_ns is not None and not (math.isfinite(guard_ns) and guard_ns > 0):
+        raise ValueError(f"guard_ns must be positive, got {guard_ns}")
 
     samples = {}
 
@@ -385,8 +255,17 @@ def phase_sampled_worst(acquire, phases=8, agree=0.10, resolution_deg=1.0, max_r
         samples[phase] = value
         return value
 
+    # Take the even phases, stopping at one that does not lock
     for index in range(int(phases)):
-        take(360.0 * index / phases)
+        if math.isinf(take(360.0 * index / phases)):
+            break
+
+    # Stop below the guard
+    bisected = False
+    if guard_ns is not None and max(samples.values()) < guard_ns:
+        slowest = max(samples, key=lambda phase: samples[phase])
+        return PhaseSampling(worst_ns=samples[slowest], worst_phase_deg=slowest, samples=dict(sorted(samples.items())),
+                             runs=len(samples), converged=True, bisected=False)
 
     # Halve both gaps beside the slowest
     converged = False
@@ -408,8 +287,26 @@ def phase_sampled_worst(acquire, phases=8, agree=0.10, resolution_deg=1.0, max_r
         for side in sides[:max_runs - len(samples)]:
             middle = _circular_mid(side, slowest) if side == before else _circular_mid(slowest, side)
             take(middle)
+        bisected = True
         gain = max(max(samples.values()) - worst, 0.0) / worst
 
     slowest = max(samples, key=lambda phase: samples[phase])
     return PhaseSampling(worst_ns=samples[slowest], worst_phase_deg=slowest, samples=dict(sorted(samples.items())),
-                         runs=len(samples), converged=converged)
+                         runs=len(samples), converged=converged, bisected=bisected)
+
+
+def acquisition_figure(sampling, unlocked_ns, limit_ns):
+    """The acquisition to print for a phase sampling, or None where it stopped at its run cap.
+
+    A phase that did not lock is printed as unlocked_ns, the record after
+    injection, which must exceed limit_ns so that the figure fails its row.
+    """
+    if not (math.isfinite(limit_ns) and limit_ns > 0):
+        raise ValueError(f"limit_ns must be positive, got {limit_ns}")
+    if math.isinf(sampling.worst_ns):
+        if not unlocked_ns > limit_ns:
+            raise ValueError(f"an unlocked phase would print {unlocked_ns} ns, which does not exceed {limit_ns} ns")
+        return float(unlocked_ns)
+    if not sampling.converged:
+        return None
+    return sampling.worst_ns

@@ -61,6 +61,11 @@ class Session:
             raise SimulationError(f"ngspice reported {bad[0]!r} during {lines!r} ({self.deck})")
         return output
 
+    def cpu_now(self):
+        """CPU time (user and system, s) that the running ngspice has used so far."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         """End ngspice and return its CPU time (user and system, s)."""
         if self.cpu_s is not None:

@@ -1,13 +1,13 @@
-"""Acquisition from LO phases and from the hand-over fit."""
+"""Acquisition from LO phases."""
 
 import math
 
 import numpy as np
 import pytest
 
-from ilfd.lockdet import (LockResult, adler_acquire_ns, adler_after_handover, detect_lock,
-                          phase_sampled_worst)
-from test_lockdet import F_IN, adler_trace, input_edges, output_edges
+from ilfd.lockdet import (EIGHT_PHASE_FRACTION, GUARD_NS, acquisition_figure, adler_acquire_ns,
+                          adler_worst_of_starts, detect_lock, phase_sampled_worst)
+from test_lockdet import F_IN, input_edges, output_edges
 
 # Half-width 4.5% and offset 3.5% at 562 MHz, the case where four phases were seen to under-report
 F_OUT = 562e6
@@ -63,11 +63,12 @@ def test_flat_acquisition_stops_early():
     assert sampled.worst_ns == pytest.approx(20.0 + 0.001 * sampled.worst_phase_deg)
 
 
-def test_unlocked_phase_is_the_worst():
+def test_unlocked_phase_is_the_worst_and_ends_the_sampling():
     sampled = phase_sampled_worst(lambda phase: math.inf if phase == 135.0 else 30.0)
     assert math.isinf(sampled.worst_ns)
     assert sampled.worst_phase_deg == 135.0
-    assert sampled.runs == 8
+    assert list(sampled.samples) == [0.0, 45.0, 90.0, 135.0]
+    assert sampled.converged
 
 
 def test_run_cap_holds():
@@ -87,109 +88,142 @@ def test_bad_settings_raise():
         phase_sampled_worst(lambda phase: 1.0, max_runs=4)
     with pytest.raises(ValueError, match="phases"):
         phase_sampled_worst(lambda phase: 1.0, phases=2)
+    with pytest.raises(ValueError, match="guard_ns"):
+        phase_sampled_worst(lambda phase: 1.0, guard_ns=-17.0)
+    with pytest.raises(ValueError, match="guard_ns"):
+        phase_sampled_worst(lambda phase: 1.0, guard_ns=math.nan)
 
 
-# Hand-over fit
+# Eight-phase guard
 
-def injection_record(ratio, transient_ns=0.0, overshoot=False):
-    """A divide-by-ratio record whose injection phase follows Adler's equation after a hand-over delay."""
+def step_law(slow_phase, slow_ns, rest_ns=5.0):
+    def acquire(phase):
+        return slow_ns if phase == slow_phase else rest_ns
+    return acquire
+
+
+@pytest.mark.parametrize("slow_phase", [45.0, 270.0])
+def test_guard_ends_sampling_below_it(slow_phase):
+    taken = []
+    sampled = phase_sampled_worst(lambda phase: taken.append(phase) or step_law(slow_phase, 16.9)(phase),
+                                  guard_ns=17.0)
+    print(f"slowest at {slow_phase} deg: worst {sampled.worst_ns} ns at {sampled.worst_phase_deg} deg, "
+          f"{sampled.runs} runs")
+    assert taken == [45.0 * index for index in range(8)]
+    assert sampled.worst_ns == 16.9
+    assert sampled.worst_phase_deg == slow_phase
+    assert sampled.converged and not sampled.bisected
+
+
+@pytest.mark.parametrize("slow_phase", [45.0, 270.0])
+def test_guard_bisects_above_it(slow_phase):
+    sampled = phase_sampled_worst(step_law(slow_phase, 17.1), guard_ns=17.0)
+    print(f"slowest at {slow_phase} deg: {sampled.runs} runs, phases {list(sampled.samples)}")
+    assert sampled.bisected
+    assert {slow_phase - 22.5, slow_phase + 22.5} <= set(sampled.samples)
+    assert sampled.worst_phase_deg == slow_phase
+    assert sampled.runs <= 18
+
+
+def test_guard_and_fraction_bound_the_limit():
+    bound = GUARD_NS / EIGHT_PHASE_FRACTION
+    print(f"{GUARD_NS} ns / {EIGHT_PHASE_FRACTION} = {bound:.1f} ns")
+    assert bound < 80.0
+
+
+def eight_phase_fractions(tolerance, offsets, omega_lock=1e9):
+    """Worst of eight evenly spread phases over the 360-phase worst, at its lowest over the phase grids."""
+    grids = np.arange(0.0, 45.0, 0.25) + 0.01
+    fractions = {}
+    for fraction in offsets:
+        delta_omega = fraction * omega_lock
+        reference = adler_worst_of_starts(delta_omega, omega_lock, tolerance_rad=tolerance)
+        starts = np.radians(grids[:, None] + 45.0 * np.arange(8)).ravel()
+        times = adler_acquire_ns(delta_omega, omega_lock, starts, tolerance_rad=tolerance, max_steps=3_000_000)
+        fractions[round(float(fraction), 3)] = float(np.min(np.max(times.reshape(-1, 8), axis=1))) / reference
+    return fractions
+
+
+# Offsets as fractions of the lock range, finest where the bound is lowest
+OFFSETS = np.concatenate([np.arange(0.0, 0.9, 0.1), np.arange(0.9, 0.9899, 0.004), [0.99]])
+
+
+@pytest.mark.parametrize("tolerance, lowest", [
+    (0.4, 0.233),  # detect_lock in divide-by-2
+    (0.6, 0.237),  # detect_lock in divide-by-3
+    (0.1, 0.341),  # the 0.1 rad of the lock-time budget
+])
+def test_eight_phases_bound_the_worst(tolerance, lowest):
+    fractions = eight_phase_fractions(tolerance, np.concatenate([OFFSETS, -OFFSETS[::3]]))
+    offset = min(fractions, key=fractions.get)
+    print(f"{tolerance} rad: lowest fraction {fractions[offset]:.4f} at {offset:+.3f} of the lock range, "
+          f"{fractions[0.0]:.4f} at the centre")
+    assert fractions[offset] == pytest.approx(lowest, abs=0.005)
+    assert min(fractions.values()) >= EIGHT_PHASE_FRACTION
+    assert fractions[0.0] > 0.4
+
+
+def adler_edges(ratio, start, fraction=0.7, half_width=0.045, t_inj=20e-9, t_end=250e-9):
+    """Output edges whose injection phase follows Adler's equation from start after t_inj."""
     f_out = F_IN / ratio
-    omega_lock = 2 * math.pi * f_out * 0.05
-    delta_omega = 2 * math.pi * f_out * 0.03
-    t_inj = 20e-9
-    times, theta = adler_trace(delta_omega, omega_lock, 0.0, math.pi - math.asin(0.6) - 0.2, f_out, duration=230e-9)
-    times = times + t_inj + transient_ns * 1e-9
-    if overshoot:
-        theta = theta + 1.5 * np.exp(-(times - times[0]) / 4e-9) * np.sin(2 * math.pi * (times - times[0]) / 8e-9)
-    psi = theta / ratio
-    early = np.arange(0.0, t_inj + transient_ns * 1e-9, 1 / f_out)
-    phase = np.concatenate([np.full(early.size, psi[0]), psi])
-    edge_times = np.concatenate([early, times])
+    omega_lock = 2 * math.pi * f_out * half_width
+    delta_omega = fraction * omega_lock
+    step = 2e-12
+    times = np.arange(0.0, t_end - t_inj + step, step)
+    theta = np.empty(times.size)
+    psi = start
+    for index in range(times.size):
+        theta[index] = psi
+        k1 = delta_omega - omega_lock * math.sin(psi)
+        k2 = delta_omega - omega_lock * math.sin(psi + 0.5 * step * k1)
+        k3 = delta_omega - omega_lock * math.sin(psi + 0.5 * step * k2)
+        k4 = delta_omega - omega_lock * math.sin(psi + step * k3)
+        psi += step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
 
-    def phase_of(t):
-        return -np.interp(t, edge_times, phase)
-    out = output_edges(ratio, phase_of, t_end=edge_times[-1])
-    result = detect_lock(input_edges(t_end=edge_times[-1] + 1e-9), out, ratio, t_inj)
-    return result, t_inj, delta_omega, omega_lock
+    def phase(t):
+        return -np.interp(np.asarray(t, dtype=float) - t_inj, times, theta) / ratio
+    return output_edges(ratio, phase, t_end=t_end), delta_omega, omega_lock
 
 
 @pytest.mark.parametrize("ratio", [2, 3])
-def test_handover_fit_on_injection_phase(ratio):
-    result, t_inj, delta_omega, omega_lock = injection_record(ratio, transient_ns=3.0)
-    fit = adler_after_handover(result, ratio, t_inj)
-    reference = worst_of_360(delta_omega, omega_lock)
-    print(f"divide-by-{ratio}: fit from {fit.start_ns:.1f} ns, worst {fit.worst_ns:.1f} ns, "
-          f"Adler alone {fit.fit.worst_acquire_ns:.1f} ns against {reference:.1f} ns, measured {result.acquire_ns:.1f}")
+@pytest.mark.parametrize("start", [-1.0, 2.0, 3.0])
+def test_detector_settles_at_its_bound_on_adler_traces(ratio, start):
+    edges, delta_omega, omega_lock = adler_edges(ratio, start)
+    result = detect_lock(input_edges(), edges, ratio, 20e-9)
+    expected = adler_acquire_ns(delta_omega, omega_lock, [start], tolerance_rad=0.2 * ratio)[0]
+    budget = adler_acquire_ns(delta_omega, omega_lock, [start], tolerance_rad=0.1)[0]
+    print(f"divide-by-{ratio} from {start:+.1f} rad: detector {result.acquire_ns:.2f} ns, Adler to "
+          f"{0.2 * ratio:.1f} rad {expected:.2f} ns, to 0.1 rad {budget:.2f} ns")
     assert result.locked
-    assert fit.fit.omega_lock == pytest.approx(omega_lock, rel=0.05)
-    assert abs(fit.fit.delta_omega) == pytest.approx(delta_omega, rel=0.05)
-    assert fit.fit.worst_acquire_ns == pytest.approx(reference, rel=0.05)
-    assert fit.worst_ns == pytest.approx(fit.start_ns + fit.fit.worst_acquire_ns)
-    assert fit.start_ns >= 2.0
+    assert result.acquire_ns == pytest.approx(expected, abs=0.15)
+    assert budget > 1.3 * expected
 
 
-def test_handover_fit_wrong_ratio_fails():
-    result, t_inj, delta_omega, omega_lock = injection_record(3, transient_ns=3.0)
-    reference = worst_of_360(delta_omega, omega_lock)
-    try:
-        wrong = adler_after_handover(result, 2, t_inj).fit
-    except ValueError:
-        wrong = None
-    print(f"divide-by-3 record fitted as divide-by-2: {wrong}, 360 phases {reference:.1f} ns")
-    assert wrong is None or abs(wrong.omega_lock / omega_lock - 1) > 0.25
+# Printed figure
+
+def sampling(worst_ns, converged=True):
+    from ilfd.lockdet import PhaseSampling
+    return PhaseSampling(worst_ns=worst_ns, worst_phase_deg=90.0, samples={90.0: worst_ns}, runs=8,
+                         converged=converged, bisected=False)
 
 
-def test_handover_fit_rejects_overshoot():
-    result, t_inj, _, _ = injection_record(2, transient_ns=3.0, overshoot=True)
-    assert result.locked
-    with pytest.raises(ValueError, match="residual|shorter|lock range"):
-        adler_after_handover(result, 2, t_inj)
+def test_figure_of_a_converged_sampling():
+    assert acquisition_figure(sampling(12.5), 118.4, 80.0) == 12.5
+    assert acquisition_figure(sampling(95.0), 118.4, 80.0) == 95.0
 
 
-def test_handover_fit_rejects_unlocked_and_bad_ratio():
-    result, t_inj, _, _ = injection_record(2)
-    unlocked = LockResult(**{**result.__dict__, "locked": False})
-    with pytest.raises(ValueError, match="not locked"):
-        adler_after_handover(unlocked, 2, t_inj)
-    with pytest.raises(ValueError, match="ratio"):
-        adler_after_handover(result, 4, t_inj)
+def test_figure_of_an_unlocked_phase_fails_the_limit():
+    assert acquisition_figure(sampling(math.inf), 118.4, 80.0) == 118.4
+    with pytest.raises(ValueError, match="does not exceed"):
+        acquisition_figure(sampling(math.inf), 78.4, 80.0)
+    with pytest.raises(ValueError, match="does not exceed"):
+        acquisition_figure(sampling(math.inf), math.nan, 80.0)
 
 
-def test_target_fit_carries_to_other_offsets():
-    """A fit at one offset predicts the worst case at another offset of the same target."""
-    from ilfd.lockdet import AdlerFit, adler_from_target
-    ratio, f_centre = 2, 900e6
-    omega_lock = 2 * math.pi * ratio * f_centre * 0.04
-    fins = [ratio * f_centre * (1 + x) for x in (-0.02, 0.0, 0.02)]
-
-    def fit_at(fin):
-        delta = ratio * 2 * math.pi * f_centre - 2 * math.pi * fin
-        return AdlerFit(delta_omega=delta, omega_lock=omega_lock, offset_rad=0.0, lock_phase_rad=0.0,
-                        worst_acquire_ns=worst_of_360(delta, omega_lock), worst_start_rad=0.0, fit_rms=0.0)
-    for source in fins:
-        for point in fins:
-            expected = 2.0 + worst_of_360(ratio * 2 * math.pi * f_centre - 2 * math.pi * point, omega_lock)
-            assert adler_from_target([(source, fit_at(source))], point) == pytest.approx(expected, rel=1e-6)
-    # two fits that disagree give the slower answer
-    slow = AdlerFit(**{**fit_at(fins[0]).__dict__, "omega_lock": 0.8 * omega_lock})
-    both = adler_from_target([(fins[0], fit_at(fins[0])), (fins[0], slow)], fins[1])
-    assert both == pytest.approx(2.0 + worst_of_360(ratio * 2 * math.pi * f_centre - 2 * math.pi * fins[1],
-                                                    0.8 * omega_lock), rel=1e-6)
+def test_no_figure_at_the_run_cap():
+    assert acquisition_figure(sampling(30.0, converged=False), 118.4, 80.0) is None
 
 
-def test_target_fit_on_a_record_agrees_with_itself():
-    from ilfd.lockdet import adler_from_target
-    result, t_inj, delta_omega, omega_lock = injection_record(2, transient_ns=3.0)
-    fit = adler_after_handover(result, 2, t_inj)
-    assert adler_from_target([(F_IN, fit.fit)], F_IN, settle_ns=0.0) == pytest.approx(
-        fit.fit.worst_acquire_ns, rel=1e-6)
-
-
-def test_target_fit_refuses_points_outside_the_range_and_no_fit():
-    from ilfd.lockdet import AdlerFit, adler_from_target
-    fit = AdlerFit(delta_omega=0.0, omega_lock=2 * math.pi * 30e6, offset_rad=0.0, lock_phase_rad=0.0,
-                   worst_acquire_ns=1.0, worst_start_rad=0.0, fit_rms=0.0)
-    with pytest.raises(ValueError, match="outside the lock range"):
-        adler_from_target([(1.8e9, fit)], 1.8e9 + 40e6)
-    with pytest.raises(ValueError, match="no Adler fit"):
-        adler_from_target([], 1.8e9)
+def test_figure_rejects_a_bad_limit():
+    with pytest.raises(ValueError, match="limit_ns"):
+        acquisition_figure(sampling(12.5), 118.4, math.nan)

@@ -25,12 +25,14 @@ def test_session_keeps_circuit_across_runs(tmp_path):
         session.command([f"alterparam rval={value}", "reset", "tran 5p 8n", f"wrdata b_{value}.txt v(b)"])
         time, waves = load_wrdata(tmp_path / f"b_{value}.txt", ["b"])
         delays.append(rising_edges(time, waves["b"], 0.5, min_edges=1)[0])
+    running = session.cpu_now()
     cpu = session.close()
-    print(f"delays {delays[0] * 1e9:.3f} and {delays[1] * 1e9:.3f} ns, {cpu:.3f} CPU-s")
+    print(f"delays {delays[0] * 1e9:.3f} and {delays[1] * 1e9:.3f} ns, {cpu:.3f} CPU-s, {running:.3f} before the end")
     assert delays[0] == pytest.approx(1e3 * 1e-12 * np.log(2), rel=0.05)
     assert delays[1] == pytest.approx(2 * delays[0], rel=0.05)
     assert session.process.returncode == 0
     assert cpu > 0
+    assert 0 < running <= cpu + 0.02
 
 
 def test_error_in_command_raises(tmp_path):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from ilfd.lockdet import adler_worst_acquire, detect_lock
+from ilfd.lockdet import adler_acquire_ns, adler_worst_of_starts, detect_lock
 from ilfd.waves import load_wrdata, rising_edges
 
 F_IN = 1.8e9
@@ -225,25 +225,7 @@ def test_rising_edges_too_few_raise():
         rising_edges(time, np.where(time > 5e-9, math.nan, value), 0.9)
 
 
-# Adler fit and worst acquisition
-
-def adler_trace(delta_omega, omega_lock, offset, start, f_out, duration=200e-9):
-    """Integrate Adler's equation in 1 ps RK4 steps and sample once an output cycle."""
-    step = 1e-12
-    sample_every = round(1 / f_out / step)
-    psi = start
-    times, phases = [], []
-    for count in range(round(duration / step) + 1):
-        if count % sample_every == 0:
-            times.append(count * step)
-            phases.append(psi - offset)
-        k1 = delta_omega - omega_lock * math.sin(psi)
-        k2 = delta_omega - omega_lock * math.sin(psi + 0.5 * step * k1)
-        k3 = delta_omega - omega_lock * math.sin(psi + 0.5 * step * k2)
-        k4 = delta_omega - omega_lock * math.sin(psi + step * k3)
-        psi += step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-    return np.array(times), np.array(phases)
-
+# Adler worst acquisition
 
 def brute_force_worst(delta_omega, omega_lock, tolerance=0.1):
     """Step 360 starts by forward Euler in 0.5 ps steps, the unstable point 0.5 degree from the nearest."""
@@ -259,31 +241,29 @@ def brute_force_worst(delta_omega, omega_lock, tolerance=0.1):
             break
         psi += step * (delta_omega - omega_lock * np.sin(psi))
     assert not np.isnan(settled).any()
-    worst = int(np.argmax(settled))
-    return settled[worst] * 1e9, starts[worst]
+    return float(np.max(settled)) * 1e9
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_adler_fit_and_worst(sign):
-    f_out = 900e6
-    omega_lock = 2 * math.pi * f_out * 0.05
-    delta_omega = sign * 2 * math.pi * f_out * 0.03
-    offset = 0.4
-    stable = math.asin(delta_omega / omega_lock)
-    times, phases = adler_trace(delta_omega, omega_lock, offset, math.pi - stable + sign * 0.3, f_out)
-    fit = adler_worst_acquire(times, phases)
-    worst_ns, worst_start = brute_force_worst(delta_omega, omega_lock)
-    start_error = math.remainder(fit.worst_start_rad - (worst_start - offset), 2 * math.pi)
-    print(f"sign {sign:+.0f}: delta_omega {fit.delta_omega:.4e} ({delta_omega:.4e}), "
-          f"omega_lock {fit.omega_lock:.4e} ({omega_lock:.4e}), offset {fit.offset_rad:.4f}, "
-          f"worst {fit.worst_acquire_ns:.2f} ns against {worst_ns:.2f} ns, start error "
-          f"{math.degrees(start_error):.3f} deg, fit rms {fit.fit_rms:.2e}")
-    assert fit.delta_omega == pytest.approx(delta_omega, rel=0.02)
-    assert fit.omega_lock == pytest.approx(omega_lock, rel=0.02)
-    assert math.remainder(fit.offset_rad - offset, 2 * math.pi) == pytest.approx(0.0, abs=0.02)
-    assert math.remainder(fit.lock_phase_rad - (stable - offset), 2 * math.pi) == pytest.approx(0.0, abs=0.02)
-    assert fit.worst_acquire_ns == pytest.approx(worst_ns, rel=0.05)
-    assert abs(math.degrees(start_error)) < 0.5
+@pytest.mark.parametrize("tolerance", [0.1, 0.4])
+def test_adler_worst_matches_brute_force(sign, tolerance):
+    omega_lock = 2 * math.pi * 900e6 * 0.05
+    delta_omega = sign * 2 * math.pi * 900e6 * 0.03
+    worst = adler_worst_of_starts(delta_omega, omega_lock, tolerance_rad=tolerance)
+    reference = brute_force_worst(delta_omega, omega_lock, tolerance)
+    print(f"sign {sign:+.0f}, {tolerance} rad: worst {worst:.2f} ns against {reference:.2f} ns by Euler steps")
+    assert worst == pytest.approx(reference, rel=0.01)
+
+
+def test_adler_start_times_by_side():
+    # From just past the unstable point the long way round is slower than the short way
+    omega_lock = 2 * math.pi * 900e6 * 0.05
+    delta_omega = 2 * math.pi * 900e6 * 0.03
+    unstable = math.pi - math.asin(0.6)
+    near, far = adler_acquire_ns(delta_omega, omega_lock, [unstable - 0.05, unstable + 0.05])
+    print(f"0.05 rad below the unstable point {near:.2f} ns, above {far:.2f} ns")
+    assert far > near > 0
+    assert adler_acquire_ns(delta_omega, omega_lock, [math.asin(0.6)])[0] == 0.0
 
 
 @pytest.mark.parametrize("f_out, offset, budget_ns", [
@@ -292,24 +272,19 @@ def test_adler_fit_and_worst(sign):
 ])
 def test_adler_reproduces_budget(f_out, offset, budget_ns):
     # A half-width h and an offset x at output frequency f give omega_lock = 2*pi*f*h and delta_omega = 2*pi*f*x
-    omega_lock = 2 * math.pi * f_out * 0.045
-    delta_omega = 2 * math.pi * f_out * offset
-    stable = math.asin(delta_omega / omega_lock)
-    times, phases = adler_trace(delta_omega, omega_lock, 0.0, stable + math.radians(150), f_out)
-    fit = adler_worst_acquire(times, phases)
-    print(f"{f_out / 1e6:.0f} MHz, offset {offset:.2%}: worst {fit.worst_acquire_ns:.2f} ns against {budget_ns} ns")
-    assert fit.worst_acquire_ns == pytest.approx(budget_ns, rel=0.10)
+    worst = adler_worst_of_starts(2 * math.pi * f_out * offset, 2 * math.pi * f_out * 0.045)
+    print(f"{f_out / 1e6:.0f} MHz, offset {offset:.2%}: worst {worst:.2f} ns against {budget_ns} ns")
+    assert worst == pytest.approx(budget_ns, rel=0.10)
 
 
-def test_adler_rejects_bad_traces():
-    times, phases = adler_trace(2e8, 3e8, 0.0, 2.0, 900e6, duration=60e-9)
-    with pytest.raises(ValueError, match="NaN"):
-        adler_worst_acquire(times, np.where(times > 30e-9, math.nan, phases))
-    with pytest.raises(ValueError, match="increasing"):
-        adler_worst_acquire(times[::-1], phases)
-    with pytest.raises(ValueError, match="at least"):
-        adler_worst_acquire(times[:3], phases[:3])
-    with pytest.raises(ValueError, match="too little"):
-        adler_worst_acquire(times, np.full(times.size, 0.3))
+def test_adler_rejects_bad_settings():
     with pytest.raises(ValueError, match="outside the lock range"):
-        adler_worst_acquire(times, 2 * math.pi * 0.01 * 900e6 * times)
+        adler_worst_of_starts(3e8, 2e8)
+    with pytest.raises(ValueError, match="outside the lock range"):
+        adler_acquire_ns(-3e8, 2e8, [0.0])
+    with pytest.raises(ValueError, match="start_count"):
+        adler_worst_of_starts(1e8, 2e8, start_count=1)
+    with pytest.raises(ValueError, match="nearest_start_deg"):
+        adler_worst_of_starts(1e8, 2e8, nearest_start_deg=1.5)
+    with pytest.raises(ValueError, match="did not settle"):
+        adler_acquire_ns(1e8, 2e8, [math.pi - math.asin(0.5)], max_steps=1000)
