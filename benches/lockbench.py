@@ -44,6 +44,10 @@ ACQUIRE_LIMIT = 80e-9
 PHASES = 8
 PHASE_CAP = 18
 
+# Saved vectors. ngspice's "delete all" also clears the save list, so it is
+# given again with every stop, or each record would keep every node.
+SAVED = "lo_p out_p out_n clk_half inj_en vdut#branch xdut.outp xdut.outn"
+
 # Control pins are DC sources, changed between stops of the transient, behind 10 kohm and 10 fF so
 # that the kit buffers see edges of about 100 ps rather than a step
 CONTROLS = ["band", "c0", "c1", "c2", "c3", "c4", "c5", "inj"]
@@ -134,8 +138,7 @@ class Target:
         deck.write_text(DECK.format(target_ghz=f"{target / 1e9:.2f}", ratio=ratio, root=ROOT, top=top,
                                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
         self.session = Session(deck, work, log=work / f"{self.tag}.log")
-        self.session.command(["set num_threads=1", "set wr_singlescale",
-                              "save lo_p out_p out_n clk_half inj_en vdut#branch"])
+        self.session.command(["set num_threads=1", "set wr_singlescale", f"save {SAVED}"])
         self.runs = 0
         self.code = None
         self.band = None
@@ -149,13 +152,13 @@ class Target:
         self.now = stop
         self.session.command([f"alterparam code={code}", f"alterparam band={band}", f"alterparam fin={fin:.6e}",
                               f"alterparam lophase={phase:.4f}", f"alterparam alo={alo}", "reset",
-                              "delete all", f"stop when time > {stop:.5e}",
+                              "delete all", f"save {SAVED}", f"stop when time > {stop:.5e}",
                               f"tran {SEARCH_STEP} {RECORD_LIMIT:.4e} 0 {SEARCH_STEP}"])
 
     # Run the paused record on to a later time
     def advance(self, stop):
         self.now = stop
-        self.session.command(["delete all", f"stop when time > {stop:.5e}", "resume"])
+        self.session.command(["delete all", f"save {SAVED}", f"stop when time > {stop:.5e}", "resume"])
 
     # Change the control pins at the present time
     def drive(self, code, band, inj):

@@ -416,7 +416,44 @@ Acquisition figure
    the residual at most points. Eight LO phases with bisection at every
    point would take about 24 points by 7 runs by 20 CPU-s a corner, some
    13,000 CPU-s over the four corners, more than the whole budget. The rows
-   stay in ``signoff/pending`` with the single-phase and half-cycle figures.
+   stayed pending with the single-phase and half-cycle figures until the
+   eight-phase figure below replaced the fits.
+
+Acquisition guard on the detector's bound
+   The acquisition figure is now the worst of eight LO phases at the outer
+   point that locks slowest, with that point's own lock run as phase 0,
+   and the slowest phase is bisected where the worst of the eight reaches
+   a guard. The guard was first set at 27 ns, because eight phases read at
+   least 0.34 of the 360-phase worst on Adler traces. That fraction holds
+   only when acquisition ends within 0.1 rad of the injection phase, the
+   tolerance of the lock-time budget. The figure is the lock detector's
+   acquisition, whose 0.2 rad bound on the output phase is 0.4 rad of
+   injection phase in divide-by-2 and 0.6 rad in divide-by-3. On synthetic
+   Adler traces the detector's acquisition agrees with Adler's equation at
+   those tolerances within 0.05 ns, and there eight phases read as little
+   as 0.233 of the 360-phase worst in divide-by-2 (at 98% of the lock
+   range) and 0.237 in divide-by-3 (at 95.6%), so a 27 ns worst over eight
+   phases bounds the worst phase only at about 116 ns. The guard is
+   therefore 17 ns against a fraction of 0.22, which bounds it at 77 ns
+   (``tests/test_lock_phases.py``). Bisection stops after 18 runs of the
+   point, and a phase that does not lock is printed as its record after
+   inj_en, which fails the row. Every outer record runs 80 ns, 30 output
+   cycles and one more cycle after inj_en.
+
+   ``signoff sim signoff/ilfd.toml lock2|lock3 --corner X`` on commit
+   d0ea7f5 (84-unit DAC, machine loaded by other runs) gave the figures
+   below. No run needed bisection and every phase locked.
+
+   ===== ======= =========== ========== =========== =================
+   bench corner  acquire, ns point, GHz worst phase phase runs, CPU-s
+   ===== ======= =========== ========== =========== =================
+   lock2 tt      8.43        1.938      0           247.9
+   lock2 ss_hot  8.75        1.666      0           265.4
+   lock2 ss_cold 5.77        1.862      0           257.9
+   lock3 tt      1.66        1.7136     45          277.4
+   lock3 ss_hot  5.73        1.6864     0           349.9
+   lock3 ss_cold 4.78        1.9152     225         256.5
+   ===== ======= =========== ========== =========== =================
 
 R_TAR over corners and crossings
    ``make corners`` reads R_TAR as 1/gds of the extracted TAR at code 32,
