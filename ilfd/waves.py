@@ -185,3 +185,40 @@ def mean_power_mw(t, current, vdd, start):
     times, values = t[keep], current[keep]
     charge = np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2.0
     return float(-charge / span * vdd * 1e3)
+
+
+def beat_frequency(edges, f_lo, cycles):
+    """Mean frequency over the first cycles + 1 rising edges of a tank that beats against an LO.
+
+    The LO, even with injection off, moves the tank's zero crossings at the
+    beat |k f - f_lo| (k the nearest whole ratio) by a few percent of a
+    period, and a window of about 10 cycles holds one or two beats. The edge
+    times are therefore fitted with a sine at that beat beside the line, and
+    the beat is found again from each fit's frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (isinstance(cycles, int) and cycles >= 5):
+        raise ValueError(f"cycles must be a whole number of at least 5, got {cycles!r}")
+    if not (math.isfinite(f_lo) and f_lo > 0):
+        raise ValueError(f"LO frequency must be positive, got {f_lo}")
+    if edges.ndim != 1 or edges.size < cycles + 1:
+        raise ValueError(f"{edges.size} edges, need {cycles + 1} for {cycles} cycles")
+    edges = edges[:cycles + 1]
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be finite and increase strictly")
+
+    # Refit the line and the beat until the beat follows the frequency
+    index = np.arange(edges.size, dtype=float)
+    span = edges[-1] - edges[0]
+    frequency = cycles / span
+    for _ in range(4):
+        beat = abs(max(1, round(f_lo / frequency)) * frequency - f_lo)
+        columns = [index, np.ones_like(index)]
+        if beat * span >= 0.5:
+            angle = 2 * math.pi * beat * (edges - edges[0])
+            columns += [np.sin(angle), np.cos(angle)]
+        period = np.linalg.lstsq(np.column_stack(columns), edges, rcond=None)[0][0]
+        if not period > 0:
+            raise ValueError("the edges give no positive period")
+        frequency = 1.0 / period
+    return float(frequency)

@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""ILFD23 trim bench: code sweeps and the frequency model"""
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from ilfd import model  # noqa: E402
+from ilfd.search import BASE_UNITS, CODES  # noqa: E402
+from ilfd.spice import Session  # noqa: E402
+from ilfd.waves import beat_frequency, load_wrdata, rising_edges  # noqa: E402
+
+LO = 1.80e9
+STEP = "30p"
+FIRST_SETTLE = 40e-9
+CODE_SETTLE = 25e-9
+CYCLES = 10
+RECORD_LIMIT = 3e-6
+WINDOW_TRIES = 4
+GUESS_EXPONENT = 0.9
+TOP = CODES - 1
+
+# Carries that each ratio and band measures, besides codes 0 and 63, as a pair of neighbouring codes
+# (2**b - 1 and 2**b for bit b) at the start of its record. A code step of tens of units leaves the
+# tank 0.2 to 0.6% off for more than the 25 ns settling, while a one-unit step and the first settling
+# from the operating point do not, so a pair gives the step that the search sees there.
+PLAN = {(2, 0): (0, 1, 2), (2, 1): (5,), (3, 0): (4,), (3, 1): (3,)}
+
+CONTROLS = ["band", "c0", "c1", "c2", "c3", "c4", "c5"]
+
+TOP_LEVEL = """vdd vdd 0 {vdd}
+
+* LO, 300 mV peak per side behind 50 ohm
+vlop lo_p 0 sin(0 0.3 {lo:.6e})
+vlon lo_n 0 sin(0 -0.3 {lo:.6e})
+rlop lo_p inj_p 50
+rlon lo_n inj_n 50
+
+* control pins through kit buffers, injection off
+vosc osc_a 0 {vdd}
+vinj inj_a 0 0
+vdiv div_a 0 {div3_level}
+{sources}
+{edges}
+xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
+xbi inj_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
+xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
+xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
+xb0 c0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
+xb1 c1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
+xb2 c2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
+xb3 c3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
+xb4 c4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
+xb5 c5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
+
+xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q band
++ code0 code1 code2 code3 code4 code5 vdd 0 ilfd_analog
+
+* LO loads and the counter clock
+xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
+xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
+cwlp out_p 0 20f
+cwln out_n 0 20f
+xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
+cwh clk_half 0 10f
+"""
+
+DECK = """ILFD23 trim bench, divide-by-{ratio}, band {band}
+.include {header}
+.include {netlist}
+{core}
+.include {root}/ip/ilfd_analog.spice
+{top}
+.end
+"""
+
+# The bench's cells are the bias and the buffer alone, and the core's schematic is included here,
+# because the model comes from schematic code sweeps and a listed ilfd_core would be the drawn one
+CORE_SCHEMATIC = ["ilfd_core", "ilfd_inj", "ilfd_gyrator", "ilfd_negm"]
+
+
+def log(text):
+    print(f"trim: {text}", file=sys.stderr, flush=True)
+
+
+def levels(code, band, vdd):
+    bits = {"band": band}
+    bits.update({f"c{index}": (code >> index) & 1 for index in range(6)})
+    return {name: state * vdd for name, state in bits.items()}
+
+
+def guess(code, known_code, known_frequency):
+    """Frequency expected at a code from one measured code, on a nominal DAC."""
+    return known_frequency * ((BASE_UNITS + code) / (BASE_UNITS + known_code)) ** GUESS_EXPONENT
+
+
+def carry_pairs(index):
+    """Neighbouring codes across the carry into bit index, lowest first."""
+    return [(high + (1 << index) - 1, high + (1 << index)) for high in range(0, CODES, 2 << index)]
+
+
+class Sweep:
+    """One ngspice process for one ratio and band, stepping the code inside one transient."""
+
+    def __init__(self, work, ratio, band, vdd, core):
+        self.work = work
+        self.ratio = ratio
+        self.band = band
+        self.vdd = vdd
+        self.tag = f"n{ratio}_band{band}"
+        self.levels = levels(0, band, vdd)
+        self.points = []
+        self.now = 0.0
+        sources = "\n".join(f"v{name} {name}_s 0 {level:g}" for name, level in self.levels.items())
+        edges = "\n".join(f"r{name} {name}_s {name}_a 10k\nc{name} {name}_a 0 10f" for name in CONTROLS)
+        top = TOP_LEVEL.format(vdd=vdd, lo=LO, div3_level=vdd if ratio == 3 else 0, sources=sources, edges=edges)
+        deck = work / f"{self.tag}.sp"
+        deck.write_text(DECK.format(ratio=ratio, band=band, root=ROOT, top=top, core=core,
+                                    header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
+        self.wave = work / f"{self.tag}.txt"
+        self.session = Session(deck, work, log=work / f"{self.tag}.log")
+        self.session.command(["set num_threads=1", "set wr_singlescale", "save xdut.outp xdut.outn"])
+
+    def advance(self, stop):
+        self.now = stop
+        self.session.command(["delete all", f"stop when time > {stop:.5e}", "resume"])
+
+    def edges(self, start):
+        """Rising zero crossings of outp - outn after start."""
+        self.session.command([f"wrdata {self.wave.name} xdut.outp xdut.outn"])
+        time, waves = load_wrdata(self.wave, ["outp", "outn"])
+        keep = time >= start
+        if np.count_nonzero(keep) < 2:
+            return np.array([])
+        return rising_edges(time[keep], waves["outp"][keep] - waves["outn"][keep], 0.0, min_edges=0)
+
+    def window(self, expected):
+        """Tank frequency over CYCLES cycles from now, running the record on until it holds them."""
+        start = self.now
+        self.advance(start + (CYCLES + 0.5) / expected)
+        for _ in range(WINDOW_TRIES):
+            edges = self.edges(start)
+            if edges.size > CYCLES:
+                return beat_frequency(edges, LO, CYCLES)
+            rate = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else 0.5 * expected
+            self.advance(self.now + (CYCLES + 1 - edges.size) / rate)
+        raise RuntimeError(f"{self.tag}: fewer than {CYCLES} tank cycles after {start * 1e9:.1f} ns")
+
+    def measure(self, code, expected=None):
+        new = levels(code, self.band, self.vdd)
+        changes = [f"alter v{name} {level:g}" for name, level in new.items() if self.levels[name] != level]
+        if changes:
+            self.session.command(changes)
+        self.levels = new
+
+        # The first code starts from its operating point, every later one from the code before
+        if not self.points:
+            self.session.command(["delete all", f"stop when time > {FIRST_SETTLE:.5e}",
+                                  f"tran {STEP} {RECORD_LIMIT:.4e} 0 {STEP}"])
+            self.now = FIRST_SETTLE
+            edges = self.edges(FIRST_SETTLE - 20e-9)
+            if edges.size < 3:
+                raise RuntimeError(f"{self.tag}: the tank does not oscillate at code {code}")
+            expected = (edges.size - 1) / (edges[-1] - edges[0])
+        else:
+            self.advance(self.now + CODE_SETTLE)
+        frequency = self.window(expected)
+        near = model.pulled(frequency, LO)
+        self.points.append((code, frequency, near))
+        log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz" + (", pulled by the LO" if near else ""))
+        return frequency, near
+
+    def run(self, carries):
+        """The planned carry pairs, then codes 0 and 63; a pair that the LO pulls is measured again higher up."""
+        pairs = [carry_pairs(index)[0] for index in carries]
+        known = None
+        for pair in pairs:
+            for code in pair:
+                if code not in self.measured():
+                    expected = 0.97 * guess(code, *known) if known else None
+                    known = (code, self.measure(code, expected)[0])
+        for code in (0, TOP):
+            if code not in self.measured():
+                known = (code, self.measure(code, 0.97 * guess(code, *known))[0])
+
+        # Move each pulled pair to the next carry pair up that is clear of the LO, once
+        for index, pair in zip(carries, pairs):
+            if not any(self.measured()[code] for code in pair):
+                continue
+            taken = set(self.measured())
+            later = [other for other in carry_pairs(index)[1:] if not set(other) & taken]
+            for other in later:
+                if not any(model.pulled(guess(code, *known), LO, 1.5 * model.PULL_ZONE) for code in other):
+                    break
+            else:
+                other = later[0] if later else ()
+            for code in other:
+                known = (code, self.measure(code, 0.97 * guess(code, *known))[0])
+        return self.points
+
+    def measured(self):
+        """Whether the LO pulls each code measured so far."""
+        return {code: near for code, _, near in self.points}
+
+    def close(self):
+        return self.session.close()
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--core", choices=["schematic", "netlist"], default="schematic",
+                        help="the core's schematic, or the ilfd_core of signoff's netlist when the bench lists it")
+    args = parser.parse_args()
+
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    core = ("\n".join(f".include {ROOT}/ip/{name}.spice" for name in CORE_SCHEMATIC)
+            if args.core == "schematic" else "")
+    log(f"{corner}: code sweeps of the {args.core} core with the LO at {LO / 1e9:.2f} GHz and injection off")
+
+    # Sweep each ratio and band
+    points = {}
+    pulled = []
+    for (ratio, band), carries in PLAN.items():
+        sweep = Sweep(work, ratio, band, vdd, core)
+        try:
+            for code, frequency, near in sweep.run(carries):
+                if near:
+                    pulled.append((ratio, band, code))
+                else:
+                    points.setdefault(ratio, []).append((band, code, frequency))
+        finally:
+            log(f"{sweep.tag}: {len(sweep.points)} codes, {sweep.close():.1f} CPU-s")
+    if pulled:
+        log(f"left out of the fit, within {model.PULL_ZONE * 100:g}% of a low-order fraction of the LO: "
+            + ", ".join(f"divide-by-{ratio}, band {band}, code {code}" for ratio, band, code in pulled))
+
+    # Fit and judge the law
+    law = model.fit(points)
+    fit_error, where = model.fit_error(law, points)
+    log(f"law: weights {', '.join(f'{weight:.2f}' for weight in law.weights)} units, curvature "
+        f"{law.curvature:.3f}, worst point {fit_error:.3f}% off (divide-by-{where[0]}, band {where[1]}, code {where[2]})")
+    residual, (ratio, lo, band, code) = model.search_residual(law)
+    log(f"search residual {residual:.3f}% at {lo / 1e9:.3f} GHz in divide-by-{ratio}, band {band}, code {code}")
+    margin, (margin_ratio, end) = model.range_margin(law)
+    log(f"least range margin {margin:+.2f}% at the {end} of divide-by-{margin_ratio}")
+    step, step_code = model.largest_step(law)
+    log(f"largest DAC step {step:.3f}% from code {step_code} to {step_code + 1}")
+
+    print(f"range_margin_pct = {margin:.3f}")
+    print(f"residual_pct = {residual:.4f}")
+    margins = model.range_margins(law)
+    for ratio in model.RATIOS:
+        for band in model.BANDS:
+            for code in (0, TOP):
+                print(f"n{ratio}_band{band}_code{code}_mhz = {law.frequency(ratio, band, code) / 1e6:.2f}")
+        print(f"n{ratio}_top_margin_pct = {margins[ratio, 'top']:.3f}")
+        print(f"n{ratio}_bottom_margin_pct = {margins[ratio, 'bottom']:.3f}")
+        print(f"n{ratio}_overlap_pct = {model.band_overlap(law, ratio):.3f}")
+        print(f"n{ratio}_residual_pct = {model.search_residual(law, ratios=(ratio,))[0]:.4f}")
+    for index, weight in enumerate(law.weights):
+        print(f"weight_bit{index} = {weight:.3f}")
+    for ratio in model.RATIOS:
+        print(f"exponent_n{ratio} = {law.exponent[ratio, 0]:.4f}")
+    print(f"curvature = {law.curvature:.4f}")
+    print(f"dac_step_pct = {step:.3f}")
+    print(f"fit_error_pct = {fit_error:.3f}")
+    print(f"points_fitted = {sum(len(sweep) for sweep in points.values())}")
+    print(f"points_pulled = {len(pulled)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
