@@ -176,7 +176,7 @@ class Sweep:
         return frequency, near
 
     def run(self, carries):
-        """The planned carry pairs, then codes 0 and 63; a pair that the LO pulls is measured again higher up."""
+        """The planned carry pairs, then codes 0 and 63; one pair that the LO pulls is measured again higher up."""
         pairs = [carry_pairs(index)[0] for index in carries]
         known = None
         for pair in pairs:
@@ -188,19 +188,18 @@ class Sweep:
             if code not in self.measured():
                 known = (code, self.measure(code, 0.97 * guess(code, *known))[0])
 
-        # Move each pulled pair to the next carry pair up that is clear of the LO, once
-        for index, pair in zip(carries, pairs):
-            if not any(self.measured()[code] for code in pair):
-                continue
-            taken = set(self.measured())
+        # Move the highest pulled pair that has another carry pair up the range, and no more, to hold
+        # the bench's time
+        taken = set(self.measured())
+        for index, pair in reversed(list(zip(carries, pairs))):
             later = [other for other in carry_pairs(index)[1:] if not set(other) & taken]
-            for other in later:
-                if not any(model.pulled(guess(code, *known), LO, 1.5 * model.PULL_ZONE) for code in other):
-                    break
-            else:
-                other = later[0] if later else ()
-            for code in other:
+            if not later or not any(self.measured()[code] for code in pair):
+                continue
+            clear = [other for other in later
+                     if not any(model.pulled(guess(code, *known), LO, 1.5 * model.PULL_ZONE) for code in other)]
+            for code in (clear or later)[0]:
                 known = (code, self.measure(code, 0.97 * guess(code, *known))[0])
+            break
         return self.points
 
     def measured(self):
