@@ -27,9 +27,10 @@ TOP = CODES - 1
 
 # Carries that each ratio and band measures, besides codes 0 and 63, as a pair of neighbouring codes
 # (2**b - 1 and 2**b for bit b) at the start of its record. A code step of tens of units leaves the
-# tank 0.2 to 0.6% off for more than the 25 ns settling, while a one-unit step and the first settling
-# from the operating point do not, so a pair gives the step that the search sees there.
-PLAN = {(2, 0): (0, 1, 2), (2, 1): (5,), (3, 0): (4,), (3, 1): (3,)}
+# tank 0.2 to 0.6% off after the 25 ns settling, while a one-unit step and the first settling from the
+# operating point do not, so a pair gives the step that the search sees there. The low bits go to
+# divide-by-3, band 0, whose codes 0 to 4 lie furthest from the LO's pull at every corner.
+PLAN = {(2, 0): (4,), (2, 1): (5,), (3, 0): (0, 1, 2), (3, 1): (3,)}
 
 CONTROLS = ["band", "c0", "c1", "c2", "c3", "c4", "c5"]
 

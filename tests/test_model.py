@@ -51,7 +51,7 @@ def test_fit_shows_bit5_wired_to_code4():
 
 
 def test_fit_with_the_bench_plan():
-    codes = {(2, 0): [0, 1, 2, 3, 4, 31, 32, 63], (2, 1): [0, 7, 8, 63], (3, 0): [15, 16, 63], (3, 1): [63]}
+    codes = {(2, 0): [15, 16, 0, 63], (2, 1): [31, 32, 63], (3, 0): [0, 1, 2, 3, 4, 63], (3, 1): [7, 8]}
     truth = law()
     points = {}
     for (ratio, band), group_codes in codes.items():
