@@ -789,6 +789,16 @@ Model agreement
    width trims the edges by about 1.7% of the width (an estimate, not a
    run). The row stays pending at 21.45%.
 
+Duty in one ratio
+   The duty bench ran both ratios at 1.90 GHz in each of its 20 samples.
+   Read again from the same samples' centre records (CI run of commit
+   0d53606), divide-by-2 (950 MHz) gave 45.73 to 51.60% on out_p and out_n
+   and divide-by-3 (633 MHz) 47.41 to 49.88%, inside divide-by-2's spread,
+   as expected where the buffer's edge asymmetry is a smaller share of a
+   longer period. The bench now runs divide-by-2 alone, which halves its
+   cost (83 of 149 CPU-s a sample went to divide-by-3) and leaves room for
+   the acquisition, trim and agreement benches in the CPU budget.
+
 Logic
 -----
 
