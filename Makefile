@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range model clean layout layout-png
 
 all: cosim
 
@@ -96,6 +96,14 @@ code-range: setup layout
 	signoff sim benches/mismatch.toml lowest --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/code_range_lowest
 	signoff sim benches/mismatch.toml ends --corner tt,ss_hot,ff_cold --samples 20 -j $(JOBS) --out build/code_range
 	$(PYTHON) benches/ends_summary.py build/code_range
+
+# Model report, outside CI: the trim laws at ss_cold and ss_hot and the lock
+# band at tt give the drift at a fixed code and the temperature change after
+# trim that the lock range allows; the phase noise is an estimate
+model: setup layout
+	signoff sim signoff/ilfd.toml trim --corner ss_cold,ss_hot -j 2 --out build/model_trim
+	signoff sim signoff/ilfd.toml agree --corner tt --out build/model_agree
+	$(PYTHON) benches/model_report.py build/model_trim build/model_agree
 
 # Core layout, drawn from the schematic
 layout:

@@ -19,6 +19,7 @@ LO = 1.80e9
 STEP = "30p"
 FIRST_SETTLE = 40e-9
 CODE_SETTLE = 25e-9
+CARRY_SETTLE = 12e-9
 CYCLES = 10
 RECORD_LIMIT = 3e-6
 WINDOW_TRIES = 4
@@ -170,7 +171,9 @@ class Sweep:
                 raise RuntimeError(f"{self.tag}: the tank does not oscillate at code {code}")
             expected = (edges.size - 1) / (edges[-1] - edges[0])
         else:
-            self.advance(self.now + CODE_SETTLE)
+            # A carry moves the DAC by one unit, far less than the steps that need 25 ns
+            last = self.points[-1][0]
+            self.advance(self.now + (CARRY_SETTLE if abs(code - last) == 1 else CODE_SETTLE))
         frequency = self.window(expected)
         near = model.pulled(frequency, LO)
         self.points.append((code, frequency, near))
@@ -248,6 +251,9 @@ def main():
     log(f"least range margin {margin:+.2f}% at the {end} of divide-by-{margin_ratio}")
     step, step_code = model.largest_step(law)
     log(f"largest DAC step {step:.3f}% from code {step_code} to {step_code + 1}")
+
+    # Keep the law for the model report, which compares corners
+    (work / "law.json").write_text(model.law_to_json(law) + "\n")
 
     print(f"range_margin_pct = {margin:.3f}")
     print(f"residual_pct = {residual:.4f}")

@@ -236,8 +236,10 @@ Findings from simulation and the revised plan
    * - 24
      - Four LO phases under-report the worst acquisition.
      - serious
-     - Eight phases, bisecting both gaps beside the slowest to 1 degree.
-     - ``tests/test_lock_phases.py`` (synthetic Adler trace).
+     - Eight phases at the slowest outer point, the slowest bisected where the
+       eight-phase worst reaches 17 ns.
+     - ``tests/test_lock_phases.py`` (synthetic Adler traces at the lock
+       detector's own tolerance).
    * - 25
      - The CPU budget does not close as first allocated.
      - serious
@@ -307,9 +309,9 @@ Findings from simulation and the revised plan
    * - 33
      - Acquisition has no figure.
      - serious
-     - Not yet done: the worst over eight LO phases at the slowest outer point of
-       each ratio, with the guard of finding 39.
-     - acquire2 and acquire3 at every corner (pending).
+     - The worst over eight LO phases at the slowest outer point of each ratio,
+       with the guard of finding 39.
+     - acquire2 and acquire3 at every corner.
    * - 34
      - The start-up wait has 3 ns of margin.
      - moderate
@@ -351,10 +353,13 @@ Findings from simulation and the revised plan
    * - 39
      - The acquisition statistic can pass a divider that does not lock in 80 ns.
      - serious
-     - Not yet done: every phase record runs 80 ns plus 30 held cycles after
-       inj_en, and a phase that does not lock fails the row.
-     - acquire2 and acquire3 (pending), and a lock detector test of the
-       eight-phase guard.
+     - Every phase record runs 80 ns plus 31 output cycles after inj_en, and
+       a phase that does not lock fails the row. The guard is 17 ns, not
+       27 ns, because at the detector's tolerance (0.4 rad of injection
+       phase in divide-by-2, 0.6 rad in divide-by-3) eight phases read as
+       little as 0.233 of the 360-phase worst.
+     - acquire2 and acquire3, and ``tests/test_lock_phases.py`` (the
+       eight-phase bound on synthetic Adler traces).
    * - 40
      - The CPU allocation does not close on the costs it quotes.
      - serious
@@ -364,8 +369,9 @@ Findings from simulation and the revised plan
    * - 41
      - The planted DAC fault as first planned cannot fail a trim row.
      - moderate
-     - Not yet done: bit 5's switch gate wired to code4, aimed at the trim bench.
-     - That fault (pending, with the trim bench).
+     - Bit 5's switch gate wired to code4, aimed at the trim bench, whose
+       model fits a weight to each bit.
+     - The dac_bit5_gate fault, caught by trim_residual.
    * - 42
      - The longer first wait moves ready past the end of the whole run.
      - moderate

@@ -1,5 +1,6 @@
 """Free-running frequency model."""
 
+import json
 import math
 import numbers
 from dataclasses import dataclass
@@ -33,7 +34,7 @@ class Law:
 
     ln f = ln K[ratio, band] + alpha[ratio, band] * x + curvature * x**2, with
     x = ln(I / I_MID) and I = I0 + sum of w[b] * bit b of the code, in DAC
-    unit devices (I0 = 84 units). The weights and the curvature are shared by
+    unit devices (I0 = BASE_UNITS, 64 units). The weights and the curvature are shared by
     both bands and ratios, because one DAC feeds the gyrator tails in every
     mode and the tuning law's bend comes from the gyrator's own devices.
     fit() also shares alpha between the bands of a ratio.
@@ -50,6 +51,30 @@ class Law:
     def frequency(self, ratio, band, code):
         x = math.log(self.current(code) / I_MID)
         return self.scale[ratio, band] * math.exp(self.exponent[ratio, band] * x + self.curvature * x * x)
+
+
+def law_to_json(law):
+    """The law's parameters as JSON, with the (ratio, band) keys written as "ratio,band"."""
+    return json.dumps({"weights": list(law.weights), "curvature": law.curvature,
+                       "scale": {f"{r},{b}": v for (r, b), v in law.scale.items()},
+                       "exponent": {f"{r},{b}": v for (r, b), v in law.exponent.items()}})
+
+
+def law_from_json(text):
+    """A law written by law_to_json; a missing or garbled field raises ValueError."""
+    try:
+        data = json.loads(text)
+        weights = tuple(float(value) for value in data["weights"])
+        scale = {tuple(int(part) for part in key.split(",")): float(value) for key, value in data["scale"].items()}
+        exponent = {tuple(int(part) for part in key.split(",")): float(value)
+                    for key, value in data["exponent"].items()}
+        curvature = float(data["curvature"])
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ValueError(f"not a law: {error}") from None
+    missing = [(ratio, band) for ratio in RATIOS for band in BANDS if (ratio, band) not in scale or (ratio, band) not in exponent]
+    if len(weights) != BITS or missing:
+        raise ValueError(f"not a law: {len(weights)} weights, no scale or exponent for {missing}")
+    return Law(weights, scale, exponent, curvature)
 
 
 # Sweep data

@@ -190,9 +190,9 @@ def test_largest_step():
     step, code = model.largest_step(law())
     assert step == pytest.approx(100 / BASE_UNITS, rel=1e-9)
     assert code == 0
-    # bit 5 on code4: code 31 carries 147 units and code 32 only 84
+    # bit 5 on code4: code 31 carries I0 + 63 units and code 32 only I0
     step, code = model.largest_step(law(weights=(1, 2, 4, 8, 48, 0)))
-    assert step == pytest.approx(63 / 147 * 100, rel=1e-9)
+    assert step == pytest.approx(63 / (BASE_UNITS + 63) * 100, rel=1e-9)
     assert code == 31
 
 
@@ -259,3 +259,14 @@ def test_beat_frequency_rejects_bad_edges():
         beat_frequency(np.where(np.arange(edges.size) == 3, np.nan, edges), 1.8e9, 10)
     with pytest.raises(ValueError):
         beat_frequency(edges, 0.0, 10)
+
+
+def test_law_round_trip_and_garbled_file():
+    law = model.Law((1.0, 2.0, 4.0, 8.0, 16.0, 32.0), {(r, b): 9e8 + r + b for r in (2, 3) for b in (0, 1)},
+                    {(r, b): 0.8 + 0.01 * r for r in (2, 3) for b in (0, 1)}, 0.02)
+    again = model.law_from_json(model.law_to_json(law))
+    assert again == law
+    with pytest.raises(ValueError):
+        model.law_from_json('{"weights": [1, 2, 4, 8, 16, 32], "curvature": 0}')
+    with pytest.raises(ValueError):
+        model.law_from_json("not json")
