@@ -101,11 +101,11 @@ Set div3, win and target for the channel, then raise en with the LO present at i
 
 The code is then searched within that band with injection off. The logic predicts the code at which the target would be reached if the frequency grew in proportion to the DAC current, which is 64 + code units: the largest code p for which floor × (64 + p) stays at or below target × 64. The frequency grows more slowly than the DAC current at every corner, so the prediction can only fall short. The first trial is at code p - 2 (code 1 at least), and each trial waits 2 cycles after its code change. A trial that counts below the target is kept, and the next one is 4 codes higher. Once a count reaches the target, that last step is bisected. No trial therefore runs more than about 5% above the target, which in divide-by-2 is at most 1.0 GHz, and the counter chain follows the tank 10% above that and above the band-0 floor at every corner. A trial that counts less than the floor or the last kept count is treated as too fast, because a toggle flip-flop that misses edges reads slow. The search ends with the kept code and the code above it both counted, and the nearer of the two is chosen. It takes at most 18 trials, and 4 to 10 in the logic bench's cases.
 
-Injection is then turned on. After 8 cycles a verify window is counted at the chosen code, and after 8 more a second one at its neighbour (code + 1, or 62 at code 63). The chosen code is then restored. ready is asserted when both windows count within 2 + (target >> 13) of the target. A divider that has not locked moves by a code step (about 1.2%) between them and asserts error. Use W = 256 or more, because at W = 4 a code step is under one count. With six trials a search takes 2417 reference cycles at W = 256 (48 us at 50 MHz), and each further trial adds 261.
+Injection is then turned on. After 8 cycles a verify window is counted at the chosen code, and after 8 more a second one at its neighbour (code + 1, or 62 at code 63). The chosen code is then restored. ready is asserted when both windows count within 2 + (target >> 13) of the target. A divider that has not locked moves by a code step (about 1.5%) between them and asserts error. Use W = 256 or more, because at W = 4 a code step is under one count. With six trials a search takes 2417 reference cycles at W = 256 (48 us at 50 MHz), and each further trial adds 261.
 
 ## Using it
 
-The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, make, g++ and patch. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, make, g++ and patch. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -117,6 +117,8 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | `make corners` | per corner and crossing, in both ratios, from the extracted core: both bands' ends and their margins, tank swing, 2f at cs and R_TAR at code 32, the highest frequency that out_p and clk_half follow, and the locked band's shift and half-width at 1.80 GHz (`benches/lockrange.py`) |
 | `make checks` | at typical, the search record counted again in separate records, and a search made with the LO off (`benches/checks.toml`), outside CI |
 | `make crossings` | each block's shortest bench and the lock bench at 1.80 GHz (target and +/-0.8%, both ratios) at the four crossings (`benches/crossings.toml`), outside CI |
+| `make code-range` | both bands' code 0 at every corner, then 20 mismatch seeds of the mid code at tt, the band tops at ss_hot and the band bottoms at ff_cold, with each end's margin in sigma (`benches/mismatch.toml`, `benches/ends_summary.py`), outside CI |
+| `make model` | the trim laws at ss_cold and ss_hot and the agreement bench at tt, then the drift at a fixed code, the temperature change after trim that the lock range allows, and the locked phase-noise estimate (`benches/model_report.py`), outside CI |
 | `make logic` | the search logic's Icarus benches |
 
 `.ci/run` installs what it uses and calls `make test`.
@@ -129,7 +131,7 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | layout/ | the klayout.db script that draws ilfd_core, and its picture |
 | rtl/ | `ilfd_trim.sv`, its d_cosim wrapper and the Verilator build |
 | benches/ | ngspice decks and bench scripts |
-| ilfd/ | lock detector, waveform reader, trim search and ngspice session of the lock benches |
+| ilfd/ | lock detector, waveform reader, trim search, frequency model, lock-range law and the benches' ngspice session |
 | signoff/ | locked limits, the divider's configuration (`ilfd.toml`), the drawn core's (`ilfd_core.toml`), pending list |
 | tests/ | pytest, planted faults |
 | doc/ | design review and design notes |
