@@ -223,10 +223,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     log(f"{corner}: code sweeps of the extracted core with the LO at {LO / 1e9:.2f} GHz and injection off")
 
-    # Sweep each ratio and band
+    # Sweep each ratio and band. A carry that the LO pulls at every pair tried in its own sweep, or
+    # whose tank stops there, is measured again in the sweeps that follow.
     points = {}
     pulled = []
-    for (ratio, band), carries in PLAN.items():
+    unclean = []
+    for (ratio, band), planned in PLAN.items():
+        carries = tuple(planned) + tuple(index for index in unclean if index not in planned)
         sweep = Sweep(work, ratio, band, vdd)
         try:
             for code, frequency, near in sweep.run(carries):
@@ -236,6 +239,13 @@ def main():
                     points.setdefault(ratio, []).append((band, code, frequency))
         finally:
             log(f"{sweep.tag}: {len(sweep.points)} codes, {sweep.close():.1f} CPU-s")
+        clean = sweep.measured()
+        unclean = [index for index in carries
+                   if not any(all(code in clean and not clean[code] for code in pair) for pair in carry_pairs(index))]
+        if unclean:
+            log(f"{sweep.tag}: no clean pair for bit {', '.join(map(str, unclean))}, tried again in the next sweep")
+    if unclean:
+        raise SystemExit(f"trim: no sweep gave a clean carry pair for bit {', '.join(map(str, unclean))}")
     if pulled:
         log(f"left out of the fit, within {model.PULL_ZONE * 100:g}% of a low-order fraction of the LO: "
             + ", ".join(f"divide-by-{ratio}, band {band}, code {code}" for ratio, band, code in pulled))
