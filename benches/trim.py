@@ -24,6 +24,7 @@ CYCLES = 10
 RECORD_LIMIT = 3e-6
 WINDOW_TRIES = 4
 GUESS_EXPONENT = 0.9
+STRAY = 0.3
 TOP = CODES - 1
 
 # Carries that each ratio and band measures, besides codes 0 and 63, as a pair of neighbouring codes
@@ -176,8 +177,13 @@ class Sweep:
             self.advance(self.now + (CARRY_SETTLE if abs(code - last) == 1 else CODE_SETTLE))
         frequency = self.window(expected)
         near = model.pulled(frequency, LO)
-        self.points.append((code, frequency, near))
-        log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz" + (", pulled by the LO" if near else ""))
+
+        # A reading far from the nominal law is not the tank's own: at -40 C with ss devices the
+        # tank stops at the highest codes in divide-by-2, and the crossings then follow the LO
+        stray = expected is not None and abs(frequency / expected - 1) > STRAY
+        self.points.append((code, frequency, near or stray))
+        log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz" + (", pulled by the LO" if near else "")
+            + (f", over {STRAY * 100:.0f}% from the nominal law, so not the tank's own" if stray else ""))
         return frequency, near
 
     def run(self, carries):

@@ -799,6 +799,67 @@ Duty in one ratio
    cost (83 of 149 CPU-s a sample went to divide-by-3) and leaves room for
    the acquisition, trim and agreement benches in the CPU budget.
 
+Trim model from code sweeps
+   The trim bench sweeps the code of each ratio and band in one record of
+   the analog top with the LO at 1.80 GHz and injection off. The first
+   code settles for 40 ns from its operating point, a one-unit carry step
+   for 12 ns and every other step for 25 ns, and the tank is read from
+   about 10 cycles of outp - outn.
+
+   With the LO present the crossings of outp - outn move at the beat
+   |k f - f_LO| by up to 4% of a period (schematic core, divide-by-2,
+   band 1, code 8, 950 MHz: periods of 0.99 to 1.08 ns in a 300 ns
+   record). The time from first to last crossing of 10 cycles read the
+   mean of that record within 0.15 to 0.17% rms and 0.37% at worst, so the
+   frequency is fitted to the 11 crossings together with a sine at the
+   beat, which reads within 0.04 to 0.06% rms. Codes within 2% of a
+   low-order fraction of the LO (1.80 GHz, 1.20 GHz, 900, 600 or 450 MHz)
+   are pulled by it and left out of the fit, and a pulled carry pair is
+   measured again higher up its record or, failing that, in the sweeps
+   that follow.
+
+   A code step of 27 units (extracted core, tt, divide-by-2, band 0) made
+   the tank overshoot by 10%, and it was still 0.2% high 25 ns later.
+   Bit weights taken from single-bit codes after such steps came out 0.6
+   units for the carry into bit 5 and 1.6 into bit 2, against every step
+   within 0.5% of a unit in the DAC deck's operating points. Each carry is
+   therefore measured as two neighbouring codes (2^b - 1 and 2^b), which
+   differ by one unit of current. Settling a carry step for 12 ns rather
+   than 25 ns moved the fitted weights at tt by 0.01 units or less and the
+   residual from 0.820 to 0.812% (trim bench, tt, 64-unit DAC).
+
+   One power law for each band and ratio did not fit. On the extracted
+   core at tt the local exponent falls from about 1.1 at code 0 to 0.76
+   near code 63, and with free weights the fit scaled every weight by about
+   1.9 and lowered the exponent to 0.57, which is the same law with another
+   I0. The weights are fitted with their sum held at 63 units, a curvature
+   term in ln I is shared by all four bands, and both bands of a ratio
+   share one exponent (fitted apart, they differed by 0.015).
+
+   The specification asks for the model from schematic code sweeps, but the
+   core's schematic has carried no wire loads since the core was drawn,
+   while the extracted core carries 28 to 33 fF on outp, outn, xp and xn
+   and 126 fF on cs. At tt the schematic runs 1.58 times faster (1303
+   against 826 MHz, divide-by-2, band 0, code 0), so its bands cross
+   1.80 GHz, 1.20 GHz, 900 and 600 MHz, where the LO locks the tank: the
+   LO locked 12 of 24 codes at tt and 8 of 20 at ff_cold, too few for the
+   fit, and at ss_hot it locked the bit-5 carry and left a residual of
+   2.46%. The bench therefore sweeps the extracted core. On the 84-unit
+   DAC it gave a range margin of +29.71, +5.18 and +5.57% and a residual
+   of 0.606, 0.390 and 0.583% at tt, ss_hot and ff_cold, and with bit 5's
+   switch gates on code4 (dac_bit5_gate) bit weights of 46.69 and 2.00
+   units for bits 4 and 5 and a residual of 11.24% at ss_hot. On the
+   64-unit DAC the fault gave a residual of 16.3% at ss_hot.
+
+   At ss_cold in divide-by-2 the tank stops at code 63 in both bands, as
+   it did on the stage 2 core, and the crossings of outp - outn then
+   follow the LO (1798 and 1981 MHz were read). The search there never
+   comes near code 63 (it chose codes 6 to 12 and band 1 code 36), but the
+   fit took the stray reading and its weights went negative. A reading
+   more than 30% from the nominal law through the last good code is now
+   left out with the pulled ones. The law's band-0 top at ss_cold is
+   therefore an extrapolation above the highest code that oscillates.
+
 Logic
 -----
 
