@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ilfd.lock_range import (half_width, injection_strength, phasor, read_impedance, tank_admittance,  # noqa: E402
                               tank_from_admittance, tank_resonance, without_pair)
+from ilfd import macro  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
 from ilfd.waves import load_wrdata  # noqa: E402
 from lockbench import Target  # noqa: E402
@@ -69,34 +70,12 @@ rlon lo_n inj_n 50
 
 * static control pins through kit buffers, injection on
 {pins}
-xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
-xbi inj_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
-xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
-xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
-xb0 c0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-xb1 c1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xb2 c2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
-xb3 c3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
-xb4 c4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
-xb5 c5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
+{kit_buffers}
 
 * the blocks of ilfd_analog, with outp and outn at the top
-xbias osc_en code0 code1 code2 code3 code4 code5 i_dac i_neg v_tar v_inj i_buf vdd 0 ilfd_bias
-xcore inj_p inj_n outp outn div3_q band inj_en v_inj v_tar i_dac i_neg vdd 0 ilfd_core
-xbuf outp outn i_buf osc_en out_p out_n clk_out clk_half vdd 0 ilfd_buf
-cwdac i_dac 0 10f
-cwneg i_neg 0 10f
-cwtar v_tar 0 10f
-cwinj v_inj 0 10f
-cwbuf i_buf 0 10f
+{blocks}
 
-* LO loads and the counter clock
-xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
-xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
-cwlp out_p 0 20f
-cwln out_n 0 20f
-xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
-cwh clk_half 0 10f
+{loads}
 
 {probe}
 .end
@@ -183,7 +162,8 @@ def tank_deck(work, name, code, band, probe, phase_line="vph lo_phase 0 0", lo=T
     deck = work / f"{name}.sp"
     deck.write_text(TANK.format(code=code, band=band, header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"], fin=lo, vdd=vdd, pins=pins,
-                                phase_line=phase_line, probe=probe))
+                                phase_line=phase_line, probe=probe, kit_buffers=macro.KIT_BUFFERS,
+                                blocks=macro.BLOCKS, loads=macro.LOADS))
     return deck
 
 

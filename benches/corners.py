@@ -32,6 +32,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from ilfd import macro  # noqa: E402
 from ilfd.waves import load_wrdata, rising_edges  # noqa: E402
 
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
@@ -47,16 +48,11 @@ FOLLOW_MARGIN = 1.10
 
 # The macro with the LO present and injection off, control pins through kit buffers
 TOP = """.param code={code} band={band} fin={target} tinj=1 alo=0.3 lophase=0
-.param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
-.param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)-2*floor(code/32)}} b5={{floor(code/32)-2*floor(code/64)}}
+{code_bits}
 
 vdd vdd 0 {{vdd}}
 
-* LO, 300 mV peak per side behind 50 ohm
-vlop lo_p 0 sin(0 {{alo}} {{fin}} 0 0 {{lophase}})
-vlon lo_n 0 sin(0 {{-alo}} {{fin}} 0 0 {{lophase}})
-rlop lo_p inj_p 50
-rlon lo_n inj_n 50
+{lo}
 
 * control pins
 vosc osc_a 0 {{vdd}}
@@ -69,27 +65,12 @@ vc2 c2_a 0 {{b2*vdd}}
 vc3 c3_a 0 {{b3*vdd}}
 vc4 c4_a 0 {{b4*vdd}}
 vc5 c5_a 0 {{b5*vdd}}
-xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
-xbi inj_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
-xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
-xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
-xb0 c0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-xb1 c1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xb2 c2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
-xb3 c3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
-xb4 c4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
-xb5 c5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
+{kit_buffers}
 
 xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q band
 + code0 code1 code2 code3 code4 code5 vdd 0 ilfd_analog
 
-* LO loads and the counter clock
-xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
-xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
-cwlp out_p 0 20f
-cwln out_n 0 20f
-xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
-cwh clk_half 0 10f
+{loads}
 """
 
 # name, process, vdd, temperature, resistor and capacitor corner
@@ -166,7 +147,8 @@ def run(job):
     tag = f"{name}_{ratio}_{band}_{code}"
     wave = work / f"{tag}.txt"
     gds = f"@m.xdut.xcore.{tar_device()}.msky130_fd_pr__nfet_01v8[gds]"
-    top = TOP.format(code=code, band=band, target="1.8e9", div3_level="{vdd}" if ratio == 3 else "0")
+    top = TOP.format(code=code, band=band, target="1.8e9", div3_level="{vdd}" if ratio == 3 else "0",
+                     code_bits=macro.CODE_BITS, lo=macro.LO, kit_buffers=macro.KIT_BUFFERS, loads=macro.LOADS)
     deck = DECK.format(header=work / f"{name}.header.spice", netlist=work / "netlist.spice", root=ROOT, top=top,
                        wave=wave, gds=gds, stop="90n" if detail else "70n")
     path = work / f"{tag}.sp"

@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from ilfd import macro  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
 from ilfd.waves import load_wrdata, rising_edges  # noqa: E402
 
@@ -61,26 +62,7 @@ DEFAULT_CASES = {"tt": ["fixed2", "fixed3"], "ss_hot": ["top2", "top3"], "ff_col
 PINS = {"osc": "osc_en", "inj": "inj_en", "div": "div3_q", "band": "band",
         "c0": "code0", "c1": "code1", "c2": "code2", "c3": "code3", "c4": "code4", "c5": "code5"}
 
-BLOCKS = """
-xbias osc_en code0 code1 code2 code3 code4 code5 i_dac i_neg v_tar v_inj i_buf vdd 0 ilfd_bias
-xcore inj_p inj_n outp outn div3_q band inj_en v_inj v_tar i_dac i_neg vdd 0 ilfd_core
-xbuf outp outn i_buf osc_en out_p out_n clk_out clk_half vdd 0 ilfd_buf
-
-* wire loads between blocks, as in the analog top
-cwdac i_dac 0 10f
-cwneg i_neg 0 10f
-cwtar v_tar 0 10f
-cwinj v_inj 0 10f
-cwbuf i_buf 0 10f
-
-* LO loads and the counter clock
-xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
-xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
-cwlp out_p 0 20f
-cwln out_n 0 20f
-xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
-cwh clk_half 0 10f
-"""
+BLOCKS = "\n".join(["", macro.BLOCKS, "", macro.LOADS, ""])
 
 
 def log(text):

@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from ilfd import macro  # noqa: E402
 from ilfd.lockdet import GUARD_NS, acquisition_figure, detect_lock, phase_sampled_worst  # noqa: E402
 from ilfd.search import TrimSearch, target_count, window_count  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
@@ -53,16 +54,11 @@ SAVED = "lo_p out_p out_n clk_half inj_en vdut#branch xdut.outp xdut.outn"
 CONTROLS = ["band", "c0", "c1", "c2", "c3", "c4", "c5", "inj"]
 
 TOP = """.param code={code} band={band} fin={target} alo=0.3 lophase=0
-.param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
-.param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)-2*floor(code/32)}} b5={{floor(code/32)-2*floor(code/64)}}
+{code_bits}
 
 vdd vdd 0 {{vdd}}
 
-* LO, 300 mV peak per side behind 50 ohm
-vlop lo_p 0 sin(0 {{alo}} {{fin}} 0 0 {{lophase}})
-vlon lo_n 0 sin(0 {{-alo}} {{fin}} 0 0 {{lophase}})
-rlop lo_p inj_p 50
-rlon lo_n inj_n 50
+{lo}
 
 * control pins through kit buffers
 vosc osc_a 0 {{vdd}}
@@ -76,30 +72,15 @@ vc3 c3_s 0 {{b3*vdd}}
 vc4 c4_s 0 {{b4*vdd}}
 vc5 c5_s 0 {{b5*vdd}}
 {edges}
-xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
-xbi inj_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
-xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
-xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
-xb0 c0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-xb1 c1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xb2 c2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
-xb3 c3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
-xb4 c4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
-xb5 c5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
+{kit_buffers}
 
 * the macro's own supply, measured apart from the bench cells
 vdut vdd_dut 0 {{vdd}}
 xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q band
 + code0 code1 code2 code3 code4 code5 vdd_dut 0 ilfd_analog
 
-* LO loads and the counter clock
-xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
-xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
-cwlp out_p 0 20f
-cwln out_n 0 20f
-xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
-cwh clk_half 0 10f
-""".replace("{edges}", "\n".join(f"r{name} {name}_s {name}_a 10k\nc{name} {name}_a 0 10f" for name in CONTROLS))
+{loads}
+"""
 
 DECK = """ILFD23 lock bench, LO target {target_ghz} GHz, divide-by-{ratio}
 .include {header}
@@ -133,7 +114,9 @@ class Target:
         self.f_ref = f_ref
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.tag = f"n{ratio}_t{target / 1e9:.2f}"
-        top = TOP.format(code=0, band=0, target=f"{target:.6e}", div3_level="{vdd}" if ratio == 3 else "0")
+        top = TOP.format(code=0, band=0, target=f"{target:.6e}", div3_level="{vdd}" if ratio == 3 else "0",
+                         code_bits=macro.CODE_BITS, lo=macro.LO, edges=macro.edges(CONTROLS),
+                         kit_buffers=macro.KIT_BUFFERS, loads=macro.LOADS)
         deck = work / f"{self.tag}.sp"
         deck.write_text(DECK.format(target_ghz=f"{target / 1e9:.2f}", ratio=ratio, root=ROOT, top=top,
                                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))

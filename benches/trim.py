@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ilfd import model  # noqa: E402
+from ilfd import macro, model  # noqa: E402
 from ilfd.search import BASE_UNITS, CODES  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
 from ilfd.waves import beat_frequency, load_wrdata, rising_edges  # noqa: E402
@@ -50,27 +50,12 @@ vinj inj_a 0 0
 vdiv div_a 0 {div3_level}
 {sources}
 {edges}
-xbo osc_a 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_1
-xbi inj_a 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1
-xbd div_a 0 0 vdd vdd div3_q sky130_fd_sc_hd__buf_1
-xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
-xb0 c0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-xb1 c1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xb2 c2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
-xb3 c3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
-xb4 c4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
-xb5 c5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
+{kit_buffers}
 
 xdut inj_p inj_n out_p out_n clk_out clk_half osc_en inj_en div3_q band
 + code0 code1 code2 code3 code4 code5 vdd 0 ilfd_analog
 
-* LO loads and the counter clock
-xlp out_p 0 0 vdd vdd lo_load_p sky130_fd_sc_hd__inv_4
-xln out_n 0 0 vdd vdd lo_load_n sky130_fd_sc_hd__inv_4
-cwlp out_p 0 20f
-cwln out_n 0 20f
-xcnt clk_half 0 0 vdd vdd cnt_y sky130_fd_sc_hd__inv_1
-cwh clk_half 0 10f
+{loads}
 """
 
 DECK = """ILFD23 trim bench, divide-by-{ratio}, band {band}
@@ -121,8 +106,9 @@ class Sweep:
         self.points = []
         self.now = 0.0
         sources = "\n".join(f"v{name} {name}_s 0 {level:g}" for name, level in self.levels.items())
-        edges = "\n".join(f"r{name} {name}_s {name}_a 10k\nc{name} {name}_a 0 10f" for name in CONTROLS)
-        top = TOP_LEVEL.format(vdd=vdd, lo=LO, div3_level=vdd if ratio == 3 else 0, sources=sources, edges=edges)
+        edges = macro.edges(CONTROLS)
+        top = TOP_LEVEL.format(vdd=vdd, lo=LO, div3_level=vdd if ratio == 3 else 0, sources=sources, edges=edges,
+                               kit_buffers=macro.KIT_BUFFERS, loads=macro.LOADS)
         deck = work / f"{self.tag}.sp"
         deck.write_text(DECK.format(ratio=ratio, band=band, root=ROOT, top=top,
                                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
