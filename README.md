@@ -25,7 +25,7 @@ The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus I
  +----------------------------------------+   +--------------------------+
 ```
 
-ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/ilfd_core.py` and simulated as extracted in every lock, power, duty and whole-divider bench.
+ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/ilfd_core.py` and simulated as extracted in every lock, power, duty, trim, agreement and whole-divider bench.
 
 ## Results
 
