@@ -4,6 +4,7 @@ import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,8 @@ CYCLES = 10
 RECORD_LIMIT = 3e-6
 WINDOW_TRIES = 4
 GUESS_EXPONENT = 0.9
-STRAY = 0.3
+# Running tanks swing 350 mV peak to peak or more in these sweeps, a stopped one under 100 mV
+LEAST_SWING = 0.15
 TOP = CODES - 1
 
 # Carries that each ratio and band measures, besides codes 0 and 63, as a pair of neighbouring codes
@@ -129,6 +131,14 @@ class Sweep:
             return np.array([])
         return rising_edges(time[keep], waves["outp"][keep] - waves["outn"][keep], 0.0, min_edges=0)
 
+    def swing(self, start):
+        """Peak-to-peak swing of outp - outn since start, from the last window's record."""
+        time, waves = load_wrdata(self.wave, ["outp", "outn"])
+        differential = (waves["outp"] - waves["outn"])[time >= start]
+        if differential.size < 2:
+            raise RuntimeError(f"{self.tag}: no samples after {start * 1e9:.1f} ns")
+        return float(differential.max() - differential.min())
+
     def window(self, expected):
         """Tank frequency over CYCLES cycles from now, running the record on until it holds them."""
         start = self.now
@@ -161,15 +171,17 @@ class Sweep:
             # A carry moves the DAC by one unit, far less than the steps that need 25 ns
             last = self.points[-1][0]
             self.advance(self.now + (CARRY_SETTLE if abs(code - last) == 1 else CODE_SETTLE))
+        start = self.now
         frequency = self.window(expected)
         near = model.pulled(frequency, LO)
 
-        # A reading far from the nominal law is not the tank's own: at -40 C with ss devices the
-        # tank stops at the highest codes in divide-by-2, and the crossings then follow the LO
-        stray = expected is not None and abs(frequency / expected - 1) > STRAY
-        self.points.append((code, frequency, near or stray))
-        log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz" + (", pulled by the LO" if near else "")
-            + (f", over {STRAY * 100:.0f}% from the nominal law, so not the tank's own" if stray else ""))
+        # A window with little swing is not the tank's own: at -40 C with ss devices the tank
+        # collapses at the highest codes in divide-by-2, and the crossings then follow the LO
+        swing = self.swing(start)
+        stopped = swing < LEAST_SWING
+        self.points.append((code, frequency, near or stopped))
+        log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz, {swing * 1e3:.0f} mV peak to peak"
+            + (", pulled by the LO" if near else "") + (", so the tank is not running" if stopped else ""))
         return frequency, near
 
     def run(self, carries):
@@ -207,6 +219,34 @@ class Sweep:
         return self.session.close()
 
 
+def sweep_ratio(work, ratio, vdd):
+    """Both bands of one ratio: the points for the fit and the (ratio, band, code) left out."""
+    taken = []
+    left_out = []
+    unclean = []
+    for band in model.BANDS:
+        planned = PLAN[ratio, band]
+        carries = tuple(planned) + tuple(index for index in unclean if index not in planned)
+        sweep = Sweep(work, ratio, band, vdd)
+        try:
+            for code, frequency, near in sweep.run(carries):
+                if near:
+                    left_out.append((ratio, band, code))
+                else:
+                    taken.append((band, code, frequency))
+        finally:
+            log(f"{sweep.tag}: {len(sweep.points)} codes, {sweep.close():.1f} CPU-s")
+        clean = sweep.measured()
+        unclean = [index for index in carries
+                   if not any(all(code in clean and not clean[code] for code in pair) for pair in carry_pairs(index))]
+        if unclean:
+            log(f"{sweep.tag}: no clean pair for bit {', '.join(map(str, unclean))}")
+    if unclean:
+        raise RuntimeError(f"trim: no sweep of divide-by-{ratio} gave a clean carry pair for bit "
+                           + ", ".join(map(str, unclean)))
+    return taken, left_out
+
+
 def main():
     argparse.ArgumentParser().parse_args()
 
@@ -215,29 +255,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     log(f"{corner}: code sweeps of the extracted core with the LO at {LO / 1e9:.2f} GHz and injection off")
 
-    # Sweep each ratio and band. A carry that the LO pulls at every pair tried in its own sweep, or
-    # whose tank stops there, is measured again in the sweeps that follow.
+    # Sweep each ratio's two bands. The ratios run side by side, which halves the time that the
+    # bench and its fault's reruns take where cores are free. A carry that the LO pulls at every
+    # pair tried in band 0, or whose tank stops there, is measured again in band 1.
+    with ThreadPoolExecutor(len(model.RATIOS)) as pool:
+        chains = list(pool.map(lambda ratio: sweep_ratio(work, ratio, vdd), model.RATIOS))
     points = {}
     pulled = []
-    unclean = []
-    for (ratio, band), planned in PLAN.items():
-        carries = tuple(planned) + tuple(index for index in unclean if index not in planned)
-        sweep = Sweep(work, ratio, band, vdd)
-        try:
-            for code, frequency, near in sweep.run(carries):
-                if near:
-                    pulled.append((ratio, band, code))
-                else:
-                    points.setdefault(ratio, []).append((band, code, frequency))
-        finally:
-            log(f"{sweep.tag}: {len(sweep.points)} codes, {sweep.close():.1f} CPU-s")
-        clean = sweep.measured()
-        unclean = [index for index in carries
-                   if not any(all(code in clean and not clean[code] for code in pair) for pair in carry_pairs(index))]
-        if unclean:
-            log(f"{sweep.tag}: no clean pair for bit {', '.join(map(str, unclean))}, tried again in the next sweep")
-    if unclean:
-        raise SystemExit(f"trim: no sweep gave a clean carry pair for bit {', '.join(map(str, unclean))}")
+    for ratio, (taken, left_out) in zip(model.RATIOS, chains):
+        points[ratio] = taken
+        pulled += left_out
     if pulled:
         log(f"left out of the fit, within {model.PULL_ZONE * 100:g}% of a low-order fraction of the LO: "
             + ", ".join(f"divide-by-{ratio}, band {band}, code {code}" for ratio, band, code in pulled))

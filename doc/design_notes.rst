@@ -855,10 +855,31 @@ Trim model from code sweeps
    it did on the stage 2 core, and the crossings of outp - outn then
    follow the LO (1798 and 1981 MHz were read). The search there never
    comes near code 63 (it chose codes 6 to 12 and band 1 code 36), but the
-   fit took the stray reading and its weights went negative. A reading
-   more than 30% from the nominal law through the last good code is now
-   left out with the pulled ones. The law's band-0 top at ss_cold is
-   therefore an extrapolation above the highest code that oscillates.
+   fit took the stray reading and its weights went negative. The stopped
+   tank swings 36 to 90 mV peak to peak against 350 mV or more while it
+   runs, so a window under 150 mV is now left out with the pulled ones.
+   The law's band-0 top at ss_cold is therefore an extrapolation above the
+   highest code that oscillates. A first try left out readings more than
+   30% from the nominal law instead, and it left the planted DAC fault,
+   whose bit-5 carry is a 48-unit step, with no clean carry pair, so the
+   faulted bench ended with an error rather than a failing residual (CI
+   run of commit ca4b1a8). A fitted law that leaves a code with no DAC
+   current now gives that code no tank, rather than stopping the bench.
+
+Lock benches side by side
+   The clean-clone CI run of commit ca4b1a8 took 39.2 minutes on 8 cores
+   for 11,679 CPU-s, because each lock bench ran its three targets and
+   then its seven acquisition phases one after another in one process:
+   lock3 at ff_cold, started when the first lock2 ended, ran to the 28th
+   minute, and the DAC fault's four trim reruns came after it. The lock
+   benches now run their targets side by side, one ngspice process a
+   target, and the evenly spread acquisition phases on every process of
+   the ratio at once, at the slow point's code. The trim bench runs its
+   two ratios side by side. lock2 at tt gave the same codes, points and
+   acquisition (3.32 ns at 1.734 GHz, LO phase 315) as in that CI run.
+   Raising ngspice's relative tolerance from 1e-3 to 2e-3 in the lock
+   benches, also tried, saved about 8% but moved the divide-by-2 code at
+   1.90 GHz from 17 to 16 and the acquisition point, so it was not kept.
 
 Logic
 -----

@@ -49,7 +49,11 @@ class Law:
         return BASE_UNITS + sum(weight * bit(code, index) for index, weight in enumerate(self.weights))
 
     def frequency(self, ratio, band, code):
-        x = math.log(self.current(code) / I_MID)
+        # A fitted law that leaves a code no DAC current has no tank there
+        current = self.current(code)
+        if current <= 0:
+            return 0.0
+        x = math.log(current / I_MID)
         return self.scale[ratio, band] * math.exp(self.exponent[ratio, band] * x + self.curvature * x * x)
 
 
@@ -247,12 +251,14 @@ def range_margin(law, ratios=RATIOS):
 
 def band_overlap(law, ratio):
     """Band 1 at code 63 over band 0 at code 0, less 1, in %: negative is a gap between the bands."""
-    return (law.frequency(ratio, 1, CODES - 1) / law.frequency(ratio, 0, 0) - 1) * 100
+    floor = law.frequency(ratio, 0, 0)
+    return (law.frequency(ratio, 1, CODES - 1) / floor - 1) * 100 if floor > 0 else math.inf
 
 
 def largest_step(law):
     """Largest change of DAC current from a code to the next, in % of that code's current, with the code."""
-    return worst((abs(law.current(code + 1) / law.current(code) - 1) * 100, code) for code in range(CODES - 1))
+    return worst((abs(law.current(code + 1) / law.current(code) - 1) * 100 if law.current(code) > 0 else math.inf, code)
+                 for code in range(CODES - 1))
 
 
 # Temperature

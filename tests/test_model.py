@@ -270,3 +270,13 @@ def test_law_round_trip_and_garbled_file():
         model.law_from_json('{"weights": [1, 2, 4, 8, 16, 32], "curvature": 0}')
     with pytest.raises(ValueError):
         model.law_from_json("not json")
+
+
+def test_law_with_no_current_at_a_code():
+    # a fit that leaves codes 16 to 31 without DAC current (bit 4 at -80 units) has no tank there,
+    # and the search still ends with a residual, the other band covering the gap
+    broken = law(weights=(1, 2, 4, 8, -80, 128))
+    assert broken.frequency(2, 0, 16) == 0.0
+    residual, _ = model.search_residual(broken)
+    assert math.isfinite(residual)
+    assert math.isinf(model.largest_step(broken)[0])
