@@ -5,7 +5,6 @@ import math
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -214,11 +213,9 @@ class Target:
         return max(LOCK_WINDOW, self.hold(fin)) + 2 * self.ratio / fin
 
     # Record from a fresh start at the chosen code, with injection at T_INJ
-    def record(self, fin, phase, after, kind, code=None, band=None):
-        code = self.code if code is None else code
-        band = self.band if band is None else band
-        self.start(T_INJ, code, band, fin, phase)
-        self.drive(code, band, 1)
+    def record(self, fin, phase, after, kind):
+        self.start(T_INJ, self.code, self.band, fin, phase)
+        self.drive(self.code, self.band, 1)
         self.advance(T_INJ + after)
         return self.write(f"{self.tag}_{fin / 1e9:.4f}_{kind}{phase:06.2f}.txt",
                           ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"])
@@ -226,8 +223,8 @@ class Target:
     def lock_run(self, fin, phase=0.0):
         return self.record(fin, phase, self.lock_window(fin) + self.hold(fin), "p")
 
-    def acquisition_run(self, fin, phase=0.0, code=None, band=None):
-        return self.record(fin, phase, ACQUIRE_LIMIT + self.hold(fin) + self.ratio / fin, "a", code, band)
+    def acquisition_run(self, fin, phase=0.0):
+        return self.record(fin, phase, ACQUIRE_LIMIT + self.hold(fin) + self.ratio / fin, "a")
 
     # Count one code in a fresh record, to check the search record against separate runs
     def separate_count(self, code, band):
@@ -309,10 +306,8 @@ def lock_points(bench, points, acquire, centre_wave=None):
     return outcomes
 
 
-def acquire_figure(outcomes, benches=()):
-    """Sample LO phases at the outer point that locks slowest and print the acquisition.
-
-    The evenly spread phases run at once on every process in benches of the point's ratio."""
+def acquire_figure(outcomes):
+    """Sample LO phases at the outer point that locks slowest and print the acquisition."""
     outer = [outcome for outcome in outcomes if outcome["outer"]]
     if not outer:
         raise RuntimeError("no outer point to sample the acquisition at")
@@ -323,33 +318,16 @@ def acquire_figure(outcomes, benches=()):
     log(f"slowest outer point {label}: {point['acquire_ns']:.1f} ns at LO phase 0; sampling {PHASES} LO phases, "
         f"bisecting from {GUARD_NS:g} ns, at most {PHASE_CAP} runs")
 
-    # Run the evenly spread phases on every process of the ratio at once, at this point's code
-    sessions = [bench] + [other for other in benches if other is not bench and other.ratio == bench.ratio]
-    cpu_before = sum(other.session.cpu_now() for other in sessions)
-    spread = [index * 360.0 / PHASES for index in range(1, PHASES)] if math.isfinite(point["acquire_ns"]) else []
-    found = {}
-
-    def run_phases(share):
-        runner, phases = share
-        for phase in phases:
-            wave = runner.acquisition_run(fin, phase, code=bench.code, band=bench.band)
-            found[phase] = bench.acquisition(wave, fin)
-
-    with ThreadPoolExecutor(len(sessions)) as pool:
-        list(pool.map(run_phases, [(runner, spread[index::len(sessions)]) for index, runner in enumerate(sessions)]))
-
     def acquire(phase):
         if phase == 0:
             return point["acquire_ns"]
-        if phase in found:
-            value, records[phase] = found.pop(phase)
-        else:
-            value, records[phase] = bench.acquisition(bench.acquisition_run(fin, phase), fin)
+        value, records[phase] = bench.acquisition(bench.acquisition_run(fin, phase), fin)
         log(f"  LO phase {phase:7.3f} deg: " + (f"{value:.2f} ns" if math.isfinite(value) else "not locked"))
         return value
 
+    cpu_before = bench.session.cpu_now()
     sampled = phase_sampled_worst(acquire, phases=PHASES, max_runs=PHASE_CAP, guard_ns=GUARD_NS)
-    cpu = sum(other.session.cpu_now() for other in sessions) - cpu_before
+    cpu = bench.session.cpu_now() - cpu_before
     log(f"{sampled.runs - 1} phase runs, {cpu:.1f} CPU-s")
     figure = acquisition_figure(sampled, records[sampled.worst_phase_deg], ACQUIRE_LIMIT * 1e9)
 
@@ -428,34 +406,29 @@ def main():
     log(f"{corner}, ratios {ratios}, offsets {offsets}, wide {wide}, window {args.window} cycles of "
         f"{args.fref / 1e6:g} MHz")
 
-    # Search and lock each target, the targets side by side, each in its own ngspice process
-    def run_target(job):
-        ratio, target = job
-        points = [(o, False) for o in offsets] + [(o, True) for o in wide if o not in offsets]
-        log(f"divide-by-{ratio}, target {target / 1e9:.2f} GHz, {len(points)} lock points")
-        bench = Target(work, target, ratio, args.window, args.fref)
-        rule, visited = bench.search(lo_on=not args.lo_off_search)
-        name = f"n{ratio}_{target / 1e9:.2f}".replace(".", "p")
-        found = {f"code_{name}": rule.code, f"band_{name}": rule.band, f"windows_{name}": len(visited)}
-        centre = None if args.lo_off_search else bench.hand_over(target)
-        if args.check_record:
-            check_record(bench, rule, visited)
-        return bench, found, lock_points(bench, points, args.acquire, centre)
-
-    jobs = [(ratio, target) for ratio in ratios for target in targets]
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        results = list(pool.map(run_target, jobs))
+    # Search and lock each target
     figures = {}
     benches = []
     outcomes = []
-    for bench, found, points in results:
-        benches.append(bench)
-        figures.update(found)
-        outcomes += points
+    for ratio in ratios:
+        for target in targets:
+            points = [(o, False) for o in offsets] + [(o, True) for o in wide if o not in offsets]
+            log(f"divide-by-{ratio}, target {target / 1e9:.2f} GHz, {len(points)} lock points")
+            bench = Target(work, target, ratio, args.window, args.fref)
+            benches.append(bench)
+            rule, visited = bench.search(lo_on=not args.lo_off_search)
+            name = f"n{ratio}_{target / 1e9:.2f}".replace(".", "p")
+            figures[f"code_{name}"] = rule.code
+            figures[f"band_{name}"] = rule.band
+            figures[f"windows_{name}"] = len(visited)
+            centre = None if args.lo_off_search else bench.hand_over(target)
+            if args.check_record:
+                check_record(bench, rule, visited)
+            outcomes += lock_points(bench, points, args.acquire, centre)
 
     # Acquisition at the slowest outer point
     if args.acquire:
-        acquire_figure(outcomes, benches)
+        acquire_figure(outcomes)
 
     for bench in benches:
         cpu = bench.close()

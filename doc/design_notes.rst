@@ -865,18 +865,28 @@ Trim model from code sweeps
    faulted bench ended with an error rather than a failing residual (CI
    run of commit ca4b1a8). A fitted law that leaves a code with no DAC
    current now gives that code no tank, rather than stopping the bench.
+   At ff_cold the faulted DAC put both bands' bit-4 carry pairs of
+   divide-by-2 inside the LO's pull zones, and the bench stopped for want
+   of a clean pair (CI run of commit 567eed9). A bit without a clean pair
+   is now fitted from the other points, since the weights sum to 63 units.
 
 Lock benches side by side
    The clean-clone CI run of commit ca4b1a8 took 39.2 minutes on 8 cores
    for 11,679 CPU-s, because each lock bench ran its three targets and
    then its seven acquisition phases one after another in one process:
    lock3 at ff_cold, started when the first lock2 ended, ran to the 28th
-   minute, and the DAC fault's four trim reruns came after it. The lock
-   benches now run their targets side by side, one ngspice process a
-   target, and the evenly spread acquisition phases on every process of
-   the ratio at once, at the slow point's code. The trim bench runs its
-   two ratios side by side. lock2 at tt gave the same codes, points and
-   acquisition (3.32 ns at 1.734 GHz, LO phase 315) as in that CI run.
+   minute, and the DAC fault's four trim reruns came after it. In the next
+   run (commit 567eed9) the lock benches ran their targets side by side,
+   one ngspice process a target, and the acquisition phases on every
+   process of the ratio at once, and the trim bench its two ratios. lock2
+   at tt gave the same codes, points and acquisition as before (3.32 ns at
+   1.734 GHz, LO phase 315), but with 22 ngspice processes on 8 cores the
+   CPU time of each run rose by about a quarter (lock2 2,785 to 3,365,
+   lock3 3,347 to 4,224, trim 756 to 947 CPU-s), the run took 12,816 CPU-s,
+   over its budget of 12,000, and the starved whole-divider run kept it to
+   34.7 minutes. The lock benches are sequential again. The trim bench
+   keeps its two ratios side by side, and the command benches' ngspice
+   processes run at nice 5, so that the whole-divider run keeps its core.
    Raising ngspice's relative tolerance from 1e-3 to 2e-3 in the lock
    benches, also tried, saved about 8% but moved the divide-by-2 code at
    1.90 GHz from 17 to 16 and the acquisition point, so it was not kept.

@@ -9,6 +9,9 @@ FAILURES = re.compile(r"^\s*(error\b|fatal|.*timestep too small|.*simulation\(s\
                       r"|.*no such vector|.*unknown command)", re.IGNORECASE)
 
 
+NICENESS = 5
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -27,7 +30,10 @@ class Session:
         self.log = open(log, "w") if log else None
         self.count = 0
         self.cpu_s = None
+        # Run below the sign-off's deck runs, so that the whole-divider run, the longest single one,
+        # keeps its core while these sessions, several to a bench, outnumber the cores
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.work, text=True, bufsize=1,
+                                        preexec_fn=lambda: os.nice(NICENESS),
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.command(["echo loaded"])
 

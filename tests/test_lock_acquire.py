@@ -16,19 +16,14 @@ RECORD_NS = 118.4
 class StandIn:
     """Answers acquisition runs from a law of the LO phase, and keeps the phases it was asked for."""
 
-    def __init__(self, law, tag="n2_t1p80", ratio=2):
+    def __init__(self, law, tag="n2_t1p80"):
         self.law = law
         self.tag = tag
-        self.ratio = ratio
-        self.code = 7
-        self.band = 0
         self.phases = []
-        self.settings = []
         self.session = SimpleNamespace(cpu_now=lambda: 0.0)
 
-    def acquisition_run(self, fin, phase=0.0, code=None, band=None):
+    def acquisition_run(self, fin, phase=0.0):
         self.phases.append(phase)
-        self.settings.append((code, band))
         return phase
 
     def acquisition(self, phase, fin):
@@ -97,8 +92,7 @@ def test_unlocked_phase_prints_its_record(capsys):
     lockbench.acquire_figure([outer(bench, 1.938e9, 6.0)])
     printed = figures(capsys)
     print(printed)
-    # the evenly spread phases all run at once; the figure is the unlocked phase's record
-    assert bench.phases == [45.0 * index for index in range(1, 8)]
+    assert bench.phases == [45.0, 90.0]
     assert printed["phases_unlocked"] == 1
     assert printed["phase_090p000_ns"] == RECORD_NS
     assert printed["acquire_ns"] == RECORD_NS
@@ -135,18 +129,3 @@ def test_no_outer_point_fails():
     centre = {"bench": StandIn(lambda phase: 1.0), "fin": 1.8e9, "offset": 0.0, "only_wide": False, "outer": False}
     with pytest.raises(RuntimeError, match="outer"):
         lockbench.acquire_figure([centre])
-
-
-def test_phases_spread_over_the_ratios_processes(capsys):
-    slow = StandIn(lambda phase: 4.0 + phase / 45.0)
-    other = StandIn(lambda phase: 100.0, tag="n2_t1p70")
-    third = StandIn(lambda phase: 100.0, tag="n3_t1p70", ratio=3)
-    slow.code, other.code = 21, 3
-    lockbench.acquire_figure([outer(slow, 1.938e9, 9.0), outer(other, 1.666e9, 2.0, -0.02)], [other, slow, third])
-    printed = figures(capsys)
-    assert sorted(slow.phases + other.phases) == [45.0 * index for index in range(1, 8)]
-    assert slow.phases and other.phases and third.phases == []
-    # the other process runs the slow point's code and the slow point's law judges it
-    assert set(other.settings) == {(21, 0)}
-    assert printed["phase_315p000_ns"] == 11.0
-    assert printed["acquire_ns"] == 11.0

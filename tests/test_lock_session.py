@@ -1,9 +1,11 @@
 """ngspice session over a pipe."""
 
+import os
+
 import numpy as np
 import pytest
 
-from ilfd.spice import Session, SimulationError
+from ilfd.spice import NICENESS, Session, SimulationError
 from ilfd.waves import load_wrdata, rising_edges
 
 DECK = """RC session test
@@ -58,3 +60,13 @@ def test_ngspice_ending_raises(tmp_path):
     session = Session(deck, tmp_path)
     with pytest.raises(SimulationError, match="ended"):
         session.command(["quit"])
+
+
+def test_session_runs_below_its_caller(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(DECK)
+    session = Session(deck, tmp_path)
+    child = int(open(f"/proc/{session.process.pid}/stat").read().rsplit(")", 1)[1].split()[16])
+    session.close()
+    print(f"ngspice at nice {child}, caller at {os.nice(0)}")
+    assert child == min(os.nice(0) + NICENESS, 19)
