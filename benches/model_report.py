@@ -52,9 +52,9 @@ def main():
     # Drift at a fixed code, and the temperature change that the lock range leaves
     for ratio in model.RATIOS:
         drift = model.drift_ppm_per_k(laws[COLD[0]], laws[HOT[0]], COLD[1], HOT[1], ratio, 0, FIXED_CODE)
+        print(f"n{ratio}_drift_ppm_per_k = {drift:.1f}")
         for name, half in (("model", half_model), ("transistors", half_transistor)):
             headroom = model.temperature_headroom(half, residual, drift)
-            print(f"n{ratio}_drift_ppm_per_k = {drift:.1f}")
             print(f"n{ratio}_headroom_k_{name} = {headroom:.1f}")
 
     # Locked phase noise, an estimate

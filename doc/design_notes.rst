@@ -891,6 +891,19 @@ Lock benches side by side
    benches, also tried, saved about 8% but moved the divide-by-2 code at
    1.90 GHz from 17 to 16 and the acquisition point, so it was not kept.
 
+Temperature after trim
+   ``make model`` on the trim laws of the CI run of commit 567eed9 (ss_cold
+   and ss_hot, which differ only in temperature) gives, at band 0,
+   code 32, a drift of -1551 ppm/K in divide-by-2 and -1998 ppm/K in
+   divide-by-3, most of it from the gyrator's transconductance falling
+   with mobility. Against the model's lock half-width at tt (4.65%) less
+   the worst search residual of those corners (0.93%), a temperature
+   change of 24 K in divide-by-2 and 19 K in divide-by-3 after trim takes
+   the divider out of lock (26.8 and 20.8 K against the transistors'
+   nearer edge, +5.09%). The trim procedure therefore asks for a new
+   search after the temperature has moved by about 20 K. The figures are
+   the model's, taken between -40 and 105 C in straight lines.
+
 Logic
 -----
 
