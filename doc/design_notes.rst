@@ -887,6 +887,9 @@ Lock benches side by side
    34.7 minutes. The lock benches are sequential again. The trim bench
    keeps its two ratios side by side, and the command benches' ngspice
    processes run at nice 5, so that the whole-divider run keeps its core.
+   The clean-clone run of commit 12a05d2 then took 12,014 CPU-s and 34.1
+   minutes: lock3 at ff_cold still ends at about the 28th minute and the
+   fault's trim reruns, now two processes each, follow it.
    Raising ngspice's relative tolerance from 1e-3 to 2e-3 in the lock
    benches, also tried, saved about 8% but moved the divide-by-2 code at
    1.90 GHz from 17 to 16 and the acquisition point, so it was not kept.

@@ -364,8 +364,10 @@ Findings from simulation and the revised plan
      - The CPU allocation does not close on the costs it quotes.
      - serious
      - Each search is one record that steps the code inside the transient and
-       runs on into its centre lock point.
-     - The README's CPU table from the final CI run.
+       runs on into its centre lock point. The duty bench runs divide-by-2
+       alone, its worst ratio.
+     - The README's CPU table from the final CI run: 12,014 CPU-s and 34.1
+       minutes on commit 12a05d2, just over the budget (pending, ci_budget).
    * - 41
      - The planted DAC fault as first planned cannot fail a trim row.
      - moderate

@@ -29,7 +29,7 @@ ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/i
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 0d53606 with an empty HOME. `.ci/run` exited 0 after 21.1 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending` (the trim, model, flow and acquisition rows), and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing met, the planted layout fault caught). The lock, duty, power and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic".
+The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 12a05d2 with an empty HOME. `.ci/run` exited 0 after 34.1 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending` (the model agreement and the flow rows), with all three planted faults caught, and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing met, the planted layout fault caught). The lock, duty, power, trim, agreement and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The code range and trim residual come from the frequency model fitted to code sweeps of the extracted core (see Frequency model below).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,15 +37,15 @@ The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran
 | Divide-by-2 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
 | Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
 | Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic (stretch) |
-| Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 |  | % |  |  |  | not measured |
-| Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 |  | % |  |  |  | not measured |
-| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 45.729 | % | tt sample 5 | 45.729 | 47.444 | met on the schematic |
-| Divide-by-2 lock acquired after injection is enabled | at most 80 |  | ns |  |  |  | not measured |
-| Divide-by-3 lock acquired after injection is enabled | at most 80 |  | ns |  |  |  | not measured |
+| Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 | 9.121 | % | ss_hot | 9.121 | 36.603 | met on the schematic |
+| Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 | 0.9333 | % | ss_cold | 0.4439 | 0.9333 | met on the schematic |
+| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 45.223 | % | tt sample 13 | 45.223 | 47.809 | met on the schematic |
+| Divide-by-2 lock acquired after injection is enabled | at most 80 | 7.3 | ns | ss_cold | 3.32 | 7.3 | met on the schematic |
+| Divide-by-3 lock acquired after injection is enabled | at most 80 | 5.36 | ns | ss_hot | 1.07 | 5.36 | met on the schematic |
 | Constant-gm bias starts up after a slow supply ramp, at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Supply power, locked, at typical | at most 3.6 | 1.6037 | mW | tt | 1.6037 | 1.6037 | met on the schematic |
-| Supply power, locked, at typical | at most 2.5 | 1.6037 | mW | tt | 1.6037 | 1.6037 | met on the schematic (stretch) |
-| Model's divide-by-2 lock width against transistors | at most 20 |  | % |  |  |  | not measured |
+| Supply power, locked, at typical | at most 3.6 | 1.6084 | mW | tt | 1.6084 | 1.6084 | met on the schematic |
+| Supply power, locked, at typical | at most 2.5 | 1.6084 | mW | tt | 1.6084 | 1.6084 | met on the schematic (stretch) |
+| Model's divide-by-2 lock width against transistors | at most 20 | 23.27 | % | tt | 23.27 | 23.27 | missed on the schematic |
 | Self-checking bench of the search logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs with an unknown value after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
@@ -57,25 +57,59 @@ In that run every lock bench found its band and code with the product's search r
 
 | corner | divide-by-2, band/code | divide-by-3, band/code |
 |---|---|---|
-| tt | 0/2, 0/6, 0/12 | 0/5, 0/11, 0/15 |
-| ss_cold | 1/36, 0/6, 0/12 | 1/34, 0/2, 0/6 |
-| ss_hot | 0/29, 0/40, 0/49 | 0/36, 0/44, 0/54 |
-| ff_cold | 1/7, 1/12, 1/17 | 1/8, 1/14, 1/19 |
+| tt | 0/7, 0/11, 0/17 | 0/11, 0/15, 0/19 |
+| ss_cold | 0/11, 0/13, 0/20 | 0/7, 0/11, 0/15 |
+| ss_hot | 0/27, 0/36, 0/43 | 0/31, 0/37, 0/48 |
+| ff_cold | 1/11, 1/18, 1/21 | 1/15, 1/19, 0/0 |
 
-The duty cycle was 45.73 to 47.44% over the 20 mismatch samples, every one trimmed and locked in both ratios (met, but low in its range: `doc/design_notes.rst`, Duty after the faster buffer). The whole divider (`whole` bench) chose band 0 and code 5, set ready at 2620.1 ns after both verify windows, and was locked at the end of its 3.25 us record, with 1.60 mW from the supply at typical (power bench).
+At ff_cold in divide-by-3 at 1.90 GHz the LO pulls band 0's floor onto the target count, so the search keeps band 0 at code 0, which locks.
+
+### Acquisition
+
+Acquisition is timed from inj_en to the start of the lock detector's held window (30 output cycles within 0.2 rad). At each corner the lock bench takes the outer point (2% off the target in divide-by-2, 0.8% in divide-by-3) that locked slowest in its own run, and runs it at eight LO phases 45 degrees apart, each record lasting 80 ns plus 31 output cycles after inj_en. A phase that does not lock fails the row. Where the worst of the eight exceeds 17 ns the slowest phase is bisected, because at the detector's tolerance eight phases read as little as 0.233 of the worst over 360 phases (`tests/test_lock_phases.py`). No run needed bisection.
+
+| corner | divide-by-2 | divide-by-3 |
+|---|---|---|
+| tt | 3.32 ns at 1.7340 GHz (+2.0%), slowest phase 315 deg | 4.51 ns at 1.8848 GHz (-0.8%), slowest phase 45 deg |
+| ss_cold | 7.30 ns at 1.6660 GHz (-2.0%), slowest phase 180 deg | 4.59 ns at 1.7136 GHz (+0.8%), slowest phase 270 deg |
+| ss_hot | 4.73 ns at 1.8360 GHz (+2.0%), slowest phase 0 deg | 5.36 ns at 1.8144 GHz (+0.8%), slowest phase 90 deg |
+| ff_cold | 4.00 ns at 1.7640 GHz (-2.0%), slowest phase 180 deg | 1.07 ns at 1.8144 GHz (+0.8%), slowest phase 270 deg |
+
+### Frequency model
+
+`ilfd/model.py` fits, at each corner, ln f = ln K + alpha x + c x^2 with x = ln(I / I_mid) and I = 64 + the sum of a fitted weight for each DAC bit, in units, to the trim bench's code sweeps (both bands and ratios, the LO on at 1.80 GHz, injection off), and runs the product's search on that law for every LO target from 1.70 to 1.90 GHz at 1 MHz steps with W = 256. The code range margin is the band ends' clearance of 1.90 GHz / N (band 0, code 63) and 1.70 GHz / N (band 1, code 0), positive where the range covers the target.
+
+| corner | least margin, % | divide-by-2 top / bottom, % | divide-by-3 top / bottom, % | search residual, % | largest DAC step, % | bit weights 0 to 5, units |
+|---|---|---|---|---|---|---|
+| tt | +36.1 | +48.1 / +36.1 | +48.9 / +39.7 | 0.81 | 1.59 | 0.97, 1.99, 3.98, 7.94, 16.13, 31.99 |
+| ss_cold | +36.6 | +44.1 / +37.8 | +50.4 / +36.6 | 0.93 | 2.00 | 0.98, 2.05, 3.89, 7.74, 16.23, 32.11 |
+| ss_hot | +9.1 | +10.7 / +50.1 | +9.1 / +53.1 | 0.44 | 1.58 | 0.98, 1.98, 4.02, 8.01, 15.98, 32.02 |
+| ff_cold | +16.2 | +97.7 / +16.2 | +102.5 / +20.2 | 0.66 | 1.62 | 0.99, 2.04, 4.07, 8.08, 15.86, 31.97 |
+
+The planted DAC fault (`tests/faults/dac_bit5_gate.patch`, bit 5's switch gates on code4) is caught by trim_residual: its residual came to 4.4% at tt, 23.7% at ss_cold, 16.3% at ss_hot, 9.7% at ff_cold, against the 1% that the clean build meets.
+
+The agreement bench searches divide-by-2 at 1.80 GHz at tt, bisects the LO offset at the chosen code to the lock band's edges, and compares its width with eta f0 / (2 Q) from the tank held at its locked swing: at code 11 the transistors lock from -9.66% to +5.09% of 1.80 GHz, a width of 7.55%, and the law with f0 = 841.0 MHz, Q = 0.694 and eta = 0.1292 gives 9.30%, 23.27% apart against the 20% allowed. The row stays on the pending list with three recorded attempts (design notes, Model agreement).
+
+`make model`, read on the same run's trim laws at ss_cold and ss_hot and its agreement bench, gives a drift at band 0, code 32 of -1551 ppm/K in divide-by-2 and -1998 ppm/K in divide-by-3. After trim, a temperature change of about 24 K (divide-by-2) and 19 K (divide-by-3) uses up the model's lock half-width left after the worst residual, so the search must run again at the operating temperature, as the trim procedure says. The locked phase noise is estimated as the input's less 20 log N (6.0 dB in divide-by-2, 9.5 dB in divide-by-3). It is an estimate, because ngspice has no periodic noise analysis.
+
+`make code-range` (20 mismatch seeds on the extracted core, commit f529ba3) gives the free-running frequency at band 0, code 32 a sigma of 2.5% (divide-by-2) and 2.8% (divide-by-3) at tt. Every band end reaches its target in every seed at its tightest corner: the tops at ss_hot clear 1.90 GHz / N by 9.8% and 9.0% on average (4.5 and 3.8 sigma), and the bottoms at ff_cold clear 1.70 GHz / N by 15.2% and 19.1% (3.5 and 3.7 sigma).
+
+The duty cycle was 45.22 to 47.81% over the 20 mismatch samples in divide-by-2 at 1.90 GHz (met, but low in its range: `doc/design_notes.rst`, Duty after the faster buffer). The whole divider (`whole` bench) chose band 0 and code 11, set ready at 2620 ns after both verify windows, and was locked at the end of its 3.25 us record, with 1.61 mW from the supply at typical (power bench).
 
 CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 
 | bench | runs | CPU time |
 |---|---|---|
-| lock2 | 4 corners | 1,776 s (386 to 548 a corner) |
-| lock3 | 4 corners | 2,546 s (591 to 708 a corner) |
-| duty | 20 samples at tt | 3,167 s (142 to 185 a sample) |
-| power | tt | 136 s |
-| whole | tt | about 880 s (a run of the same deck with `signoff sim`; the deck prints no CPU time) |
-| startup, logic, faults, the core's configuration, builds and unit tests | | about 620 s together (the run's total less the figures above) |
+| lock2 | 4 corners | 2,755 s (583 to 883 a corner) |
+| lock3 | 4 corners | 3,607 s (831 to 1053 a corner) |
+| trim | 4 corners | 968 s (214 to 260 a corner) |
+| duty | 20 samples at tt | 1,501 s (63 to 88 a sample) |
+| power | tt | 144 s |
+| agree | tt | 435 s |
+| trim under the dac_bit5_gate fault | 4 corners | 977 s |
+| whole, startup, logic, the other faults, the core's configuration, builds and unit tests | | about 1,626 s (the run's total less the figures above; the whole-divider deck prints no CPU time) |
 
-The whole `.ci/run` used 9,125 CPU-s (user and system, `/usr/bin/time`) and 21.1 minutes, inside the budget of 12,000 CPU-s and 30 minutes but over the 8,500 CPU-s planned for this point of the design (`signoff/pending`). On 2 cores the same CPU time is about 76 minutes. The whole-divider run starts first and ends last, 19.1 minutes into the sign-off. An earlier clean-clone run of commit 95b34e9 on a machine loaded by other simulations gave the same figures in 30.6 minutes and 10,347 CPU-s.
+The whole `.ci/run` used 12,014 CPU-s (user and system, `/usr/bin/time`) and 34.1 minutes, 14 CPU-s over the budget of 12,000 and 4.1 minutes over the 30 planned, so both stand on the pending list (`ci_budget`). On 2 cores the same CPU time is about 100 minutes. The lock benches run their targets one after another, because running them side by side raised their CPU time by about a quarter (design notes, Lock benches side by side), so lock3 at ff_cold, which starts when the first lock2 ends, and the DAC fault's trim reruns after it set the run's end.
 
 ## Macro ports
 
