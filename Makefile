@@ -5,6 +5,9 @@ PYTHON ?= python3
 CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 RATIO ?= 2
 JOBS ?= $(shell nproc)
+# Sign-off runs one job more than the cores, so that the whole-divider run and all eight lock
+# benches start together and lock3 at ff_cold, the longest, does not wait for a lock2 to end
+SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) + 1 )))
 COSIM := build/cosim/ilfd_trim_cosim.so
 
 .PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range model clean layout layout-png
@@ -48,7 +51,7 @@ signoff:
 	@status=0; runs=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  signoff run -j $(JOBS) $$config > build/signoff.$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff.$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \

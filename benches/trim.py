@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ILFD23 trim bench: code sweeps and the frequency model"""
 import argparse
+import math
 import os
 import resource
 import sys
@@ -27,6 +28,9 @@ WINDOW_TRIES = 4
 GUESS_EXPONENT = 0.9
 # Running tanks swing 350 mV peak to peak or more in these sweeps, a stopped one under 100 mV
 LEAST_SWING = 0.15
+# A settled window's swing changes by less than this from its first to its last third
+GROWTH = 0.15
+SETTLE_TRIES = 3
 TOP = CODES - 1
 
 # Carries that each ratio and band measures, besides codes 0 and 63, as a pair of neighbouring codes
@@ -98,12 +102,12 @@ def carry_pairs(index):
 class Sweep:
     """One ngspice process for one ratio and band, stepping the code inside one transient."""
 
-    def __init__(self, work, ratio, band, vdd):
+    def __init__(self, work, ratio, band, vdd, tag=None):
         self.work = work
         self.ratio = ratio
         self.band = band
         self.vdd = vdd
-        self.tag = f"n{ratio}_band{band}"
+        self.tag = tag or f"n{ratio}_band{band}"
         self.levels = levels(0, band, vdd)
         self.points = []
         self.now = 0.0
@@ -139,6 +143,17 @@ class Sweep:
             raise RuntimeError(f"{self.tag}: no samples after {start * 1e9:.1f} ns")
         return float(differential.max() - differential.min())
 
+    def growth(self, start):
+        """Change of the peak-to-peak swing from the first to the last third of the record since start."""
+        time, waves = load_wrdata(self.wave, ["outp", "outn"])
+        keep = time >= start
+        time = time[keep]
+        differential = (waves["outp"] - waves["outn"])[keep]
+        third = (time[-1] - time[0]) / 3
+        first = np.ptp(differential[time <= time[0] + third])
+        last = np.ptp(differential[time >= time[-1] - third])
+        return last / first - 1 if first > 0 else math.inf
+
     def window(self, expected):
         """Tank frequency over CYCLES cycles from now, running the record on until it holds them."""
         start = self.now
@@ -171,20 +186,33 @@ class Sweep:
             # A carry moves the DAC by one unit, far less than the steps that need 25 ns
             last = self.points[-1][0]
             self.advance(self.now + (CARRY_SETTLE if abs(code - last) == 1 else CODE_SETTLE))
-        start = self.now
-        frequency = self.window(expected)
-        near = model.pulled(frequency, LO)
+        # A large step can stop the tank for a while at ss_cold, and a window taken while it starts
+        # again reads its frequency during the swing's growth, far from the settled one. Such a window
+        # is taken again after one more settling time.
+        unsettled = False
+        for _ in range(SETTLE_TRIES):
+            start = self.now
+            frequency = self.window(expected)
+            near = model.pulled(frequency, LO)
+            growth = self.growth(start)
+            if near or abs(growth) <= GROWTH:
+                break
+            log(f"{self.tag}: code {code}: swing changed by {growth * 100:+.0f}% over the window, so it is measured again")
+            self.advance(self.now + CODE_SETTLE)
+        else:
+            unsettled = True
 
         # A window with little swing is not the tank's own: at -40 C with ss devices the tank
         # collapses at the highest codes in divide-by-2, and the crossings then follow the LO
         swing = self.swing(start)
         stopped = swing < LEAST_SWING
-        self.points.append((code, frequency, near or stopped))
+        self.points.append((code, frequency, near or stopped or unsettled))
         log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz, {swing * 1e3:.0f} mV peak to peak"
-            + (", pulled by the LO" if near else "") + (", so the tank is not running" if stopped else ""))
+            + (", pulled by the LO" if near else "") + (", so the tank is not running" if stopped else "")
+            + (", still settling, so it is left out" if unsettled else ""))
         return frequency, near
 
-    def run(self, carries):
+    def run(self, carries, ends=True):
         """The planned carry pairs, then codes 0 and 63; one pair that the LO pulls is measured again higher up."""
         pairs = [carry_pairs(index)[0] for index in carries]
         known = None
@@ -193,7 +221,7 @@ class Sweep:
                 if code not in self.measured():
                     expected = 0.97 * guess(code, *known) if known else None
                     known = (code, self.measure(code, expected)[0])
-        for code in (0, TOP):
+        for code in (0, TOP) if ends else ():
             if code not in self.measured():
                 known = (code, self.measure(code, 0.97 * guess(code, *known))[0])
 
@@ -219,31 +247,25 @@ class Sweep:
         return self.session.close()
 
 
-def sweep_ratio(work, ratio, vdd):
-    """Both bands of one ratio: the points for the fit and the (ratio, band, code) left out."""
-    taken = []
-    left_out = []
-    unclean = []
-    for band in model.BANDS:
-        planned = PLAN[ratio, band]
-        carries = tuple(planned) + tuple(index for index in unclean if index not in planned)
-        sweep = Sweep(work, ratio, band, vdd)
-        try:
-            for code, frequency, near in sweep.run(carries):
-                if near:
-                    left_out.append((ratio, band, code))
-                else:
-                    taken.append((band, code, frequency))
-        finally:
-            log(f"{sweep.tag}: {len(sweep.points)} codes, {sweep.close():.1f} CPU-s")
-        clean = sweep.measured()
-        unclean = [index for index in carries
-                   if not any(all(code in clean and not clean[code] for code in pair) for pair in carry_pairs(index))]
-        if unclean:
-            log(f"{sweep.tag}: no clean pair for bit {', '.join(map(str, unclean))}")
-    # A bit left without a clean pair is fitted from the other points, as the weights sum to 63 units
+def sweep_band(work, ratio, band, vdd, carries, tag=None, ends=True):
+    """One record of a ratio and band: its points and the carries that got no clean pair."""
+    sweep = Sweep(work, ratio, band, vdd, tag)
+    try:
+        points = sweep.run(carries, ends)
+    finally:
+        log(f"{sweep.tag}: {len(sweep.points)} codes, {sweep.close():.1f} CPU-s")
+    clean = sweep.measured()
+    unclean = [index for index in carries
+               if not any(all(code in clean and not clean[code] for code in pair) for pair in carry_pairs(index))]
     if unclean:
-        log(f"divide-by-{ratio}: no clean carry pair for bit {', '.join(map(str, unclean))}, fitted from the rest")
+        log(f"{sweep.tag}: no clean pair for bit {', '.join(map(str, unclean))}")
+    return points, unclean
+
+
+def split(ratio, band, points):
+    """Points for the fit, and the (ratio, band, code) that the LO pulls."""
+    taken = [(band, code, frequency) for code, frequency, near in points if not near]
+    left_out = [(ratio, band, code) for code, _, near in points if near]
     return taken, left_out
 
 
@@ -255,16 +277,30 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     log(f"{corner}: code sweeps of the extracted core with the LO at {LO / 1e9:.2f} GHz and injection off")
 
-    # Sweep each ratio's two bands. The ratios run side by side, which halves the time that the
-    # bench and its fault's reruns take where cores are free. A carry that the LO pulls at every
-    # pair tried in band 0, or whose tank stops there, is measured again in band 1.
-    with ThreadPoolExecutor(len(model.RATIOS)) as pool:
-        chains = list(pool.map(lambda ratio: sweep_ratio(work, ratio, vdd), model.RATIOS))
-    points = {}
+    # Sweep every ratio and band side by side, which shortens the bench and its fault's reruns where
+    # cores are free. A carry that the LO pulls at every pair tried in band 0, or whose tank stops
+    # there, is then measured in a record of band 1 of its own.
+    records = [(ratio, band) for ratio in model.RATIOS for band in model.BANDS]
+    with ThreadPoolExecutor(len(records)) as pool:
+        swept = dict(zip(records, pool.map(
+            lambda record: sweep_band(work, *record, vdd, PLAN[record]), records)))
+        again = {ratio: swept[ratio, 0][1] for ratio in model.RATIOS if swept[ratio, 0][1]}
+        retried = dict(zip(again, pool.map(
+            lambda ratio: sweep_band(work, ratio, 1, vdd, tuple(again[ratio]), f"n{ratio}_band1_again", False),
+            again)))
+    points = {ratio: [] for ratio in model.RATIOS}
     pulled = []
-    for ratio, (taken, left_out) in zip(model.RATIOS, chains):
-        points[ratio] = taken
+    results = list(swept.items()) + [((ratio, 1), result) for ratio, result in retried.items()]
+    for (ratio, band), (found, _) in results:
+        taken, left_out = split(ratio, band, found)
+        points[ratio] += taken
         pulled += left_out
+
+    # A bit left without a clean pair is fitted from the other points, as the weights sum to 63 units
+    for ratio in model.RATIOS:
+        unclean = swept[ratio, 1][1] + (retried[ratio][1] if ratio in retried else [])
+        if unclean:
+            log(f"divide-by-{ratio}: no clean carry pair for bit {', '.join(map(str, unclean))}, fitted from the rest")
     if pulled:
         log(f"left out of the fit, within {model.PULL_ZONE * 100:g}% of a low-order fraction of the LO: "
             + ", ".join(f"divide-by-{ratio}, band {band}, code {code}" for ratio, band, code in pulled))

@@ -68,26 +68,40 @@ xbb band_a 0 0 vdd vdd band sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 save lo_p out_p inj_en vdd ready_a error_a band_a code0_a code1_a code2_a code3_a code4_a code5_a vdd#branch
+stop when v(ready_a) > 0.9
 tran 30p 3.25u 0 30p
+
+* run on for 250 ns after ready, which the lock detector needs, and stop there
+* Deleting the breakpoint also clears the save list, so it is given again.
+let t_end = time[length(time) - 1]
+if t_end < 3.249e-6
+  let t_limit = t_end + 250e-9
+  delete all
+  save lo_p out_p inj_en vdd ready_a error_a band_a code0_a code1_a code2_a code3_a code4_a code5_a vdd#branch
+  stop when time > $&t_limit
+  resume
+  let t_end = time[length(time) - 1]
+end
+let t_at = t_end - 1e-12
 
 * record the waveforms for the lock detector
 wrdata whole.txt lo_p out_p inj_en ready_a
 
 * report the search
-meas tran ready_end find v(ready_a) at=3.249u
-meas tran error_end find v(error_a) at=3.249u
+meas tran ready_end find v(ready_a) at=$&t_at
+meas tran error_end find v(error_a) at=$&t_at
 meas tran t_inj when v(inj_en)=0.9 rise=1
 let code_end = 0
 let weight = 1
 foreach bit code0_a code1_a code2_a code3_a code4_a code5_a
-  meas tran level find v($bit) at=3.249u
+  meas tran level find v($bit) at=$&t_at
   let code_end = code_end + weight * (level gt 0.9)
   let weight = weight * 2
 end
 let ready_flag = ready_end gt 0.9
 let error_flag = error_end gt 0.9
 let t_inj_ns = t_inj * 1e9
-meas tran band_level find v(band_a) at=3.249u
+meas tran band_level find v(band_a) at=$&t_at
 let band_end = band_level gt 0.9
 echo "code = $&code_end"
 echo "band = $&band_end"
@@ -98,7 +112,7 @@ echo "inj_ns = $&t_inj_ns"
 * average supply power once injection is on
 let supply = -i(vdd) * v(vdd)
 let t_from = t_inj + 50e-9
-meas tran supply_avg avg supply from=$&t_from to=3.25u
+meas tran supply_avg avg supply from=$&t_from to=$&t_end
 let power = supply_avg * 1e3
 echo "power_mw = $&power"
 .endc

@@ -870,6 +870,24 @@ Trim model from code sweeps
    of a clean pair (CI run of commit 567eed9). A bit without a clean pair
    is now fitted from the other points, since the weights sum to 63 units.
 
+Tank stopped by a large step at ss_cold
+   At ss_cold the tank stops for 20 to 30 ns after the step from code 4
+   to code 63 (divide-by-3, band 0) or from code 8 to 63 (band 1), then
+   starts again from the simulator's own noise. How soon it starts
+   depends on the arithmetic: with the KLU solver the 10 cycles after the
+   25 ns settling caught the swing growing from 42 to 206 mV and read
+   1055.6 MHz, and the law's fit error rose to 3.08% and the residual to
+   1.35% (trim bench, ss_cold, working tree of commit 8887e7e). With the
+   default solver the same window read 941.95 MHz, which was the worst
+   point of that fit (1.10% off, CI run of commit 12a05d2), so it too was
+   taken before the tank had settled. A window whose peak-to-peak swing
+   changes by more than 15% from its first to its last third is now
+   taken again after another 25 ns, up to three times, and a code that
+   does not settle is left out of the fit. The same sweep then read
+   953.58 MHz at band 0 and 678.64 MHz at band 1 (against 701.90 MHz
+   before), the fit error fell to 0.57% and the residual to 0.72%. The
+   product's search steps by 4 codes at most and never makes such a step.
+
 Lock benches side by side
    The clean-clone CI run of commit ca4b1a8 took 39.2 minutes on 8 cores
    for 11,679 CPU-s, because each lock bench ran its three targets and
@@ -893,6 +911,27 @@ Lock benches side by side
    Raising ngspice's relative tolerance from 1e-3 to 2e-3 in the lock
    benches, also tried, saved about 8% but moved the divide-by-2 code at
    1.90 GHz from 17 to 16 and the acquisition point, so it was not kept.
+
+Matrix solver and the whole run's end
+   ngspice factors its matrix with Sparse 1.3 unless told otherwise. With
+   KLU (``[spice] options = "klu"`` in the divider's configuration) the
+   power bench at tt chose the same codes and read the same 1.6084 mW for
+   121 CPU-s against 140, and lock3 at ff_cold locked the same 9 and 9
+   wide points with the same 1.07 ns acquisition for 839 CPU-s against
+   1053 in the CI run of commit 12a05d2, on a machine loaded with other
+   runs. Counts agreed to the fifth digit. The whole-divider deck, whose
+   record ran to 3.25 us although ready rose at 2620 ns, now stops 250 ns
+   after ready, which the lock detector's 60 held cycles need, and runs to
+   3.25 us only where ready never rises. With both changes it chose band 0
+   and code 11, set ready at 2620 ns and locked, for 749 CPU-s against
+   about 1,130 (working tree of commit 8887e7e). The trim bench now runs
+   all four of its records side by side, each in its own ngspice process,
+   so the DAC fault's reruns, which signoff runs two at a time, take about
+   half as long. The unit tests no longer rerun the logic bench and its
+   planted bug, which are the logic_bench row and the trim_no_fast_check
+   fault of every sign-off run (85 s of the 139 s of the tests).
+   Sign-off also starts one job more than the machine's cores, so that
+   lock3 at ff_cold starts with the other lock benches.
 
 Temperature after trim
    ``make model`` on the trim laws of the CI run of commit 567eed9 (ss_cold
