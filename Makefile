@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range model clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range lock-mismatch model clean layout layout-png
 
 all: cosim
 
@@ -96,6 +96,17 @@ code-range: setup layout
 	signoff sim benches/mismatch.toml lowest --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/code_range_lowest
 	signoff sim benches/mismatch.toml ends --corner tt,ss_hot,ff_cold --samples 20 -j $(JOBS) --out build/code_range
 	$(PYTHON) benches/ends_summary.py build/code_range
+
+# Outer lock points over 20 mismatch seeds at tt, outside CI: divide-by-2 at
+# 1.90 GHz +/-2% and divide-by-3 at 1.80 GHz +/-0.8%, each seed with its own
+# search, and a lost point's edge bisected towards the centre
+# The summary runs even when a sample fails, so that it prints the failure
+lock-mismatch: setup layout
+	@status=0; \
+	signoff sim benches/mismatch.toml outer2 outer3 --corner tt --samples 20 -j 2 --out build/lock_mismatch \
+	  || { status=$$?; echo "lock-mismatch: signoff sim exited $$status"; }; \
+	$(PYTHON) benches/lock_mismatch_summary.py build/lock_mismatch 20 || status=1; \
+	exit $$status
 
 # Model report, outside CI: the trim laws at ss_cold and ss_hot and the lock
 # band at tt give the drift at a fixed code and the temperature change after

@@ -292,6 +292,7 @@ def lock_points(bench, points, acquire, centre_wave=None):
         if not settled:
             log(f"{label}: not locked")
             continue
+        outcome["settle_ns"] = result.acquire_ns
         if not within:
             log(f"{label}: locked in {result.acquire_ns:.1f} ns, outside the lock window of "
                 f"{bench.lock_window(fin) * 1e9:.1f} ns, so not locked")
@@ -304,6 +305,52 @@ def lock_points(bench, points, acquire, centre_wave=None):
             outcome["power_mw"] = mean_power_mw(time, waves["idd"], bench.vdd, start)
             outcome["duty"] = [duty_cycle(time, waves[name], 0.5 * bench.vdd, start) for name in ("out_p", "out_n")]
     return outcomes
+
+
+def point_name(outcome):
+    """Figure name of a lock point: its target and its offset in %, m for below."""
+    bench, offset = outcome["bench"], outcome["offset"]
+    sign = "m" if offset < 0 else "p"
+    return f"{bench.tag}_{sign}{abs(offset) * 100:.1f}".replace(".", "p")
+
+
+def locks(bench, fin):
+    """Whether a fresh lock run at the searched code settles within the lock window."""
+    result, *_ = bench.judge(bench.lock_run(fin), fin)
+    state = bool(result and result.locked) and result.acquire_ns <= bench.lock_window(fin) * 1e9
+    log(f"{bench.tag}, {fin / 1e9:.4f} GHz ({(fin / bench.target - 1) * 100:+.3f}%): "
+        + (f"locked in {result.acquire_ns:.1f} ns" if state else "not locked within the window"))
+    return state
+
+
+def bisect_edge(locked_at, lost, runs):
+    """Offsets either side of the lock edge between the centre (locked) and a lost offset, after runs trials."""
+    inside, outside = 0.0, lost
+    for _ in range(runs):
+        middle = 0.5 * (inside + outside)
+        if locked_at(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside, outside
+
+
+def lost_edges(outcomes, runs):
+    """Bisect the edge of every lost outer point towards its target's locked centre and print it."""
+    for outcome in outcomes:
+        if outcome["locked"] or outcome["offset"] == 0:
+            continue
+        bench, name = outcome["bench"], point_name(outcome)
+        centre = [other for other in outcomes if other["bench"] is bench and other["offset"] == 0]
+        if not (centre and centre[0]["locked"]):
+            log(f"{name}: the centre is not locked either, so there is no edge to bisect")
+            continue
+        inside, outside = bisect_edge(lambda offset: locks(bench, bench.target * (1 + offset)),
+                                      outcome["offset"], runs)
+        log(f"{name}: lock edge between {inside * 100:+.3f}% (locked) and {outside * 100:+.3f}% (not locked) "
+            f"after {runs} lock runs")
+        print(f"edge_{name}_locked_pct = {inside * 100:.4f}")
+        print(f"edge_{name}_lost_pct = {outside * 100:.4f}")
 
 
 def acquire_figure(outcomes):
@@ -391,6 +438,10 @@ def main():
                         help="search with the LO off, then run every lock point, the centre too, from a fresh start")
     parser.add_argument("--check-record", action="store_true",
                         help="count every visited code again in a separate record and print both")
+    parser.add_argument("--each-point", action="store_true",
+                        help="print every lock point's state and settling time")
+    parser.add_argument("--bisect-lost", type=int, default=0, metavar="RUNS",
+                        help="bisect the lock edge of each lost outer point towards the centre with RUNS lock runs")
     args = parser.parse_args()
 
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -401,6 +452,8 @@ def main():
     wide = [float(x) for x in args.wide.split(",")] if args.wide else []
     if 0.0 not in offsets:
         raise SystemExit("lockbench: the offsets must include the centre, 0, which the search record locks")
+    if args.bisect_lost < 0:
+        raise SystemExit("lockbench: --bisect-lost takes a count of lock runs, 0 or more")
     if args.acquire and (len(ratios) != 1 or offsets == [0.0] or args.lo_off_search):
         raise SystemExit("lockbench: --acquire needs one ratio, an outer offset and the search with the LO on")
     log(f"{corner}, ratios {ratios}, offsets {offsets}, wide {wide}, window {args.window} cycles of "
@@ -429,6 +482,15 @@ def main():
     # Acquisition at the slowest outer point
     if args.acquire:
         acquire_figure(outcomes)
+
+    # Each point, then the edges of the lost ones
+    if args.each_point:
+        for outcome in outcomes:
+            print(f"lock_{point_name(outcome)} = {int(outcome['locked'])}")
+            if "settle_ns" in outcome:
+                print(f"settle_ns_{point_name(outcome)} = {outcome['settle_ns']:.2f}")
+    if args.bisect_lost:
+        lost_edges(outcomes, args.bisect_lost)
 
     for bench in benches:
         cpu = bench.close()
