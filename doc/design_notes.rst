@@ -741,6 +741,23 @@ Code range under mismatch
    prediction now uses 64 units, and the logic bench's ss_cold table keeps
    the 84-unit law that it was recorded with.
 
+Lock under mismatch at the outer points
+   ``make lock-mismatch`` runs seeds 1 to 20 at tt on the extracted core.
+   Each seed runs the product's search on clk_half counts with the LO on
+   (W = 256, 32 MHz) and then locks divide-by-2 at 1.90 GHz and +/-2%, and
+   divide-by-3 at 1.80 GHz and +/-0.8%, at its own code. A lost outer
+   point has its edge bisected towards the centre with five lock runs at
+   that seed's code. In the run of commit 4f3ca59 every seed locked all
+   three points in both ratios, so no edge was bisected and no run
+   failed. Every search kept band 0, and the codes spread from 10 to 23 in
+   divide-by-2 (mean 16.3, sigma 2.6) and from 8 to 21 in divide-by-3
+   (mean 14.7, sigma 2.8). The slowest outer point settled in 12.2 ns in
+   divide-by-2 (seed 2, -2%) and 5.0 ns in divide-by-3, against a lock
+   window of about 42 ns. The run took 4,802 CPU-s and 41 minutes with
+   two ngspice processes. The bisection was tried once on a copy of the
+   bench with +8% in place of +2%: seed 2 lost +8% at code 14, and five
+   runs put the edge between +5.25% (locked) and +5.50%.
+
 Model agreement
    The lock-range law, half-width = eta f0 / (2 Q) (A Dual-Modulus
    Injection-Locked Frequency Divider with Large Locking Range, Section 2),
