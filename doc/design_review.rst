@@ -26,8 +26,8 @@ covering bench is not built yet, its row in ``signoff/pending`` says so.
      - serious
      - No MIM in the tank. The capacitance is device capacitance, which
        follows tox against the resistor.
-     - The fixed-code spread over corners and crossings comes with
-       stage 2 (``trim`` bench, pending).
+     - The trim bench's band ends at every corner (code_range) and
+       ``make corners`` at the crossings.
    * - 2
      - Both injectors driven at 2f put the divide-by-2 product in common
        mode.
@@ -53,13 +53,13 @@ covering bench is not built yet, its row in ``signoff/pending`` says so.
      - A binary counter misses 1.5 ns at the slow corner.
      - serious
      - Johnson low stage and a 14-bit upper counter on a derived clock.
-     - Flow slack rows, stage 3 (pending).
+     - flow_slack_slow and flow_slack_fast (``flow`` bench).
    * - 6
      - A 3% half-width cannot acquire within 80 ns.
      - moderate
      - A 4.5% minimum half-width in both ratios.
-     - ``make core`` for the half-width at tt. ``acquire2`` and
-       ``acquire3`` come with the lock benches (pending).
+     - ``make core`` for the half-width at tt, and acquire2 and
+       acquire3 at every corner.
    * - 7
      - The injectors take no DC with injection off, so the trimmed point
        moves at hand-over.
@@ -81,7 +81,7 @@ covering bench is not built yet, its row in ``signoff/pending`` says so.
      - The counter's clock was missing from the power table.
      - moderate
      - Clock gating by a kit cell.
-     - ``power`` row, pending. The ``whole`` bench prints the locked power
+     - ``power`` row. The ``whole`` bench prints the locked power
        of the analog blocks.
    * - 11
      - A switched-capacitor bias resistor is unstable and slow.
@@ -92,7 +92,7 @@ covering bench is not built yet, its row in ``signoff/pending`` says so.
      - A 1.40:1 code range misses band, spread and margin.
      - serious
      - At least 1.75:1 in each ratio.
-     - ``trim`` bench, stage 2 (pending).
+     - code_range (``trim`` bench) at every corner.
    * - 13
      - A fixed negm tail beats a scaled-down G2 tail.
      - serious
@@ -105,8 +105,7 @@ covering bench is not built yet, its row in ``signoff/pending`` says so.
      - Tank swing set for divide-by-3 first. The half-width at tt came out
        above 10%.
      - ``make core RATIO=3`` prints the tank swing and the 2f swing at cs.
-       ``lock3`` locks all nine points at tt and is pending for the
-       other corners.
+       ``lock3`` locks all nine points at every corner.
    * - 15
      - The dummy carries the no-LO current, not the current under the LO.
      - serious
@@ -142,7 +141,8 @@ covering bench is not built yet, its row in ``signoff/pending`` says so.
      - The band bit (finding 16 below) adds 1.38 to 1.5 of reach, so the
        DAC keeps its 1.735:1 range and 1.17% largest step.
      - ``make corners`` prints both bands' ends at every corner and
-       crossing. The trim bench of stage 3 is pending.
+       crossing, and code_range judges the trim bench's law at every
+       corner.
    * - S5
      - A long verify window reads a locked divider as an error when the
        reference is 40 ppm off.
@@ -290,8 +290,8 @@ Findings from simulation and the revised plan
        during the search.
      - ``make checks`` (lo_off case): a search with the LO off at tt locked 3 of
        9 points in divide-by-2 and 0 of 9 in divide-by-3 (design notes).
-       The datasheet's curve of trimmed frequency against LO level comes
-       with the datasheet, which is not written yet.
+       The datasheet's curve of trimmed frequency against LO level
+       (``make curves``).
    * - 31
      - The hand-over injector halves B and C are drawn apart.
      - moderate
@@ -377,7 +377,8 @@ Findings from simulation and the revised plan
    * - 42
      - The longer first wait moves ready past the end of the whole run.
      - moderate
-     - The whole run ends at 3.25 us and is judged at its end.
+     - The whole run stops 250 ns after ready, or at 3.25 us if ready never
+       rises, and is judged from ready to its end.
      - divide_tt: ready at 2620 ns at tt, locked.
    * - 43
      - The flow's slow corner is not the slowest for the fastest clock.
