@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range model clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic flow core blocks corners crossings checks code-range model clean layout layout-png
 
 all: cosim
 
@@ -17,7 +17,7 @@ setup: build/.setup
 build/.setup: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in ngspice verilator iverilog yosys magic netgen signoff g++ patch; do \
+	@for tool in ngspice verilator iverilog yosys openroad klayout magic netgen signoff g++ patch; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool not found on PATH"; exit 1; }; done
 	@$${PYTHON_EXE:-$(PYTHON)} -c "import klayout.db" || { echo "setup: no klayout module in $${PYTHON_EXE:-$(PYTHON)}"; exit 1; }
 	@touch $@
@@ -59,6 +59,10 @@ signoff:
 # Logic bench alone
 logic:
 	$(PYTHON) benches/logic.py
+
+# Stock OpenROAD flow of the search logic alone, each corner then timed alone
+flow:
+	bash flow/run.sh
 
 # Core lock sweep at typical, with ideal bias currents
 core:

@@ -28,6 +28,26 @@ module ilfd_trim_clock_gate (
 endmodule
 
 
+// Clock buffer after a divider's register. The kit's cell gives the flow a
+// gate output on which to create the divided clock, because one created on
+// the register's own output stops the clock tree builder.
+module ilfd_trim_clock_buffer (
+    input  logic clk,
+    output logic buffered_clk
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__clkbuf_1 buffer_cell (
+        .A (clk),
+        .X (buffered_clk)
+    );
+`else
+    assign buffered_clk = clk;
+`endif
+
+endmodule
+
+
 // Halved-output counter in the clk_half domain
 module ilfd_trim_counter (
     input  logic        clk_half,
@@ -42,6 +62,7 @@ module ilfd_trim_counter (
     logic [1:0] release_sync;
     logic [1:0] gate_sync;
     logic       counting_clk;
+    logic       eights_clk;
 
     // Release the en reset
     always_ff @(posedge clk_half or negedge en)
@@ -77,9 +98,14 @@ module ilfd_trim_counter (
         else
             johnson <= {johnson[2:0], ~johnson[3]};
 
+    ilfd_trim_clock_buffer eights_buffer (
+        .clk          (johnson[3]),
+        .buffered_clk (eights_clk)
+    );
+
     // Count eights, holding at all ones. The falling edge of johnson[3] ends
     // each ring cycle, so the count reads as {upper, ring state} directly.
-    always_ff @(negedge johnson[3] or negedge release_sync[1])
+    always_ff @(negedge eights_clk or negedge release_sync[1])
         if (!release_sync[1])
             upper <= '0;
         else if (~&upper)

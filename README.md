@@ -139,7 +139,7 @@ Injection is then turned on. After 8 cycles a verify window is counted at the ch
 
 ## Using it
 
-The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, make, g++ and patch. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, make, g++, patch and GNU time. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -154,6 +154,7 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | `make code-range` | both bands' code 0 at every corner, then 20 mismatch seeds of the mid code at tt, the band tops at ss_hot and the band bottoms at ff_cold, with each end's margin in sigma (`benches/mismatch.toml`, `benches/ends_summary.py`), outside CI |
 | `make model` | the trim laws at ss_cold and ss_hot and the agreement bench at tt, then the drift at a fixed code, the temperature change after trim that the lock range allows, and the locked phase-noise estimate (`benches/model_report.py`), outside CI |
 | `make logic` | the search logic's Icarus benches |
+| `make flow` | the stock OpenROAD flow of the search logic on sky130hd into `build/flow/`, then its slow and fast corners timed one at a time (`flow/`). The `flow` bench runs the same and prints its routing violations and slacks |
 
 `.ci/run` installs what it uses and calls `make test`.
 
@@ -164,6 +165,7 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | ip/ | one hand-written SPICE subcircuit a block |
 | layout/ | the klayout.db script that draws ilfd_core, and its picture |
 | rtl/ | `ilfd_trim.sv`, its d_cosim wrapper and the Verilator build |
+| flow/ | the OpenROAD flow's configuration, constraints and per-corner timing script for ilfd_trim |
 | benches/ | ngspice decks and bench scripts |
 | ilfd/ | lock detector, waveform reader, trim search, frequency model, lock-range law and the benches' ngspice session |
 | signoff/ | locked limits, the divider's configuration (`ilfd.toml`), the drawn core's (`ilfd_core.toml`), pending list |
