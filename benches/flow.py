@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import re
 import resource
 import subprocess
@@ -21,7 +22,8 @@ CORNERS = ("slow", "fast")
 # Lines of the flow's output worth echoing while it runs
 PROGRESS = re.compile(r"^(flow: |Running \S+, stage )")
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
-POINT = re.compile(r"^(Startpoint|Endpoint): (\S+)")
+STARTPOINT = re.compile(r"^Startpoint: (\S+)", re.MULTILINE)
+ENDPOINT = re.compile(r"^Endpoint: (\S+)", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -78,7 +80,7 @@ def metric(metrics, key, source):
     if key not in metrics:
         raise BenchError(f"{source} has no {key}")
     value = metrics[key]
-    if not isinstance(value, (int, float)):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
         raise BenchError(f"{source} gives {key} = {value!r}")
     return value
 
@@ -117,10 +119,11 @@ def block_size():
 
 
 def first_path(section):
-    points = dict(POINT.findall(section))
-    if "Startpoint" not in points or "Endpoint" not in points:
+    start = STARTPOINT.search(section)
+    end = ENDPOINT.search(section)
+    if start is None or end is None:
         return "no path reported"
-    return f"{points['Startpoint']} to {points['Endpoint']}"
+    return f"{start.group(1)} to {end.group(1)}"
 
 
 def corner_slack(corner):
@@ -149,9 +152,12 @@ def corner_slack(corner):
         match = WORST_SLACK.match(line.strip())
         if match:
             try:
-                slack[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
                 raise BenchError(f"{report.name}: unreadable slack '{match.group(2)}'")
+            slack[match.group(1)] = value
     for kind in ("max", "min"):
         if kind not in slack:
             raise BenchError(f"{report.name} gives no worst {kind} slack")
