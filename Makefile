@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) + 1 )))
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range lock-mismatch model clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic flow core blocks corners crossings checks code-range lock-mismatch model clean layout layout-png
 
 all: cosim
 
@@ -20,7 +20,7 @@ setup: build/.setup
 build/.setup: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in ngspice verilator iverilog yosys magic netgen signoff g++ patch; do \
+	@for tool in ngspice verilator iverilog yosys openroad klayout magic netgen signoff g++ patch; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool not found on PATH"; exit 1; }; done
 	@$${PYTHON_EXE:-$(PYTHON)} -c "import klayout.db" || { echo "setup: no klayout module in $${PYTHON_EXE:-$(PYTHON)}"; exit 1; }
 	@touch $@
@@ -62,6 +62,10 @@ signoff:
 # Logic bench alone
 logic:
 	$(PYTHON) benches/logic.py
+
+# Stock OpenROAD flow of the search logic alone, each corner then timed alone
+flow:
+	bash flow/run.sh
 
 # Core lock sweep at typical, with ideal bias currents
 core:
