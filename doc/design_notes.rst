@@ -975,6 +975,39 @@ vlnggen library name
    build links the wrapper in as ``ilfd_trim_cosim.v``. ngspice exits 0 when
    Verilator fails, so the build script checks the log and the library.
 
+Flow timing at the slow corner
+   The stock OpenROAD flow (``make flow``, ``flow`` bench) first timed
+   clk_half at 1.070 ns at ss_100C_1v60, which is the chain's 860 MHz at
+   the fast corner less 8%. It routed with no violation and met the fast
+   corner, but missed the slow one by 0.464 ns (signoff sim of commit
+   f4fce11). Two one-cycle clk_half paths between reset flip-flops
+   (dfrtp_1) failed: gate_sync[1] to the clock gate's GATE by 0.464 ns and
+   johnson[3] through its inverter to johnson[0] by 0.163 ns. At that
+   corner, with the late derate, dfrtp_1's clock-to-Q is 0.79 to 0.83 ns
+   and its setup 0.28 to 0.31 ns (the gate's 0.30 ns), so such a path
+   takes 1.10 to 1.14 ns before any skew, and the clock tree clocked the
+   gate 0.2 ns ahead of its registers. Nine flow runs with other
+   utilisation (30 to 40%), placement density (0.45 to 0.6), padding,
+   area synthesis, cell sets and hold repair gave -0.31 to -0.47 ns on the
+   gate's path and -0.13 to -0.27 ns on the ring. A copy of the logic with
+   a reset-free enable flip-flop and a separate flip-flop for the divided
+   clock gave -0.20 and -0.10 ns.
+
+   The 860 MHz is the highest clk_half that the chain follows at the fast
+   corner, not one that the search meets. The search visits no tank
+   frequency above the band-0 floor (at most 1005.5 MHz, at the crossing
+   of ss transistors, low passives and -40 C) or about 5% above a 950 MHz
+   target, and the chain follows 10% above that, so clk_half stays under
+   553 MHz (1.808 ns) at every corner. The slow corner is now timed at
+   1.808 ns less 8%, 1.664 ns, and the fast corner keeps 1.163 ns. The flow
+   then met both: slack +0.163 ns at the slow corner (setup, predict_bit[0]
+   to code[4], in the reference domain) and +0.154 ns at the fast one
+   (hold, reset_sync[1] to timer[7]), with no routing or antenna violation
+   (signoff sim on the working tree of commit 3275cde, 633 CPU-s and 6.3
+   minutes). The upper counter's clock comes from a kit clock buffer after
+   johnson[3], because a clock created on the register's own output stops
+   the clock tree builder.
+
 Choice of the trim search
    The search starts from a code predicted from the floor count and steps
    upward. The prediction is the largest code p at which the linear law

@@ -383,6 +383,8 @@ Findings from simulation and the revised plan
    * - 43
      - The flow's slow corner is not the slowest for the fastest clock.
      - moderate
-     - Not yet done: the slow corner's clk_half period is the shortest that the
-       search can meet at any corner, less 8%.
-     - flow_slack_slow (pending, with the flow).
+     - The slow corner's clk_half period is the shortest that the search
+       can meet at any corner, 1.808 ns (the band-0 floor of at most
+       1005.5 MHz with the chain's 10%), less 8%: 1.664 ns. The datasheet
+       states it.
+     - flow_slack_slow.

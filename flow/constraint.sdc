@@ -1,11 +1,13 @@
 # ilfd_trim constraints
 
-# Select the corner's clk_half period. The fast corner runs clk_half at
-# 860 MHz (1.163 ns). clk_half runs fastest when cold, where cells are about
-# 8% slower than at ss_100C_1v60, so the slow corner takes the shortest
-# clk_half period that the search can meet at any corner less 8%, which is
-# 1.163 ns x 0.92 = 1.070 ns.
-set clk_half_periods {slow 1.070 fast 1.163}
+# Select the corner's clk_half period. The fast corner keeps the chain's
+# 860 MHz (1.163 ns). The search visits no tank frequency above the band-0
+# floor, at most 1005.5 MHz, or about 5% above a 950 MHz target, and the
+# chain follows 10% above that, so clk_half stays under 553 MHz (1.808 ns) at
+# every corner. clk_half runs fastest when cold, where cells are about 8%
+# slower than at ss_100C_1v60, so the slow corner takes 1.808 ns less 8%,
+# which is 1.664 ns.
+set clk_half_periods {slow 1.664 fast 1.163}
 set timing_corner slow
 if {[info exists ::env(TIMING_CORNER)]} {
     set timing_corner $::env(TIMING_CORNER)
