@@ -7,7 +7,7 @@ RATIO ?= 2
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range model clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic core blocks corners crossings checks code-range model curves plots clean layout layout-png
 
 all: cosim
 
@@ -104,6 +104,21 @@ model: setup layout
 	signoff sim signoff/ilfd.toml trim --corner ss_cold,ss_hot -j 2 --out build/model_trim
 	signoff sim signoff/ilfd.toml agree --corner tt --out build/model_agree
 	$(PYTHON) benches/model_report.py build/model_trim build/model_agree
+
+# Datasheet curves, outside CI: the trim laws at every corner, lock edges at tt
+# over the LO's frequency and amplitude, and the free-running frequency at a
+# fixed code over the supply, then every curve's CSV and PNG.
+# The trim bench runs its two ratios side by side, so its corners run one at a
+# time to keep two ngspice processes.
+curves: setup layout
+	signoff sim signoff/ilfd.toml trim --corner tt,ss_cold,ss_hot,ff_cold -j 1 --out build/curves/trim
+	signoff sim benches/curves.toml range2 range3 level2 level3 --corner tt -j 2 --out build/curves/lock
+	signoff sim benches/curves.toml pushing --corner tt --at vdd=1.62,1.68,1.74,1.80,1.86,1.92,1.98 -j 2 --out build/curves/pushing
+	$(MAKE) --no-print-directory plots
+
+# Curves' CSV and PNG files again from the runs in build/curves
+plots:
+	$(PYTHON) -m ilfd.plots build/curves doc/curves doc/img
 
 # Core layout, drawn from the schematic
 layout:

@@ -170,22 +170,22 @@ def tank_deck(work, name, code, band, probe, phase_line="vph lo_phase 0 0", lo=T
 def locked(bench, fin):
     result, *_ = bench.judge(bench.lock_run(fin), fin)
     state = bool(result and result.locked)
-    log(f"{(fin / TARGET - 1) * 100:+.3f}%: " + (f"locked in {result.acquire_ns:.1f} ns" if state else "not locked"))
+    log(f"{(fin / bench.target - 1) * 100:+.3f}%: " + (f"locked in {result.acquire_ns:.1f} ns" if state else "not locked"))
     return state
 
 
-def lock_edge(bench, sign):
-    """LO offset (fraction of the target) at which lock is lost, bisected from KNOWN outward."""
-    inside, outside = sign * KNOWN, sign * FAR[sign]
+def lock_edge(bench, sign, known=KNOWN, far=None, step_out=STEP_OUT, resolution=RESOLUTION):
+    """LO offset (fraction of bench.target) at which lock is lost, bisected from known outward."""
+    inside, outside = sign * known, sign * (far or FAR)[sign]
     tested_in = tested_out = False
     runs = 0
     while True:
-        while abs(outside - inside) > RESOLUTION:
+        while abs(outside - inside) > resolution:
             if runs == EDGE_RUNS:
-                raise RuntimeError(f"edge not within {RESOLUTION * 100:.1f}% after {runs} lock runs")
+                raise RuntimeError(f"edge not within {resolution * 100:.2f}% after {runs} lock runs")
             middle = 0.5 * (inside + outside)
             runs += 1
-            if locked(bench, TARGET * (1 + middle)):
+            if locked(bench, bench.target * (1 + middle)):
                 inside, tested_in = middle, True
             else:
                 outside, tested_out = middle, True
@@ -196,11 +196,11 @@ def lock_edge(bench, sign):
         if runs == EDGE_RUNS:
             raise RuntimeError(f"far end {outside * 100:+.1f}% not tested within {runs} lock runs")
         runs += 1
-        if not locked(bench, TARGET * (1 + outside)):
+        if not locked(bench, bench.target * (1 + outside)):
             break
-        inside, outside, tested_in = outside, outside + sign * STEP_OUT, True
-    if not tested_in and not locked(bench, TARGET * (1 + inside)):
-        raise RuntimeError(f"not locked at {inside * 100:+.1f}%, inside the band that lock2 holds")
+        inside, outside, tested_in = outside, outside + sign * step_out, True
+    if not tested_in and not locked(bench, bench.target * (1 + inside)):
+        raise RuntimeError(f"not locked at {inside * 100:+.1f}%, inside the band taken as locked")
     return 0.5 * (inside + outside)
 
 

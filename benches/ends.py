@@ -98,6 +98,7 @@ def mean_level(wave, name, start):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cases", default="", help="comma-separated case names; default by corner")
+    parser.add_argument("--alo", type=float, default=0.3, help="LO peak per side, V; 0 runs the tank free")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     names = args.cases.split(",") if args.cases else DEFAULT_CASES.get(corner, list(CASES))
@@ -110,14 +111,15 @@ def main():
     deck.write_text(deck_text())
     session = Session(deck, work, log=work / "ends.log")
     session.command(["set num_threads=1", "set wr_singlescale", "save outp outn i_dac i_neg"])
-    log(f"{corner}, seed {os.environ.get('SIGNOFF_SEED', '?')}, cases {names}")
+    log(f"{corner}, {os.environ.get('SIGNOFF_VDD', '?')} V, seed {os.environ.get('SIGNOFF_SEED', '?')}, cases {names}, "
+        f"LO {args.alo:g} V peak per side")
 
     # Run each case from its own operating point
     figures = {}
     for name in names:
         ratio, band, code, fin = CASES[name]
         session.command([f"alterparam code={code}", f"alterparam band={band}", f"alterparam div3={int(ratio == 3)}",
-                         f"alterparam fin={fin:.6e}", "reset",
+                         f"alterparam fin={fin:.6e}", f"alterparam alo={args.alo:g}", "reset",
                          f"tran {STEP} {SETTLE + WINDOW:.4e} 0 {STEP}",
                          f"wrdata {name}.txt outp outn i_dac i_neg"])
         wave = work / f"{name}.txt"

@@ -105,8 +105,9 @@ def control_levels(code, band, inj, vdd):
 class Target:
     """One ngspice process for one target: the search record and its lock runs."""
 
-    def __init__(self, work, target, ratio, window, f_ref):
+    def __init__(self, work, target, ratio, window, f_ref, alo=0.3):
         self.work = work
+        self.alo = alo
         self.target = target
         self.ratio = ratio
         self.fout = target / ratio
@@ -129,7 +130,8 @@ class Target:
         self.now = 0.0
 
     # Start a record with the given parameters and pause it
-    def start(self, stop, code, band, fin, phase=0.0, alo=0.3):
+    def start(self, stop, code, band, fin, phase=0.0, alo=None):
+        alo = self.alo if alo is None else alo
         self.runs += 1
         self.levels = control_levels(code, band, 0, self.vdd)
         self.now = stop
@@ -175,7 +177,7 @@ class Target:
         """Run the trim rule on clk_half counts in one record; leave it paused after the last window."""
         rule = TrimSearch(target_count(self.target, self.ratio, self.window, self.f_ref))
         span = WINDOW_CYCLES * 2 / self.fout
-        self.start(FIRST_SETTLE + span, 0, 0, self.target, alo=0.3 if lo_on else 0.0)
+        self.start(FIRST_SETTLE + span, 0, 0, self.target, alo=self.alo if lo_on else 0.0)
         end = self.now
         visited = []
         wave = self.work / f"{self.tag}_search.txt"

@@ -213,15 +213,15 @@ def test_pair_devices_missing_core_fails(tmp_path):
 class Band:
     """Stands in for the lock bench: locked between two offsets of the target."""
 
-    def __init__(self, low, high):
-        self.low, self.high, self.runs = low, high, 0
+    def __init__(self, low, high, target=agree.TARGET):
+        self.low, self.high, self.target, self.runs = low, high, target, 0
 
     def lock_run(self, fin):
         self.runs += 1
         return fin
 
     def judge(self, fin, _):
-        offset = fin / agree.TARGET - 1
+        offset = fin / self.target - 1
         return (type("Result", (), {"locked": self.low < offset < self.high, "acquire_ns": 1.0})(),)
 
 
@@ -243,3 +243,15 @@ def test_edge_out_of_reach_fails_at_the_run_cap():
     with pytest.raises(RuntimeError):
         lock_edge(band, +1)
     assert band.runs == agree.EDGE_RUNS
+
+
+@pytest.mark.parametrize("alo, low, high", [(0.1, -0.031, 0.0157), (0.2, -0.052, 0.0401), (0.45, -0.151, 0.0832)])
+def test_lock_edges_at_other_amplitudes(alo, low, high):
+    import curves
+
+    known, far, step_out, resolution = curves.bisection(alo)
+    band = Band(low, high, target=1.70e9)
+    assert lock_edge(band, -1, known, far, step_out, resolution) == pytest.approx(low, abs=resolution / 2)
+    assert lock_edge(band, +1, known, far, step_out, resolution) == pytest.approx(high, abs=resolution / 2)
+    print(f"{alo} V: {band.runs} runs for both edges")
+    assert band.runs <= 14

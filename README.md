@@ -139,7 +139,7 @@ Injection is then turned on. After 8 cycles a verify window is counted at the ch
 
 ## Using it
 
-The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, make, g++ and patch. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, make, g++ and patch. `signoff` is the project's sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -154,6 +154,8 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | `make code-range` | both bands' code 0 at every corner, then 20 mismatch seeds of the mid code at tt, the band tops at ss_hot and the band bottoms at ff_cold, with each end's margin in sigma (`benches/mismatch.toml`, `benches/ends_summary.py`), outside CI |
 | `make model` | the trim laws at ss_cold and ss_hot and the agreement bench at tt, then the drift at a fixed code, the temperature change after trim that the lock range allows, and the locked phase-noise estimate (`benches/model_report.py`), outside CI |
 | `make logic` | the search logic's Icarus benches |
+| `make curves` | the datasheet's curves, outside CI: the trim laws at every corner, lock edges at tt over the LO's frequency and amplitude, and the fixed-code frequency over the supply (`benches/curves.toml`), then the CSV files in `doc/curves/` and the pictures in `doc/img/` |
+| `make plots` | the curves' CSV files and pictures again from the runs in `build/curves/`, with no simulation |
 
 `.ci/run` installs what it uses and calls `make test`.
 
