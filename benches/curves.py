@@ -16,6 +16,10 @@ from lockbench import FIRST_SETTLE, WINDOW_CYCLES, Target  # noqa: E402
 WINDOW = 256
 F_REF = 32e6
 NOMINAL_ALO = 0.3
+
+# Far ends of the bisection at the nominal LO. Divide-by-3 at tt locks from about -11% to +11% of
+# 1.70 GHz, beyond agree's divide-by-2 ends, which would cost a step outward at every target.
+FAR = {2: agree.FAR, 3: {-1: 0.14, 1: 0.14}}
 COLUMNS = ["ratio", "target_ghz", "alo_v", "band", "code", "count", "target_count", "centre_locked",
            "free_running_mhz", "low_pct", "high_pct", "runs", "cpu_s"]
 
@@ -24,7 +28,7 @@ def log(text):
     print(f"curves: {text}", file=sys.stderr, flush=True)
 
 
-def bisection(alo):
+def bisection(ratio, alo):
     """Start, far ends, outward step and resolution of the edge bisection at an LO amplitude.
 
     At and above the nominal amplitude the bisection starts from agree's +/-2%, which lock2 and lock3
@@ -32,7 +36,7 @@ def bisection(alo):
     locked centre and every span shrinks with the amplitude, which keeps the runs an edge the same.
     """
     scale = alo / NOMINAL_ALO
-    far = {sign: value * scale for sign, value in agree.FAR.items()}
+    far = {sign: value * scale for sign, value in FAR[ratio].items()}
     if alo >= NOMINAL_ALO:
         return agree.KNOWN, far, agree.STEP_OUT * scale, agree.RESOLUTION
     return 0.0, far, agree.STEP_OUT * scale, agree.RESOLUTION * scale
@@ -68,7 +72,7 @@ def run_case(work, ratio, target, alo):
 
         # Both edges, unless the centre itself does not lock
         if centre:
-            known, far, step_out, resolution = bisection(alo)
+            known, far, step_out, resolution = bisection(ratio, alo)
             low = agree.lock_edge(bench, -1, known, far, step_out, resolution)
             high = agree.lock_edge(bench, +1, known, far, step_out, resolution)
             row.update(low_pct=f"{low * 100:.3f}", high_pct=f"{high * 100:.3f}")

@@ -245,13 +245,15 @@ def test_edge_out_of_reach_fails_at_the_run_cap():
     assert band.runs == agree.EDGE_RUNS
 
 
-@pytest.mark.parametrize("alo, low, high", [(0.1, -0.031, 0.0157), (0.2, -0.052, 0.0401), (0.45, -0.151, 0.0832)])
-def test_lock_edges_at_other_amplitudes(alo, low, high):
+@pytest.mark.parametrize("ratio, alo, low, high", [(2, 0.1, -0.031, 0.0157), (2, 0.2, -0.052, 0.0401),
+                                                  (2, 0.45, -0.151, 0.0832), (3, 0.1, -0.0259, 0.0213),
+                                                  (3, 0.3, -0.1059, 0.1112), (3, 0.45, -0.163, 0.178)])
+def test_lock_edges_at_other_amplitudes(ratio, alo, low, high):
     import curves
 
-    known, far, step_out, resolution = curves.bisection(alo)
+    known, far, step_out, resolution = curves.bisection(ratio, alo)
     band = Band(low, high, target=1.70e9)
     assert lock_edge(band, -1, known, far, step_out, resolution) == pytest.approx(low, abs=resolution / 2)
     assert lock_edge(band, +1, known, far, step_out, resolution) == pytest.approx(high, abs=resolution / 2)
-    print(f"{alo} V: {band.runs} runs for both edges")
+    print(f"divide-by-{ratio}, {alo} V: {band.runs} runs for both edges")
     assert band.runs <= 14
