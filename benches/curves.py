@@ -7,11 +7,14 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import agree  # noqa: E402
-from lockbench import FIRST_SETTLE, WINDOW_CYCLES, Target  # noqa: E402
+from lockbench import FIRST_SETTLE, HOLD_CYCLES, WINDOW_CYCLES, Target  # noqa: E402
+from ilfd.waves import load_wrdata, rising_edges  # noqa: E402
 
 WINDOW = 256
 F_REF = 32e6
@@ -42,6 +45,29 @@ def bisection(ratio, alo):
     return 0.0, far, agree.STEP_OUT * scale, agree.RESOLUTION * scale
 
 
+class EdgeTarget(Target):
+    """The lock bench's target, with a slow output judged as not locked.
+
+    A lock run's record holds the two hold windows that the lock detector needs only for an output
+    at f_in / N. Beyond an upper edge the output runs slower, by up to the far end's offset, and
+    the detector would refuse the record. Such a record is counted as not locked, because the
+    output has not followed the LO over it; a point that slips two cycles before locking at the
+    end of the lock window in divide-by-3 would read the same, which moves an edge inward.
+    """
+
+    def judge(self, wave, fin):
+        time, waves = load_wrdata(wave, ["lo_p", "out_p", "out_n", "inj_en", "idd"])
+        t_inj = rising_edges(time, waves["inj_en"], 0.5 * self.vdd, min_edges=1)[-1]
+        lo = rising_edges(time, waves["lo_p"], 0.0)
+        out = rising_edges(time, waves["out_p"], 0.5 * self.vdd, min_edges=0)
+        cycles = int(np.count_nonzero((out >= max(t_inj, lo[0])) & (out <= lo[-1])))
+        if cycles < 2 * HOLD_CYCLES:
+            log(f"{self.tag}: {cycles} output cycles after injection at {fin / 1e9:.4f} GHz, fewer than the "
+                f"{2 * HOLD_CYCLES} of a locked output, so not locked")
+            return None, time, waves, t_inj
+        return super().judge(wave, fin)
+
+
 def free_running(bench):
     """Output frequency with the LO off at the searched code, from a fresh start."""
     span = WINDOW_CYCLES * 2 / bench.fout
@@ -52,7 +78,7 @@ def free_running(bench):
 
 
 def run_case(work, ratio, target, alo):
-    bench = Target(work, target, ratio, WINDOW, F_REF, alo=alo)
+    bench = EdgeTarget(work, target, ratio, WINDOW, F_REF, alo=alo)
     label = f"divide-by-{ratio} at {target / 1e9:.2f} GHz, LO {alo:g} V"
     row = {"ratio": ratio, "target_ghz": f"{target / 1e9:.2f}", "alo_v": f"{alo:g}"}
     try:
