@@ -332,8 +332,17 @@ def draw_lo_level(rows, path):
     figure, (codes, offsets) = plt.subplots(1, 2, figsize=SIZE)
     for ratio, mine in by_ratio(rows).items():
         amplitude = [row["alo_v"] for row in mine]
-        codes.plot(amplitude, [row["code"] for row in mine], "o-", color=COLORS[ratio],
+
+        # A code in band 1 is not comparable with one in band 0, so it stands apart and is named
+        own = [row for row in mine if row["band"] == 0]
+        other = [row for row in mine if row["band"] == 1]
+        codes.plot([row["alo_v"] for row in own], [row["code"] for row in own], "o-", color=COLORS[ratio],
                    label=ratio_name(ratio))
+        codes.plot([row["alo_v"] for row in other], [row["code"] for row in other], "D", color=COLORS[ratio],
+                   markerfacecolor="none")
+        for row in other:
+            codes.annotate("band 1", (row["alo_v"], row["code"]), textcoords="offset points", xytext=(-40, 4),
+                           fontsize=7, color=COLORS[ratio])
         offsets.plot(amplitude, [row["offset_pct"] for row in mine], "o-", color=COLORS[ratio], label=ratio_name(ratio))
     for panel in (codes, offsets):
         panel.axvline(NOMINAL_ALO, color="0.5", linewidth=0.8, linestyle=":")
