@@ -697,6 +697,35 @@ Frequency plan after the split injector
    the present core meet by chance. The count now keeps it, which leaves
    the present core's layout unchanged.
 
+Datasheet curves
+   ``make curves`` on commit 7b68598 drew the datasheet's six curves from
+   the extracted core, for 5,713 CPU-s and 51 minutes on two ngspice
+   processes. At tt with the nominal LO the product's search and a
+   bisection of both lock edges gave -10.0 to +5.7%, -9.7 to +5.1% and
+   -7.2 to +6.8% of 1.70, 1.80 and 1.90 GHz in divide-by-2, and -10.5 to
+   +11.3%, -9.8 to +10.2% and -9.4 to +9.2% in divide-by-3. At 1.80 GHz
+   the half-width grows faster than the LO amplitude: from 1.3% at 0.1 V
+   to 16.1% at 0.45 V in divide-by-2, and from 2.4% to 12.5% in
+   divide-by-3, where the search took band 1 at 0.45 V. The LO's pull sets
+   the trimmed code. With the LO off, the code found with 0.3 V present
+   runs 10.3% (divide-by-2) and 15.5% (divide-by-3) below the target, and
+   the divide-by-2 code falls from 19 to 4 as the LO rises from 0.1 to
+   0.45 V. At band 0, code 32, with the LO off, the supply pushes the
+   free-running frequency by 173 MHz/V in divide-by-2 and 72 MHz/V in
+   divide-by-3 at 1.80 V. Against the transistors' nearer lock edge at tt,
+   less the worst search residual of ss_cold and ss_hot, the model's drift
+   at the searched codes allows 28 to 39 K (divide-by-2) and 41 to 48 K
+   (divide-by-3) of temperature change after trim, more than the 24 and
+   19 K that ``make model`` gives from the model's own half-width.
+
+   The first full run stopped in divide-by-3 at +12.5% of 1.70 GHz. Past an
+   upper lock edge the output runs slower than f_in / N, the record, sized
+   for a locked output, held 59 output cycles after injection, and the
+   lock detector refused it for want of 60. The curves bench now counts
+   such a record as not locked and logs it (twice in the final run, at
+   +12.5% of 1.70 GHz and +11.0% of 1.90 GHz, both in divide-by-3). The
+   lock benches of CI never go that far from lock.
+
 Code range under mismatch
    Twenty mismatch seeds on the extracted core (``make code-range``, with
    I0 of 84 units, commit 5769bb2) gave the free-running frequency at
