@@ -25,6 +25,8 @@ The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus I
  +----------------------------------------+   +--------------------------+
 ```
 
+The datasheet, `doc/datasheet.rst`, is the user guide: operating conditions, ports, the trim procedure, code ranges, the results of the last CI run with the source of each figure, lock range, acquisition, power, area, the temperature change after trim and the phase-noise estimate, with curves in `doc/img/`.
+
 ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/ilfd_core.py` and simulated as extracted in every lock, power, duty, trim, agreement and whole-divider bench.
 
 ## Results
@@ -131,7 +133,7 @@ The whole `.ci/run` used 12,014 CPU-s (user and system, `/usr/bin/time`) and 34.
 
 ## Trim procedure
 
-Set div3, win and target for the channel, then raise en with the LO present at its operating level, 300 mV peak per side. Run the search again (lower and raise en) after the die temperature has moved by more than about 20 K since the last one: at a fixed code the free-running frequency drifts by about -0.16%/K in divide-by-2 and -0.20%/K in divide-by-3 (model), which uses up the lock range left after the search's residual in 24 and 19 K. With injection off the LO still pulls the tank, by about 9% at tt, so a search made without it trims a different frequency: at tt it chose codes 9 to 18 higher and most lock points then failed (design notes, Search with the LO off). The logic starts the oscillator in band 0 at code 0, waits 48 reference cycles for the bias and counts a floor window. If the floor count exceeds the target, the target lies below band 0. band is then set, and after 8 cycles the floor is counted again in band 1.
+Set div3, win and target for the channel, then raise en with the LO present at its operating level, 300 mV peak per side. Run the search again (lower and raise en) after the die temperature has moved by more than about 20 K since the last one: at a fixed code the free-running frequency drifts by about -0.16%/K in divide-by-2 and -0.20%/K in divide-by-3 (model), which uses up the lock range left after the search's residual in 24 and 19 K. With injection off the LO still pulls the tank, by about 10% in divide-by-2 and 15% in divide-by-3 at tt (`make curves`), so a search made without it trims a different frequency: at tt it chose codes 9 to 18 higher and most lock points then failed (design notes, Search with the LO off). The logic starts the oscillator in band 0 at code 0, waits 48 reference cycles for the bias and counts a floor window. If the floor count exceeds the target, the target lies below band 0. band is then set, and after 8 cycles the floor is counted again in band 1.
 
 The code is then searched within that band with injection off. The logic predicts the code at which the target would be reached if the frequency grew in proportion to the DAC current, which is 64 + code units: the largest code p for which floor × (64 + p) stays at or below target × 64. Above mid code the frequency grows more slowly than the DAC current, but near code 0 it grows slightly faster (a local exponent of about 1.15 at tt in the trim bench's law), so the prediction usually falls short and can overshoot by a few percent. The first trial is at code p - 2 (code 1 at least), and each trial waits 2 cycles after its code change. A trial that counts below the target is kept, and the next one is 4 codes higher. Once a count reaches the target, that last step is bisected, and a first trial that already reaches it is bisected down from the floor. No trial therefore runs more than about 5% above the target, which in divide-by-2 is at most 1.0 GHz, and the counter chain follows the tank 10% above that and above the band-0 floor at every corner. A trial that counts less than the floor or the last kept count is treated as too fast, because a toggle flip-flop that misses edges reads slow. The search ends with the kept code and the code above it both counted, and the nearer of the two is chosen. It takes at most 18 trials, and 4 to 10 in the logic bench's cases.
 
@@ -170,7 +172,7 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | rtl/ | `ilfd_trim.sv`, its d_cosim wrapper and the Verilator build |
 | flow/ | the OpenROAD flow's configuration, constraints and per-corner timing script for ilfd_trim |
 | benches/ | ngspice decks and bench scripts |
-| ilfd/ | lock detector, waveform reader, trim search, frequency model, lock-range law and the benches' ngspice session |
+| ilfd/ | lock detector, waveform reader, trim search, frequency model, lock-range law, the benches' ngspice session and the datasheet's plots |
 | signoff/ | locked limits, the divider's configuration (`ilfd.toml`), the drawn core's (`ilfd_core.toml`), pending list |
 | tests/ | pytest, planted faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes; the curves' data (`doc/curves/`, written by `ilfd/plots.py`) and pictures (`doc/img/`) |
