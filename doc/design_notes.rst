@@ -1037,6 +1037,19 @@ Flow timing at the slow corner
    johnson[3], because a clock created on the register's own output stops
    the clock tree builder.
 
+Flow under make -j2
+   The clean-clone CI run of commit 9902536 failed: ORFS stopped at once
+   with "No rule to make target 2_1_floorplan.sdc", so the three flow rows
+   were not measured. ``.ci/run`` calls ``make test``, which runs the unit
+   tests and sign-off side by side with ``make -j2``, and its jobserver
+   reached ORFS's own make through MAKEFLAGS, which then ran the
+   floorplan's rules in parallel. The flow bench had passed under
+   ``signoff sim``, which no make calls. The flow script now clears
+   MAKEFLAGS, MFLAGS and MAKELEVEL before it calls ORFS, and ``make -j2
+   flow`` then ran clean. The rest of that run met every other row as
+   before, caught all three planted faults, and took 9,881 CPU-s and
+   26.8 minutes without the flow.
+
 Choice of the trim search
    The search starts from a code predicted from the floor count and steps
    upward. The prediction is the largest code p at which the linear law

@@ -24,6 +24,10 @@ done
 export TMPDIR=/tmp
 export PYTHONDONTWRITEBYTECODE=1
 
+# Run ORFS's make on its own, because a jobserver inherited from a calling
+# make (make -j2 test) runs its floorplan rules in parallel, and they race
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Start from an empty work folder
 mkdir -p "$work"
 cd "$work"
