@@ -977,7 +977,13 @@ Matrix solver and the whole run's end
    planted bug, which are the logic_bench row and the trim_no_fast_check
    fault of every sign-off run (85 s of the 139 s of the tests).
    Sign-off also starts one job more than the machine's cores, so that
-   lock3 at ff_cold starts with the other lock benches.
+   lock3 at ff_cold starts with the other lock benches. The clean-clone
+   CI run of commit 0bf09ed then took 9,848 CPU-s and 25.4 minutes with
+   the flow bench (545 CPU-s) added, against 12,014 and 34.1 before. It
+   set the codes of the run of 12a05d2 everywhere except divide-by-2 at
+   1.90 GHz at ff_cold: codes 21 and 22 both count within 2 of the
+   target there (3799 and 3801 against 3800 with Sparse, 3798 and 3801
+   with KLU), and the nearer one is now 22. Both lock.
 
 Temperature after trim
    ``make model`` on the trim laws of the CI run of commit 567eed9 (ss_cold

@@ -366,8 +366,9 @@ Findings from simulation and the revised plan
      - Each search is one record that steps the code inside the transient and
        runs on into its centre lock point. The duty bench runs divide-by-2
        alone, its worst ratio.
-     - The README's CPU table from the final CI run: 12,014 CPU-s and 34.1
-       minutes on commit 12a05d2, just over the budget (pending, ci_budget).
+     - The README's CPU table from the final CI run: 9,848 CPU-s and 25.4
+       minutes on commit 0bf09ed, with the flow, inside the budget of 12,000
+       CPU-s and 30 minutes.
    * - 41
      - The planted DAC fault as first planned cannot fail a trim row.
      - moderate

@@ -31,7 +31,7 @@ ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/i
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 12a05d2 with an empty HOME. `.ci/run` exited 0 after 34.1 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending` (the model agreement and the flow rows), with all three planted faults caught, and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing met, the planted layout fault caught). The lock, duty, power, trim, agreement and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The code range and trim residual come from the frequency model fitted to code sweeps of the extracted core (see Frequency model below).
+The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 0bf09ed with an empty HOME. `.ci/run` exited 0 after 25.4 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending` (the model agreement), with all three planted faults caught, and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing met, the planted layout fault caught). The lock, duty, power, trim, agreement and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The code range and trim residual come from the frequency model fitted to code sweeps of the extracted core (see Frequency model below).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,20 +39,20 @@ The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran
 | Divide-by-2 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
 | Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
 | Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic (stretch) |
-| Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 | 9.121 | % | ss_hot | 9.121 | 36.603 | met on the schematic |
-| Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 | 0.9333 | % | ss_cold | 0.4439 | 0.9333 | met on the schematic |
-| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 45.223 | % | tt sample 13 | 45.223 | 47.809 | met on the schematic |
+| Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 | 9.121 | % | ss_hot | 9.121 | 36.892 | met on the schematic |
+| Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 | 0.8115 | % | tt | 0.4439 | 0.8115 | met on the schematic |
+| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 45.222 | % | tt sample 13 | 45.222 | 47.807 | met on the schematic |
 | Divide-by-2 lock acquired after injection is enabled | at most 80 | 7.3 | ns | ss_cold | 3.32 | 7.3 | met on the schematic |
 | Divide-by-3 lock acquired after injection is enabled | at most 80 | 5.36 | ns | ss_hot | 1.07 | 5.36 | met on the schematic |
 | Constant-gm bias starts up after a slow supply ramp, at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Supply power, locked, at typical | at most 3.6 | 1.6084 | mW | tt | 1.6084 | 1.6084 | met on the schematic |
 | Supply power, locked, at typical | at most 2.5 | 1.6084 | mW | tt | 1.6084 | 1.6084 | met on the schematic (stretch) |
-| Model's divide-by-2 lock width against transistors | at most 20 | 23.27 | % | tt | 23.27 | 23.27 | missed on the schematic |
+| Model's divide-by-2 lock width against transistors | at most 20 | 23.24 | % | tt | 23.24 | 23.24 | missed on the schematic |
 | Self-checking bench of the search logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs with an unknown value after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.1627 | ns | tt | 0.1627 | 0.1627 | met |
+| Worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1539 | ns | tt | 0.1539 | 0.1539 | met |
 | Core area, blocks 1 to 3, drawn | no limit | 3658.1 | um2 | the bounding box of ilfd_core | 3658.1 | 3658.1 | measured (stretch) |
 
 In that run every lock bench found its band and code with the product's search rule (`ilfd/search.py`, the same rule as `rtl/ilfd_trim.sv`) on clk_half counts over a window of 256 cycles of 32 MHz, with the LO on and injection off, and lock2 and lock3 locked 9 of 9 points at every corner, the wide divide-by-3 points too. The band and code of each target (1.70, 1.80 and 1.90 GHz), which every lock point of that target used, were:
@@ -62,7 +62,7 @@ In that run every lock bench found its band and code with the product's search r
 | tt | 0/7, 0/11, 0/17 | 0/11, 0/15, 0/19 |
 | ss_cold | 0/11, 0/13, 0/20 | 0/7, 0/11, 0/15 |
 | ss_hot | 0/27, 0/36, 0/43 | 0/31, 0/37, 0/48 |
-| ff_cold | 1/11, 1/18, 1/21 | 1/15, 1/19, 0/0 |
+| ff_cold | 1/11, 1/18, 1/22 | 1/15, 1/19, 0/0 |
 
 At ff_cold in divide-by-3 at 1.90 GHz the LO pulls band 0's floor onto the target count, so the search keeps band 0 at code 0, which locks.
 
@@ -84,34 +84,37 @@ Acquisition is timed from inj_en to the start of the lock detector's held window
 | corner | least margin, % | divide-by-2 top / bottom, % | divide-by-3 top / bottom, % | search residual, % | largest DAC step, % | bit weights 0 to 5, units |
 |---|---|---|---|---|---|---|
 | tt | +36.1 | +48.1 / +36.1 | +48.9 / +39.7 | 0.81 | 1.59 | 0.97, 1.99, 3.98, 7.94, 16.13, 31.99 |
-| ss_cold | +36.6 | +44.1 / +37.8 | +50.4 / +36.6 | 0.93 | 2.00 | 0.98, 2.05, 3.89, 7.74, 16.23, 32.11 |
+| ss_cold | +36.9 | +44.2 / +38.0 | +51.4 / +36.9 | 0.72 | 1.61 | 0.99, 2.03, 3.93, 7.92, 16.09, 32.04 |
 | ss_hot | +9.1 | +10.7 / +50.1 | +9.1 / +53.1 | 0.44 | 1.58 | 0.98, 1.98, 4.02, 8.01, 15.98, 32.02 |
-| ff_cold | +16.2 | +97.7 / +16.2 | +102.5 / +20.2 | 0.66 | 1.62 | 0.99, 2.04, 4.07, 8.08, 15.86, 31.97 |
+| ff_cold | +16.2 | +97.6 / +16.2 | +102.5 / +20.2 | 0.67 | 1.62 | 0.99, 2.04, 4.07, 8.08, 15.86, 31.97 |
 
-The planted DAC fault (`tests/faults/dac_bit5_gate.patch`, bit 5's switch gates on code4) is caught by trim_residual: its residual came to 4.4% at tt, 23.7% at ss_cold, 16.3% at ss_hot, 9.7% at ff_cold, against the 1% that the clean build meets.
+The planted DAC fault (`tests/faults/dac_bit5_gate.patch`, bit 5's switch gates on code4) is caught by trim_residual: its residual came to 4.4% at tt, 7.0% at ss_cold, 16.0% at ss_hot, 9.6% at ff_cold, against the 1% that the clean build meets.
 
-The agreement bench searches divide-by-2 at 1.80 GHz at tt, bisects the LO offset at the chosen code to the lock band's edges, and compares its width with eta f0 / (2 Q) from the tank held at its locked swing: at code 11 the transistors lock from -9.66% to +5.09% of 1.80 GHz, a width of 7.55%, and the law with f0 = 841.0 MHz, Q = 0.694 and eta = 0.1292 gives 9.30%, 23.27% apart against the 20% allowed. The row stays on the pending list with three recorded attempts (design notes, Model agreement).
+The agreement bench searches divide-by-2 at 1.80 GHz at tt, bisects the LO offset at the chosen code to the lock band's edges, and compares its width with eta f0 / (2 Q) from the tank held at its locked swing: at code 11 the transistors lock from -9.66% to +5.09% of 1.80 GHz, a width of 7.55%, and the law with f0 = 841.0 MHz, Q = 0.694 and eta = 0.1291 gives 9.30%, 23.24% apart against the 20% allowed. The row stays on the pending list with three recorded attempts (design notes, Model agreement).
 
-`make model`, read on the same run's trim laws at ss_cold and ss_hot and its agreement bench, gives a drift at band 0, code 32 of -1551 ppm/K in divide-by-2 and -1998 ppm/K in divide-by-3. After trim, a temperature change of about 24 K (divide-by-2) and 19 K (divide-by-3) uses up the model's lock half-width left after the worst residual, so the search must run again at the operating temperature, as the trim procedure says. The locked phase noise is estimated as the input's less 20 log N (6.0 dB in divide-by-2, 9.5 dB in divide-by-3). It is an estimate, because ngspice has no periodic noise analysis.
+`make model`, read on the same run's trim laws at ss_cold and ss_hot and its agreement bench, gives a drift at band 0, code 32 of -1569 ppm/K in divide-by-2 and -2042 ppm/K in divide-by-3. After trim, a temperature change of about 25 K (divide-by-2) and 19 K (divide-by-3) uses up the model's lock half-width left after the worst residual, so the search must run again at the operating temperature, as the trim procedure says. The locked phase noise is estimated as the input's less 20 log N (6.0 dB in divide-by-2, 9.5 dB in divide-by-3). It is an estimate, because ngspice has no periodic noise analysis.
 
-`make code-range` (20 mismatch seeds on the extracted core, commit f529ba3) gives the free-running frequency at band 0, code 32 a sigma of 2.5% (divide-by-2) and 2.8% (divide-by-3) at tt. Every band end reaches its target in every seed at its tightest corner: the tops at ss_hot clear 1.90 GHz / N by 9.8% and 9.0% on average (4.5 and 3.8 sigma), and the bottoms at ff_cold clear 1.70 GHz / N by 15.2% and 19.1% (3.5 and 3.7 sigma).
+The stock OpenROAD flow of the search logic (`flow` bench) routed ilfd_trim with no routing or antenna violation. At ss_100C_1v60, with clk_half at 1.664 ns (the highest clk_half that the search meets, less 8%, as the datasheet's trim procedure explains), ref_clk at 20 ns and a 5% derate, its worst slack was +0.163 ns (setup, predict_bit[0] to code[4]), and at ff_n40C_1v95, with clk_half at 1.163 ns, +0.154 ns (hold, reset_sync[1] to timer[7]).
 
-The duty cycle was 45.22 to 47.81% over the 20 mismatch samples in divide-by-2 at 1.90 GHz (met, but low in its range: `doc/design_notes.rst`, Duty after the faster buffer). The whole divider (`whole` bench) chose band 0 and code 11, set ready at 2620 ns after both verify windows, and was locked at the end of its 3.25 us record, with 1.61 mW from the supply at typical (power bench).
+`make code-range` (20 mismatch seeds on the extracted core, commit f529ba3) gives the free-running frequency at band 0, code 32 a sigma of 2.5% (divide-by-2) and 2.8% (divide-by-3) at tt. Every band end reaches its target in every seed at its tightest corner: the tops at ss_hot clear 1.90 GHz / N by 9.8% and 9.0% on average (4.5 and 3.8 sigma), and the bottoms at ff_cold clear 1.70 GHz / N by 15.2% and 19.1% (3.5 and 3.7 sigma). `make lock-mismatch` (20 seeds at tt, each with its own search, commit 4f3ca59) held divide-by-2 at 1.90 GHz +/-2% and divide-by-3 at 1.80 GHz +/-0.8% in every seed, with codes 10 to 23 and 8 to 21.
+
+The duty cycle was 45.22 to 47.81% over the 20 mismatch samples in divide-by-2 at 1.90 GHz (met, but low in its range: design notes, Duty after the faster buffer). The whole divider (`whole` bench) chose band 0 and code 11, set ready at 2620 ns after both verify windows, and was locked over the 250 ns that its record runs on after ready, with 1.61 mW from the supply at typical (power bench).
 
 CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 
 | bench | runs | CPU time |
 |---|---|---|
-| lock2 | 4 corners | 2,755 s (583 to 883 a corner) |
-| lock3 | 4 corners | 3,607 s (831 to 1053 a corner) |
-| trim | 4 corners | 968 s (214 to 260 a corner) |
-| duty | 20 samples at tt | 1,501 s (63 to 88 a sample) |
-| power | tt | 144 s |
-| agree | tt | 435 s |
-| trim under the dac_bit5_gate fault | 4 corners | 977 s |
-| whole, startup, logic, the other faults, the core's configuration, builds and unit tests | | about 1,626 s (the run's total less the figures above; the whole-divider deck prints no CPU time) |
+| lock2 | 4 corners | 2,297 s (509 to 701 a corner) |
+| lock3 | 4 corners | 2,852 s (682 to 778 a corner) |
+| trim | 4 corners | 685 s (155 to 192 a corner) |
+| duty | 20 samples at tt | 1,120 s (52 to 63 a sample) |
+| power | tt | 118 s |
+| agree | tt | 299 s |
+| flow | tt | 545 s |
+| trim under the dac_bit5_gate fault | 4 corners | 898 s |
+| whole, startup, logic, the other faults, the core's configuration, builds and unit tests | | about 1,034 s (the run's total less the figures above; the whole-divider deck prints no CPU time) |
 
-The whole `.ci/run` used 12,014 CPU-s (user and system, `/usr/bin/time`) and 34.1 minutes, 14 CPU-s over the budget of 12,000 and 4.1 minutes over the 30 planned, so both stand on the pending list (`ci_budget`). On 2 cores the same CPU time is about 100 minutes. The lock benches run their targets one after another, because running them side by side raised their CPU time by about a quarter (design notes, Lock benches side by side), so lock3 at ff_cold, which starts when the first lock2 ends, and the DAC fault's trim reruns after it set the run's end.
+The whole `.ci/run` used 9,848 CPU-s (user and system, `/usr/bin/time`) and 25.4 minutes on 8 cores, within the budget of 12,000 CPU-s and 30 minutes. On 2 cores the same CPU time is about 82 minutes. The benches' ngspice runs use the KLU solver, which cut the lock benches' CPU time by about a fifth against the run of commit 12a05d2 (design notes, Matrix solver and the whole run's end). Sign-off runs one job more than the cores, so that lock3 at ff_cold starts with the other lock benches. The flow bench, whose rows come last, starts about 16 minutes in and sets the end of the rows, and the faults then take 3.5 minutes.
 
 ## Macro ports
 
