@@ -568,14 +568,18 @@ temperature) and the lock band of the agreement bench at tt, gives
 -1569 ppm/K in divide-by-2 and -2042 ppm/K in divide-by-3 at band 0,
 code 32. After trim, a temperature change of about 25 K (divide-by-2)
 and 19 K (divide-by-3) uses up the model's lock half-width left after
-the search's worst residual, so you should search again after the die has
-moved by about 20 K. These are model figures, taken between -40 and 105 C in
-straight lines.
+the search's worst residual. Against the transistors' nearer lock edge at
+tt, at the code that the search sets for each input, the same drift allows
+28 to 39 K in divide-by-2 and 41 to 48 K in divide-by-3 (curve below). You
+should therefore search again after the die has moved by about 20 K. These
+are model figures, taken between -40 and 105 C in straight lines.
 
 .. figure:: img/temperature.png
 
    Temperature change after trim that the lock range allows, against the
-   target (model). Drift between the ss_cold and ss_hot laws at the code that the search sets, against the transistors' nearer lock edge at tt less the worst residual (model, ``make curves``, commit 7b68598).
+   input frequency: the drift between the ss_cold and ss_hot laws at the
+   code that the search sets, against the transistors' nearer lock edge at
+   tt less the worst residual (model, ``make curves``, commit 7b68598).
 
 The locked output's phase noise follows the input's less 20 log N, 6.0 dB
 in divide-by-2 and 9.5 dB in divide-by-3, inside the lock bandwidth. This is
