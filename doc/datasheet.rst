@@ -428,7 +428,8 @@ lock-mismatch``, extracted, commit 4f3ca59).
 .. figure:: img/code_law.png
 
    Free-running frequency against code in both bands at the four corners,
-   model lines fitted to the extracted core's sweep points (markers). (``make curves``, commit 7b68598).
+   model lines fitted to the extracted core's sweep points (markers), and
+   the target band shaded (``make curves``, commit 7b68598).
 
 Lock range
 ----------
