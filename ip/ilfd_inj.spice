@@ -10,7 +10,8 @@
 
 * gate bias replica, one V_GS above cs
 xrep v_inj v_inj cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four injectors wide at 20 uA, 5 uA an injector
-xcres v_inj cs sky130_fd_pr__cap_mim_m3_1 w=32 l=15 $ 1 pF, holds v_inj to cs against the LO that the gate resistors pass
+xcres1 v_inj cs sky130_fd_pr__cap_mim_m3_1 w=14 l=17.2 $ with xcres2 1 pF, holds v_inj to cs against the LO that the gate resistors pass
+xcres2 v_inj cs sky130_fd_pr__cap_mim_m3_1 w=14 l=17.2 $ the other half, mirrored
 
 * enables: injector p in both ratios, injector n in divide-by-3 only, each
 * dummy while its injector is off
@@ -41,14 +42,14 @@ xdnonn dn_on dm_nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * injects in both ratios, side n in divide-by-3 only.
 
 * LO coupling and gate bias, the same for every half, so that B and C match
-xccp inj_p gp sky130_fd_pr__cap_mim_m3_1 w=16 l=4 $ 128 fF, several times the gate node, so the gate keeps most of the LO; low, to stack
-xccn inj_n gn sky130_fd_pr__cap_mim_m3_1 w=16 l=4
+xccp gp inj_p sky130_fd_pr__cap_mim_m3_1 w=3.6 l=17.8 $ 128 fF, several times the gate node, so the gate keeps most of the LO; the top plate on the gate, the bottom plate's parasitic on the LO
+xccn gn inj_n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=17.8
 xrbp v_inj gp vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, far above the coupling's 0.7 kohm at 1.8 GHz
 xrbn v_inj gn vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcdpa inj_p dpa sky130_fd_pr__cap_mim_m3_1 w=16 l=4
-xcdpb inj_n dpb sky130_fd_pr__cap_mim_m3_1 w=16 l=4
-xcdna inj_p dna sky130_fd_pr__cap_mim_m3_1 w=16 l=4
-xcdnb inj_n dnb sky130_fd_pr__cap_mim_m3_1 w=16 l=4
+xcdpa dpa inj_p sky130_fd_pr__cap_mim_m3_1 w=3.6 l=17.8
+xcdpb dpb inj_n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=17.8
+xcdna dna inj_p sky130_fd_pr__cap_mim_m3_1 w=3.6 l=17.8
+xcdnb dnb inj_n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=17.8
 xrdpa v_inj dpa vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdpb v_inj dpb vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdna v_inj dna vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -58,15 +59,15 @@ xrdnb v_inj dnb vss sky130_fd_pr__res_high_po w=0.35 l=10
 xdp0 outp dpa cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ A; with C, sets the lock range with a 300 mV LO
 xdp1 outp dpb sdp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ B
 xinp outp gp sip vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ C
-xssdp sdp en_pb cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 ohm, well under a half's 1/gm
-xsip sip inj_en cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as B's
+xssdp sdp en_pb cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 400 ohm, well under a half's 1/gm; as wide as a half, to share its diffusion
+xsip sip inj_en cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as B's
 
 * side n, divide-by-3 only: A (LO-), B (LO+), C (LO-)
 xdn1 outn dnb san vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ A
 xdn0 outn dna sdn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ B
 xinn outn gn sin vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ C
-xssan san div3_q cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as B's
-xssdn sdn dn_on cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsin sin in_on cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssan san div3_q cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as B's
+xssdn sdn dn_on cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsin sin in_on cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends ilfd_inj

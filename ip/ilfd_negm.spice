@@ -10,7 +10,8 @@ xnn outn outp cs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=
 * Out of the DC path its resistance is set by V_GS alone, and the tail keeps
 * its headroom at ss_cold. At v_tar it runs at the replica's overdrive.
 xtar cs gtar tm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm with the gate at vdd
-xct tm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=15 $ about 1 pF, 90 ohm at 1.8 GHz
+xct1 tm vss sky130_fd_pr__cap_mim_m3_1 w=14 l=17.2 $ with xct2 about 1 pF, 90 ohm at 1.8 GHz
+xct2 tm vss sky130_fd_pr__cap_mim_m3_1 w=14 l=17.2 $ the other half, mirrored
 
 * TAR replica, one V_GS above cs at the 5 uA of v_tar
 xrtar v_tar v_tar cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows the TAR's threshold

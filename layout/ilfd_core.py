@@ -2,12 +2,10 @@
 
 import argparse
 import os
-import re
 import sys
+from contextlib import contextmanager, nullcontext
 
 import klayout.db as db
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -15,822 +13,855 @@ LAYER = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "lvtn": (125, 44), "capm": (89, 44), "rpm": (86, 20),
-    "polyres": (66, 13),
+    "polyres": (66, 13), "via4": (71, 44), "met5": (72, 20),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
-NFET = "sky130_fd_pr__nfet_01v8"
-LVT = "sky130_fd_pr__nfet_01v8_lvt"
-PFET = "sky130_fd_pr__pfet_01v8"
-RES = "sky130_fd_pr__res_high_po"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
+NFET = "nfet"
+LVT = "lvt"
+PFET = "pfet"
 
-# Device rules, um
-SD = 0.33            # contacted source/drain strip
-CUT = 0.17           # licon and mcon
+SD = 0.33
+CUT = 0.17
 CUT_PITCH = 0.34
-HEAD_LOW = 0.155     # gate pad above the diffusion
-HEAD_HIGH = 0.485
-ISLAND_GAP = 0.30
-TAP_GAP = 0.40
-WIRE = 0.26          # met1 riser
-TRACK = 0.28         # met2 track
-TRACK_PITCH = 0.42
-SPINE = 0.40         # met3 spine
-SPINE_PITCH = 0.70
-STRAP = 0.60         # met4 strap
-
-
-def nm(value):
-    return int(round(value * 1000))
+TRACK = 0.28
+PITCH = 0.46
+BUS = 0.34
 
 
 def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
 
 
-# Netlist reading
-
-class Device:
-    def __init__(self, name, model, nets, params):
-        self.name = name
-        self.model = model
-        self.nets = nets
-        self.w = params.get("w")
-        self.l = params.get("l")
-
-
-def read_netlist(paths, top):
-    subckts = {}
-    for path in paths:
-        current = None
-        lines = []
-        for raw in open(path):
-            line = raw.split("$")[0].strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-        for line in lines:
-            words = line.split()
-            key = words[0].lower()
-            if key == ".subckt":
-                current = subckts[words[1]] = {"ports": words[2:], "lines": []}
-            elif key == ".ends":
-                current = None
-            elif current is not None:
-                current["lines"].append(words)
-    devices = {}
-
-    def flatten(name, prefix, netmap):
-        for words in subckts[name]["lines"]:
-            if not words[0].lower().startswith("x"):
-                sys.exit(f"layout: {prefix}{words[0]} is an ideal element, which the layout cannot draw")
-            params = {}
-            nodes = []
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=", 1)
-                    params[key.lower()] = float(value)
-                else:
-                    nodes.append(word)
-            model = nodes[-1]
-            nets = [netmap.get(n, prefix + n) for n in nodes[:-1]]
-            inst = prefix + words[0]
-            if model in subckts:
-                flatten(model, inst + "/", dict(zip(subckts[model]["ports"], nets)))
-            else:
-                devices[inst] = Device(inst, model, nets, params)
-
-    flatten(top, "", {p: p for p in subckts[top]["ports"]})
-    return subckts[top]["ports"], devices
-
-
-# Drawing surface
-
 class Canvas:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.trans = db.DCplxTrans()
 
     def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYER[layer])
-        self.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)),
-                                              nm(max(x1, x2)), nm(max(y1, y2))))
+        shape = self.trans * db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(shape)
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def text(self, layer, x, y, name):
-        index = self.layout.layer(*TEXT[layer])
-        self.cell.shapes(index).insert(db.Text(name, db.Trans(nm(x), nm(y))))
+        point = self.trans * db.DPoint(x, y)
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(name, point.x, point.y))
+
+    @contextmanager
+    def mirrored(self):
+        saved = self.trans
+        self.trans = db.DCplxTrans(db.DTrans.M90) * saved
+        yield
+        self.trans = saved
 
 
 def cut_centres(low, high):
-    """Centres of a column of 0.17 um cuts that fits in [low, high]."""
-    span = high - low
-    count = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
+    count = max(1, int((high - low - CUT) / CUT_PITCH + 1e-6) + 1)
     first = snap((low + high) / 2 - (count - 1) * CUT_PITCH / 2)
     return [round(first + i * CUT_PITCH, 3) for i in range(count)]
 
 
-# Fingers and islands
+# Vias and wires
 
-class Finger:
-    def __init__(self, device, gate, left, right, length, width):
-        self.device = device
-        self.gate = gate
-        self.left = left
-        self.right = right
-        self.length = length
-        self.width = width
+def via1(c, x, y):
+    c.square("via1", x, y, 0.15)
+    c.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    c.box("met2", x - 0.16, y - 0.13, x + 0.13 + 0.03, y + 0.13)
 
 
-def unit_fingers(device, count, source_left=True, width=None):
-    """A device as count fingers that alternate drain and source, starting with the source."""
-    drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
-    width = device.w / count if width is None else width
-    fingers = []
-    left = source if source_left else drain
-    for _ in range(count):
-        right = drain if left == source else source
-        fingers.append(Finger(device, gate, left, right, device.l, width))
-        left = right
-    return fingers
+def via2(c, x, y):
+    c.square("via2", x, y, 0.2)
+    c.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    c.box("met3", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
 
 
-def dummy(net, length, width):
-    return Finger(None, net, net, net, length, width)
+def via3(c, x, y):
+    c.square("via3", x, y, 0.2)
+    c.box("met3", x - 0.16, y - 0.19, x + 0.16, y + 0.19)
+    c.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
-def chain(*groups):
-    fingers = [f for group in groups for f in group]
-    for a, b in zip(fingers, fingers[1:]):
-        if a.right != b.left:
-            sys.exit(f"layout: fingers of {a.device and a.device.name} and {b.device and b.device.name} "
-                     f"do not share a strip ({a.right} and {b.left})")
-    return fingers
+def via4(c, x, y):
+    c.square("via4", x, y, 0.8)
+    c.box("met4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
+    c.box("met5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
 
 
-def with_dummies(fingers):
-    """Shorted dummy fingers at both ends, gate tied to the outer strip."""
-    first, last = fingers[0], fingers[-1]
-    return [dummy(first.left, first.length, first.width)] + fingers + \
-        [dummy(last.right, last.length, last.width)]
+def stack(c, x, y, top="met4"):
+    """Vias from met2 up to met4, or to met5."""
+    via2(c, x, y)
+    via3(c, x, y)
+    c.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    if top == "met5":
+        via4(c, x, y)
 
 
-class Island:
-    kind = "mos"
-
-    def __init__(self, fingers, model):
-        self.fingers = fingers
-        self.model = model
-        self.internal = set()
-        self.width = fingers[0].width
-        for f in fingers:
-            if abs(f.width - self.width) > 1e-6:
-                sys.exit(f"layout: island of {f.device.name} mixes finger widths")
-        self.size = SD * (len(fingers) + 1) + sum(f.length for f in fingers)
-        self.height = self.width
-
-    def draw(self, canvas, x0, y0, sd_pins, gate_pins):
-        w = self.width
-        nets = [self.fingers[0].left] + [f.right for f in self.fingers]
-        canvas.box("diff", x0, y0, x0 + self.size, y0 + w)
-        if self.model == LVT:
-            canvas.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.size + 0.18, y0 + w + 0.18)
-        centres = cut_centres(y0 + 0.06, y0 + w - 0.125)
-        x = x0
-        strips = []
-        for index, net in enumerate(nets):
-            xs = snap(x + SD / 2)
-            strips.append(xs)
-            for yc in centres:
-                canvas.square("licon", xs, yc, CUT)
-            canvas.box("li", xs - 0.085, centres[0] - 0.165, xs + 0.085, centres[-1] + 0.165)
-            if net not in self.internal:
-                canvas.square("mcon", xs, centres[0], CUT)
-                sd_pins.append((net, xs, centres[0] + 0.145))
-            x += SD
-            if index < len(self.fingers):
-                x += self.fingers[index].length
-        heads = []
-        x = x0 + SD
-        for index, f in enumerate(self.fingers):
-            xg = snap(x + f.length / 2)
-            canvas.box("poly", x, y0 - 0.13, x + f.length, y0 + w + HEAD_HIGH)
-            if f.length < 0.27:
-                canvas.box("poly", xg - 0.135, y0 + w + HEAD_LOW, xg + 0.135, y0 + w + HEAD_HIGH)
-            canvas.square("licon", xg, y0 + w + 0.32, CUT)
-            canvas.box("li", xg - 0.085, y0 + w + HEAD_LOW, xg + 0.085, y0 + w + HEAD_HIGH)
-            heads.append(xg)
-            if f.device is None:
-                outer = strips[0] if index == 0 else strips[-1]
-                canvas.box("li", outer - 0.085, centres[0] - 0.165, outer + 0.085, y0 + w + HEAD_HIGH)
-                canvas.box("li", min(outer, xg) - 0.085, y0 + w + HEAD_LOW,
-                           max(outer, xg) + 0.085, y0 + w + HEAD_HIGH)
-            else:
-                canvas.square("mcon", xg, y0 + w + 0.32, CUT)
-                gate_pins.append((f.gate, xg, y0 + w + 0.175))
-            x += f.length + SD
-        canvas.box("npc", heads[0] - 0.185, y0 + w + 0.135, heads[-1] + 0.185, y0 + w + 0.505)
+def drop(c, x, y_pad, y_track):
+    c.box("met1", x - 0.07, min(y_pad, y_track), x + 0.07, max(y_pad, y_track))
+    via1(c, x, y_track)
 
 
-class Tap(Island):
-    kind = "tap"
-
-    def __init__(self, net, well):
-        self.net = net
-        self.well = well
-        self.size = 0.41
-        self.height = 0.5
-        self.model = None
-
-    def draw(self, canvas, x0, y0, sd_pins, gate_pins):
-        canvas.box("tap", x0, y0, x0 + self.size, y0 + self.height)
-        implant = "nsdm" if self.well else "psdm"
-        canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.size + 0.125, y0 + self.height + 0.125)
-        xs = snap(x0 + self.size / 2)
-        yc = y0 + 0.25
-        canvas.square("licon", xs, yc, CUT)
-        canvas.box("li", xs - 0.085, yc - 0.165, xs + 0.085, yc + 0.165)
-        canvas.square("mcon", xs, yc, CUT)
-        sd_pins.append((self.net, xs, yc + 0.145))
+def track(c, y, x1, x2):
+    c.box("met2", min(x1, x2) - 0.16, y - TRACK / 2, max(x1, x2) + 0.16, y + TRACK / 2)
 
 
-class Resistor:
-    """Straight res_high_po along x, both heads wired down."""
-    kind = "res"
-    HEAD = 2.08
-
-    def __init__(self, device):
-        self.device = device
-        self.w = device.w
-        self.l = device.l
-        self.size = self.l + 2 * self.HEAD
-        self.height = 0.69
-        self.model = RES
-
-    def draw(self, canvas, x0, y0, sd_pins, gate_pins):
-        w, l, head = self.w, self.l, self.HEAD
-        x1, x2 = x0 + head, x0 + head + l
-        yc = snap(y0 + self.height / 2)
-        y1, y2 = yc - w / 2, yc + w / 2
-        canvas.box("poly", x0, y1, x0 + self.size, y2)
-        canvas.box("polyres", x1, y1, x2, y2)
-        canvas.box("npc", x0 - 0.095, y1 - 0.095, x0 + self.size + 0.095, y2 + 0.095)
-        canvas.box("psdm", x0 - 0.2, yc - 0.635, x0 + self.size + 0.2, yc + 0.635)
-        rows = [yc] if w < 0.5 else [snap(yc - 0.18), snap(yc + 0.18)]
-        metal = 0.13 if w < 0.5 else w / 2 - 0.05
-        for body_end, outward, net in ((x1, -1, self.device.nets[0]), (x2, 1, self.device.nets[1])):
-            far = body_end + outward * 2.0
-            canvas.box("licon", body_end, yc - 0.095, far, yc + 0.095)
-            near_li = body_end - outward * 0.08
-            canvas.box("li", near_li, y1, body_end + outward * head, y2)
-            start = body_end + outward * 0.01
-            for i in range(6):
-                xm = snap(start + outward * (0.085 + i * 0.36))
-                for ym in rows:
-                    canvas.square("mcon", xm, ym, CUT)
-            canvas.box("met1", body_end - outward * 0.055, yc - metal, body_end + outward * 2.05, yc + metal)
-            xp = snap(body_end + outward * 1.0)
-            sd_pins.append((net, xp, yc + metal))
+def bus(c, x, y1, y2):
+    c.box("met3", x - BUS / 2, min(y1, y2) - 0.17, x + BUS / 2, max(y1, y2) + 0.17)
 
 
-# Rows and channels
-
-class Row:
-    """Islands side by side on one baseline; each tap starts a segment with its own rail and well."""
-
-    def __init__(self, name, islands, tap=None, well=False, bottom_order=(), top_order=()):
-        self.name = name
-        self.items = ([Tap(tap, well)] if tap else []) + list(islands)
-        self.bottom_order = list(bottom_order)
-        self.top_order = list(top_order)
-        self.sd_pins = []
-        self.gate_pins = []
-        self.height = max(item.height for item in self.items)
-        self.width = 0.0
-
-    def draw(self, canvas, x0, y0):
-        x = x0
-        previous = None
-        segments = []
-        for item in self.items:
-            if previous is not None:
-                if item.kind == "tap":
-                    x += 1.0
-                elif previous.kind == "tap":
-                    x += TAP_GAP
-                else:
-                    x += 0.9 if item.kind == "res" else ISLAND_GAP
-            if item.kind == "tap" or not segments:
-                segments.append([item, x, []])
-            if item.kind != "tap":
-                segments[-1][2].append((item, x))
-            item.draw(canvas, x, y0, self.sd_pins, self.gate_pins)
-            x += item.size
-            previous = item
-        self.width = x - x0
-
-        for tap, start, members in segments:
-            transistors = [(item, at) for item, at in members if item.kind == "mos"]
-            end = members[-1][1] + members[-1][0].size if members else start + tap.size
-            if transistors:
-                kinds = {item.model == PFET for item, _ in transistors}
-                if len(kinds) > 1:
-                    sys.exit(f"layout: row {self.name} mixes nfet and pfet islands in one segment")
-                implant = "psdm" if kinds.pop() else "nsdm"
-                canvas.box(implant, transistors[0][1] - 0.125, y0 - 0.125, end + 0.125,
-                           y0 + max(item.height for item, _ in transistors) + 0.125)
-            if tap.kind == "tap":
-                self.draw_rail(canvas, start, end, y0, tap.well)
-                if tap.well:
-                    canvas.box("nwell", start - 0.18, y0 - 0.9, end + 0.18, y0 + self.height + 0.18)
-        resistors = [item for item in self.items if item.kind == "res"]
-        if resistors:
-            yc = y0 + resistors[0].height / 2
-            canvas.box("rpm", x0 - 0.2, yc - 0.635, x + 0.2, yc + 0.635)
-
-    def draw_rail(self, canvas, x1, x2, y0, well):
-        """Tap strip under the segment, joined to its tap, for the latch-up distance."""
-        low, high = y0 - 0.72, y0 - 0.42
-        canvas.box("tap", x1, low, x2, high)
-        canvas.box("tap", x1, low, x1 + 0.41, y0)
-        implant = "nsdm" if well else "psdm"
-        canvas.box(implant, x1 - 0.125, low - 0.125, x2 + 0.125, high + 0.125)
-        canvas.box(implant, x1 - 0.125, low - 0.125, x1 + 0.535, y0 + 0.125)
-        yc = snap((low + high) / 2)
-        canvas.box("li", x1 + 0.04, yc - 0.085, x2 - 0.04, yc + 0.085)
-        canvas.box("li", x1 + 0.12, yc - 0.085, x1 + 0.29, y0 + 0.415)
-        # the last cut keeps 0.12 um of tap and 0.08 um of li beyond it at x2
-        count = int((x2 - x1 - 0.41) / 1.0 + 1e-6) + 1
-        for i in range(count):
-            canvas.square("licon", snap(x1 + 0.205 + i * 1.0), yc, CUT)
+def pad(c, x, y):
+    c.square("mcon", x, y, CUT)
+    c.box("met1", x - 0.115, y - 0.185, x + 0.115, y + 0.185)
 
 
-class Channel:
-    def __init__(self, pins, below, order):
-        self.pins = pins
-        self.below = below
-        nets = []
-        for net in list(order) + [p[0] for p in sorted(pins, key=lambda p: p[1])]:
-            if net not in nets and any(p[0] == net for p in pins):
-                nets.append(net)
-        self.nets = nets
-        self.track_y = {}
-        self.extent = {}
+# Devices
 
-    def depth(self):
-        return 0.0 if not self.nets else 0.55 + (len(self.nets) - 1) * TRACK_PITCH + TRACK / 2
-
-    def place(self, edge):
-        sign = -1 if self.below else 1
-        for index, net in enumerate(self.nets):
-            self.track_y[net] = snap(edge + sign * (0.55 + index * TRACK_PITCH))
-        for net in self.nets:
-            xs = [p[1] for p in self.pins if p[0] == net]
-            self.extent[net] = [min(xs), max(xs)]
-
-    def draw(self, canvas):
-        for net, x, y in self.pins:
-            yt = self.track_y[net]
-            if self.below:
-                canvas.box("met1", x - WIRE / 2, yt - 0.16, x + WIRE / 2, y)
-            else:
-                canvas.box("met1", x - WIRE / 2, y, x + WIRE / 2, yt + 0.16)
-            canvas.square("via1", x, yt, 0.15)
-        for net, (low, high) in self.extent.items():
-            yt = self.track_y[net]
-            canvas.box("met2", low - 0.165, yt - TRACK / 2, high + 0.165, yt + TRACK / 2)
+def xgs(x0, count, length):
+    return [snap(x0 + SD + i * (SD + length) + length / 2) for i in range(count)]
 
 
-def place_rows(canvas, rows, x0, gap=0.6):
-    """Stack the rows upwards from y = 0 with their channels."""
-    y = 0.0
-    placed = []
-    for row in rows:
-        # draw once aside to learn the pins, which set the channel depth
-        row.draw(Canvas(db.Layout(), "probe"), 0, 0)
-        bottom = Channel(row.sd_pins, True, row.bottom_order)
-        base = y + bottom.depth() + (0.3 if bottom.nets else 0.0)
-        row.sd_pins.clear()
-        row.gate_pins.clear()
-        row.draw(canvas, x0, base)
-        bottom = Channel(row.sd_pins, True, row.bottom_order)
-        top = Channel(row.gate_pins, False, row.top_order)
-        bottom.place(base)
-        top.place(base + row.height + HEAD_HIGH)
-        row.base = base
-        row.x0 = x0
-        row.low = (min(bottom.track_y.values()) if bottom.nets else base) - 0.3
-        row.high = (max(top.track_y.values()) if top.nets else base + row.height + HEAD_HIGH) + 0.3
-        placed += [bottom, top]
-        y = base + row.height + HEAD_HIGH + top.depth() + gap
-    return placed, y
+def head(c, xg, y, length=0.15, npc=True):
+    """Gate contact on a poly end at y, facing up."""
+    if length < 0.27:
+        c.box("poly", xg - 0.135, y + 0.155, xg + 0.135, y + 0.485)
+    c.box("poly", xg - length / 2, y - 0.01, xg + length / 2, y + 0.485)
+    c.square("licon", xg, y + 0.32, CUT)
+    c.box("li", xg - 0.085, y + 0.155, xg + 0.085, y + 0.485)
+    if npc:
+        c.box("npc", xg - 0.185, y + 0.135, xg + 0.185, y + 0.505)
+    pad(c, xg, y + 0.32)
+    return y + 0.32
 
 
-class Spines:
-    """Vertical lines left of the rows, one for each net that leaves its channel.
-
-    Nets that reach a capacitor plate run in met3, so that a met4 strap can land on
-    them; the others run in met1 at a closer pitch, under the met3 ones.
-    """
-
-    LAYERS = {"met3": (SPINE, SPINE_PITCH, "via2", 0.2), "met1": (WIRE, 0.40, "via1", 0.15)}
-
-    def __init__(self, channels, extra, x_right, rows=()):
-        self.channels = channels
-        limit = max((r.x0 + r.width for r in rows), default=None)
-        right = []
-        spans = {}
-        count = {}
-        for channel in channels:
-            for net, y in channel.track_y.items():
-                spans.setdefault(net, []).append(y)
-                count[net] = count.get(net, 0) + 1
-        for net, ys in extra.items():
-            if net in spans:
-                spans[net].extend(ys)
-                count[net] += 2
-            elif len(ys) > 1:
-                # a net on several MIM plates and nothing else, such as the LO inputs
-                spans[net] = list(ys)
-                count[net] = len(ys)
-        self.x = {}
-        self.span = {}
-        self.layer = {}
-        slots = {"met3": [], "met1": []}
-        for net in sorted((n for n in spans if count[n] > 1), key=lambda n: min(spans[n])):
-            layer = "met3" if net in extra else "met1"
-            pitch = self.LAYERS[layer][1]
-            low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
-            # a net among narrow rows only takes a spine right of them, in the free corner
-            if layer == "met1" and limit is not None:
-                crossed = [r.x0 + r.width for r in rows if r.low < high + 0.5 and r.high > low - 0.5]
-                x = snap(max(crossed) + 0.6)
-                while x <= limit:
-                    if all(abs(x - xo) >= 0.4 or lo > high + 0.5 or ho < low - 0.5 for xo, lo, ho in right):
-                        break
-                    x = snap(x + 0.4)
-                if x <= limit:
-                    right.append((x, low, high))
-                    self.x[net] = x
-                    self.span[net] = (low, high)
-                    self.layer[net] = layer
-                    continue
-            for index, last in enumerate(slots[layer]):
-                if last < low - 0.5:
-                    slots[layer][index] = high
-                    break
-            else:
-                index = len(slots[layer])
-                slots[layer].append(high)
-            self.x[net] = snap(x_right - index * pitch)
-            self.span[net] = (low, high)
-            self.layer[net] = layer
-
-    def draw(self, canvas):
-        for net, x in self.x.items():
-            low, high = self.span[net]
-            width = self.LAYERS[self.layer[net]][0]
-            canvas.box(self.layer[net], x - width / 2, low, x + width / 2, high)
-        for channel in self.channels:
-            for net, y in channel.track_y.items():
-                if net in self.x:
-                    _, _, via, size = self.LAYERS[self.layer[net]]
-                    channel.extent[net][0] = min(channel.extent[net][0], self.x[net] - 0.02)
-                    channel.extent[net][1] = max(channel.extent[net][1], self.x[net] + 0.02)
-                    canvas.square(via, self.x[net], y, size)
+def mos(c, x0, y0, w, length, gates, model=NFET, heads=True):
+    """Fingers in one diffusion, gate heads above; a None gate is a dummy tied to its outer strip."""
+    count = len(gates)
+    size = SD * (count + 1) + length * count
+    c.box("diff", x0, y0, x0 + size, y0 + w)
+    implant = "psdm" if model == PFET else "nsdm"
+    c.box(implant, x0 - 0.125, y0 - 0.125, x0 + size + 0.125, y0 + w + 0.125)
+    if model == LVT:
+        c.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + size + 0.18, y0 + w + 0.18)
+    centres = cut_centres(y0 + 0.06, y0 + w - 0.125)
+    strips = [snap(x0 + SD / 2 + i * (SD + length)) for i in range(count + 1)]
+    centres_g = xgs(x0, count, length)
+    for xs in strips:
+        for yc in centres:
+            c.square("licon", xs, yc, CUT)
+        c.box("li", xs - 0.085, centres[0] - 0.165, xs + 0.085, centres[-1] + 0.165)
+        pad(c, xs, centres[0])
+    top = y0 + w
+    if not heads:
+        for xg in xgs(x0, count, length):
+            c.box("poly", xg - length / 2, y0 - 0.13, xg + length / 2, top + 0.13)
+        return strips, xgs(x0, count, length), centres[0], None
+    for index, (xg, gate) in enumerate(zip(centres_g, gates)):
+        x = xg - length / 2
+        c.box("poly", x, y0 - 0.13, x + length, top + 0.485)
+        if length < 0.27:
+            c.box("poly", xg - 0.135, top + 0.155, xg + 0.135, top + 0.485)
+        c.square("licon", xg, top + 0.32, CUT)
+        c.box("li", xg - 0.085, top + 0.155, xg + 0.085, top + 0.485)
+        if gate is None:
+            outer = strips[0] if index == 0 else strips[-1]
+            c.box("li", outer - 0.085, centres[0] - 0.165, outer + 0.085, top + 0.485)
+            c.box("li", min(outer, xg) - 0.085, top + 0.155, max(outer, xg) + 0.085, top + 0.485)
+        else:
+            pad(c, xg, top + 0.32)
+    c.box("npc", centres_g[0] - 0.185, top + 0.135, centres_g[-1] + 0.185, top + 0.505)
+    return strips, centres_g, centres[0], top + 0.32
 
 
-def via3_array(canvas, x1, y1, x2, y2):
+@contextmanager
+def flipped(c, y_axis):
+    saved = c.trans
+    c.trans = saved * db.DCplxTrans(1, 0, True, 0, 2 * y_axis)
+    yield
+    c.trans = saved
+
+
+@contextmanager
+def mirrored(c):
+    saved = c.trans
+    c.trans = saved * db.DCplxTrans(db.DTrans.M90)
+    yield
+    c.trans = saved
+
+
+def tap(c, x1, x2, y, well=False, contacts=()):
+    """Tap strip 0.30 um high from y, with li along it and met1 pads at the x given."""
+    c.box("tap", x1, y, x2, y + 0.30)
+    c.box("nsdm" if well else "psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.425)
+    yc = snap(y + 0.15)
+    c.box("li", x1 + 0.04, yc - 0.085, x2 - 0.04, yc + 0.085)
+    count = int((x2 - x1 - 0.41) / 1.0 + 1e-6) + 1
+    for i in range(count):
+        c.square("licon", snap(x1 + 0.205 + i * 1.0), yc, CUT)
+    for x in contacts:
+        c.box("li", x - 0.085, yc - 0.165, x + 0.085, yc + 0.165)
+        pad(c, x, yc)
+    return yc
+
+
+def resistor(c, x0, y0, w, l):
+    """Straight res_high_po along x from x0, body centred on y0; returns the two heads' met1 centres."""
+    head = 2.08
+    size = l + 2 * head
+    x1, x2 = x0 + head, x0 + head + l
+    y1, y2 = y0 - w / 2, y0 + w / 2
+    c.box("poly", x0, y1, x0 + size, y2)
+    c.box("polyres", x1, y1, x2, y2)
+    c.box("npc", x0 - 0.095, y1 - 0.095, x0 + size + 0.095, y2 + 0.095)
+    c.box("psdm", x0 - 0.2, y0 - 0.635, x0 + size + 0.2, y0 + 0.635)
+    c.box("rpm", x0 - 0.2, y0 - 0.635, x0 + size + 0.2, y0 + 0.635)
+    rows = [y0] if w < 0.5 else [snap(y0 - 0.18), snap(y0 + 0.18)]
+    metal = 0.13 if w < 0.5 else w / 2 - 0.05
+    heads = []
+    for body_end, outward in ((x1, -1), (x2, 1)):
+        c.box("licon", body_end, y0 - 0.095, body_end + outward * 2.0, y0 + 0.095)
+        c.box("li", body_end - outward * 0.08, y1, body_end + outward * head, y2)
+        start = body_end + outward * 0.01
+        for i in range(6):
+            xm = snap(start + outward * (0.085 + i * 0.36))
+            for ym in rows:
+                c.square("mcon", xm, ym, CUT)
+        c.box("met1", body_end - outward * 0.055, y0 - metal, body_end + outward * 2.05, y0 + metal)
+        heads.append(snap(body_end + outward * 1.0))
+    return heads
+
+
+def via3_array(c, x1, y1, x2, y2):
     columns = max(1, int((x2 - x1 - 0.2) / 0.4) + 1)
     rows = max(1, int((y2 - y1 - 0.2) / 0.4) + 1)
     sx = (x1 + x2) / 2 - (columns - 1) * 0.2
     sy = (y1 + y2) / 2 - (rows - 1) * 0.2
     for i in range(columns):
         for j in range(rows):
-            canvas.square("via3", snap(sx + i * 0.4), snap(sy + j * 0.4), 0.2)
+            c.square("via3", snap(sx + i * 0.4), snap(sy + j * 0.4), 0.2)
 
 
-def draw_mim(canvas, device, x0, y0, spines):
-    """MIM with its plate on the left; both plates strap left in met4 to their spines."""
-    w, l = device.w, device.l
-    top, bottom = device.nets[0], device.nets[1]
-    cx1, cy1, cx2, cy2 = x0 + 1.6, y0, x0 + 1.6 + w, y0 + l
-    canvas.box("capm", cx1, cy1, cx2, cy2)
-    canvas.box("met3", x0, cy1 - 0.2, cx2 + 0.2, cy2 + 0.2)
-    canvas.box("met4", cx1 + 0.195, cy1 + 0.195, cx2 - 0.195, cy2 - 0.195)
-    via3_array(canvas, cx1 + 0.35, cy1 + 0.35, cx2 - 0.35, cy2 - 0.35)
-    # contact the bottom plate low on its left margin and strap the top plate high
-    yb = snap(cy1 + 0.6)
-    yt = snap(cy2 - 0.6)
-    via3_array(canvas, x0 + 0.3, yb - 0.1, x0 + 0.9, yb + 0.1)
-    straps = []
-    for net, y, x_from in ((bottom, yb, x0 + 1.0), (top, yt, cx1 + 0.5)):
-        if net in spines.x:
-            xs = spines.x[net]
-            canvas.box("met4", xs - 0.2, y - STRAP / 2, x_from, y + STRAP / 2)
-            via3_array(canvas, xs - 0.1, y - 0.1, xs + 0.1, y + 0.1)
-        straps.append((net, y))
-    return straps
+def mim(c, x0, y0, w, l):
+    """MIM from (x0, y0); the bottom plate's met3 reaches 0.2 um around, the top plate is met4."""
+    c.box("capm", x0, y0, x0 + w, y0 + l)
+    c.box("met3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+    c.box("met4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+    via3_array(c, x0 + 0.35, y0 + 0.35, x0 + w - 0.35, y0 + l - 0.35)
 
 
-def mim_strap_heights(device, y0):
-    return {device.nets[1]: [snap(y0 + 0.6)], device.nets[0]: [snap(y0 + device.l - 0.6)]}
+class Row:
+    """One island of fingers; with flip the gate heads face down."""
 
-
-# Floorplans
-
-def units(devices, prefix):
-    found = [d for name, d in devices.items() if re.fullmatch(re.escape(prefix) + r"\d+", name)]
-    return sorted(found, key=lambda d: int(d.name[len(prefix):]))
-
-
-def singles(devices, names, model):
-    islands = []
-    for name in names:
-        device = devices[name]
-        if device.model != model:
-            sys.exit(f"layout: {name} is {device.model}, drawn in a row of {model}")
-        islands.append(Island(unit_fingers(device, 1), model))
-    return islands
-
-
-def series(devices, names):
-    """Single fingers in a row that share their common strips, or None if they do not chain."""
-    group = [devices[n] for n in names if n in devices]
-    if not group or len({round(x.w, 3) for x in group}) > 1:
-        return None
-    for first_source in (True, False):
-        fingers = []
-        left_source = first_source
-        for index, device in enumerate(group):
-            drain, source = device.nets[0], device.nets[2]
-            if fingers:
-                if fingers[-1].right == source:
-                    left_source = True
-                elif fingers[-1].right == drain:
-                    left_source = False
-                else:
-                    break
-            fingers += split(device, 1, 1, left_source)[0]
+    def __init__(self, c, x0, y0, w, length, gates, model=NFET, flip=False):
+        if flip:
+            with flipped(c, y0 + w / 2):
+                strips, heads, sd, gate = mos(c, x0, y0, w, length, gates, model)
+            sd, gate = 2 * y0 + w - sd, 2 * y0 + w - gate
         else:
-            return fingers
-    return None
+            strips, heads, sd, gate = mos(c, x0, y0, w, length, gates, model)
+        self.c, self.strips, self.heads, self.sd, self.gate = c, strips, heads, sd, gate
+        self.y0, self.w, self.flip = y0, w, flip
+        self.x1 = x0
+        self.x2 = strips[-1] + SD / 2
+
+    def low(self):
+        return self.y0 - (0.505 if self.flip else 0.13)
+
+    def high(self):
+        return self.y0 + self.w + (0.13 if self.flip else 0.505)
+
+    def sd_to(self, indices, y):
+        for i in indices:
+            drop(self.c, self.strips[i], self.sd, y)
+
+    def gate_to(self, indices, y):
+        for i in indices:
+            drop(self.c, self.heads[i], self.gate, y)
 
 
-def switch_islands(devices, groups, model, placed):
-    """Islands of the switches and gates: the chained groups, then every other device alone."""
-    islands = []
-    for names in groups:
-        fingers = series(devices, names)
-        if fingers and all(devices[n].model == model for n in names if n in devices):
-            islands.append(Island(fingers, model))
-            placed |= {f.device.name for f in fingers}
-    for name, device in devices.items():
-        if device.model == model and name not in placed:
-            islands.append(Island(unit_fingers(device, 1), model))
-            placed.add(name)
-    for island in islands:
-        members = {f.device.name for f in island.fingers}
-        strips = {f.left for f in island.fingers} | {f.right for f in island.fingers}
-        for net in strips:
-            users = [x for x in devices.values() if net in x.nets[:3]]
-            if all(x.name in members and x.nets[1] != net for x in users):
-                island.internal.add(net)
-    return islands
+def row_width(count, length):
+    return SD * (count + 1) + length * count
 
 
-def split(device, units, fingers, source_left=True):
-    """One device as several units of a few fingers each, for interleaving."""
-    width = device.w / (units * fingers)
-    return [unit_fingers(device, fingers, source_left, width) for _ in range(units)]
+GAP = 0.9
+SPACE = 0.4
+
+# finger gates, p strips and width, n strips and width; n covers the first fingers
+CELLS = {
+    "en_pb": (["inj_en"], ["vdd", "en_pb"], 1.0, ["vss", "en_pb"], 0.5),
+    "en_nb": (["inj_en", "div3_q"], ["vdd", "en_nb", "vdd"], 1.0, ["en_nb", None, "vss"], 1.0),
+    "in_on": (["en_nb"], ["vdd", "in_on"], 1.0, ["vss", "in_on"], 0.5),
+    "dm_nb": (["en_pb", "div3_q"], ["vdd", "dm_nb", "vdd"], 1.0, ["dm_nb", None, "vss"], 1.0),
+    "dn_on": (["dm_nb"], ["vdd", "dn_on"], 1.0, ["vss", "dn_on"], 0.5),
+    "gtar": (["div3_q", "div3_b"], ["vdd", "gtar", "v_tar"], 1.0, ["gtar", "v_tar"], 1.0),
+    "gx": (["div3_q", "div3_b"], None, 0, ["i_neg", "gx", "vss"], 1.0),
+    "div3_b": (["div3_q"], ["vdd", "div3_b"], 1.0, ["vss", "div3_b"], 0.5),
+    "chan": (["div3_q", "div3_q"], ["vdd", "chan", "vdd"], 2.0, ["vss", "chan"], 2.0),
+    "chb": (["band", "band"], ["vdd", "chb", "vdd"], 2.0, ["vss", "chb"], 2.0),
+    "ch3": (["band", "div3_q", "div3_q", "band"], ["vdd", "ch3", "vdd", "ch3", "vdd"], 2.0,
+            ["ch3", "b3m", "vss", "b3m", "ch3"], 2.0),
+}
+ORDER = ["|ntap", "|vss", "en_pb", "|inj_en", "en_nb", "|en_pb", "|en_nb", "in_on", "dm_nb", "|dm_nb",
+         "dn_on", "|v_tar", "gtar", "gx", "div3_b", "|div3_b", "|ntap2", "|gtar", "chan", "chb", "ch3",
+         "|dn_on", "|in_on", "|div3_q", "|vss_r", "|ntap3"]
+TOP_NETS = ["inj_en", "div3_q", "band", "en_pb", "en_nb", "dm_nb", "div3_b"]
+MID_NETS = ["vss", "i_neg", "gx", "v_tar", "b3m", "en_pb", "en_nb", "in_on", "dm_nb", "dn_on",
+            "div3_b", "gtar", "chan", "chb", "ch3", "vdd"]
+JUMPERS = {"en_pb": ("mid", "top"), "en_nb": ("mid", "top"), "dm_nb": ("mid", "top"), "div3_b": ("mid", "top")}
 
 
-def abba(a_parts, b_parts):
-    """Interleave two lists of units as A B B A A B ..."""
-    a, b = list(a_parts), list(b_parts)
-    out = []
-    index = 0
-    while a or b:
-        take_a = "ABBA"[index % 4] == "A"
-        group = a if (take_a and a) or not b else b
-        out += group.pop(0)
-        index += 1
-    return out
-
-
-def paired_singles(a_units, b_units):
-    """Single-finger units, two around each drain strip, drain strips ordered A B B A."""
-    a, b = list(a_units), list(b_units)
-    fingers = []
-    index = 0
-    left_source = True
-    while a or b:
-        take_a = "ABBA"[index % 4] == "A"
-        group = a if (take_a and a) or not b else b
-        for _ in range(2):
-            if group:
-                fingers += split(group.pop(0), 1, 1, left_source)[0]
-                left_source = not left_source
-        index += 1
-    return fingers
-
-
-def alternating_singles(devices):
-    fingers = []
-    left_source = True
-    for device in devices:
-        fingers += split(device, 1, 1, left_source)[0]
-        left_source = not left_source
-    return fingers
-
-
-def mirrored_units(centre_left, centre_right, left_side, right_side, fingers):
-    """Units mirrored about the centre, each partner on the other side, outermost last."""
-    left, right = [], []
-    for k, (p, n) in enumerate(zip(left_side, right_side)):
-        if k % 2:
-            left.append(p)
-            right.append(n)
+def plan(x_start):
+    x = x_start
+    gaps, cells = {}, {}
+    for item in ORDER:
+        if item.startswith("|"):
+            gaps[item[1:]] = snap(x + GAP / 2)
+            x += GAP
         else:
-            left.append(n)
-            right.append(p)
-    order = left[::-1] + [centre_left, centre_right] + right
-    out = []
-    for device in order:
-        out += split(device, 1, fingers)[0]
-    return out
+            cells[item] = x
+            x += row_width(len(CELLS[item][0]), L) + SPACE
+    return gaps, cells, x
 
 
-def build_core(layout, devices, ports):
-    d = devices
-    canvas = Canvas(layout, "ilfd_core")
+def logic(c, y_top, x_start):
+    """Control logic: p row above n row with shared gates, contacted above the p row."""
+    gaps, cells, x_end = plan(x_start)
+    top = {net: snap(y_top - 0.3 - i * PITCH) for i, net in enumerate(TOP_NETS)}
+    y0p = snap(top[TOP_NETS[-1]] - 0.82 - 2.0)
+    mid = {net: snap(y0p - 0.2 - i * PITCH) for i, net in enumerate(reversed(MID_NETS))}
+    top_n = snap(mid["vss"] - 0.3)
+    spans = {}
 
-    # draw the gyrator loads, G1, G2 and their tails
-    resistor_rows = [
-        Row("loads p", [Resistor(d["xgyr/xrlp"]), Resistor(d["xinj/xrbp"])]),
-        Row("loads n", [Resistor(d["xgyr/xrln"]), Resistor(d["xinj/xrbn"])]),
-        Row("inner loads", [Resistor(d["xgyr/xrxp"]), Resistor(d["xgyr/xrxn"])]),
-        Row("dummy bias p", [Resistor(d["xinj/xrdpa"]), Resistor(d["xinj/xrdpb"])]),
-        Row("dummy bias n", [Resistor(d["xinj/xrdna"]), Resistor(d["xinj/xrdnb"])]),
-    ]
-    # mirror the tank capacitance about the centre, p side on the left
-    tank_p = [name for name in ("xgyr/xc3p", "xgyr/xcbp", "xgyr/xcsp", "xgyr/xcop") if name in d]
-    tank = singles(d, tank_p + [name[:-1] + "n" for name in reversed(tank_p)], NFET)
-    g1 = with_dummies(chain(abba(split(d["xgyr/xg1p"], 2, 2), split(d["xgyr/xg1n"], 2, 2))))
-    g2 = with_dummies(chain(abba(split(d["xgyr/xg2p"], 2, 2), split(d["xgyr/xg2n"], 2, 2))))
-    tails = with_dummies(chain(paired_singles(units(d, "xgyr/xt1_"), units(d, "xgyr/xt2_"))))
+    def use(row, net, x):
+        spans.setdefault((row, net), []).append(x)
 
-    # split the negative-gm tail into two rows, switched units in the middle
-    pair = with_dummies(chain(abba(split(d["xnegm/xnp"], 2, 2), split(d["xnegm/xnn"], 2, 2))))
-    fixed, switched = units(d, "xnegm/xtn_"), units(d, "xnegm/xtx_")
-    negm_rows = []
-    for half in (0, 1):
-        a, b = fixed[half::2], switched[half::2]
-        order = a[:len(a) // 2] + b + a[len(a) // 2:]
-        negm_rows.append(with_dummies(chain(alternating_singles(order))))
+    for name, x0 in cells.items():
+        gates, p_strips, pw, n_strips, nw = CELLS[name]
+        n_count = len(n_strips) - 1
+        with flipped(c, top_n - nw / 2):
+            strips, xg, sd, _ = mos(c, x0, top_n - nw, nw, L, gates[:n_count], NFET, heads=False)
+        sd = 2 * top_n - nw - sd
+        for xs, net in zip(strips, n_strips):
+            if net:
+                drop(c, xs, sd, mid[net])
+                use("mid", net, xs)
+        xg = xgs(x0, len(gates), L)
+        if p_strips:
+            strips, xg, sd, gy = mos(c, x0, y0p, pw, L, gates, PFET)
+            for xs, net in zip(strips, p_strips):
+                drop(c, xs, sd, mid[net])
+                use("mid", net, xs)
+            heads = [gy] * len(gates)
+        else:
+            heads = [head(c, x, y0p + 1.0, npc=False) for x in xg]
+            c.box("npc", xg[0] - 0.185, y0p + 1.135, xg[-1] + 0.185, y0p + 1.505)
+        for i, x in enumerate(xg):
+            if i < n_count:
+                c.box("poly", x - L / 2, top_n, x + L / 2, y0p + (0 if p_strips else 1.0))
+            drop(c, x, heads[i], top[gates[i]])
+            use("top", gates[i], x)
 
-    # C of each side alone, then A and B of each side
-    inj_p = with_dummies(unit_fingers(d["xinj/xinp"], 1))
-    inj_n = with_dummies(unit_fingers(d["xinj/xinn"], 1))
-    dum_p = with_dummies(chain(alternating_singles(units(d, "xinj/xdp"))))
-    dum_n = with_dummies(chain(alternating_singles(units(d, "xinj/xdn"))))
+    # implants, well and taps
+    x1, x2 = x_start, x_end
+    c.box("nsdm", cells["en_pb"] - 0.125, top_n - 2.125, cells["ch3"] + row_width(4, L) + 0.125, top_n + 0.125)
+    left_p = (cells["en_pb"], gaps["ntap2"] - GAP / 2 + 0.1)
+    right_p = (gaps["ntap2"] + GAP / 2 - 0.1, cells["ch3"] + row_width(4, L))
+    for a, b in (left_p, right_p):
+        c.box("psdm", a - 0.125, y0p - 0.125, b + 0.125, y0p + 2.125)
+    c.box("nwell", x1, y0p - 0.5, x2, y0p + 2.5)
+    for name in ("ntap", "ntap2", "ntap3"):
+        x = gaps[name]
+        c.box("tap", x - 0.2, y0p + 0.3, x + 0.2, y0p + 1.7)
+        c.box("nsdm", x - 0.325, y0p + 0.175, x + 0.325, y0p + 1.825)
+        for yc in (y0p + 0.6, y0p + 1.0, y0p + 1.4):
+            c.square("licon", x, yc, CUT)
+        c.box("li", x - 0.085, y0p + 0.435, x + 0.085, y0p + 1.565)
+        pad(c, x, y0p + 0.6)
+        drop(c, x, y0p + 0.6, mid["vdd"])
+        use("mid", "vdd", x)
+    y_tap = snap(top_n - 2.7)
+    tap(c, x1, x2, y_tap, contacts=[gaps["vss"], gaps["vss_r"]])
+    for name in ("vss", "vss_r"):
+        drop(c, gaps[name], y_tap + 0.15, mid["vss"])
+        use("mid", "vss", gaps[name])
 
-    # chain the switches and gates that share a strip
-    placed = {f.device.name for group in (g1, g2, tails, pair, inj_p, inj_n, dum_p, dum_n, *negm_rows) for f in group if f.device}
-    placed |= {i.fingers[0].device.name for i in tank}
-    placed |= {item.device.name for r in resistor_rows for item in r.items}
-    switches_n = switch_islands(d, [
-        ["xinj/xrep"], ["xinj/xnennna", "xinj/xnennnb"], ["xinj/xndmnna", "xinj/xndmnnb"],
-        ["xinj/xgbp", "xinj/xgbn"], ["xinj/xclp", "xinj/xcln"], ["xinj/xgdp", "xinj/xgdn"],
-        ["xinj/xienpn"], ["xinj/xidivn"], ["xnegm/xdbn"], ["xnegm/xtar"], ["xnegm/xrtar"], ["xnegm/xgtn"],
-        ["xnegm/xgxp", "xnegm/xgxn"], ["xgyr/xchn", "xgyr/xbhn"], ["xgyr/xb3na", "xgyr/xb3nb"],
-    ], NFET, placed)
-    switches_p = switch_islands(d, [
-        ["xinj/xienpp", "xinj/xnennpa", "xinj/xnennpb", "xinj/xidivp"], ["xinj/xndmnpa", "xinj/xndmnpb"],
-        ["xinj/xsbp", "xinj/xsbn"], ["xinj/xsdp", "xinj/xsdn"],
-        ["xnegm/xdbp", "xnegm/xgup", "xnegm/xgtp"],
-        ["xgyr/xchp", "xgyr/xb3pa", "xgyr/xb3pb", "xgyr/xbhp"],
-    ], PFET, placed)
-    mims = [x for x in d.values() if x.model == MIM]
+    # jumpers from the outputs to the gate tracks
+    for net in JUMPERS:
+        x = gaps[net]
+        c.box("met1", x - 0.07, mid[net], x + 0.07, top[net])
+        via1(c, x, mid[net])
+        via1(c, x, top[net])
+        use("mid", net, x)
+        use("top", net, x)
+    return gaps, top, mid, y_tap, spans
 
-    outputs = ["outp", "outn", "xgyr/xp", "xgyr/xn"]
-    rows = [
-        resistor_rows[2],
-        Row("tank", tank, tap="vss", bottom_order=["vss"]),
-        Row("gyrator tails", [Island(tails, NFET)], tap="vss"),
-        Row("pairs", [Island(g1, NFET), Island(g2, NFET), Island(pair, LVT), Island(inj_p, NFET),
-                     Island(inj_n, NFET), Island(dum_p, NFET), Island(dum_n, NFET)],
-            tap="vss", bottom_order=["xgyr/tail1", "xgyr/tail2", "cs"] + outputs, top_order=outputs),
-        Row("negm tails a", [Island(negm_rows[0], NFET)], tap="vss"),
-        Row("negm tails b", [Island(negm_rows[1], NFET)], tap="vss"),
-        resistor_rows[0],
-        resistor_rows[1],
-        resistor_rows[3],
-        resistor_rows[4],
-        Row("switches", [Tap("vss", False)] + switches_n + [Tap("vdd", True)] + switches_p),
-    ]
-    channels, _ = place_rows(canvas, rows, 0.0)
 
-    # stack the capacitors over the rows, right of the spines
-    x_caps = 0.5
-    y = 0.5
-    positions = []
+def tracks(c, top, mid, spans, extra):
+    for (row, net), xs in spans.items():
+        xs = xs + extra.get((row, net), [])
+        y = (top if row == "top" else mid)[net]
+        track(c, y, min(xs), max(xs))
+
+
+L = 0.15
+OUT, X, CS = 2.0, 2.7, 0.0      # met3 bus x: outp/outn, xp/xn, cs
+P = PITCH
+
+
+def sd_offset(w):
+    return cut_centres(0.06, w - 0.125)[0]
+
+
+def shield(c, y):
+    track(c, y, -4.1, 4.1)
+    via1(c, -4.1, y)
+    via1(c, 4.1, y)
+
+
+def pair(c, y, left, right=None, via=None):
+    """Track pieces left and its mirror right of the axis, with vias to the buses at +/-via."""
+    right = right or (-left[1], -left[0])
+    track(c, y, *left)
+    track(c, y, *right)
+    if via is not None:
+        via2(c, -via, y)
+        via2(c, via, y)
+
+
+def cross(c, y, x_from, bus_x):
+    track(c, y, x_from, bus_x)
+    via2(c, bus_x, y)
+
+
+def quad_row(c, y0, w, flip, model=NFET):
+    return Row(c, -row_width(6, L) / 2, y0, w, L, [None, "a", "a", "b", "b", None], model, flip)
+
+
+SOURCES = [0, 1, 3, 5, 6]
+
+
+def below_heads(y_track, w):
+    """y0 of an upright row whose heads face a track above."""
+    return y_track - 0.82 - w
+
+
+def below_strips(y_track, w):
+    """y0 of a flipped row whose strips face a track above."""
+    return y_track - 0.5 - w + sd_offset(w)
+
+
+def side(c, y):
+    """Left side zone: MOS capacitors on xp, gyrator tails, pair tails."""
+    # MOS capacitors, gates on the xp track of G2 row a
+    caps = [(0.65, "vss"), (2.75, "chan"), (3.0, "chb"), (3.2, "ch3")]
+    x = -4.8
+    y0 = y["g0"] + 0.5 - sd_offset(6.0)
+    rows = []
+    for length, net in caps:
+        x -= row_width(1, length)
+        w = 2.0 if net == "vss" else 6.0
+        rows.append(Row(c, x, y0, w, length, ["xp"]))
+        x -= 0.4
+    c.box("nsdm", rows[-1].x1 - 0.125, y0 - 0.125, -4.8 + 0.125, y0 + 6.125)
+    track(c, y["t"], rows[-1].heads[0], -X)
+    c_tracks = [rows[0].sd - 0.5 - i * P for i in range(4)]
+    for row, yt, reach in zip(rows, c_tracks, (None, -18.9, -19.4, -19.9)):
+        row.gate_to([0], y["t"])
+        row.sd_to([0, 1], yt)
+        track(c, yt, reach or row.strips[0], row.strips[1])
+
+    # gyrator tails, tail1 on the G1 quad's track and tail2 on a riser from G2's
+    tail1, tail2, vss = y["tail1"], y["tail1"] - P, y["tail1"] - 2 * P
+    width = row_width(6, 1.0)
+    a = Row(c, -4.8 - width, tail1 + 0.5 - sd_offset(1.0), 1.0, 1.0, ["i_dac"] * 6)
+    b = Row(c, -4.8 - width, below_strips(vss - P, 1.0), 1.0, 1.0, ["i_dac"] * 6, flip=True)
+    tail1b = vss - P
+    a.sd_to([1, 5], tail1)
+    a.sd_to([3], tail2)
+    b.sd_to([3], tail1b)
+    b.sd_to([1, 5], tail2)
+    jog = a.x1 - 0.9
+    track(c, tail1b, jog, b.strips[3])
+    track(c, tail1, jog, a.strips[1])
+    drop(c, jog, tail1, tail1b)
+    via1(c, jog, tail1)
+    a.sd_to([0, 2, 4, 6], vss)
+    b.sd_to([0, 2, 4, 6], vss)
+    track(c, tail1, a.strips[1], -1.44)
+    track(c, tail2, a.strips[1], -3.5)
+    track(c, y["tail2"], -3.5, -1.44)
+    drop(c, -3.5, y["tail2"], tail2)
+    via1(c, -3.5, y["tail2"])
+    track(c, vss, a.strips[0], -4.1)
+    dac_a, dac_b = a.gate + 0.5, b.gate - 0.5
+    a.gate_to(range(6), dac_a)
+    b.gate_to(range(6), dac_b)
+    riser = a.x1 - 0.4
+    track(c, dac_a, riser, 0)
+    track(c, dac_b, riser, b.heads[-1])
+    drop(c, riser, dac_a, dac_b)
+    via1(c, riser, dac_a)
+    tap(c, a.x1, -3.85, snap((c_tracks[-1] + dac_a) / 2 - 0.15), contacts=[-4.1])
+
+    # pair tails on cs, units on i_neg and gx
+    cs, vss2 = y["cs"], y["cs"] - P
+    width = row_width(8, 1.0)
+    gates = ["i_neg", "i_neg", "gx", "i_neg", "i_neg", "gx", "i_neg", "i_neg"]
+    a = Row(c, -4.8 - width, cs + 0.5 - sd_offset(1.0), 1.0, 1.0, gates)
+    b = Row(c, -4.8 - width, below_strips(vss2, 1.0), 1.0, 1.0, gates, flip=True)
+    a.sd_to([1, 3, 5, 7], cs)
+    b.sd_to([1, 3, 5, 7], cs)
+    a.sd_to([0, 2, 4, 6, 8], vss2)
+    b.sd_to([0, 2, 4, 6, 8], vss2)
+    track(c, cs, a.strips[1], -1.44)
+    track(c, vss2, a.strips[0], -4.1)
+    ineg_a, gx_a = a.gate + 0.5, a.gate + 0.5 + P
+    ineg_b, gx_b = b.gate - 0.5, b.gate - 0.5 - P
+    neg = [i for i, g in enumerate(gates) if g == "i_neg"]
+    aux = [i for i, g in enumerate(gates) if g == "gx"]
+    a.gate_to(neg, ineg_a)
+    a.gate_to(aux, gx_a)
+    b.gate_to(neg, ineg_b)
+    b.gate_to(aux, gx_b)
+    for yt in (ineg_a, gx_a):
+        track(c, yt, a.x1 - 0.9, 0)
+    for yt in (ineg_b, gx_b):
+        track(c, yt, a.x1 - 0.9, b.heads[-1])
+    for xr, y1, y2 in ((a.x1 - 0.4, ineg_a, ineg_b), (a.x1 - 0.9, gx_a, gx_b)):
+        drop(c, xr, y1, y2)
+        via1(c, xr, y1)
+    y_tap = snap(gx_b - 0.7)
+    tap(c, a.x1, -3.85, y_tap, contacts=[-4.1])
+    drop(c, -4.1, y_tap + 0.15, vss2)
+    track(c, vss2, a.strips[0], -4.1)
+
+    # vss riser
+    drop(c, -4.1, c_tracks[0], vss2)
+    via1(c, -4.1, vss)
+    track(c, c_tracks[0], rows[0].strips[0], -4.1)
+    return {"c": c_tracks, "tap": y_tap + 0.15, "ineg": ineg_b, "gx": gx_b, "dac": dac_a, "ineg_a": ineg_a}
+
+
+MIM_X = (-18.27, -4.27)
+BASE = [-35.515]
+
+
+def Y(value):
+    """A height of the lower region, given as it was with the lowest injector gate track at -35.515."""
+    return snap(BASE[0] + value + 35.515)
+
+
+COLUMN_X = {"gp": (-7.87, -4.27, -41.3), "dpa": (-13.07, -9.47, -41.3), "dpb": (-18.27, -14.67, -41.3)}
+
+
+def columns():
+    return {net: (a, b, Y(top)) for net, (a, b, top) in COLUMN_X.items()}
+TAB = -18.77
+
+
+def capacitors(c, y):
+    """Left MIMs: TAR capacitor half, replica reservoir half, LO coupling columns."""
+    x1, x2 = MIM_X
+    for top, net_y, reach in ((-0.5, y["c0"], -5.0), (-19.3, y["cs"], -14.3)):
+        mim(c, x1, top - 17.2, x2 - x1, 17.2)
+        c.box("met3", TAB - 0.3, top - 17.4, x1, top + 0.2)
+        via2(c, TAB, net_y)
+        track(c, net_y, TAB, reach)
+    for net, (a, b, top) in columns().items():
+        mim(c, a, top - 17.8, b - a, 17.8)
+
+    # tm strap between the halves
+    c.box("met4", x2 - 0.4, -5.3, 0, -4.7)
+    # v_inj from the reservoir plate to the replica
+    c.box("met4", x2 - 0.4, Y(-36.15), -1.7, Y(-35.85))
+    c.box("met4", x2 - 0.4, Y(-36.15), x2 + 0.2, -36.0)
+
+
+def bias(c, e):
+    """Left bias resistors, and the gate nodes' risers to the top plates of their coupling columns."""
+    rows = {"gp": Y(-36.9), "dpa": Y(-38.17), "dpb": Y(-39.44)}
+    risers = {"gp": (-6.5, e[5]), "dpa": (-9.9, e[2]), "dpb": (-15.7, e[1])}
+    island = Y(-38.8)
+    for net, y in rows.items():
+        v_inj, gate = resistor(c, -18.24, y, 0.35, 10.0)
+        x, top = risers[net]
+        cap_top = columns()[net][2]
+        via1(c, gate, y)
+        track(c, y, x, gate)
+        drop(c, x, top, min(island, y))
+        via1(c, x, top)
+        via1(c, x, y)
+        via1(c, x, island)
+        stack(c, x, island)
+        c.box("met4", x - 0.45, cap_top - 0.6, x + 0.45, island + 0.17)
+        track(c, top, x, -4.0)
+    c.box("met1", -17.2 - 0.07, Y(-40.41), -17.2 + 0.07, Y(-36.9))
+    via1(c, -17.2, Y(-40.41))
+    track(c, Y(-40.41), -17.2, -1.7)
+
+
+def replica(c):
+    """Injector and TAR replicas and the TAR, on cs about the axis."""
+    gates = [Y(-36.0), Y(-36.46), Y(-36.92)]          # v_inj, v_tar, gtar
+    y0 = gates[-1] - 0.82 - 2.0
+    rep = Row(c, -row_width(4, L) / 2, y0, 2.0, L, ["v_inj"] * 4)
+    tar = Row(c, -3.2, y0, 1.0, L, ["v_tar"])
+    sw = Row(c, 2.1, y0, 2.0, L, ["gtar"] * 2)
+    sds = [rep.sd - 0.5 - i * P for i in range(4)]    # cs, v_inj, v_tar, tm
+    rep.gate_to(range(4), gates[0])
+    tar.gate_to([0], gates[1])
+    sw.gate_to([0, 1], gates[2])
+    rep.sd_to([0, 2, 4], sds[0])
+    rep.sd_to([1, 3], sds[1])
+    tar.sd_to([1], sds[0])
+    tar.sd_to([0], sds[2])
+    sw.sd_to([0, 2], sds[0])
+    sw.sd_to([1], sds[3])
+    track(c, sds[0], tar.strips[1], sw.strips[2])
+    via2(c, CS, sds[0])
+    track(c, gates[0], -1.7, 1.7)
+    for x in (-1.7, 1.7):
+        drop(c, x, gates[0], sds[1])
+        via1(c, x, gates[0])
+        stack(c, x, gates[0])
+    track(c, sds[1], -1.7, 1.7)
+    track(c, gates[1], -3.6, tar.heads[0])
+    track(c, sds[2], -3.6, tar.strips[0])
+    drop(c, -3.6, gates[1], sds[2])
+    via1(c, -3.6, gates[1])
+    track(c, gates[2], sw.heads[0], sw.heads[1] + 1.0)
+    track(c, sds[3], 0, sw.strips[1])
+    stack(c, 0, sds[3], "met5")
+    c.box("met5", -0.8, sds[3], 0.8, -4.2)
+    via4(c, 0, -5.0)
+    return gates, sds
+
+
+def control(c, e, zone, rep):
+    """Control logic under the coupling columns, and its risers."""
+    gaps, _, _ = plan(0)
+    x_start = -3.6 - gaps["v_tar"]
+    gaps, top, mid, y_tap, spans = logic(c, Y(-42.3), x_start)
     extra = {}
-    for mim in sorted(mims, key=lambda m: -m.w * m.l):
-        positions.append((mim, x_caps, y))
-        for net, ys in mim_strap_heights(mim, y).items():
-            extra.setdefault(net, []).extend(ys)
-        y += mim.l + 1.6
-    spines = Spines(channels, extra, -1.0, rows)
-    spines.draw(canvas)
-    for channel in channels:
-        channel.draw(canvas)
-    top_plates = {}
-    for mim, x, y in positions:
-        draw_mim(canvas, mim, x, y, spines)
-        top_plates[mim.nets[0]] = (x + 1.6 + mim.w / 2, y + mim.l / 2)
-    label_ports(canvas, ports, channels, spines, top_plates)
-    check_widths(devices, [group for group in (g1, g2, tails, pair, inj_p, inj_n, dum_p, dum_n, *negm_rows)])
-    return canvas
+
+    def riser(x, y_from, y_to, row=None, net=None):
+        drop(c, x, y_from, y_to)
+        via1(c, x, y_from)
+        if row:
+            extra.setdefault((row, net), []).append(x)
+
+    # from the injector's gate tracks
+    for net, y_from, side, row in (("inj_en", e[4], -1, "top"), ("en_pb", e[0], -1, "top"),
+                                   ("dn_on", e[0], 1, "mid"), ("in_on", e[4], 1, "mid"),
+                                   ("div3_q", e[3], 1, "top")):
+        x = gaps[net]
+        track(c, y_from, x, side * 4.0)
+        riser(x, y_from, (top if row == "top" else mid)[net], row, net)
+
+    # from the replica
+    gates, sds = rep
+    c.box("met1", gaps["v_tar"] - 0.07, mid["v_tar"], gaps["v_tar"] + 0.07, sds[2])
+    via1(c, gaps["v_tar"], mid["v_tar"])
+    extra.setdefault(("mid", "v_tar"), []).append(gaps["v_tar"])
+    track(c, gates[2], 3.0, gaps["gtar"])
+    riser(gaps["gtar"], gates[2], mid["gtar"], "mid", "gtar")
+
+    # vss from the pair tails' taps
+    for name, side in (("vss", -1), ("vss_r", 1)):
+        x = gaps[name]
+        c.box("li", x - 0.085, zone["tap"] - 0.165, x + 0.085, zone["tap"] + 0.165)
+        pad(c, x, zone["tap"])
+        riser(x, zone["tap"], mid["vss"], "mid", "vss")
+
+    # side corridors
+    corridor = {"chan": 18.9, "chb": 19.4, "ch3": 19.9}
+    for index, (net, x) in enumerate(corridor.items()):
+        for side in (-1, 1):
+            y = zone["c"][1 + index]
+            track(c, y, side * 16.0, side * x)
+            riser(side * x, y, mid[net], "mid", net)
+    for net, x, y in (("gx", -20.4, zone["gx"]), ("i_neg", -20.9, zone["ineg"])):
+        track(c, y, -16.0, x)
+        riser(x, y, mid[net], "mid", net)
+    track(c, 0.0, 17.0, 20.4)
+    riser(20.4, 0.0, mid["vdd"], "mid", "vdd")
+    tracks(c, top, mid, spans, extra)
+    return top, mid, gaps
 
 
-def check_widths(devices, groups):
-    drawn = {}
-    for group in groups:
-        for f in group:
-            if f.device:
-                drawn[f.device.name] = drawn.get(f.device.name, 0.0) + f.width
-    for name, width in drawn.items():
-        if abs(width - devices[name].w) > 0.01 * devices[name].w:
-            sys.exit(f"layout: {name} drawn {width} um wide, schematic {devices[name].w} um")
+def lo_straps(c):
+    """LO straps in met2 under the coupling columns' bottom plates."""
+    y_p, y_n = Y(-59.7), Y(-60.3)
+    for net, side, y in (("gp", -1, y_p), ("dpa", -1, y_p), ("dpb", -1, y_n),
+                         ("gp", 1, y_n), ("dpa", 1, y_n), ("dpb", 1, y_p)):
+        a, b, top = columns()[net]
+        a, b = sorted((side * -a, side * -b)) if side == 1 else (a, b)
+        bottom = top - 17.8
+        c.box("met3", a - 0.2, y - 0.3, b + 0.2, bottom)
+        x = (a + b) / 2
+        via2(c, x, y)
+    track(c, y_p, -11.27, 16.47)
+    track(c, y_n, -16.47, 11.27)
+    return y_p, y_n
 
 
-def build_primitives(layout, devices, ports):
-    d = devices
-    canvas = Canvas(layout, "layout_primitives")
-    rows = [
-        Row("nmos", [Island(with_dummies(unit_fingers(d["xn1"], 2)), NFET),
-                     Island(unit_fingers(d["xn2"], 1), NFET)], tap="vss"),
-        Row("lvt", [Island(with_dummies(unit_fingers(d["xl1"], 4)), LVT)], tap="vss"),
-        Row("pmos", [Island(unit_fingers(d["xp1"], 2), PFET)], tap="vdd", well=True),
-        Row("res", [Resistor(d["xr1"]), Resistor(d["xr2"])]),
-    ]
-    channels, _ = place_rows(canvas, rows, 0.0)
-    mim = d["xc1"]
-    spines = Spines(channels, mim_strap_heights(mim, 0.5), -1.0)
-    spines.draw(canvas)
-    for channel in channels:
-        channel.draw(canvas)
-    draw_mim(canvas, mim, 1.0, 0.5, spines)
-    label_ports(canvas, ports, channels, spines, {})
-    return canvas
+def draw_core(c):
+    top = {}
+    # loads
+    y_vdd = 0.0
+    track(c, y_vdd, -17.1, 17.1)
+    y_xl, y_ol = y_vdd - 1.0, y_vdd - 2.27
+    for y, length, bus_x in ((y_xl, 11.0, X), (y_ol, 7.4, OUT)):
+        for mirror in (False, True):
+            with mirrored(c) if mirror else nullcontext():
+                outer, inner = resistor(c, -3.0 - length - 4.16, y, 0.69, length)
+                via1(c, inner, y)
+                track(c, y, inner, -bus_x)
+                via2(c, -bus_x, y)
+                drop(c, outer, y, y_vdd)
+    top["x"], top["out"] = y_xl, y_ol
 
+    # G2 quad: row a has G2p left, row b G2n left
+    t = y_ol - 1.0
+    pair(c, t, (-X, -0.24), via=X)
+    a = quad_row(c, below_heads(t, 2.0), 2.0, False)
+    a.gate_to([1, 2, 3, 4], t)
+    m = [a.sd - 0.5 - i * P for i in range(4)]
+    pair(c, m[0], (-OUT, -0.48), via=OUT)
+    cross(c, m[1], -0.48, OUT)
+    track(c, m[2], -1.44, 1.44)
+    cross(c, m[3], 0.48, -OUT)
+    a.sd_to([2, 4], m[0])
+    a.sd_to(SOURCES, m[2])
+    b = quad_row(c, below_strips(m[3], 2.0), 2.0, True)
+    b.sd_to([2], m[1])
+    b.sd_to([4], m[3])
+    b.sd_to(SOURCES, m[2])
+    tail2 = m[2]
 
-def label_ports(canvas, ports, channels, spines, top_plates):
-    for port in ports:
-        if port in top_plates:
-            x, y = top_plates[port]
-            canvas.text("met4", x, y, port)
-        elif port in spines.x:
-            low, high = spines.span[port]
-            canvas.text(spines.layer[port], spines.x[port], (low + high) / 2, port)
-        else:
-            for channel in channels:
-                if port in channel.track_y:
-                    low, high = channel.extent[port]
-                    canvas.text("met2", (low + high) / 2, channel.track_y[port], port)
-                    break
-            else:
-                sys.exit(f"layout: port {port} has no metal to carry its label")
+    # G2 row b gates, G1 row a gates; vss shields keep the crossings alike
+    g = [b.gate - 0.5 - i * P for i in range(5)]
+    shield(c, g[0])
+    cross(c, g[1], -0.72, X)
+    cross(c, g[2], 0.72, -X)
+    shield(c, g[3])
+    pair(c, g[4], (-OUT, -0.24), via=OUT)
+    b.gate_to([1, 2], g[1])
+    b.gate_to([3, 4], g[2])
+    a = quad_row(c, below_heads(g[4], 2.0), 2.0, False)
+    a.gate_to([1, 2, 3, 4], g[4])
+
+    # G1 quad: row a has G1p left (drain xn)
+    n = [a.sd - 0.5 - i * P for i in range(4)]
+    cross(c, n[0], -0.48, X)
+    track(c, n[1], -1.44, 1.44)
+    cross(c, n[2], 0.48, -X)
+    pair(c, n[3], (-X, -0.48), via=X)
+    a.sd_to([2], n[0])
+    a.sd_to([4], n[2])
+    a.sd_to(SOURCES, n[1])
+    b = quad_row(c, below_strips(n[3], 2.0), 2.0, True)
+    b.sd_to([2, 4], n[3])
+    b.sd_to(SOURCES, n[1])
+    tail1 = n[1]
+
+    # G1 row b gates, lvt row a gates
+    h = [b.gate - 0.5 - i * P for i in range(4)]
+    shield(c, h[0])
+    cross(c, h[1], -0.72, OUT)
+    cross(c, h[2], 0.72, -OUT)
+    shield(c, h[3])
+    b.gate_to([1, 2], h[1])
+    b.gate_to([3, 4], h[2])
+    a = quad_row(c, below_heads(h[3], 3.0), 3.0, False, LVT)
+    a.gate_to([1, 2], h[1])
+    a.gate_to([3, 4], h[2])
+
+    # lvt quad: row a has xnp left
+    k = [a.sd - 0.5 - i * P for i in range(4)]
+    pair(c, k[0], (-OUT, -0.48), via=OUT)
+    cross(c, k[1], -0.48, OUT)
+    track(c, k[2], -1.44, 1.44)
+    via2(c, CS, k[2])
+    cross(c, k[3], 0.48, -OUT)
+    a.sd_to([2, 4], k[0])
+    a.sd_to(SOURCES, k[2])
+    b = quad_row(c, below_strips(k[3], 3.0), 3.0, True, LVT)
+    b.sd_to([2], k[1])
+    b.sd_to([4], k[3])
+    b.sd_to(SOURCES, k[2])
+
+    # lvt row b gates and the injector's strips
+    j = [b.gate - 0.5 - i * P for i in range(6)]
+    b.gate_to([1, 2, 3, 4], j[0])
+    pair(c, j[0], (-OUT, -0.24), via=OUT)
+    pair(c, j[1], (-4.8, -0.96), via=OUT)
+    track(c, j[2], -6.24, 6.24)
+    via2(c, CS, j[2])
+    pair(c, j[3], (-6.24 + 0.96, -0.48))
+    pair(c, j[4], (-6.24 + 2.88, -6.24 + 3.84))
+    track(c, j[5], 1.44, 4.32)
+
+    # injector island, heads down: left of the axis B, A, C of side p in common centroid
+    left = ["swB", "B", "A", "swA", "swC", "C", "C", "swC", "swA", "A", "B", "swB"]
+    inj = Row(c, -row_width(26, L) / 2, below_strips(j[5], 0.75), 0.75, L,
+              [None] + left + left[::-1] + [None], NFET, True)
+    inj.sd_to([0, 1, 4, 5, 9, 10, 13, 17, 21, 25, 26], j[2])
+    inj.sd_to([3, 7, 11, 15, 19, 23], j[1])
+    inj.sd_to([2, 12, 14, 24], j[3])
+    inj.sd_to([6, 8, 18, 20], j[4])
+    inj.sd_to([16, 22], j[5])
+    e = [inj.gate - 0.5 - i * P for i in range(6)]
+    for row, fingers in enumerate(([1, 12], [2, 11], [3, 10], [4, 9], [5, 8], [6, 7])):
+        mirror = [25 - f for f in fingers]
+        inj.gate_to(fingers + mirror, e[row])
+        xs = [inj.heads[f] for f in fingers]
+        pair(c, e[row], (min(xs) - 1.0, max(xs)))
+    track(c, e[3], inj.heads[9], CS)
+    via2(c, CS, e[3])
+
+    BASE[0] = e[-1]
+    side_y = dict(t=t, g0=g[0], tail1=tail1, tail2=tail2, cs=k[2], e=e)
+    zone = side(c, side_y)
+    side_y["c0"] = zone["c"][0]
+    with mirrored(c):
+        side(c, side_y)
+    for mirror in (False, True):
+        with mirrored(c) if mirror else nullcontext():
+            capacitors(c, side_y)
+            bias(c, e)
+    rep = replica(c)
+    top_l, mid_l, gaps = control(c, e, zone, rep)
+    y_p, y_n = lo_straps(c)
+    labels = {"inj_p": ("met2", 0, y_p), "inj_n": ("met2", 0, y_n),
+              "outp": ("met3", -OUT, m[0]), "outn": ("met3", OUT, m[0]),
+              "div3_q": ("met2", gaps["div3_q"], top_l["div3_q"]), "band": ("met2", gaps["gtar"] + 3.0, top_l["band"]),
+              "inj_en": ("met2", gaps["inj_en"], top_l["inj_en"]), "v_inj": ("met2", 0.0, Y(-36.0)),
+              "v_tar": ("met2", -3.6, Y(-36.46)), "i_dac": ("met2", 0.0, zone["dac"]), "i_neg": ("met2", 0.0, zone["ineg_a"]),
+              "vdd": ("met2", 0.0, y_vdd), "vss": ("met2", 0.0, mid_l["vss"])}
+    for net, (layer, x, y) in labels.items():
+        c.text(layer, x, y, net)
+    # buses
+    bus(c, -X, y_xl, n[3]); bus(c, X, y_xl, n[3])
+    bus(c, -OUT, y_ol, j[1]); bus(c, OUT, y_ol, j[1])
+    bus(c, CS, k[2], Y(-39.95))
+    return e[-1]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the ILFD23 core from its schematic")
+    parser = argparse.ArgumentParser(description="Draw the ILFD23 core")
     parser.add_argument("gds", help="GDS file to write")
-    parser.add_argument("--primitives", action="store_true",
-                        help="draw the device test cell of tests/cases/layout_primitives.spice instead")
     args = parser.parse_args()
-
-    if args.primitives:
-        ports, devices = read_netlist([os.path.join(ROOT, "tests/cases/layout_primitives.spice")],
-                                      "layout_primitives")
-        build = build_primitives
-    else:
-        files = ["ilfd_core", "ilfd_inj", "ilfd_gyrator", "ilfd_negm"]
-        ports, devices = read_netlist([os.path.join(ROOT, "ip", f + ".spice") for f in files], "ilfd_core")
-        build = build_core
-
     layout = db.Layout()
     layout.dbu = 0.001
-    canvas = build(layout, devices, ports)
+    canvas = Canvas(layout, "ilfd_core")
+    draw_core(canvas)
     box = canvas.cell.dbbox()
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
     layout.write(args.gds)
-    print(f"layout: wrote {args.gds}, {canvas.cell.name} {box.width():.2f} x {box.height():.2f} um, "
+    print(f"layout: wrote {args.gds}, ilfd_core {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2")
 
 
