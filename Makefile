@@ -31,8 +31,8 @@ cosim: $(COSIM)
 $(COSIM): rtl/ilfd_trim.sv rtl/ilfd_trim_cosim.sv rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
 
-# Whole divider at typical: lock, code and acquisition time
-whole: setup cosim
+# Whole divider at typical: lock, code and acquisition time, on the drawn core
+whole: setup cosim layout
 	signoff sim signoff/ilfd.toml whole --corner tt
 
 # Unit tests, then sign-off of every configuration
@@ -40,10 +40,12 @@ whole: setup cosim
 test: setup cosim layout
 	$(MAKE) --no-print-directory -j2 pytest signoff
 
-pytest:
+# Unit tests alone
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Sign-off of every configuration alone, on the drawn core
+signoff: setup cosim layout
 	@mkdir -p build
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -60,19 +62,19 @@ signoff:
 	exit $$status
 
 # Logic bench alone
-logic:
+logic: setup
 	$(PYTHON) benches/logic.py
 
 # Stock OpenROAD flow of the search logic alone, each corner then timed alone
-flow:
+flow: setup
 	bash flow/run.sh
 
 # Core lock sweep at typical, with ideal bias currents
-core:
+core: setup
 	$(PYTHON) benches/core_sweep.py --ratio $(RATIO)
 
-# Block benches at every corner
-blocks:
+# Block benches at every corner, none of which uses the core
+blocks: setup
 	signoff sim signoff/ilfd.toml startup --corner $(CORNERS)
 	signoff sim signoff/ilfd.toml dac --corner $(CORNERS)
 	signoff sim signoff/ilfd.toml dac_step --corner $(CORNERS)
@@ -83,7 +85,7 @@ clean:
 	rm -rf build spec
 
 # Band ends of the extracted core over the corners and the crossings
-corners: layout
+corners: setup layout
 	signoff extract signoff/ilfd_core.toml ilfd_core
 	$(PYTHON) benches/corners.py $(JOBS) --lock
 
@@ -135,7 +137,7 @@ curves: setup layout
 	$(MAKE) --no-print-directory plots
 
 # Curves' CSV and PNG files again from the runs in build/curves
-plots:
+plots: setup
 	$(PYTHON) -m ilfd.plots build/curves doc/curves doc/img
 
 # Core layout, drawn from the schematic

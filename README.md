@@ -148,7 +148,7 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 
 | command | what it does |
 |---|---|
-| `make whole` | builds the d_cosim model and runs the whole divider at typical, printing lock, code and acquisition time |
+| `make whole` | builds the d_cosim model, draws the core and runs the whole divider at typical, printing lock, code and acquisition time |
 | `make test` | builds, draws the core, runs the unit tests and signs off every configuration in `signoff/`, printing `signoff/pending` first |
 | `make layout` | draws ilfd_core into `build/layout/ilfd_core.gds` |
 | `make core` | core and buffer at typical with ideal bias lines: trims to 900 MHz and sweeps the LO (`make core RATIO=3` for divide-by-3) |
