@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) + 1 )))
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic flow core blocks corners crossings checks code-range lock-mismatch model curves plots clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic flow core blocks corners crossings checks code-range lock-mismatch freerun model curves plots clean layout layout-png
 
 all: cosim
 
@@ -114,6 +114,14 @@ lock-mismatch: setup layout
 	  || { status=$$?; echo "lock-mismatch: signoff sim exited $$status"; }; \
 	$(PYTHON) benches/lock_mismatch_summary.py build/lock_mismatch 20 || status=1; \
 	exit $$status
+
+# Free-running frequency at band 0, code 32, tt, LO at 0 V and injection off,
+# outside CI: both ratios on the core's schematic (--schematic) and on its
+# extraction, and their ratio, which shows what the core's wiring adds
+freerun: setup layout
+	signoff sim benches/freerun.toml freerun --corner tt --schematic --out build/freerun/schematic
+	signoff sim benches/freerun.toml freerun --corner tt --out build/freerun/extracted
+	$(PYTHON) benches/freerun_summary.py build/freerun
 
 # Model report, outside CI: the trim laws at ss_cold and ss_hot and the lock
 # band at tt give the drift at a fixed code and the temperature change after

@@ -18,17 +18,21 @@ SETTLE = 40e-9
 WINDOW = 20e-9
 STEP = "30p"
 
-# Each case: name, ratio, band, code, LO frequency. The LO stays on at the
-# end's own target, as during the search. "fixed" is the mid code at 1.80 GHz.
+# Each case: name, ratio, band, code, LO frequency, and the LO's peak per side
+# where the case fixes it (None: --alo). The LO stays on at the end's own
+# target, as during the search. "fixed" is the mid code at 1.80 GHz; "free" is
+# the same code with the LO at 0 V, the tank running free.
 CASES = {
-    "top2": (2, 0, 63, 1.90e9),
-    "bottom2": (2, 1, 0, 1.70e9),
-    "top3": (3, 0, 63, 1.90e9),
-    "bottom3": (3, 1, 0, 1.70e9),
-    "fixed2": (2, 0, 32, 1.80e9),
-    "fixed3": (3, 0, 32, 1.80e9),
-    "floor2": (2, 0, 0, 1.70e9),
-    "floor3": (3, 0, 0, 1.70e9),
+    "top2": (2, 0, 63, 1.90e9, None),
+    "bottom2": (2, 1, 0, 1.70e9, None),
+    "top3": (3, 0, 63, 1.90e9, None),
+    "bottom3": (3, 1, 0, 1.70e9, None),
+    "fixed2": (2, 0, 32, 1.80e9, None),
+    "fixed3": (3, 0, 32, 1.80e9, None),
+    "floor2": (2, 0, 0, 1.70e9, None),
+    "floor3": (3, 0, 0, 1.70e9, None),
+    "free2": (2, 0, 32, 1.80e9, 0.0),
+    "free3": (3, 0, 32, 1.80e9, 0.0),
 }
 
 TOP = """.param code=0 band=0 div3=0 fin=1.8e9 alo=0.3
@@ -112,14 +116,15 @@ def main():
     session = Session(deck, work, log=work / "ends.log")
     session.command(["set num_threads=1", "set wr_singlescale", "save outp outn i_dac i_neg"])
     log(f"{corner}, {os.environ.get('SIGNOFF_VDD', '?')} V, seed {os.environ.get('SIGNOFF_SEED', '?')}, cases {names}, "
-        f"LO {args.alo:g} V peak per side")
+        f"LO {args.alo:g} V peak per side unless the case fixes it")
 
     # Run each case from its own operating point
     figures = {}
     for name in names:
-        ratio, band, code, fin = CASES[name]
+        ratio, band, code, fin, alo = CASES[name]
+        alo = args.alo if alo is None else alo
         session.command([f"alterparam code={code}", f"alterparam band={band}", f"alterparam div3={int(ratio == 3)}",
-                         f"alterparam fin={fin:.6e}", f"alterparam alo={args.alo:g}", "reset",
+                         f"alterparam fin={fin:.6e}", f"alterparam alo={alo:g}", "reset",
                          f"tran {STEP} {SETTLE + WINDOW:.4e} 0 {STEP}",
                          f"wrdata {name}.txt outp outn i_dac i_neg"])
         wave = work / f"{name}.txt"
@@ -134,7 +139,7 @@ def main():
             figures[f"margin_{name}_pct"] = (f_tank / target - 1) * 100
         elif name.startswith("bottom"):
             figures[f"margin_{name}_pct"] = (1 - f_tank / target) * 100
-        log(f"{name}: divide-by-{ratio}, band {band}, code {code}: {f_tank / 1e6:.2f} MHz, "
+        log(f"{name}: divide-by-{ratio}, band {band}, code {code}, LO {alo:g} V: {f_tank / 1e6:.2f} MHz, "
             f"i_dac line at {figures[f'v_idac_{name}_mv']:.1f} mV")
 
     cpu = session.close()

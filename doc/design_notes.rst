@@ -747,10 +747,12 @@ Code range under mismatch
    lvt pair on i_neg, the injectors and dummies on v_inj) carry a larger
    share of the tank's current. Splitting the core's part further by
    enlarging one device group at a time was tried on the core's schematic,
-   but the schematic carries no wire loads since the core was drawn. It
-   runs at 1.55 GHz at code 32 at tt with the LO off, against 1.12 GHz
-   extracted, and with the LO on it is pulled onto the 1.80 GHz LO itself,
-   so that split was not made.
+   but the schematic carries no wire loads since the core was drawn. At
+   code 32 at tt with the LO at 0 V it runs at 1.55 GHz in divide-by-2,
+   against 1.02 GHz extracted (``make freerun``, commit 1192795; the
+   1.12 GHz once given here is what the extraction reads with the LO on at
+   1.80 GHz), and with the LO on the schematic is pulled onto the 1.80 GHz
+   LO itself, so that split was not made.
 
    The DAC's span was widened instead. I0 is now 64 units rather than 84,
    so the range is 1.96:1 against 1.76:1, and the largest step is 1.54% of

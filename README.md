@@ -158,6 +158,7 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | `make crossings` | each block's shortest bench and the lock bench at 1.80 GHz (target and +/-0.8%, both ratios) at the four crossings (`benches/crossings.toml`), outside CI |
 | `make code-range` | both bands' code 0 at every corner, then 20 mismatch seeds of the mid code at tt, the band tops at ss_hot and the band bottoms at ff_cold, with each end's margin in sigma (`benches/mismatch.toml`, `benches/ends_summary.py`), outside CI |
 | `make lock-mismatch` | divide-by-2 at 1.90 GHz and divide-by-3 at 1.80 GHz with their outer points (+/-2%, +/-0.8%) over 20 mismatch seeds at tt, each seed with its own search, and the lock edge of any lost point bisected towards the centre at that seed's code, with each seed's band, code and points locked, the spread of the codes and every failed run (`benches/mismatch.toml`, `benches/lock_mismatch_summary.py`), outside CI |
+| `make freerun` | the free-running frequency at band 0, code 32, tt, with the LO at 0 V and injection off, in both ratios, on the core's schematic and on its extraction, and their ratio (`benches/freerun.toml`, `benches/freerun_summary.py`), outside CI |
 | `make model` | the trim laws at ss_cold and ss_hot and the agreement bench at tt, then the drift at a fixed code, the temperature change after trim that the lock range allows, and the locked phase-noise estimate (`benches/model_report.py`), outside CI |
 | `make logic` | the search logic's Icarus benches |
 | `make flow` | the stock OpenROAD flow of the search logic on sky130hd into `build/flow/`, then its slow and fast corners timed one at a time (`flow/`). The `flow` bench runs the same and prints its routing violations and slacks |
