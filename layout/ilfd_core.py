@@ -7,6 +7,8 @@ from contextlib import contextmanager, nullcontext
 
 import klayout.db as db
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
@@ -27,6 +29,50 @@ CUT_PITCH = 0.34
 TRACK = 0.28
 PITCH = 0.46
 BUS = 0.34
+
+
+SIZES = {}
+
+
+def read_sizes(paths, top="ilfd_core"):
+    """Width and length of every device of the core, by hierarchical name (xgyr/xrlp)."""
+    cells = {}
+    for path in paths:
+        lines = []
+        for raw in open(path):
+            line = raw.split("$")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = cells[words[1]] = []
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None:
+                current.append(words)
+    sizes = {}
+
+    def walk(cell, prefix):
+        for words in cells[cell]:
+            if not words[0].lower().startswith("x"):
+                sys.exit(f"layout: {prefix}{words[0]} is an ideal element, which the layout cannot draw")
+            params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+            model = [w for w in words[1:] if "=" not in w][-1]
+            if model in cells:
+                walk(model, prefix + words[0] + "/")
+            else:
+                sizes[prefix + words[0]] = (float(params.get("w", 0)), float(params.get("l", 0)))
+
+    walk(top, "")
+    return sizes
+
+
+def size(name):
+    return SIZES[name]
 
 
 def snap(value):
@@ -435,6 +481,10 @@ def cross(c, y, x_from, bus_x):
     via2(c, bus_x, y)
 
 
+def quad_w(name):
+    return size(name)[0] / 4
+
+
 def quad_row(c, y0, w, flip, model=NFET):
     return Row(c, -row_width(6, L) / 2, y0, w, L, [None, "a", "a", "b", "b", None], model, flip)
 
@@ -455,16 +505,16 @@ def below_strips(y_track, w):
 def side(c, y):
     """Left side zone: MOS capacitors on xp, gyrator tails, pair tails."""
     # MOS capacitors, gates on the xp track of G2 row a
-    caps = [(0.65, "vss"), (2.75, "chan"), (3.0, "chb"), (3.2, "ch3")]
+    caps = [(name, net) for name, net in (("xcop", "vss"), ("xcsp", "chan"), ("xcbp", "chb"), ("xc3p", "ch3"))]
     x = -4.8
     y0 = y["g0"] + 0.5 - sd_offset(6.0)
     rows = []
-    for length, net in caps:
+    for name, net in caps:
+        w, length = size("xgyr/" + name)
         x -= row_width(1, length)
-        w = 2.0 if net == "vss" else 6.0
         rows.append(Row(c, x, y0, w, length, ["xp"]))
         x -= 0.4
-    c.box("nsdm", rows[-1].x1 - 0.125, y0 - 0.125, -4.8 + 0.125, y0 + 6.125)
+    c.box("nsdm", rows[-1].x1 - 0.125, y0 - 0.125, -4.8 + 0.125, y0 + max(r.w for r in rows) + 0.125)
     track(c, y["t"], rows[-1].heads[0], -X)
     c_tracks = [rows[0].sd - 0.5 - i * P for i in range(4)]
     for row, yt, reach in zip(rows, c_tracks, (None, -18.9, -19.4, -19.9)):
@@ -563,14 +613,17 @@ TAB = -18.77
 
 def capacitors(c, y):
     """Left MIMs: TAR capacitor half, replica reservoir half, LO coupling columns."""
-    x1, x2 = MIM_X
-    for top, net_y, reach in ((-0.5, y["c0"], -5.0), (-19.3, y["cs"], -14.3)):
-        mim(c, x1, top - 17.2, x2 - x1, 17.2)
-        c.box("met3", TAB - 0.3, top - 17.4, x1, top + 0.2)
+    x2 = MIM_X[1]
+    for top, net_y, reach, name in ((-0.5, y["c0"], -5.0, "xnegm/xct1"), (-19.3, y["cs"], -14.3, "xinj/xcres1")):
+        w, l = size(name)
+        x1 = x2 - w
+        mim(c, x1, top - l, w, l)
+        c.box("met3", TAB - 0.3, top - l - 0.2, x1, top + 0.2)
         via2(c, TAB, net_y)
         track(c, net_y, TAB, reach)
+    w, l = size("xinj/xccp")
     for net, (a, b, top) in columns().items():
-        mim(c, a, top - 17.8, b - a, 17.8)
+        mim(c, b - w, top - l, w, l)
 
     # tm strap between the halves
     c.box("met4", x2 - 0.4, -5.3, 0, -4.7)
@@ -585,7 +638,8 @@ def bias(c, e):
     risers = {"gp": (-6.5, e[5]), "dpa": (-9.9, e[2]), "dpb": (-15.7, e[1])}
     island = Y(-38.8)
     for net, y in rows.items():
-        v_inj, gate = resistor(c, -18.24, y, 0.35, 10.0)
+        width, length = size("xinj/xrbp")
+        v_inj, gate = resistor(c, -4.08 - length - 4.16, y, width, length)
         x, top = risers[net]
         cap_top = columns()[net][2]
         via1(c, gate, y)
@@ -606,9 +660,9 @@ def replica(c):
     """Injector and TAR replicas and the TAR, on cs about the axis."""
     gates = [Y(-36.0), Y(-36.46), Y(-36.92)]          # v_inj, v_tar, gtar
     y0 = gates[-1] - 0.82 - 2.0
-    rep = Row(c, -row_width(4, L) / 2, y0, 2.0, L, ["v_inj"] * 4)
-    tar = Row(c, -3.2, y0, 1.0, L, ["v_tar"])
-    sw = Row(c, 2.1, y0, 2.0, L, ["gtar"] * 2)
+    rep = Row(c, -row_width(4, L) / 2, y0, size("xinj/xrep")[0] / 4, L, ["v_inj"] * 4)
+    tar = Row(c, -3.2, y0, size("xnegm/xrtar")[0], L, ["v_tar"])
+    sw = Row(c, 2.1, y0, size("xnegm/xtar")[0] / 2, L, ["gtar"] * 2)
     sds = [rep.sd - 0.5 - i * P for i in range(4)]    # cs, v_inj, v_tar, tm
     rep.gate_to(range(4), gates[0])
     tar.gate_to([0], gates[1])
@@ -698,7 +752,7 @@ def lo_straps(c):
                          ("gp", 1, y_n), ("dpa", 1, y_n), ("dpb", 1, y_p)):
         a, b, top = columns()[net]
         a, b = sorted((side * -a, side * -b)) if side == 1 else (a, b)
-        bottom = top - 17.8
+        bottom = top - size("xinj/xccp")[1]
         c.box("met3", a - 0.2, y - 0.3, b + 0.2, bottom)
         x = (a + b) / 2
         via2(c, x, y)
@@ -711,22 +765,26 @@ def draw_core(c):
     top = {}
     # loads
     y_vdd = 0.0
-    track(c, y_vdd, -17.1, 17.1)
     y_xl, y_ol = y_vdd - 1.0, y_vdd - 2.27
-    for y, length, bus_x in ((y_xl, 11.0, X), (y_ol, 7.4, OUT)):
+    reach = 0.0
+    for y, name, bus_x in ((y_xl, "xgyr/xrxp", X), (y_ol, "xgyr/xrlp", OUT)):
+        width, length = size(name)
         for mirror in (False, True):
             with mirrored(c) if mirror else nullcontext():
-                outer, inner = resistor(c, -3.0 - length - 4.16, y, 0.69, length)
+                outer, inner = resistor(c, -3.0 - length - 4.16, y, width, length)
                 via1(c, inner, y)
                 track(c, y, inner, -bus_x)
                 via2(c, -bus_x, y)
                 drop(c, outer, y, y_vdd)
+        reach = max(reach, 3.0 + length + 4.16 - 1.08)
+    track(c, y_vdd, -reach, reach)
     top["x"], top["out"] = y_xl, y_ol
 
     # G2 quad: row a has G2p left, row b G2n left
     t = y_ol - 1.0
     pair(c, t, (-X, -0.24), via=X)
-    a = quad_row(c, below_heads(t, 2.0), 2.0, False)
+    w = quad_w("xgyr/xg2p")
+    a = quad_row(c, below_heads(t, w), w, False)
     a.gate_to([1, 2, 3, 4], t)
     m = [a.sd - 0.5 - i * P for i in range(4)]
     pair(c, m[0], (-OUT, -0.48), via=OUT)
@@ -735,7 +793,7 @@ def draw_core(c):
     cross(c, m[3], 0.48, -OUT)
     a.sd_to([2, 4], m[0])
     a.sd_to(SOURCES, m[2])
-    b = quad_row(c, below_strips(m[3], 2.0), 2.0, True)
+    b = quad_row(c, below_strips(m[3], w), w, True)
     b.sd_to([2], m[1])
     b.sd_to([4], m[3])
     b.sd_to(SOURCES, m[2])
@@ -750,7 +808,8 @@ def draw_core(c):
     pair(c, g[4], (-OUT, -0.24), via=OUT)
     b.gate_to([1, 2], g[1])
     b.gate_to([3, 4], g[2])
-    a = quad_row(c, below_heads(g[4], 2.0), 2.0, False)
+    w = quad_w("xgyr/xg1p")
+    a = quad_row(c, below_heads(g[4], w), w, False)
     a.gate_to([1, 2, 3, 4], g[4])
 
     # G1 quad: row a has G1p left (drain xn)
@@ -762,7 +821,7 @@ def draw_core(c):
     a.sd_to([2], n[0])
     a.sd_to([4], n[2])
     a.sd_to(SOURCES, n[1])
-    b = quad_row(c, below_strips(n[3], 2.0), 2.0, True)
+    b = quad_row(c, below_strips(n[3], w), w, True)
     b.sd_to([2, 4], n[3])
     b.sd_to(SOURCES, n[1])
     tail1 = n[1]
@@ -775,7 +834,8 @@ def draw_core(c):
     shield(c, h[3])
     b.gate_to([1, 2], h[1])
     b.gate_to([3, 4], h[2])
-    a = quad_row(c, below_heads(h[3], 3.0), 3.0, False, LVT)
+    w = quad_w("xnegm/xnp")
+    a = quad_row(c, below_heads(h[3], w), w, False, LVT)
     a.gate_to([1, 2], h[1])
     a.gate_to([3, 4], h[2])
 
@@ -788,7 +848,7 @@ def draw_core(c):
     cross(c, k[3], 0.48, -OUT)
     a.sd_to([2, 4], k[0])
     a.sd_to(SOURCES, k[2])
-    b = quad_row(c, below_strips(k[3], 3.0), 3.0, True, LVT)
+    b = quad_row(c, below_strips(k[3], w), w, True, LVT)
     b.sd_to([2], k[1])
     b.sd_to([4], k[3])
     b.sd_to(SOURCES, k[2])
@@ -806,7 +866,8 @@ def draw_core(c):
 
     # injector island, heads down: left of the axis B, A, C of side p in common centroid
     left = ["swB", "B", "A", "swA", "swC", "C", "C", "swC", "swA", "A", "B", "swB"]
-    inj = Row(c, -row_width(26, L) / 2, below_strips(j[5], 0.75), 0.75, L,
+    w = size("xinj/xdp0")[0] / 2
+    inj = Row(c, -row_width(26, L) / 2, below_strips(j[5], w), w, L,
               [None] + left + left[::-1] + [None], NFET, True)
     inj.sd_to([0, 1, 4, 5, 9, 10, 13, 17, 21, 25, 26], j[2])
     inj.sd_to([3, 7, 11, 15, 19, 23], j[1])
@@ -854,6 +915,8 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the ILFD23 core")
     parser.add_argument("gds", help="GDS file to write")
     args = parser.parse_args()
+    files = ["ilfd_core", "ilfd_inj", "ilfd_gyrator", "ilfd_negm"]
+    SIZES.update(read_sizes([os.path.join(ROOT, "ip", f + ".spice") for f in files]))
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = Canvas(layout, "ilfd_core")
