@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) + 1 )))
 COSIM := build/cosim/ilfd_trim_cosim.so
 
-.PHONY: setup all cosim whole test pytest signoff logic flow core blocks corners crossings checks code-range lock-mismatch freerun model curves plots clean layout layout-png
+.PHONY: setup all cosim whole test pytest signoff logic flow core blocks corners crossings checks code-range lock-mismatch freerun model curves plots clean layout layout-png pairs
 
 all: cosim
 
@@ -148,9 +148,14 @@ curves: setup layout
 plots: setup
 	$(PYTHON) -m ilfd.plots build/curves doc/curves doc/img
 
-# Core layout, drawn from the schematic
+# Core layout, drawn by its script with the schematic's device sizes
 layout:
 	$${PYTHON_EXE:-$(PYTHON)} layout/ilfd_core.py build/layout/ilfd_core.gds
+
+# Wiring capacitance of the core's differential pairs, from its extraction
+pairs: layout
+	signoff extract signoff/ilfd_core.toml ilfd_core
+	$(PYTHON) benches/pairs.py build/extracted/ilfd_core.spice
 
 # Picture of the drawn core for the documents
 layout-png: layout

@@ -23,13 +23,18 @@ NFET = "nfet"
 LVT = "lvt"
 PFET = "pfet"
 
-SD = 0.33
-CUT = 0.17
+# Drawing rules, um
+SD = 0.33            # contacted source/drain strip
+CUT = 0.17           # licon and mcon
 CUT_PITCH = 0.34
-TRACK = 0.28
-PITCH = 0.46
-BUS = 0.34
+TRACK = 0.28         # met2 track
+PITCH = 0.46         # met2 track pitch
+BUS = 0.34           # met3 bus
+L = 0.15             # gate length of every short device
 
+# Bus x of outp/outn, xp/xn and cs, mirrored about the axis
+OUT, X, CS = 2.0, 2.7, 0.0
+P = PITCH
 
 SIZES = {}
 
@@ -72,6 +77,8 @@ def read_sizes(paths, top="ilfd_core"):
 
 
 def size(name):
+    if name not in SIZES:
+        sys.exit(f"layout: the core's schematic has no device {name}")
     return SIZES[name]
 
 
@@ -96,15 +103,9 @@ class Canvas:
         point = self.trans * db.DPoint(x, y)
         self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(name, point.x, point.y))
 
-    @contextmanager
-    def mirrored(self):
-        saved = self.trans
-        self.trans = db.DCplxTrans(db.DTrans.M90) * saved
-        yield
-        self.trans = saved
-
 
 def cut_centres(low, high):
+    """Centres of a column of cuts that fits in [low, high]."""
     count = max(1, int((high - low - CUT) / CUT_PITCH + 1e-6) + 1)
     first = snap((low + high) / 2 - (count - 1) * CUT_PITCH / 2)
     return [round(first + i * CUT_PITCH, 3) for i in range(count)]
@@ -115,7 +116,7 @@ def cut_centres(low, high):
 def via1(c, x, y):
     c.square("via1", x, y, 0.15)
     c.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    c.box("met2", x - 0.16, y - 0.13, x + 0.13 + 0.03, y + 0.13)
+    c.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
 
 def via2(c, x, y):
@@ -146,6 +147,7 @@ def stack(c, x, y, top="met4"):
 
 
 def drop(c, x, y_pad, y_track):
+    """A met1 riser from a contact pad to a met2 track, with its via."""
     c.box("met1", x - 0.07, min(y_pad, y_track), x + 0.07, max(y_pad, y_track))
     via1(c, x, y_track)
 
@@ -193,7 +195,7 @@ def mos(c, x0, y0, w, length, gates, model=NFET, heads=True):
         c.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + size + 0.18, y0 + w + 0.18)
     centres = cut_centres(y0 + 0.06, y0 + w - 0.125)
     strips = [snap(x0 + SD / 2 + i * (SD + length)) for i in range(count + 1)]
-    centres_g = xgs(x0, count, length)
+    gates_x = xgs(x0, count, length)
     for xs in strips:
         for yc in centres:
             c.square("licon", xs, yc, CUT)
@@ -201,10 +203,10 @@ def mos(c, x0, y0, w, length, gates, model=NFET, heads=True):
         pad(c, xs, centres[0])
     top = y0 + w
     if not heads:
-        for xg in xgs(x0, count, length):
+        for xg in gates_x:
             c.box("poly", xg - length / 2, y0 - 0.13, xg + length / 2, top + 0.13)
-        return strips, xgs(x0, count, length), centres[0], None
-    for index, (xg, gate) in enumerate(zip(centres_g, gates)):
+        return strips, gates_x, centres[0], None
+    for index, (xg, gate) in enumerate(zip(gates_x, gates)):
         x = xg - length / 2
         c.box("poly", x, y0 - 0.13, x + length, top + 0.485)
         if length < 0.27:
@@ -217,8 +219,8 @@ def mos(c, x0, y0, w, length, gates, model=NFET, heads=True):
             c.box("li", min(outer, xg) - 0.085, top + 0.155, max(outer, xg) + 0.085, top + 0.485)
         else:
             pad(c, xg, top + 0.32)
-    c.box("npc", centres_g[0] - 0.185, top + 0.135, centres_g[-1] + 0.185, top + 0.505)
-    return strips, centres_g, centres[0], top + 0.32
+    c.box("npc", gates_x[0] - 0.185, top + 0.135, gates_x[-1] + 0.185, top + 0.505)
+    return strips, gates_x, centres[0], top + 0.32
 
 
 @contextmanager
@@ -312,12 +314,6 @@ class Row:
         self.x1 = x0
         self.x2 = strips[-1] + SD / 2
 
-    def low(self):
-        return self.y0 - (0.505 if self.flip else 0.13)
-
-    def high(self):
-        return self.y0 + self.w + (0.13 if self.flip else 0.505)
-
     def sd_to(self, indices, y):
         for i in indices:
             drop(self.c, self.strips[i], self.sd, y)
@@ -334,7 +330,7 @@ def row_width(count, length):
 GAP = 0.9
 SPACE = 0.4
 
-# finger gates, p strips and width, n strips and width; n covers the first fingers
+# Control cells: finger gates, p strips and width, n strips and width; the n island covers the first fingers
 CELLS = {
     "en_pb": (["inj_en"], ["vdd", "en_pb"], 1.0, ["vss", "en_pb"], 0.5),
     "en_nb": (["inj_en", "div3_q"], ["vdd", "en_nb", "vdd"], 1.0, ["en_nb", None, "vss"], 1.0),
@@ -349,6 +345,7 @@ CELLS = {
     "ch3": (["band", "div3_q", "div3_q", "band"], ["vdd", "ch3", "vdd", "ch3", "vdd"], 2.0,
             ["ch3", "b3m", "vss", "b3m", "ch3"], 2.0),
 }
+# Cells left to right; a | entry is a gap for a riser, jumper or well tap
 ORDER = ["|ntap", "|vss", "en_pb", "|inj_en", "en_nb", "|en_pb", "|en_nb", "in_on", "dm_nb", "|dm_nb",
          "dn_on", "|v_tar", "gtar", "gx", "div3_b", "|div3_b", "|ntap2", "|gtar", "chan", "chb", "ch3",
          "|dn_on", "|in_on", "|div3_q", "|vss_r", "|ntap3"]
@@ -359,6 +356,7 @@ JUMPERS = {"en_pb": ("mid", "top"), "en_nb": ("mid", "top"), "dm_nb": ("mid", "t
 
 
 def plan(x_start):
+    """x of each cell and of each gap's centre."""
     x = x_start
     gaps, cells = {}, {}
     for item in ORDER:
@@ -451,11 +449,6 @@ def tracks(c, top, mid, spans, extra):
         track(c, y, min(xs), max(xs))
 
 
-L = 0.15
-OUT, X, CS = 2.0, 2.7, 0.0      # met3 bus x: outp/outn, xp/xn, cs
-P = PITCH
-
-
 def sd_offset(w):
     return cut_centres(0.06, w - 0.125)[0]
 
@@ -505,9 +498,9 @@ def below_strips(y_track, w):
 def side(c, y):
     """Left side zone: MOS capacitors on xp, gyrator tails, pair tails."""
     # MOS capacitors, gates on the xp track of G2 row a
-    caps = [(name, net) for name, net in (("xcop", "vss"), ("xcsp", "chan"), ("xcbp", "chb"), ("xc3p", "ch3"))]
+    caps = [("xcop", "vss"), ("xcsp", "chan"), ("xcbp", "chb"), ("xc3p", "ch3")]
     x = -4.8
-    y0 = y["g0"] + 0.5 - sd_offset(6.0)
+    y0 = y["g0"] + 0.5 - sd_offset(size("xgyr/xcsp")[0])
     rows = []
     for name, net in caps:
         w, length = size("xgyr/" + name)
@@ -762,8 +755,8 @@ def lo_straps(c):
 
 
 def draw_core(c):
-    top = {}
-    # loads
+    """The core about x = 0, p side on the left, from the loads at the top down."""
+    # loads, the vdd track above them
     y_vdd = 0.0
     y_xl, y_ol = y_vdd - 1.0, y_vdd - 2.27
     reach = 0.0
@@ -778,7 +771,6 @@ def draw_core(c):
                 drop(c, outer, y, y_vdd)
         reach = max(reach, 3.0 + length + 4.16 - 1.08)
     track(c, y_vdd, -reach, reach)
-    top["x"], top["out"] = y_xl, y_ol
 
     # G2 quad: row a has G2p left, row b G2n left
     t = y_ol - 1.0
@@ -904,11 +896,12 @@ def draw_core(c):
               "vdd": ("met2", 0.0, y_vdd), "vss": ("met2", 0.0, mid_l["vss"])}
     for net, (layer, x, y) in labels.items():
         c.text(layer, x, y, net)
-    # buses
-    bus(c, -X, y_xl, n[3]); bus(c, X, y_xl, n[3])
-    bus(c, -OUT, y_ol, j[1]); bus(c, OUT, y_ol, j[1])
-    bus(c, CS, k[2], Y(-39.95))
-    return e[-1]
+
+    # met3 buses of the tank nodes and cs
+    for sign in (-1, 1):
+        bus(c, sign * X, y_xl, n[3])
+        bus(c, sign * OUT, y_ol, j[1])
+    bus(c, CS, k[2], rep[1][0])
 
 
 def main():

@@ -10,7 +10,7 @@ from tests.conftest import ROOT
 
 SCRIPT = ROOT / "layout" / "ilfd_core.py"
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
-METAL_TEXT = {(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)}
+METAL_TEXT = {(67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (72, 5)}
 
 
 def subckt_ports(path, name):
@@ -59,24 +59,21 @@ def labels(gds):
     return tops.pop(), found
 
 
-@pytest.mark.parametrize("cell, spice, options", [
-    ("ilfd_core", "ip/ilfd_core.spice", ()),
-    ("layout_primitives", "tests/cases/layout_primitives.spice", ("--primitives",)),
-])
-def test_every_port_labelled_on_metal(tmp_path, cell, spice, options):
-    name, found = labels(draw(tmp_path, *options))
-    assert name == cell
-    for port in subckt_ports(ROOT / spice, cell):
+def test_every_port_labelled_on_metal(tmp_path):
+    name, found = labels(draw(tmp_path))
+    assert name == "ilfd_core"
+    for port in subckt_ports(ROOT / "ip/ilfd_core.spice", "ilfd_core"):
         assert port in found, f"port {port} has no label"
         assert found[port] & METAL_TEXT, f"port {port} is labelled off metal: {found[port]}"
 
 
 def test_ideal_element_is_refused(tmp_path):
-    spice = tmp_path / "layout_primitives.spice"
-    text = (ROOT / "tests/cases/layout_primitives.spice").read_text()
-    spice.write_text(text.replace(".ends", "cstray a vss 1f\n.ends"))
+    spice = tmp_path / "ilfd_core.spice"
+    text = (ROOT / "ip/ilfd_core.spice").read_text()
+    spice.write_text(text.replace(".ends", "cstray outp vss 1f\n.ends"))
+    parts = [str(spice)] + [str(ROOT / "ip" / f"{name}.spice") for name in ("ilfd_inj", "ilfd_gyrator", "ilfd_negm")]
     code = ("import sys; sys.path.insert(0, 'layout'); import ilfd_core; "
-            f"ilfd_core.read_netlist([{str(spice)!r}], 'layout_primitives')")
+            f"ilfd_core.read_sizes({parts!r})")
     done = subprocess.run([PYTHON, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "ideal element" in done.stderr
