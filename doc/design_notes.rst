@@ -1000,6 +1000,74 @@ Temperature after trim
    search after the temperature has moved by about 20 K. The figures are
    the model's, taken between -40 and 105 C in straight lines.
 
+The hand-drawn core
+-------------------
+
+Drawing and its wiring
+   The earlier script placed rows of islands and gave every net a track in
+   a channel and a spine of its own. Its wiring added about 40 fF to each
+   tank node and 132 fF to cs, and xp/xn and the LO gate nodes differed by
+   5%. ``layout/ilfd_core.py`` now draws each group about the axis x = 0,
+   p side on the left. The G2, G1 and lvt pairs are cross-coupled quads:
+   each row holds the p device on one side and the n device on the other,
+   the second row the other way round, with end dummies, so each device's
+   centroid sits on the axis. The injector halves A, B and C of each side
+   and their source switches share one island, in the order
+   swB B A swA swC C C swC swA A B swB, which puts every group's centroid
+   at the side's centre, with a dummy at each end. Tank nodes run in met3
+   buses beside the axis, every other net in met1 risers and met2 tracks
+   placed by hand, and the MIMs sit over the side zones and the control
+   logic. ``make pairs`` (commit 34f2330) reads the extraction: outp/outn
+   16.27/16.32 fF (0.29% apart), xp/xn 17.07/17.13 fF (0.38%), gp/gn
+   11.07/11.11 fF (0.31%), 526 fF of wiring in all against 780 fF, and
+   104 fF on cs. The core is 41.62 by 62.59 um, 2605 um2 against 3658 um2,
+   over the 2000 um2 aimed at: the 1350 um2 of MIM cannot cover the tank
+   buses by the axis, which must stay 1.2 um from any bottom plate.
+
+Free-running frequency at code 32
+   ``make freerun`` (band 0, code 32, tt, LO at 0 V, injection off) gave
+   1545.1 MHz (divide-by-2) and 910.6 MHz (divide-by-3) on the schematic
+   and 1022.4 and 629.2 MHz on the old drawing (commit 1192795), and
+   1544.5 and 908.8 MHz on the schematic and 1355.2 and 821.7 MHz on the
+   new drawing (commit 34f2330). The wiring raised the tank's LC product
+   by 2.28 and 2.09 before and by 1.30 and 1.22 after.
+
+Tail rows shorted in the shared channel
+   The first LVS of the gyrator tails found tail1 and tail2 as one net.
+   The two tail rows face one channel, and at the middle strip the upper
+   row went down to tail2 while the lower row came up to tail1, so their
+   met1 risers overlapped between the two tracks. The lower row's middle
+   strip now has a tail1 track of its own below vss, joined to tail1 at
+   the row's end.
+
+Gate nodes shorted on the way to their capacitors
+   LVS found gp on v_inj and then gp on dpa. The first was a via pad of
+   gp's link 0.03 um into the v_inj track below the bias resistors, the
+   second gp's riser running over the dpa resistor's head. The coupling
+   columns now start lower and gp's riser passes left of the heads. The
+   right side's columns had also been strapped as the left side's mirror,
+   which puts dnb on inj_p: the mirror of dpa is dnb, which the
+   schematic's LO phases put on inj_n, so the straps follow the schematic
+   and not the geometry.
+
+No via2 under a MIM
+   Magic's rules keep via2 0.1 um off capm, so a bottom plate cannot be
+   reached from below under its own capacitor. Every bottom plate has a
+   tab outside its capm, and the coupling capacitors' bottom plates, now on
+   the LO, meet their straps in tabs below the columns.
+
+Pairs apart by crossings and by the logic
+   The first complete drawing had outp/outn 2.7%, xp/xn 2.7% and gp/gn
+   1.24% apart. In each quad's channel the two crossing tracks lay next to
+   each other, so one of them ran beside the tail track and the other
+   beside nothing, and in the gate channels one crossing ran beside the
+   other pair's track. The tail or cs track now lies between a quad's two
+   crossings, and vss shields line both sides of each pair of gate-channel
+   crossings. gp and gn were apart by what lies under their capacitors'
+   bottom plates, which is the unsymmetric control logic, so the gate nodes
+   moved to the top plates (which also takes the bottom plate's parasitic
+   off them) and the LO to the bottom plates.
+
 Logic
 -----
 

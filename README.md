@@ -151,6 +151,8 @@ The project needs the `signoff` command of this machine, ngspice 45 with d_cosim
 | `make whole` | builds the d_cosim model, draws the core and runs the whole divider at typical, printing lock, code and acquisition time |
 | `make test` | builds, draws the core, runs the unit tests and signs off every configuration in `signoff/`, printing `signoff/pending` first |
 | `make layout` | draws ilfd_core into `build/layout/ilfd_core.gds` |
+| `make pairs` | extracts the drawn core and prints the wiring capacitance of outp/outn, xp/xn and gp/gn and how far each pair is apart (`benches/pairs.py`) |
+| `make layout-png` | the picture of the drawn core, `doc/ilfd_core_layout.png` |
 | `make core` | core and buffer at typical with ideal bias lines: trims to 900 MHz and sweeps the LO (`make core RATIO=3` for divide-by-3) |
 | `make blocks` | the block benches (start-up, DAC, DAC step, buffer, toggle flip-flop) at every corner |
 | `make corners` | per corner and crossing, in both ratios, from the extracted core: both bands' ends and their margins, tank swing, 2f at cs and R_TAR at code 32, the highest frequency that out_p and clk_half follow, and the locked band's shift and half-width at 1.80 GHz (`benches/lockrange.py`) |
