@@ -49,157 +49,157 @@ xpd_vinj v_inj en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * every corner. A wide device of the same L carried a third less per um.
 * I0 is 64 units rather than 84 so that each band end clears its target by
 * 3 sigma of mismatch; the unit is 1.46 times wider to keep mid code in place.
-xmp_i0_0 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5 $ unit: 0.57 uA, 5.8 um2 for matching
-xmp_i0_1 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_2 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_3 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_4 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_5 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_6 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_7 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_8 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_9 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_10 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_11 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_12 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_13 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_14 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_15 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_16 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_17 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_18 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_19 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_20 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_21 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_22 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_23 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_24 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_25 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_26 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_27 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_28 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_29 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_30 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_31 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_32 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_33 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_34 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_35 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_36 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_37 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_38 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_39 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_40 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_41 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_42 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_43 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_44 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_45 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_46 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_47 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_48 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_49 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_50 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_51 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_52 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_53 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_54 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_55 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_56 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_57 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_58 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_59 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_60 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_61 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_62 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_i0_63 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_i0_0 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 $ unit: 0.57 uA, 5.8 um2 for matching
+xmp_i0_1 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_2 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_3 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_4 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_5 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_6 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_7 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_8 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_9 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_10 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_11 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_12 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_13 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_14 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_15 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_16 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_17 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_18 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_19 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_20 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_21 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_22 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_23 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_24 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_25 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_26 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_27 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_28 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_29 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_30 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_31 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_32 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_33 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_34 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_35 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_36 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_37 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_38 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_39 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_40 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_41 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_42 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_43 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_44 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_45 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_46 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_47 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_48 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_49 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_50 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_51 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_52 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_53 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_54 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_55 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_56 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_57 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_58 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_59 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_60 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_61 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_62 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_i0_63 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 
 * DAC bit 0, 1 unit
 * The units always conduct and are steered between i_dac and the dump, so
 * no channel forms or collapses under pgate at a code change.
-xmp_bit0_0 d_bit0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit0_0 d_bit0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xsw_on0 i_dac code_b0 d_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to i_dac
 xsw_off0 dump code0 d_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
 
 * DAC bit 1, 2 units
-xmp_bit1_0 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit1_1 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit1_0 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit1_1 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xsw_on1 i_dac code_b1 d_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw_off1 dump code1 d_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC bit 2, 4 units
-xmp_bit2_0 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit2_1 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit2_2 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit2_3 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit2_0 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit2_1 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit2_2 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit2_3 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xsw_on2 i_dac code_b2 d_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw_off2 dump code2 d_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DAC bit 3, 8 units
-xmp_bit3_0 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit3_1 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit3_2 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit3_3 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit3_4 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit3_5 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit3_6 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit3_7 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit3_0 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit3_1 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit3_2 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit3_3 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit3_4 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit3_5 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit3_6 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit3_7 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xsw_on3 i_dac code_b3 d_bit3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_off3 dump code3 d_bit3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC bit 4, 16 units
-xmp_bit4_0 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_1 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_2 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_3 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_4 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_5 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_6 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_7 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_8 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_9 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_10 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_11 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_12 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_13 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_14 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit4_15 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit4_0 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_1 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_2 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_3 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_4 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_5 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_6 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_7 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_8 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_9 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_10 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_11 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_12 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_13 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_14 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_15 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xsw_on4 i_dac code_b4 d_bit4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw_off4 dump code4 d_bit4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC bit 5, 32 units
-xmp_bit5_0 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_1 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_2 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_3 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_4 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_5 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_6 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_7 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_8 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_9 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_10 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_11 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_12 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_13 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_14 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_15 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_16 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_17 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_18 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_19 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_20 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_21 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_22 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_23 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_24 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_25 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_26 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_27 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_28 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_29 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_30 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
-xmp_bit5_31 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=4 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+xmp_bit5_0 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_1 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_2 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_3 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_4 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_5 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_6 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_7 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_8 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_9 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_10 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_11 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_12 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_13 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_14 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_15 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_16 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_17 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_18 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_19 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_20 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_21 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_22 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_23 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_24 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_25 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_26 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_27 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_28 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_29 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_30 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_31 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xsw_on5 i_dac code_b5 d_bit5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_off5 dump code5 d_bit5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -219,12 +219,12 @@ xmn_buf_0 i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd
 xmn_buf_1 i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * negm tail line, 11 uA, independent of the code
-xmp_neg i_neg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xmp_neg i_neg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14.54 l=2 ad=4.2166 as=4.2166 pd=29.66 ps=29.66
 xmn_neg_0 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the negm tail's mirror unit
 xmn_neg_1 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * injector bias, 20 uA
-xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 uA refills the reservoir after hand-over in about 20 ns
+xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=26.35 l=2 ad=7.6415 as=7.6415 pd=53.28 ps=53.28 $ 20 uA refills the reservoir after hand-over in about 20 ns
 
 * TAR replica current, 5 uA into the replica diode in ilfd_negm
 xmp_tar v_tar pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
