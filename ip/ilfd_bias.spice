@@ -48,8 +48,10 @@ xpd_vinj v_inj en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * I0 is built of the bits' own unit, so that the 1.98:1 range holds at
 * every corner. A wide device of the same L carried a third less per um.
 * I0 is 64 units rather than 84 so that each band end clears its target by
-* 3 sigma of mismatch; the unit is 1.46 times wider to keep mid code in place.
-xmp_i0_0 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 $ unit: 0.57 uA, 5.8 um2 for matching
+* 3 sigma of mismatch. On the drawn core, whose wiring adds less to the tank
+* than the old one's, the unit is 1.14 um wide, so the same 64 + code units
+* give about 0.78 of the old currents at the same frequencies.
+xmp_i0_0 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 $ unit: about 0.45 uA, 4.6 um2 for matching
 xmp_i0_1 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xmp_i0_2 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 xmp_i0_3 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
@@ -218,13 +220,13 @@ xmp_buf i_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=
 xmn_buf_0 i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the buffer's mirror unit
 xmn_buf_1 i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* negm tail line, 11 uA, independent of the code
+* negm tail line, about 7.3 uA, independent of the code
 xmp_neg i_neg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14.54 l=2 ad=4.2166 as=4.2166 pd=29.66 ps=29.66
 xmn_neg_0 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the negm tail's mirror unit
 xmn_neg_1 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* injector bias, 20 uA
-xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=26.35 l=2 ad=7.6415 as=7.6415 pd=53.28 ps=53.28 $ 20 uA refills the reservoir after hand-over in about 20 ns
+* injector bias, about 13 uA
+xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=26.35 l=2 ad=7.6415 as=7.6415 pd=53.28 ps=53.28 $ refills the reservoir after hand-over in about 30 ns
 
 * TAR replica current, 5 uA into the replica diode in ilfd_negm
 xmp_tar v_tar pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -23,7 +23,7 @@ xgup gtar div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xgtn gtar div3_q v_tar vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes v_tar
 xgtp gtar div3_b v_tar vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail on cs: 24 units of the fixed i_neg line, 132 uA at tt
+* tail on cs: 24 units of the fixed i_neg line, about 87 uA at tt
 * The pair's share stays below the G2 tail at code 0, so the tank cannot latch.
 xtn_0 cs i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the i_neg diode in ilfd_bias, W=1 L=1
 xtn_1 cs i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

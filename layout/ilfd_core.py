@@ -756,20 +756,31 @@ def lo_straps(c):
 
 def draw_core(c):
     """The core about x = 0, p side on the left, from the loads at the top down."""
-    # loads, the vdd track above them
+    # loads, the vdd track above them; the inner-node load is folded in two
+    # series halves on two rows, joined at their outer heads
     y_vdd = 0.0
-    y_xl, y_ol = y_vdd - 1.0, y_vdd - 2.27
+    y_xa, y_xl, y_ol = y_vdd - 1.0, y_vdd - 2.27, y_vdd - 3.54
     reach = 0.0
-    for y, name, bus_x in ((y_xl, "xgyr/xrxp", X), (y_ol, "xgyr/xrlp", OUT)):
-        width, length = size(name)
-        for mirror in (False, True):
-            with mirrored(c) if mirror else nullcontext():
-                outer, inner = resistor(c, -3.0 - length - 4.16, y, width, length)
-                via1(c, inner, y)
-                track(c, y, inner, -bus_x)
-                via2(c, -bus_x, y)
-                drop(c, outer, y, y_vdd)
-        reach = max(reach, 3.0 + length + 4.16 - 1.08)
+    width, length = size("xgyr/xrxpa")
+    for mirror in (False, True):
+        with mirrored(c) if mirror else nullcontext():
+            outer_a, inner_a = resistor(c, -3.0 - length - 4.16, y_xa, width, length)
+            outer_b, inner_b = resistor(c, -3.0 - length - 4.16, y_xl, width, length)
+            drop(c, inner_a, y_xa, y_vdd)
+            c.box("met1", outer_a - 0.14, y_xl, outer_a + 0.14, y_xa)
+            via1(c, inner_b, y_xl)
+            track(c, y_xl, inner_b, -X)
+            via2(c, -X, y_xl)
+    reach = max(reach, 3.0 + length + 4.16 - 1.08)
+    width, length = size("xgyr/xrlp")
+    for mirror in (False, True):
+        with mirrored(c) if mirror else nullcontext():
+            outer, inner = resistor(c, -3.0 - length - 4.16, y_ol, width, length)
+            via1(c, inner, y_ol)
+            track(c, y_ol, inner, -OUT)
+            via2(c, -OUT, y_ol)
+            drop(c, outer, y_ol, y_vdd)
+    reach = max(reach, 3.0 + length + 4.16 - 1.08)
     track(c, y_vdd, -reach, reach)
 
     # G2 quad: row a has G2p left, row b G2n left
