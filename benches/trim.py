@@ -32,13 +32,19 @@ LEAST_SWING = 0.15
 GROWTH = 0.15
 SETTLE_TRIES = 3
 TOP = CODES - 1
+# A planned carry pair whose guessed codes lie closer than this to a pull gives way to the pair of
+# that carry furthest from every pull: at ff_cold the LO stretches a one-unit step by about 1.7
+# times 9% below 600 MHz, far outside the zone in which a point is left out of the fit
+CLEAR = 0.15
 
 # Carries that each ratio and band measures, besides codes 0 and 63, as a pair of neighbouring codes
 # (2**b - 1 and 2**b for bit b) at the start of its record. A code step of tens of units leaves the
 # tank 0.2 to 0.6% off after the 25 ns settling, while a one-unit step and the first settling from the
-# operating point do not, so a pair gives the step that the search sees there. The low bits go to
-# divide-by-3, band 0, whose codes 0 to 4 lie furthest from the LO's pull at every corner.
-PLAN = {(2, 0): (4,), (2, 1): (5,), (3, 0): (0, 1, 2), (3, 1): (3,)}
+# operating point do not, so a pair gives the step that the search sees there. The low bits and
+# bit 3 go to divide-by-3, band 1, whose codes 0 to 8 lie furthest from the LO's pull at every
+# corner of the drawn core (about 235 to 560 MHz in the sweeps, clear of 450 and 600 MHz); divide-by-3, band 0 holds
+# the 1.80 GHz target near its code 0 at ss_cold and measures only its ends.
+PLAN = {(2, 0): (4,), (2, 1): (5,), (3, 0): (), (3, 1): (0, 1, 2, 3)}
 
 CONTROLS = ["band", "c0", "c1", "c2", "c3", "c4", "c5"]
 
@@ -110,6 +116,7 @@ class Sweep:
         self.tag = tag or f"n{ratio}_band{band}"
         self.levels = levels(0, band, vdd)
         self.points = []
+        self.last = None
         self.now = 0.0
         sources = "\n".join(f"v{name} {name}_s 0 {level:g}" for name, level in self.levels.items())
         edges = macro.edges(CONTROLS)
@@ -166,7 +173,7 @@ class Sweep:
             self.advance(self.now + (CYCLES + 1 - edges.size) / rate)
         raise RuntimeError(f"{self.tag}: fewer than {CYCLES} tank cycles after {start * 1e9:.1f} ns")
 
-    def measure(self, code, expected=None):
+    def measure(self, code, expected=None, lead=False):
         new = levels(code, self.band, self.vdd)
         changes = [f"alter v{name} {level:g}" for name, level in new.items() if self.levels[name] != level]
         if changes:
@@ -174,7 +181,7 @@ class Sweep:
         self.levels = new
 
         # The first code starts from its operating point, every later one from the code before
-        if not self.points:
+        if self.last is None:
             self.session.command(["delete all", SAVED, f"stop when time > {FIRST_SETTLE:.5e}",
                                   f"tran {STEP} {RECORD_LIMIT:.4e} 0 {STEP}"])
             self.now = FIRST_SETTLE
@@ -184,8 +191,8 @@ class Sweep:
             expected = (edges.size - 1) / (edges[-1] - edges[0])
         else:
             # A carry moves the DAC by one unit, far less than the steps that need 25 ns
-            last = self.points[-1][0]
-            self.advance(self.now + (CARRY_SETTLE if abs(code - last) == 1 else CODE_SETTLE))
+            self.advance(self.now + (CARRY_SETTLE if abs(code - self.last) == 1 else CODE_SETTLE))
+        self.last = code
         # A large step can stop the tank for a while at ss_cold, and a window taken while it starts
         # again reads its frequency during the swing's growth, far from the settled one. Such a window
         # is taken again after one more settling time.
@@ -206,24 +213,46 @@ class Sweep:
         # collapses at the highest codes in divide-by-2, and the crossings then follow the LO
         swing = self.swing(start)
         stopped = swing < LEAST_SWING
+        if lead:
+            # A lead-in takes up the settling of a large step before a carry pair, and is not a point
+            log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz, a lead-in before a carry pair, left out")
+            return frequency, near
         self.points.append((code, frequency, near or stopped or unsettled))
         log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz, {swing * 1e3:.0f} mV peak to peak"
             + (", pulled by the LO" if near else "") + (", so the tank is not running" if stopped else "")
             + (", still settling, so it is left out" if unsettled else ""))
         return frequency, near
 
+    def choose(self, index, known):
+        """The carry pair of bit index to measure: the first one, unless the LO's pull is near."""
+        pairs = carry_pairs(index)
+        if known is None:
+            return pairs[0]
+
+        def clearance(pair):
+            return min(model.pull_distance(guess(code, *known), LO) for code in pair)
+
+        if clearance(pairs[0]) >= CLEAR:
+            return pairs[0]
+        return max(pairs, key=clearance)
+
     def run(self, carries, ends=True):
         """The planned carry pairs, then codes 0 and 63; one pair that the LO pulls is measured again higher up."""
-        pairs = [carry_pairs(index)[0] for index in carries]
+        pairs = []
         known = None
-        for pair in pairs:
+        for index in carries:
+            pair = self.choose(index, known)
+            pairs.append(pair)
+            if self.last is not None and abs(pair[0] - self.last) > 1 and pair[0] not in self.measured():
+                self.measure(pair[0], 0.97 * guess(pair[0], *known), lead=True)
             for code in pair:
                 if code not in self.measured():
                     expected = 0.97 * guess(code, *known) if known else None
                     known = (code, self.measure(code, expected)[0])
         for code in (0, TOP) if ends else ():
             if code not in self.measured():
-                known = (code, self.measure(code, 0.97 * guess(code, *known))[0])
+                expected = 0.97 * guess(code, *known) if known else None
+                known = (code, self.measure(code, expected)[0])
 
         # Move the highest pulled pair that has another carry pair up the range, and no more, to hold
         # the bench's time

@@ -122,12 +122,17 @@ def _checked(points):
     return rows
 
 
-def pulled(frequency, f_lo, zone=PULL_ZONE):
-    """True when n f lies within zone of m f_lo for whole n and m with n + m up to 5, where the LO pulls the tank."""
+def pull_distance(frequency, f_lo):
+    """Least relative distance of n f from m f_lo over whole n and m with n + m up to 5."""
     if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(f_lo) and f_lo > 0):
         raise ValueError(f"frequencies must be positive, got {frequency} and {f_lo}")
-    return any(abs(n * frequency / (m * f_lo) - 1) < zone
+    return min(abs(n * frequency / (m * f_lo) - 1)
                for n in range(1, PULL_ORDER) for m in range(1, PULL_ORDER + 1 - n) if math.gcd(n, m) == 1)
+
+
+def pulled(frequency, f_lo, zone=PULL_ZONE):
+    """True when n f lies within zone of m f_lo for whole n and m with n + m up to 5, where the LO pulls the tank."""
+    return pull_distance(frequency, f_lo) < zone
 
 
 # Fit in log frequency

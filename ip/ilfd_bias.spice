@@ -49,159 +49,160 @@ xpd_vinj v_inj en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * every corner. A wide device of the same L carried a third less per um.
 * I0 is 64 units rather than 84 so that each band end clears its target by
 * 3 sigma of mismatch. On the drawn core, whose wiring adds less to the tank
-* than the old one's, the unit is 1.14 um wide, so the same 64 + code units
-* give about 0.78 of the old currents at the same frequencies.
-xmp_i0_0 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 $ unit: about 0.45 uA, 4.6 um2 for matching
-xmp_i0_1 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_2 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_3 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_4 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_5 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_6 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_7 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_8 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_9 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_10 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_11 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_12 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_13 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_14 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_15 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_16 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_17 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_18 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_19 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_20 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_21 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_22 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_23 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_24 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_25 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_26 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_27 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_28 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_29 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_30 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_31 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_32 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_33 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_34 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_35 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_36 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_37 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_38 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_39 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_40 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_41 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_42 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_43 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_44 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_45 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_46 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_47 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_48 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_49 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_50 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_51 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_52 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_53 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_54 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_55 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_56 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_57 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_58 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_59 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_60 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_61 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_62 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_i0_63 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+* than the old one's, the unit is 0.9 um wide, so the same 64 + code units
+* give about 0.62 of the old currents, and the band capacitors bring the
+* frequencies back to the old plan.
+xmp_i0_0 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ unit: about 0.35 uA, 3.6 um2 for matching
+xmp_i0_1 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_2 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_3 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_4 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_5 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_6 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_7 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_8 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_9 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_10 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_11 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_12 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_13 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_14 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_15 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_16 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_17 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_18 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_19 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_20 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_21 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_22 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_23 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_24 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_25 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_26 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_27 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_28 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_29 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_30 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_31 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_32 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_33 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_34 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_35 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_36 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_37 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_38 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_39 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_40 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_41 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_42 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_43 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_44 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_45 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_46 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_47 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_48 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_49 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_50 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_51 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_52 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_53 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_54 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_55 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_56 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_57 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_58 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_59 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_60 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_61 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_62 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_i0_63 i_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * DAC bit 0, 1 unit
 * The units always conduct and are steered between i_dac and the dump, so
 * no channel forms or collapses under pgate at a code change.
-xmp_bit0_0 d_bit0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit0_0 d_bit0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xsw_on0 i_dac code_b0 d_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to i_dac
 xsw_off0 dump code0 d_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
 
 * DAC bit 1, 2 units
-xmp_bit1_0 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit1_1 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit1_0 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit1_1 d_bit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xsw_on1 i_dac code_b1 d_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw_off1 dump code1 d_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC bit 2, 4 units
-xmp_bit2_0 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit2_1 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit2_2 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit2_3 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit2_0 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit2_1 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit2_2 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit2_3 d_bit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xsw_on2 i_dac code_b2 d_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw_off2 dump code2 d_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DAC bit 3, 8 units
-xmp_bit3_0 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit3_1 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit3_2 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit3_3 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit3_4 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit3_5 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit3_6 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit3_7 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit3_0 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit3_1 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit3_2 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit3_3 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit3_4 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit3_5 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit3_6 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit3_7 d_bit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xsw_on3 i_dac code_b3 d_bit3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_off3 dump code3 d_bit3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC bit 4, 16 units
-xmp_bit4_0 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_1 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_2 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_3 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_4 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_5 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_6 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_7 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_8 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_9 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_10 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_11 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_12 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_13 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_14 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit4_15 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit4_0 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_1 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_2 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_3 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_4 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_5 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_6 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_7 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_8 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_9 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_10 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_11 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_12 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_13 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_14 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit4_15 d_bit4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xsw_on4 i_dac code_b4 d_bit4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw_off4 dump code4 d_bit4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC bit 5, 32 units
-xmp_bit5_0 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_1 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_2 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_3 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_4 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_5 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_6 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_7 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_8 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_9 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_10 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_11 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_12 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_13 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_14 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_15 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_16 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_17 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_18 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_19 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_20 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_21 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_22 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_23 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_24 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_25 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_26 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_27 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_28 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_29 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_30 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xmp_bit5_31 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=4 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xmp_bit5_0 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_1 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_2 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_3 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_4 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_5 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_6 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_7 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_8 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_9 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_10 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_11 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_12 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_13 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_14 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_15 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_16 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_17 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_18 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_19 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_20 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_21 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_22 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_23 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_24 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_25 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_26 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_27 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_28 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_29 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_30 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp_bit5_31 d_bit5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xsw_on5 i_dac code_b5 d_bit5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_off5 dump code5 d_bit5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -220,13 +221,13 @@ xmp_buf i_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=
 xmn_buf_0 i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the buffer's mirror unit
 xmn_buf_1 i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* negm tail line, about 7.3 uA, independent of the code
-xmp_neg i_neg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14.54 l=2 ad=4.2166 as=4.2166 pd=29.66 ps=29.66
+* negm tail line, about 8.8 uA, independent of the code
+xmp_neg i_neg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=2 ad=5.075 as=5.075 pd=35.58 ps=35.58
 xmn_neg_0 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the negm tail's mirror unit
 xmn_neg_1 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* injector bias, about 13 uA
-xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=26.35 l=2 ad=7.6415 as=7.6415 pd=53.28 ps=53.28 $ refills the reservoir after hand-over in about 30 ns
+* injector bias, about 15 uA
+xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ refills the reservoir after hand-over in about 25 ns
 
 * TAR replica current, 5 uA into the replica diode in ilfd_negm
 xmp_tar v_tar pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

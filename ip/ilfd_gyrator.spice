@@ -3,12 +3,12 @@
 .subckt ilfd_gyrator outp outn i_dac div3_q band vdd vss
 
 * G1: senses the tank, drives the inner nodes
-xg1p xn outp tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moderate inversion, so f goes nearly as i_dac; 10 um so that the lower tail current still gives the top's gm
-xg1n xp outn tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xg1p xn outp tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ moderate inversion, so f goes nearly as i_dac; kept at 8 um, so that the lower currents keep a current density near the old one and the corner spread with it
+xg1n xp outn tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * G2: senses the inner nodes, drives the tank
-xg2p outp xp tail2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as G1, so L_eq = C_x / gm^2
-xg2n outn xn tail2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xg2p outp xp tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as G1, so L_eq = C_x / gm^2
+xg2n outn xn tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tails: 12 units each, 3 x i_dac
 xt1_0 tail1 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the i_dac diode in ilfd_bias, W=1 L=1
@@ -37,32 +37,32 @@ xt2_10 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xt2_11 tail2 i_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loads set the common mode without CMFB
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=11.4 $ 5.9 kohm, about 0.57 V drop at mid code, tt
-xrln vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=11.4
-xrxpa vdd xpr vss sky130_fd_pr__res_high_po w=0.69 l=8.19 $ 8.8 kohm in two halves drawn on two rows; G2 inputs near 1.23 V, and a higher Q at xp
-xrxpb xpr xp vss sky130_fd_pr__res_high_po w=0.69 l=8.19
-xrxna vdd xnr vss sky130_fd_pr__res_high_po w=0.69 l=8.19
-xrxnb xnr xn vss sky130_fd_pr__res_high_po w=0.69 l=8.19
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=9.7 $ 5.1 kohm, about 0.48 V drop at mid code, tt: the old drop at the lower current
+xrln vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=9.7
+xrxpa vdd xpr vss sky130_fd_pr__res_high_po w=0.69 l=6.53 $ 7.2 kohm in two halves drawn on two rows; G2 inputs near 1.44 V at mid code, tt
+xrxpb xpr xp vss sky130_fd_pr__res_high_po w=0.69 l=6.53
+xrxna vdd xnr vss sky130_fd_pr__res_high_po w=0.69 l=6.53
+xrxnb xnr xn vss sky130_fd_pr__res_high_po w=0.69 l=6.53
 
 * The tank capacitance is the devices' own and the drawn wiring's. The
 * extracted core carries about 40 fF on each of outp, outn, xp and xn.
 
 * fixed part of C_x, always inverted: lowers divide-by-2 at ff_cold, where
 * band 1 at code 0 must stay 3% under 850 MHz
-xcop vss xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 fF, the smallest fixed part: the drawn core's inner-node wiring now sets C_x
-xcon vss xn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcop vss xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.82 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 14 fF
+xcon vss xn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.82 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * C_x raised for divide-by-3: channel at vss inverts, at vdd depletes
-xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=2.0 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 100 fF inverted; sets the divide-by-3 top at ss_hot
-xcsn chan xn chan vss sky130_fd_pr__nfet_01v8 w=6 l=2.0 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 180 fF inverted; sets the divide-by-3 top at ss_hot
+xcsn chan xn chan vss sky130_fd_pr__nfet_01v8 w=6 l=3.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xchp chan div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ channel driver, div3_q low pulls it to vdd
 xchn chan div3_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band capacitance on C_x, lowers f by about 1.37 in either ratio
-xcbp chb xp chb vss sky130_fd_pr__nfet_01v8 w=6 l=3.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ band part for both ratios, about 175 fF inverted; sets the divide-by-2 bottom at ff_cold
-xcbn chb xn chb vss sky130_fd_pr__nfet_01v8 w=6 l=3.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xc3p ch3 xp ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=1.7 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ extra band part in divide-by-3, where C_x is larger, about 85 fF
-xc3n ch3 xn ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=1.7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcbp chb xp chb vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ band part for both ratios, about 225 fF inverted; sets the divide-by-2 bottom at ff_cold
+xcbn chb xn chb vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc3p ch3 xp ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=4.8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ extra band part in divide-by-3, where C_x is larger, about 240 fF inverted
+xc3n ch3 xn ch3 vss sky130_fd_pr__nfet_01v8 w=6 l=4.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbhp chb band vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ band low holds the channel at vdd
 xbhn chb band vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb3pa ch3 band vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND of band and div3_q

@@ -3,8 +3,8 @@
 .subckt ilfd_negm outp outn cs div3_q v_tar i_neg vdd vss
 
 * cross-coupled lvt pair
-xnp outp outn cs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 14, starts the tank at code 0
-xnn outn outp cs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnp outp outn cs vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ gm/Id near 14, starts the tank at code 0; scaled with the tail current
+xnn outn outp cs vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
 
 * TAR in series with a MIM from cs, carrying no DC
 * Out of the DC path its resistance is set by V_GS alone, and the tail keeps
@@ -23,7 +23,7 @@ xgup gtar div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xgtn gtar div3_q v_tar vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes v_tar
 xgtp gtar div3_b v_tar vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail on cs: 24 units of the fixed i_neg line, about 87 uA at tt
+* tail on cs: 24 units of the fixed i_neg line, about 105 uA at tt
 * The pair's share stays below the G2 tail at code 0, so the tank cannot latch.
 xtn_0 cs i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the i_neg diode in ilfd_bias, W=1 L=1
 xtn_1 cs i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

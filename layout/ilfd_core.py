@@ -510,7 +510,9 @@ def side(c, y):
     c.box("nsdm", rows[-1].x1 - 0.125, y0 - 0.125, -4.8 + 0.125, y0 + max(r.w for r in rows) + 0.125)
     track(c, y["t"], rows[-1].heads[0], -X)
     c_tracks = [rows[0].sd - 0.5 - i * P for i in range(4)]
-    for row, yt, reach in zip(rows, c_tracks, (None, -18.9, -19.4, -19.9)):
+    # the side corridors move out where long capacitors need the room
+    CORRIDOR[0] = max(18.9, snap(-rows[-1].x1 + 0.5))
+    for row, yt, reach in zip(rows, c_tracks, (None, -corridor_x(0), -corridor_x(1), -corridor_x(2))):
         row.gate_to([0], y["t"])
         row.sd_to([0, 1], yt)
         track(c, yt, reach or row.strips[0], row.strips[1])
@@ -585,6 +587,14 @@ def side(c, y):
     via1(c, -4.1, vss)
     track(c, c_tracks[0], rows[0].strips[0], -4.1)
     return {"c": c_tracks, "tap": y_tap + 0.15, "ineg": ineg_b, "gx": gx_b, "dac": dac_a, "ineg_a": ineg_a}
+
+
+CORRIDOR = [18.9]
+
+
+def corridor_x(index):
+    """Distance from the axis of side corridor index: chan, chb, ch3, gx, i_neg."""
+    return snap(CORRIDOR[0] + 0.5 * index)
 
 
 MIM_X = (-18.27, -4.27)
@@ -723,17 +733,17 @@ def control(c, e, zone, rep):
         riser(x, zone["tap"], mid["vss"], "mid", "vss")
 
     # side corridors
-    corridor = {"chan": 18.9, "chb": 19.4, "ch3": 19.9}
+    corridor = {"chan": corridor_x(0), "chb": corridor_x(1), "ch3": corridor_x(2)}
     for index, (net, x) in enumerate(corridor.items()):
         for side in (-1, 1):
             y = zone["c"][1 + index]
             track(c, y, side * 16.0, side * x)
             riser(side * x, y, mid[net], "mid", net)
-    for net, x, y in (("gx", -20.4, zone["gx"]), ("i_neg", -20.9, zone["ineg"])):
+    for net, x, y in (("gx", -corridor_x(3), zone["gx"]), ("i_neg", -corridor_x(4), zone["ineg"])):
         track(c, y, -16.0, x)
         riser(x, y, mid[net], "mid", net)
-    track(c, 0.0, 17.0, 20.4)
-    riser(20.4, 0.0, mid["vdd"], "mid", "vdd")
+    track(c, 0.0, 17.0, corridor_x(3))
+    riser(corridor_x(3), 0.0, mid["vdd"], "mid", "vdd")
     tracks(c, top, mid, spans, extra)
     return top, mid, gaps
 
@@ -781,6 +791,8 @@ def draw_core(c):
             via2(c, -OUT, y_ol)
             drop(c, outer, y_ol, y_vdd)
     reach = max(reach, 3.0 + length + 4.16 - 1.08)
+    # the vdd track reaches the right corridor's riser at x = 17 whatever the loads' length
+    reach = max(reach, 17.0)
     track(c, y_vdd, -reach, reach)
 
     # G2 quad: row a has G2p left, row b G2n left

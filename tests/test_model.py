@@ -232,6 +232,15 @@ def test_pulled_zone():
         model.pulled(0.0, 1.8e9)
 
 
+def test_pull_distance():
+    # nearest pulls of 546 MHz and 730 MHz under a 1.8 GHz LO: 600 MHz (1/3) and 900 MHz (1/2)
+    assert model.pull_distance(546e6, 1.8e9) == pytest.approx(0.09)
+    assert model.pull_distance(730e6, 1.8e9) == pytest.approx(170 / 900)
+    assert model.pull_distance(1.2e9, 1.8e9) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        model.pull_distance(-1.0, 1.8e9)
+
+
 def beating_edges(frequency, f_lo, depth, cycles=10, start=40e-9):
     """Rising edges of a tank whose crossings move at its beat against the LO by depth of a period."""
     beat = abs(round(f_lo / frequency) * frequency - f_lo)
