@@ -204,11 +204,17 @@ class Target:
         """Set the chosen code with injection on, as the logic does at the end of its search, and record lock."""
         t_inj = self.now
         self.drive(self.code, self.band, 1)
-        self.advance(t_inj + self.lock_window(fin) + self.hold(fin))
+        self.advance(t_inj + self.after_injection(fin))
         return self.write(f"{self.tag}_{fin / 1e9:.4f}_centre.txt", ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"])
 
     def hold(self, fin):
         return HOLD_CYCLES * self.ratio / fin
+
+    # Record after injection for a lock point: the lock window and the held cycles, and at least
+    # 2.5 held spans, so that an output running up to a sixth slow still gives the detector the
+    # two held spans that it judges
+    def after_injection(self, fin):
+        return max(self.lock_window(fin) + self.hold(fin), 2.5 * self.hold(fin))
 
     # Time after injection within which a lock point must settle, with two output cycles for inj_en's edge
     def lock_window(self, fin):
@@ -223,7 +229,7 @@ class Target:
                           ["lo_p", "out_p", "out_n", "inj_en", "i(vdut)"])
 
     def lock_run(self, fin, phase=0.0):
-        return self.record(fin, phase, self.lock_window(fin) + self.hold(fin), "p")
+        return self.record(fin, phase, self.after_injection(fin), "p")
 
     def acquisition_run(self, fin, phase=0.0):
         return self.record(fin, phase, ACQUIRE_LIMIT + self.hold(fin) + self.ratio / fin, "a")

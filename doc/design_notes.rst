@@ -1068,6 +1068,116 @@ Pairs apart by crossings and by the logic
    moved to the top plates (which also takes the bottom plate's parasitic
    off them) and the LO to the bottom plates.
 
+Inner-node loads folded
+   Re-centring lengthened the xp/xn loads to 17.5 um at one stage, which
+   made the load rows the widest part of the core (49.7 um, 3229 um2). Each
+   load is now two equal halves in series on two rows, joined at their
+   outer heads, the half 0.56 um shorter than half the single length to
+   make up for its second pair of heads (8.77 against 8.77 kohm at tt, one
+   resistor against two halves, ngspice operating point). The pairs stayed
+   within 0.11 to 0.32%.
+
+Re-centring on the drawn core
+-----------------------------
+
+Runs here are the committed benches (``signoff sim`` of the trim, ends
+and lock benches) on the sizes that each note gives, before they were
+committed; margins are the trim law's unless a note names the ends bench.
+
+A re-centring checked on the wrong figures
+   A first set of sizes (DAC unit 1.14 um, negm line 14.54 um, injector
+   line 26.35 um, G1 and G2 10 um, longer loads, smaller inner-node
+   capacitors) had been taken from margins that the drawn core does not
+   give. On the extraction the trim bench put divide-by-2, band 0, code 0
+   at 1130 MHz at tt, above every divide-by-2 target, and at ff_cold band
+   1, code 0 sat on the LO's 900 MHz, so the bottoms failed there (ends
+   bench: bottom2 -9.8%, bottom3 -31.6%) while the tops at ss_hot cleared
+   by 42 and 52%. The search residual at tt was 2.02%. Fix: the sizes
+   below, each set judged by the trim bench at ss_hot and ff_cold, the
+   corners of the tops and the bottoms.
+
+Lower current in wide pairs spreads the corners
+   Cutting the DAC current to about 0.6 of the old with G1 and G2 kept at
+   10 um gave tops of 12.7 and 15.4% at ss_hot but a divide-by-3 bottom of
+   only 4.0% at ff_cold, which more divide-by-3 capacitance did not move
+   (3.2 to 4.6% over four tries). Band 1, code 0 in divide-by-3 ran 2.15
+   times faster at ff_cold than at ss_hot, against 1.70 on the old core:
+   at the lower current density the pairs ran nearer weak inversion, where
+   gm follows I / (n kT/q) rather than the constant-gm bias, so the
+   temperature corners pulled further apart. At ss_cold band 0 of
+   divide-by-2 also stopped above code 15. Fix: a copy of the old design
+   scaled as a whole, the currents and the device widths together.
+
+The negative-gm current sets the frequency too
+   Raising the negm line back from 14.54 to 22 um at the lower DAC current
+   lowered the divide-by-2 top at ss_hot from 1026 to 746 MHz (ends
+   bench). The tank's frequency falls as its swing grows, so the negm
+   current is scaled with the others rather than used to start the tank
+   harder.
+
+The scaled copy
+   The DAC unit (0.90 um), the negm and injector lines (17.5 and 31 um) and
+   the lvt pair (9.6 um) are scaled to about 0.62 of the old currents, and
+   the loads raised to keep the old voltage drops (xrlp 9.7 um, 5.1 kohm;
+   xrxp two halves of 6.53 um, 7.2 kohm). G1 and G2 stay at 8 um: at
+   5.44 um, the fully scaled width, the G2 quad's row ran into the load
+   row above it (22 DRC rules and LVS). With the capacitors scaled by the
+   same factor the core ran about 1.35 times too fast (tops +56% at
+   ss_hot, bottoms -17 and -24% at ff_cold); they are now xcop 0.82,
+   xcsp 3.6, xcbp 4.5 and xc3p 4.8 um long. The trim law then gives tops
+   of 12.6 and 12.0% at ss_hot and bottoms of 17.0 and 16.1% at ff_cold,
+   against 10.7 and 9.1%, and 16.2 and 20.2% on the old core; the band
+   overlap is 26 to 43%. Divide-by-2 at tt locked all nine points at codes
+   9, 12 and 17 of band 0 (lock2), and divide-by-3 all nine and the wide
+   points.
+
+Side corridors and the vdd track moved with the sizes
+   The longer capacitors ran the side row past the chan, chb and ch3
+   corridors at 18.9 to 19.9 um from the axis (LVS: ch3 split in three),
+   and shorter loads ended the top vdd track short of the right corridor's
+   riser at 17 um (LVS: the logic's n-well off vdd). The corridors now
+   start 0.5 um outside the capacitor row, and the vdd track reaches 17 um
+   whatever the loads' length.
+
+Carry pairs under the LO's pull
+   The trim bench measured the low carries in divide-by-3, band 0, codes 0
+   to 4, which on the re-centred core hold the 1.80 GHz target at ss_cold:
+   codes 1 to 4 read 600 MHz there, and the fit gave bit 0 a weight of
+   0.38 and a residual of 2.38%. The low bits and bit 3 now go to
+   divide-by-3, band 1 (about 235 to 560 MHz over the corners), which
+   brought every corner's weights within 0.1 unit of binary at ss_hot and
+   ss_cold. At ff_cold the LO still stretched the bit-3 step 1.7 times at
+   7 to 9% below 600 MHz, far outside the 2% zone that leaves a point out
+   of the fit, so a planned pair whose guessed codes lie within 15% of a
+   pull now gives way to the pair of that carry furthest from one, after a
+   lead-in code that takes up the larger step's settling.
+
+Divide-by-3 floor pulled onto its target at ss_cold
+   With xcsp at 3.6 and then 3.95 um, lock3 at ss_cold stopped at
+   1.70 GHz. Band 0's floor in divide-by-3 (555.6 MHz in the trim bench
+   with the LO at 1.80 GHz) was pulled by the 1.70 GHz LO onto 567.3 MHz,
+   2 counts over the target, so the search went to band 1. There the LO
+   pulled codes 29 to 31 up to the target as well, and with injection on
+   the tank fell to 524 MHz, outside the lock range. The record after
+   injection then held 57 output cycles, fewer than the 60 that the
+   detector needs, and the bench stopped with an error rather than a
+   verdict. Fix: xcsp 4.4 um puts the floor at 535.3 MHz at ss_cold (trim
+   bench), and the search locked 1.70 GHz at band 0, code 3; the divide-by-3
+   top at ss_hot then clears 1.90 GHz / 3 by 5.2% only (trim law), against
+   9.1% on the old core. The lock bench now records at least 2.5 held spans
+   after injection, so that an output up to a sixth slow is judged
+   unlocked instead of stopping the bench.
+
+Duty after the re-centring
+   The duty bench (20 samples, divide-by-2 at 1.90 GHz) read 42.07 to
+   46.66% on the re-centred core with xcsp 3.6 um (signoff run of the
+   re-centring), against 45.22 to 47.81% on the old core: 19 samples lay
+   at 44.80 to 46.66% and one at 42.07%. Output drivers of 9 um for the
+   6 um pfets split the samples in two groups, 43.59 to 47.96% and 52.14
+   to 54.66% (duty bench, same core), so the drivers' ratio does not move
+   the duty as one: the tank's waveform at the smaller swing is what
+   changed. The duty row is open; the drivers stay at 6 um.
+
 Logic
 -----
 
