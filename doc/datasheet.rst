@@ -23,7 +23,11 @@ buffer and the kit cells as schematics. "Schematic" is a simulation of
 schematics only, and "model" is the Python frequency model of
 ``ilfd/model.py``, fitted to the extracted core's code sweeps. Unless a
 figure names another run, it comes from the clean-clone CI run of commit
-0bf09ed (``.ci/run``, ``signoff run signoff/ilfd.toml``).
+9c745e8 (``.ci/run``, ``signoff run signoff/ilfd.toml``), the first on the
+core as redrawn and re-centred. Figures that name an earlier commit (the
+curves of ``make curves``, ``make corners``, ``make code-range``, ``make
+lock-mismatch`` and ``make model``) were made on the old core and have not
+been made again on this one.
 
 Operating conditions
 --------------------
@@ -199,60 +203,60 @@ SIGNOFF PASS in the same run.
      - met, extracted
    * - Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side
      - at least 9
-     - 9
+     - 8
      - points
-     - tt
+     - ss_cold
+     - 8
      - 9
-     - 9
-     - met, extracted
+     - missed, extracted
    * - Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side
      - at least 9
-     - 9
+     - 7
      - points
-     - tt
+     - ss_cold
+     - 7
      - 9
-     - 9
-     - met (stretch), extracted
+     - missed (stretch), extracted
    * - Code range covers every target in both ratios (model, from schematic code sweeps)
      - at least 0
-     - 9.121
+     - 5.176
      - %
      - ss_hot
-     - 9.121
-     - 36.892
-     - met, model
+     - 5.176
+     - 39.712
+     - met, extracted
    * - Search leaves free-running frequency within 1% of target (model, from schematic code sweeps)
      - at most 1
-     - 0.8115
+     - 1.3259
      - %
-     - tt
-     - 0.4439
-     - 0.8115
-     - met, model
+     - ff_cold
+     - 0.4562
+     - 1.3259
+     - missed, extracted
    * - Output duty cycle over 20 mismatch seeds (schematic)
      - at least 45, at most 55
-     - 45.222
+     - 43.911
      - %
-     - tt sample 13
-     - 45.222
-     - 47.807
-     - met, extracted
+     - tt sample 18
+     - 43.911
+     - 46.715
+     - missed, extracted
    * - Divide-by-2 lock acquired after injection is enabled
      - at most 80
-     - 7.3
+     - 9.34
      - ns
      - ss_cold
-     - 3.32
-     - 7.3
+     - 2.7
+     - 9.34
      - met, extracted
    * - Divide-by-3 lock acquired after injection is enabled
      - at most 80
-     - 5.36
+     - 128.19
      - ns
-     - ss_hot
-     - 1.07
-     - 5.36
-     - met, extracted
+     - ss_cold
+     - 0
+     - 128.19
+     - missed, extracted
    * - Constant-gm bias starts up after a slow supply ramp, at every corner
      - at least 1
      - 1
@@ -260,31 +264,31 @@ SIGNOFF PASS in the same run.
      - tt
      - 1
      - 1
-     - met, schematic
+     - met, extracted
    * - Supply power, locked, at typical
      - at most 3.6
-     - 1.6084
+     - 1.4597
      - mW
      - tt
-     - 1.6084
-     - 1.6084
+     - 1.4597
+     - 1.4597
      - met, extracted
    * - Supply power, locked, at typical
      - at most 2.5
-     - 1.6084
+     - 1.4597
      - mW
      - tt
-     - 1.6084
-     - 1.6084
+     - 1.4597
+     - 1.4597
      - met (stretch), extracted
    * - Model's divide-by-2 lock width against transistors
      - at most 20
-     - 23.24
+     -
      - %
-     - tt
-     - 23.24
-     - 23.24
-     - missed, model against extracted
+     -
+     -
+     -
+     - not measured
    * - Self-checking bench of the search logic around the model
      - at most 0
      - 0
@@ -292,7 +296,7 @@ SIGNOFF PASS in the same run.
      - tt
      - 0
      - 0
-     - met, RTL in Icarus
+     - met
    * - Outputs with an unknown value after reset, in Icarus
      - at most 0
      - 0
@@ -300,7 +304,7 @@ SIGNOFF PASS in the same run.
      - tt
      - 0
      - 0
-     - met, RTL in Icarus
+     - met
    * - Routing and DRC violations after the stock OpenROAD flow
      - at most 0
      - 0
@@ -308,7 +312,7 @@ SIGNOFF PASS in the same run.
      - tt
      - 0
      - 0
-     - met, routed logic
+     - met
    * - Worst setup and hold slack at the slow corner, 5% derate
      - at least 0
      - 0.1627
@@ -316,7 +320,7 @@ SIGNOFF PASS in the same run.
      - tt
      - 0.1627
      - 0.1627
-     - met, routed logic
+     - met
    * - Worst setup and hold slack at the fast corner, 5% derate
      - at least 0
      - 0.1539
@@ -324,22 +328,24 @@ SIGNOFF PASS in the same run.
      - tt
      - 0.1539
      - 0.1539
-     - met, routed logic
+     - met
    * - Core area, blocks 1 to 3, drawn
      - no limit
-     - 3658.1
+     - 3218
      - um2
      - the bounding box of ilfd_core
-     - 3658.1
-     - 3658.1
-     - measured (stretch), drawn layout
+     - 3218
+     - 3218
+     - measured (stretch)
 
-In that run ``signoff/ilfd.toml`` ended SIGNOFF OPEN, the only failing
-item being the model agreement row on the pending list (see Not yet met),
-and every planted fault was caught: a cut start-up branch (startup), bit
-5's DAC switch gated by code4 (trim_residual, whose residual rose to 4.4 to
-16.0%), a search without its too-fast check (logic_bench), and a missing
-contact in the core's layout (the core's configuration).
+In that run ``signoff/ilfd.toml`` ended SIGNOFF OPEN, every failing item
+being on the pending list (see Not yet met): divide-by-3 lock and
+acquisition at ss_cold, the search residual at ff_cold, the duty cycle,
+the model agreement, which had no figure, and the planted DAC fault, which
+cannot be caught while trim_residual misses. The other planted faults were
+caught: a cut start-up branch (startup), a search without its too-fast
+check (logic_bench), and a missing contact in the core's layout (the
+core's configuration).
 
 Code ranges
 -----------
@@ -364,33 +370,33 @@ model figures fitted to the extracted core.
      - Residual, %
      - Largest step, %
    * - tt
-     - 543 to 1407
-     - +36.1 / +48.1
-     - 342 to 943
+     - 512 to 1414
      - +39.7 / +48.9
-     - 0.81
-     - 1.59
+     - 325 to 940
+     - +42.7 / +48.4
+     - 0.82
+     - 2.52
    * - ss_cold
-     - 527 to 1370
-     - +38.0 / +44.2
-     - 358 to 959
-     - +36.9 / +51.4
-     - 0.72
-     - 1.61
+     - 529 to 1721
+     - +37.8 / +81.1
+     - 364 to 1407
+     - +35.7 / +122.1
+     - 0.89
+     - 1.96
    * - ss_hot
-     - 424 to 1052
-     - +50.1 / +10.7
-     - 266 to 691
-     - +53.1 / +9.1
-     - 0.44
-     - 1.58
+     - 371 to 1044
+     - +56.4 / +9.8
+     - 228 to 666
+     - +59.7 / +5.2
+     - 0.46
+     - 1.56
    * - ff_cold
-     - 712 to 1877
-     - +16.2 / +97.6
-     - 452 to 1283
-     - +20.2 / +102.5
-     - 0.67
-     - 1.62
+     - 694 to 2011
+     - +18.3 / +111.7
+     - 460 to 1403
+     - +18.8 / +121.5
+     - 1.33
+     - 2.45
 
 The band and code that the search set on the extracted core for 1.70, 1.80
 and 1.90 GHz were:
@@ -403,22 +409,24 @@ and 1.90 GHz were:
      - Divide-by-2, band/code
      - Divide-by-3, band/code
    * - tt
-     - 0/7, 0/11, 0/17
-     - 0/11, 0/15, 0/19
+     - 0/10, 0/14, 0/15
+     - 0/10, 0/14, 0/20
    * - ss_cold
-     - 0/11, 0/13, 0/20
-     - 0/7, 0/11, 0/15
+     - 0/1, 0/10, 0/14
+     - 0/3, 0/6, 0/10
    * - ss_hot
-     - 0/27, 0/36, 0/43
-     - 0/31, 0/37, 0/48
+     - 0/37, 0/43, 0/51
+     - 0/42, 0/46, 0/57
    * - ff_cold
-     - 1/11, 1/18, 1/22
-     - 1/15, 1/19, 0/0
+     - 1/12, 1/14, 1/23
+     - 1/14, 1/19, 1/22
 
-Mismatch spreads the free-running frequency at band 0, code 32 by a sigma
-of 2.5% in divide-by-2 and 2.8% in divide-by-3 at tt (20 seeds of ``make
-code-range``, extracted, commit f529ba3). At its tightest corner every band
-end reached its target in all 20 seeds: the tops at ss_hot cleared
+On the old core, mismatch spread the free-running frequency at band 0,
+code 32 by a sigma of 2.5% in divide-by-2 and 2.8% in divide-by-3 at tt
+(20 seeds of ``make code-range``, extracted, commit f529ba3); the
+re-centred core has not been run under mismatch yet, and its nominal
+divide-by-3 top at ss_hot clears 1.90 GHz / 3 by 5.2% only. On the old
+core, at its tightest corner every band end reached its target in all 20 seeds: the tops at ss_hot cleared
 1.90 GHz / N by 9.8% and 9.0% on average (4.5 and 3.8 sigma), and the
 bottoms at ff_cold cleared 1.70 GHz / N by 15.2% and 19.1% (3.5 and 3.7
 sigma). Over 20 seeds at tt the search set codes 10 to 23 for divide-by-2 at
@@ -527,37 +535,45 @@ over 360 phases. The worst phase at each corner (extracted) was:
      - Divide-by-2
      - Divide-by-3
    * - tt
-     - 3.32 ns at 1.7340 GHz (+2.0%)
-     - 4.51 ns at 1.8848 GHz (-0.8%)
+     - 3.02 ns at 1.9380 GHz (+2.0%), slowest phase 45 deg
+     - 0.78 ns at 1.7136 GHz (+0.8%), slowest phase 0 deg
    * - ss_cold
-     - 7.30 ns at 1.6660 GHz (-2.0%)
-     - 4.59 ns at 1.7136 GHz (+0.8%)
+     - 9.34 ns at 1.7340 GHz (+2.0%), slowest phase 315 deg
+     - 128.19 ns at 1.9152 GHz (+0.8%), slowest phase 0 deg
    * - ss_hot
-     - 4.73 ns at 1.8360 GHz (+2.0%)
-     - 5.36 ns at 1.8144 GHz (+0.8%)
+     - 7.37 ns at 1.6660 GHz (-2.0%), slowest phase 90 deg
+     - 5.93 ns at 1.8144 GHz (+0.8%), slowest phase 180 deg
    * - ff_cold
-     - 4.00 ns at 1.7640 GHz (-2.0%)
-     - 1.07 ns at 1.8144 GHz (+0.8%)
+     - 2.70 ns at 1.8360 GHz (+2.0%), slowest phase 225 deg
+     - 0.00 ns at 1.6864 GHz (-0.8%), slowest phase 0 deg
 
-The worst phase took 7.30 ns in divide-by-2 (at ss_cold) and 5.36 ns in divide-by-3 (at ss_hot), against 80 ns allowed, and no run needed bisection.
+The worst phase took 9.34 ns in divide-by-2 (at ss_cold), against 80 ns
+allowed. In divide-by-3 the worst was 5.93 ns at ss_hot, except at
+ss_cold, where the point at +0.8% does not lock and the row reads its
+record's 128.19 ns. No run needed bisection.
 
 Power and area
 --------------
 
 At tt (1.80 V, 27 C), locked at 1.80 GHz in the worse ratio, the macro
-draws 1.61 mW from vdd (power bench, extracted), against 3.6 mW
-allowed. The band bit adds no current.
+draws 1.46 mW from vdd (power bench, extracted), against 3.6 mW
+allowed, and 1.61 mW on the old core. The band bit adds no current.
 
 The drawn core ilfd_core (the injectors, the gyrator and the negative
-resistance) measures 44.74 x 81.75 um, 3658 um2. The bias and the buffer
-are not drawn yet. The search logic, placed and routed by the stock
+resistance) measures 51.14 x 62.92 um, 3218 um2 (``make layout``), against
+3658 um2 for the old drawing and the 2,000 um2 aimed at: the four MOS
+capacitors on each inner node, 6 um wide and 0.82 to 4.8 um long, set the
+width. The bias and the buffer are not drawn yet. The search logic, placed and routed by the stock
 OpenROAD flow on sky130hd, has 2,556 cells (18,147 um2) after
 synthesis and 3,739 instances with its taps and buffers, 22,477 um2 in a
 59,353 um2 core at 38% utilisation (``flow`` bench of the same CI run).
 
 .. figure:: ilfd_core_layout.png
 
-   The drawn core ilfd_core (``make layout-png``).
+   The drawn core ilfd_core at commit 9c745e8 (``make layout-png``): p side
+   on the left, loads at the top, G2, G1 and the lvt pair as cross-coupled
+   quads down the axis with the side zones' MOS capacitors and tails, the
+   injector island, and the MIMs over the logic at the bottom.
 
 Temperature after trim and phase noise
 --------------------------------------
@@ -592,27 +608,40 @@ and -129.5 dBc/Hz in divide-by-3.
 Not yet met
 -----------
 
-One row of the specification is missed, and the CI run prints it from
-``signoff/pending``:
+The CI run prints these from ``signoff/pending``. Five rows of the
+specification and one planted fault are open on the re-centred core:
 
-- The model's divide-by-2 lock width at 1.80 GHz, tt, is 9.30% against the
-  transistors' 7.55% at code 11, 23.24% apart where 20% is allowed. The lock
-  range law eta f0 / (2 Q) takes f0 and Q from the tank held at its locked
-  swing and eta from the LO-synchronous current. Three attempts, 20.3 to
-  36.7% apart, are recorded in the design notes (Model agreement). Lock
-  figures in this datasheet are the transistors', never the model's.
+- Divide-by-3 lock at ss_cold: 8 of 9 points. At 1.90 GHz the search's
+  counts at codes 9 to 11 all read the target within 7 counts, because the
+  LO pulls the tank with injection off; code 10 locks from -0.8% but not
+  at +0.8%. The same point sets divide-by-3 acquisition at ss_cold to its
+  record's 128.19 ns.
+- The search residual at ff_cold, 1.33% against 1%: every carry pair of
+  bit 4 lies 3 to 9% from a pull of the 1.80 GHz LO there, which stretches
+  the measured step. The planted DAC fault, aimed at this row, cannot be
+  caught while the row misses.
+- The duty cycle, 43.91 to 46.72% over 20 mismatch samples in divide-by-2
+  at 1.90 GHz, 5 samples under 45%.
+- The model's divide-by-2 lock width: on the old core 9.30% against the
+  transistors' 7.55% at code 11, 23.24% apart where 20% is allowed, with
+  three attempts (design notes, Model agreement). On the re-centred core
+  the agreement bench stopped without a figure: the transistors lock from
+  -10.4% to beyond +12% at code 14, and the upper edge's bisection did not
+  close. Lock figures in this datasheet are the transistors', never the
+  model's.
 
-These items meet their rows but miss the plan's aims:
+These aims and runs are open:
 
-- The duty cycle is 45.22 to 47.81% over 20 mismatch samples in
-  divide-by-2 at 1.90 GHz, inside 45 to 55% but only 0.22 points above
-  the lower limit.
-- The locked band's centre at 1.80 GHz lies 3.5% below to 0.1% above the
-  trimmed frequency over the corners and crossings, against an aim of 0.5%
-  (``make corners`` on an earlier core, commit 70641d2). Every lock point
-  still locks.
-- R_TAR spreads 2.2 to 7.6 kohm over the corners and crossings, against
-  the plan's factor of 1.5. Divide-by-3 locks at every corner and crossing.
+- The locked band's centre at 1.80 GHz lay 3.5% below to 0.1% above the
+  trimmed frequency over the corners and crossings of the old core,
+  against an aim of 0.5% (``make corners``, commit 70641d2), and R_TAR
+  spread 2.2 to 7.6 kohm, against the plan's factor of 1.5. Neither has
+  been measured on the re-centred core.
+- ``make corners``, ``make crossings``, ``make checks``, ``make
+  lock-mismatch``, ``make code-range`` and ``make curves`` have not run on
+  the re-centred core; the curves and the mismatch figures here are the
+  old core's.
+- Power is 1.46 mW at tt against the 1.0 mW aimed at.
+- The core is 3218 um2 against the 2,000 um2 aimed at.
 
 The bias and the buffer are simulated as schematics and are not drawn.
-The drawn core's routes are not yet mirrored between the two sides.

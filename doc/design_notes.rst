@@ -1022,7 +1022,11 @@ Drawing and its wiring
    11.07/11.11 fF (0.31%), 526 fF of wiring in all against 780 fF, and
    104 fF on cs. The core is 41.62 by 62.59 um, 2605 um2 against 3658 um2,
    over the 2000 um2 aimed at: the 1350 um2 of MIM cannot cover the tank
-   buses by the axis, which must stay 1.2 um from any bottom plate.
+   buses by the axis, which must stay 1.2 um from any bottom plate. On the
+   re-centred core (CI run of commit 9c745e8) the pairs are 16.02/16.07 fF
+   (0.32%), 19.18/19.25 fF (0.36%) and 11.05/11.09 fF (0.32%), and the
+   core is 51.14 by 62.92 um, 3218 um2: its larger MOS capacitors widen the
+   side zones.
 
 Free-running frequency at code 32
    ``make freerun`` (band 0, code 32, tt, LO at 0 V, injection off) gave
@@ -1030,7 +1034,11 @@ Free-running frequency at code 32
    and 1022.4 and 629.2 MHz on the old drawing (commit 1192795), and
    1544.5 and 908.8 MHz on the schematic and 1355.2 and 821.7 MHz on the
    new drawing (commit 34f2330). The wiring raised the tank's LC product
-   by 2.28 and 2.09 before and by 1.30 and 1.22 after.
+   by 2.28 and 2.09 before and by 1.30 and 1.22 after. On the re-centred
+   core (commit 9c745e8) the same run gave 1155.9 and 647.9 MHz on the
+   schematic and 1002.3 and 579.6 MHz on the extraction, 2.0% and 7.9%
+   under the old extraction's, with the wiring raising the LC product by
+   1.33 and 1.25.
 
 Tail rows shorted in the shared channel
    The first LVS of the gyrator tails found tail1 and tail2 as one net.

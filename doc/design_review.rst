@@ -295,17 +295,20 @@ Findings from simulation and the revised plan
    * - 31
      - The hand-over injector halves B and C are drawn apart.
      - moderate
-     - Not yet done: A, B and C of both sides go into one common-centroid island
-       when the core is redrawn.
+     - A, B and C of both sides and their source switches share one
+       island, swB B A swA swC C C swC swA A B swB on each side, with a
+       dummy at each end (design notes, The hand-drawn core).
      - The extracted hand-over shift in ``make corners`` and the mismatch runs of
-       finding 32, on the redrawn core.
+       finding 32, on the redrawn core: not yet run on it (signoff/pending,
+       recorded_runs).
    * - 32
      - Lock under mismatch is measured only at the centre.
      - moderate
-     - Not yet done: a make target for divide-by-2 at 1.90 GHz +/-2% and divide-
-       by-3 at 1.80 GHz +/-0.8% over 20 seeds at tt, with each seed's own
+     - ``make lock-mismatch``: divide-by-2 at 1.90 GHz +/-2% and divide-by-3
+       at 1.80 GHz +/-0.8% over 20 seeds at tt, with each seed's own
        search.
-     - That make target, on the redrawn core.
+     - That make target, on the redrawn core: ``make lock-mismatch`` exists
+       (commit 4f3ca59 on the old core) and has not run on the redrawn one.
    * - 33
      - Acquisition has no figure.
      - serious
@@ -389,3 +392,52 @@ Findings from simulation and the revised plan
        1005.5 MHz with the chain's 10%), less 8%: 1.664 ns. The datasheet
        states it.
      - flow_slack_slow.
+   * - 44
+     - The core's layout script routes every net through channels and spines
+       of its own.
+     - moderate
+     - ``layout/ilfd_core.py`` places each device group about x = 0, p side
+       on the left, and draws each route itself: cross-coupled quads for
+       G2, G1 and the lvt pair, one common-centroid island for the
+       injector halves and their switches, mirrored buses, MIMs over the
+       side zones and the logic. It reads the schematic for device sizes
+       only.
+     - ``make pairs`` and the pair_wiring row of the core's configuration:
+       outp/outn 0.32%, xp/xn 0.36%, gp/gn 0.32% apart (CI run of commit
+       9c745e8). DRC, LVS and the planted layout fault in the same
+       configuration.
+   * - 45
+     - The drawn core's wiring nearly doubles the tank capacitance.
+     - serious
+     - Redrawn (finding 44), then re-centred as a copy of the old design
+       scaled to about 0.62 of its currents, with larger band and ratio
+       capacitors. Power at tt fell from 1.61 to 1.46 mW, not to the 1.0
+       mW aimed at: the buffer and the output drivers, which were not
+       scaled, now draw most of it. Open: div3_lock and acquire3 at
+       ss_cold, trim_residual at ff_cold and duty miss on the re-centred
+       core (signoff/pending, design notes, Re-centring on the drawn core).
+     - ``make freerun`` before and after (design notes, The hand-drawn
+       core), and every row of the CI run of commit 9c745e8.
+   * - 46
+     - Corners, crossings and checks were not run again.
+     - moderate
+     - Not done: ``make corners``, ``make crossings`` and ``make checks`` have
+       not run on the re-centred core, whose open rows come first
+       (signoff/pending, recorded_runs).
+     - The three make targets on the final re-centred core.
+   * - 47
+     - The duty cycle sits 0.22 points inside its limit.
+     - moderate
+     - Open: on the re-centred core the duty row misses (43.91 to 46.72%),
+       and 9 um output drivers split the samples into two groups rather
+       than moving them together (design notes, Duty after the
+       re-centring).
+     - The duty row.
+   * - 48
+     - The model's agreement was measured on a tank whose Q is 0.69.
+     - moderate
+     - Measured again on the re-centred core: the agree bench found the
+       transistors' lock band from -10.4% to beyond +12% at code 14 and
+       stopped when the upper edge's bisection did not close (signoff run
+       of commit c2788c7). No fourth attempt at the law was made.
+     - model_agreement, open.

@@ -31,90 +31,89 @@ ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/i
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 0bf09ed with an empty HOME. `.ci/run` exited 0 after 25.4 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending` (the model agreement), with all three planted faults caught, and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing met, the planted layout fault caught). The lock, duty, power, trim, agreement and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The code range and trim residual come from the frequency model fitted to code sweeps of the extracted core (see Frequency model below).
+The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 9c745e8 with an empty HOME. `.ci/run` exited 0 after 26.9 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending`, and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing and pair_wiring met, the planted layout fault caught). The clone lay outside the folder that holds the specification's lock, so signoff compared no lock in that run (`lock` not applicable); `signoff/ilfd.limits.toml` is the lock's file byte for byte (compared with `cmp`), and the signoff run of commit c2788c7 beside the lock compared it and passed.
+
+This run is the first on the re-centred core (design notes, Re-centring on the drawn core), and it misses four rows that the old core met: divide-by-3 lock and acquisition at ss_cold (1.90 GHz +0.8% does not lock), the search residual at ff_cold (1.33%, a fit that the LO's pull stretches) and the duty cycle (43.91% at its worst sample). The planted DAC fault cannot be caught while trim_residual misses, and the agreement bench stopped without a figure. All are on `signoff/pending` with their figures and attempts. The lock, duty, power, trim, agreement and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The code range and trim residual come from the frequency model fitted to code sweeps of the extracted core (see Frequency model below).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole divider with its search logic in d_cosim: search converges and the output locks, divide-by-2 at 1.80 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Divide-by-2 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
-| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
-| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic (stretch) |
-| Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 | 9.121 | % | ss_hot | 9.121 | 36.892 | met on the schematic |
-| Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 | 0.8115 | % | tt | 0.4439 | 0.8115 | met on the schematic |
-| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 45.222 | % | tt sample 13 | 45.222 | 47.807 | met on the schematic |
-| Divide-by-2 lock acquired after injection is enabled | at most 80 | 7.3 | ns | ss_cold | 3.32 | 7.3 | met on the schematic |
-| Divide-by-3 lock acquired after injection is enabled | at most 80 | 5.36 | ns | ss_hot | 1.07 | 5.36 | met on the schematic |
+| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 8 | points | ss_cold | 8 | 9 | missed on the schematic |
+| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 7 | points | ss_cold | 7 | 9 | missed on the schematic (stretch) |
+| Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 | 5.176 | % | ss_hot | 5.176 | 39.712 | met on the schematic |
+| Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 | 1.3259 | % | ff_cold | 0.4562 | 1.3259 | missed on the schematic |
+| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 43.911 | % | tt sample 18 | 43.911 | 46.715 | missed on the schematic |
+| Divide-by-2 lock acquired after injection is enabled | at most 80 | 9.34 | ns | ss_cold | 2.7 | 9.34 | met on the schematic |
+| Divide-by-3 lock acquired after injection is enabled | at most 80 | 128.19 | ns | ss_cold | 0 | 128.19 | missed on the schematic |
 | Constant-gm bias starts up after a slow supply ramp, at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Supply power, locked, at typical | at most 3.6 | 1.6084 | mW | tt | 1.6084 | 1.6084 | met on the schematic |
-| Supply power, locked, at typical | at most 2.5 | 1.6084 | mW | tt | 1.6084 | 1.6084 | met on the schematic (stretch) |
-| Model's divide-by-2 lock width against transistors | at most 20 | 23.24 | % | tt | 23.24 | 23.24 | missed on the schematic |
+| Supply power, locked, at typical | at most 3.6 | 1.4597 | mW | tt | 1.4597 | 1.4597 | met on the schematic |
+| Supply power, locked, at typical | at most 2.5 | 1.4597 | mW | tt | 1.4597 | 1.4597 | met on the schematic (stretch) |
+| Model's divide-by-2 lock width against transistors | at most 20 |  | % |  |  |  | not measured |
 | Self-checking bench of the search logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs with an unknown value after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.1627 | ns | tt | 0.1627 | 0.1627 | met |
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1539 | ns | tt | 0.1539 | 0.1539 | met |
-| Core area, blocks 1 to 3, drawn | no limit | 3658.1 | um2 | the bounding box of ilfd_core | 3658.1 | 3658.1 | measured (stretch) |
+| Core area, blocks 1 to 3, drawn | no limit | 3218 | um2 | the bounding box of ilfd_core | 3218 | 3218 | measured (stretch) |
 
-In that run every lock bench found its band and code with the product's search rule (`ilfd/search.py`, the same rule as `rtl/ilfd_trim.sv`) on clk_half counts over a window of 256 cycles of 32 MHz, with the LO on and injection off, and lock2 and lock3 locked 9 of 9 points at every corner, the wide divide-by-3 points too. The band and code of each target (1.70, 1.80 and 1.90 GHz), which every lock point of that target used, were:
+In that run every lock bench found its band and code with the product's search rule (`ilfd/search.py`, the same rule as `rtl/ilfd_trim.sv`) on clk_half counts over a window of 256 cycles of 32 MHz, with the LO on and injection off. lock2 locked 9 of 9 points at every corner, and lock3 9 of 9 at tt, ss_hot and ff_cold and 8 of 9 at ss_cold. The band and code of each target (1.70, 1.80 and 1.90 GHz), which every lock point of that target used, were:
 
 | corner | divide-by-2, band/code | divide-by-3, band/code |
 |---|---|---|
-| tt | 0/7, 0/11, 0/17 | 0/11, 0/15, 0/19 |
-| ss_cold | 0/11, 0/13, 0/20 | 0/7, 0/11, 0/15 |
-| ss_hot | 0/27, 0/36, 0/43 | 0/31, 0/37, 0/48 |
-| ff_cold | 1/11, 1/18, 1/22 | 1/15, 1/19, 0/0 |
+| tt | 0/10, 0/14, 0/15 | 0/10, 0/14, 0/20 |
+| ss_cold | 0/1, 0/10, 0/14 | 0/3, 0/6, 0/10 |
+| ss_hot | 0/37, 0/43, 0/51 | 0/42, 0/46, 0/57 |
+| ff_cold | 1/12, 1/14, 1/23 | 1/14, 1/19, 1/22 |
 
-At ff_cold in divide-by-3 at 1.90 GHz the LO pulls band 0's floor onto the target count, so the search keeps band 0 at code 0, which locks.
+At ss_cold in divide-by-3 at 1.90 GHz the counts at codes 9 to 11 all read the target within 7 counts, because the LO pulls the tank with injection off, and code 10 then locks from -0.8% but not at +0.8%.
 
 ### Acquisition
 
-Acquisition is timed from inj_en to the start of the lock detector's held window (30 output cycles within 0.2 rad). At each corner the lock bench takes the outer point (2% off the target in divide-by-2, 0.8% in divide-by-3) that locked slowest in its own run, and runs it at eight LO phases 45 degrees apart, each record lasting 80 ns plus 31 output cycles after inj_en. A phase that does not lock fails the row. Where the worst of the eight exceeds 17 ns the slowest phase is bisected, because at the detector's tolerance eight phases read as little as 0.233 of the worst over 360 phases (`tests/test_lock_phases.py`). No run needed bisection.
+Acquisition is timed from inj_en to the start of the lock detector's held window (30 output cycles within 0.2 rad). At each corner the lock bench takes the outer point (2% off the target in divide-by-2, 0.8% in divide-by-3) that locked slowest in its own run, and runs it at eight LO phases 45 degrees apart, each record lasting 80 ns plus 31 output cycles after inj_en. A phase that does not lock fails the row. Where the worst of the eight exceeds 17 ns the slowest phase is bisected, because at the detector's tolerance eight phases read as little as 0.233 of the worst over 360 phases (`tests/test_lock_phases.py`). At ss_cold in divide-by-3 the point at +0.8% does not lock, and the row takes its record's 128.19 ns.
 
 | corner | divide-by-2 | divide-by-3 |
 |---|---|---|
-| tt | 3.32 ns at 1.7340 GHz (+2.0%), slowest phase 315 deg | 4.51 ns at 1.8848 GHz (-0.8%), slowest phase 45 deg |
-| ss_cold | 7.30 ns at 1.6660 GHz (-2.0%), slowest phase 180 deg | 4.59 ns at 1.7136 GHz (+0.8%), slowest phase 270 deg |
-| ss_hot | 4.73 ns at 1.8360 GHz (+2.0%), slowest phase 0 deg | 5.36 ns at 1.8144 GHz (+0.8%), slowest phase 90 deg |
-| ff_cold | 4.00 ns at 1.7640 GHz (-2.0%), slowest phase 180 deg | 1.07 ns at 1.8144 GHz (+0.8%), slowest phase 270 deg |
+| tt | 3.02 ns at 1.9380 GHz (+2.0%), slowest phase 45 deg | 0.78 ns at 1.7136 GHz (+0.8%), slowest phase 0 deg |
+| ss_cold | 9.34 ns at 1.7340 GHz (+2.0%), slowest phase 315 deg | 128.19 ns at 1.9152 GHz (+0.8%), slowest phase 0 deg |
+| ss_hot | 7.37 ns at 1.6660 GHz (-2.0%), slowest phase 90 deg | 5.93 ns at 1.8144 GHz (+0.8%), slowest phase 180 deg |
+| ff_cold | 2.70 ns at 1.8360 GHz (+2.0%), slowest phase 225 deg | 0.00 ns at 1.6864 GHz (-0.8%), slowest phase 0 deg |
 
 ### Frequency model
 
-`ilfd/model.py` fits, at each corner, ln f = ln K + alpha x + c x^2 with x = ln(I / I_mid) and I = 64 + the sum of a fitted weight for each DAC bit, in units, to the trim bench's code sweeps (both bands and ratios, the LO on at 1.80 GHz, injection off), and runs the product's search on that law for every LO target from 1.70 to 1.90 GHz at 1 MHz steps with W = 256. The code range margin is the band ends' clearance of 1.90 GHz / N (band 0, code 63) and 1.70 GHz / N (band 1, code 0), positive where the range covers the target.
+`ilfd/model.py` fits, at each corner, ln f = ln K + alpha x + c x^2 with x = ln(I / I_mid) and I = 64 + the sum of a fitted weight for each DAC bit, in units, to the trim bench's code sweeps (both bands and ratios, the LO on at 1.80 GHz, injection off), and runs the product's search on that law for every LO target from 1.70 to 1.90 GHz at 1 MHz steps with W = 256. The code range margin is the band ends' clearance of 1.90 GHz / N (band 0, code 63) and 1.70 GHz / N (band 1, code 0), positive where the range covers the target. The trim bench measures the carries of bits 0 to 3 in divide-by-3, band 1, and moves a carry pair whose codes lie within 15% of a pull of the LO to the pair of that carry furthest from one (design notes, Carry pairs under the LO's pull).
 
 | corner | least margin, % | divide-by-2 top / bottom, % | divide-by-3 top / bottom, % | search residual, % | largest DAC step, % | bit weights 0 to 5, units |
 |---|---|---|---|---|---|---|
-| tt | +36.1 | +48.1 / +36.1 | +48.9 / +39.7 | 0.81 | 1.59 | 0.97, 1.99, 3.98, 7.94, 16.13, 31.99 |
-| ss_cold | +36.9 | +44.2 / +38.0 | +51.4 / +36.9 | 0.72 | 1.61 | 0.99, 2.03, 3.93, 7.92, 16.09, 32.04 |
-| ss_hot | +9.1 | +10.7 / +50.1 | +9.1 / +53.1 | 0.44 | 1.58 | 0.98, 1.98, 4.02, 8.01, 15.98, 32.02 |
-| ff_cold | +16.2 | +97.6 / +16.2 | +102.5 / +20.2 | 0.67 | 1.62 | 0.99, 2.04, 4.07, 8.08, 15.86, 31.97 |
+| tt | +39.7 | +48.9 / +39.7 | +48.4 / +42.7 | 0.82 | 2.52 | 0.92, 2.06, 4.11, 8.20, 15.02, 32.69 |
+| ss_cold | +35.7 | +81.1 / +37.8 | +122.1 / +35.7 | 0.89 | 1.96 | 1.04, 2.03, 3.92, 7.72, 16.25, 32.05 |
+| ss_hot | +5.2 | +9.8 / +56.4 | +5.2 / +59.7 | 0.46 | 1.56 | 0.99, 2.00, 3.98, 7.90, 16.06, 32.06 |
+| ff_cold | +18.3 | +111.7 / +18.3 | +121.5 / +18.8 | 1.33 | 2.45 | 1.00, 2.12, 3.75, 7.95, 16.76, 31.42 |
 
-The planted DAC fault (`tests/faults/dac_bit5_gate.patch`, bit 5's switch gates on code4) is caught by trim_residual: its residual came to 4.4% at tt, 7.0% at ss_cold, 16.0% at ss_hot, 9.6% at ff_cold, against the 1% that the clean build meets.
+The planted DAC fault (`tests/faults/dac_bit5_gate.patch`, bit 5's switch gates on code4) is aimed at trim_residual, which already misses at ff_cold without it; signoff therefore reports the fault as unable to catch anything, and it stays on the pending list with the row. Its trim runs in this CI run used 796 CPU-s.
 
-The agreement bench searches divide-by-2 at 1.80 GHz at tt, bisects the LO offset at the chosen code to the lock band's edges, and compares its width with eta f0 / (2 Q) from the tank held at its locked swing: at code 11 the transistors lock from -9.66% to +5.09% of 1.80 GHz, a width of 7.55%, and the law with f0 = 841.0 MHz, Q = 0.694 and eta = 0.1291 gives 9.30%, 23.24% apart against the 20% allowed. The row stays on the pending list with three recorded attempts (design notes, Model agreement).
+The agreement bench searched divide-by-2 at 1.80 GHz at tt (code 14), found the transistors locked from -10.4% to beyond +12% of 1.80 GHz, and stopped when the upper edge's bisection did not close within 0.32% in 12 runs, so the row has no figure in this run. On the old core it read 23.24% against 20 (CI run of commit 0bf09ed), with three recorded attempts (design notes, Model agreement). `make model` has not run on the re-centred core; its drift figures in the datasheet (-1569 ppm/K in divide-by-2 and -2042 ppm/K in divide-by-3 at band 0, code 32) are the old core's.
 
-`make model`, read on the same run's trim laws at ss_cold and ss_hot and its agreement bench, gives a drift at band 0, code 32 of -1569 ppm/K in divide-by-2 and -2042 ppm/K in divide-by-3. After trim, a temperature change of about 25 K (divide-by-2) and 19 K (divide-by-3) uses up the model's lock half-width left after the worst residual, so the search must run again at the operating temperature, as the trim procedure says. The locked phase noise is estimated as the input's less 20 log N (6.0 dB in divide-by-2, 9.5 dB in divide-by-3). It is an estimate, because ngspice has no periodic noise analysis.
+The stock OpenROAD flow of the search logic (`flow` bench) routed ilfd_trim with no routing or antenna violation. At ss_100C_1v60, with clk_half at 1.664 ns (the highest clk_half that the search meets, less 8%, as the datasheet's trim procedure explains), ref_clk at 20 ns and a 5% derate, its worst slack was +0.163 ns, and at ff_n40C_1v95, with clk_half at 1.163 ns, +0.154 ns.
 
-The stock OpenROAD flow of the search logic (`flow` bench) routed ilfd_trim with no routing or antenna violation. At ss_100C_1v60, with clk_half at 1.664 ns (the highest clk_half that the search meets, less 8%, as the datasheet's trim procedure explains), ref_clk at 20 ns and a 5% derate, its worst slack was +0.163 ns (setup, predict_bit[0] to code[4]), and at ff_n40C_1v95, with clk_half at 1.163 ns, +0.154 ns (hold, reset_sync[1] to timer[7]).
+`make code-range` and `make lock-mismatch` have not run on the re-centred core. On the old core (commits f529ba3 and 4f3ca59) every band end reached its target in every one of 20 seeds at its tightest corner, by 3.5 sigma or more, and every seed held divide-by-2 at 1.90 GHz +/-2% and divide-by-3 at 1.80 GHz +/-0.8%. The re-centred core's nominal divide-by-3 top at ss_hot clears 1.90 GHz / 3 by 5.2% only (trim law above), less than two sigma of the old core's mismatch spread.
 
-`make code-range` (20 mismatch seeds on the extracted core, commit f529ba3) gives the free-running frequency at band 0, code 32 a sigma of 2.5% (divide-by-2) and 2.8% (divide-by-3) at tt. Every band end reaches its target in every seed at its tightest corner: the tops at ss_hot clear 1.90 GHz / N by 9.8% and 9.0% on average (4.5 and 3.8 sigma), and the bottoms at ff_cold clear 1.70 GHz / N by 15.2% and 19.1% (3.5 and 3.7 sigma). `make lock-mismatch` (20 seeds at tt, each with its own search, commit 4f3ca59) held divide-by-2 at 1.90 GHz +/-2% and divide-by-3 at 1.80 GHz +/-0.8% in every seed, with codes 10 to 23 and 8 to 21.
-
-The duty cycle was 45.22 to 47.81% over the 20 mismatch samples in divide-by-2 at 1.90 GHz (met, but low in its range: design notes, Duty after the faster buffer). The whole divider (`whole` bench) chose band 0 and code 11, set ready at 2620 ns after both verify windows, and was locked over the 250 ns that its record runs on after ready, with 1.61 mW from the supply at typical (power bench).
+The duty cycle was 43.91 to 46.72% over the 20 mismatch samples in divide-by-2 at 1.90 GHz, 5 samples under the 45% limit (design notes, Duty after the re-centring). The whole divider (`whole` bench) set ready at 2620 ns after both verify windows and was locked over the 250 ns that its record runs on after ready, with 1.46 mW from the supply at typical (power bench), against 1.61 mW on the old core.
 
 CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 
 | bench | runs | CPU time |
 |---|---|---|
-| lock2 | 4 corners | 2,297 s (509 to 701 a corner) |
-| lock3 | 4 corners | 2,852 s (682 to 778 a corner) |
-| trim | 4 corners | 685 s (155 to 192 a corner) |
-| duty | 20 samples at tt | 1,120 s (52 to 63 a sample) |
-| power | tt | 118 s |
-| agree | tt | 299 s |
-| flow | tt | 545 s |
-| trim under the dac_bit5_gate fault | 4 corners | 898 s |
-| whole, startup, logic, the other faults, the core's configuration, builds and unit tests | | about 1,034 s (the run's total less the figures above; the whole-divider deck prints no CPU time) |
+| lock2 | 4 corners | 2,219 s (494 to 682 a corner) |
+| lock3 | 4 corners | 2,765 s (508 to 851 a corner) |
+| trim | 4 corners | 818 s (180 to 243 a corner) |
+| duty | 20 samples at tt | 1,240 s (53 to 77 a sample) |
+| power | tt | 126 s |
+| flow | tt | 471 s |
+| trim under the dac_bit5_gate fault | 4 corners | 796 s |
+| whole, startup, logic, agree (which stopped without printing its CPU time), the other faults, the core's configuration, builds and unit tests | | about 1,000 s (the run's total less the figures above) |
 
-The whole `.ci/run` used 9,848 CPU-s (user and system, `/usr/bin/time`) and 25.4 minutes on 8 cores, within the budget of 12,000 CPU-s and 30 minutes. On 2 cores the same CPU time is about 82 minutes. The benches' ngspice runs use the KLU solver, which cut the lock benches' CPU time by about a fifth against the run of commit 12a05d2 (design notes, Matrix solver and the whole run's end). Sign-off runs one job more than the cores, so that lock3 at ff_cold starts with the other lock benches. The flow bench, whose rows come last, starts about 16 minutes in and sets the end of the rows, and the faults then take 3.5 minutes.
+The whole `.ci/run` used 9,434 CPU-s (user and system, `/usr/bin/time`) and 26.9 minutes on 8 cores, within the budget of 12,000 CPU-s and 30 minutes. On 2 cores the same CPU time is about 79 minutes. Sign-off runs one job more than the cores, so that lock3 at ff_cold starts with the other lock benches.
 
 ## Macro ports
 
@@ -129,7 +128,7 @@ The whole `.ci/run` used 9,848 CPU-s (user and system, `/usr/bin/time`) and 25.4
 | div3 | in | 0 divides by 2, 1 by 3, a change restarts the search |
 | target[17:0] | in | round(f_in / (2 N) * W / f_ref) |
 | win[1:0] | in | window W = 4, 32, 256 or 2048 reference cycles |
-| band | out | 1 when the band capacitance is switched in, which lowers the free-running frequency by 1.35 to 1.43 |
+| band | out | 1 when the band capacitance is switched in, which lowers the free-running frequency at code 0 by 1.46 to 1.51 (trim bench, CI run of commit 9c745e8) |
 | code[5:0] | out | trim code in use |
 | ready | out | search done, injection on, and both verify windows (chosen code and its neighbour) within 2 + (target >> 13) counts |
 | error | out | search done but a verify window missed the target: target out of range, stalled oscillator or no lock |
