@@ -1,24 +1,16 @@
 #!/usr/bin/env python3
 """ILFD23 band-end margins over mismatch seeds"""
 import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ilfd.figures import read_figures  # noqa: E402
 
 
 def read_sample(log):
     """Figures that one seed's run of benches/ends.py printed."""
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise SystemExit(f"ends_summary: {log}: unreadable figure {line.strip()!r}") from None
-    return figures
+    return read_figures(log, "ends_summary")
 
 
 def sigma_pct(values):

@@ -6,29 +6,18 @@ freerun leaves in RUN/schematic and RUN/extracted, and prints each ratio's
 free-running frequency at band 0, code 32, tt, with the LO at 0 V and
 injection off, on both netlists, and their ratio.
 """
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ilfd.figures import read_figures  # noqa: E402
+
 BENCH = "freerun"
 CORNER = "tt"
 RATIOS = (2, 3)
 
 # Each run and the netlist of ilfd_core that signoff must have simulated in it
 NETLISTS = {"schematic": "ilfd_core.schematic.spice", "extracted": "ilfd_core.spice"}
-
-
-def read_figures(log):
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise SystemExit(f"freerun_summary: {log}: unreadable figure {line.strip()!r}") from None
-    return figures
 
 
 def read_run(run, netlist):
@@ -41,7 +30,7 @@ def read_run(run, netlist):
     log = folder / "spec" / BENCH / CORNER / "command.log"
     if not log.exists():
         raise SystemExit(f"freerun_summary: {log} is missing")
-    figures = read_figures(log)
+    figures = read_figures(log, "freerun_summary")
     missing = [f"f_free{ratio}_mhz" for ratio in RATIOS if f"f_free{ratio}_mhz" not in figures]
     if missing or "cpu_s" not in figures:
         raise SystemExit(f"freerun_summary: {log} has no {', '.join(missing or ['cpu_s'])}: the run did not finish")

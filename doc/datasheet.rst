@@ -113,6 +113,10 @@ by side, and the logic's outputs drive the analog top's control pins.
 Trim procedure
 --------------
 
+The drift, pull and timing figures in this procedure were measured on the
+old core, before it was redrawn and re-centred, by the runs that each
+names; they have not been measured again on the re-centred core.
+
 You set div3, win and target for the channel, then raise en with the LO
 present at its operating level. The LO must be on during the search,
 because with injection off it still pulls the free-running tank by about

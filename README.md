@@ -135,6 +135,8 @@ The whole `.ci/run` used 9,434 CPU-s (user and system, `/usr/bin/time`) and 26.9
 
 ## Trim procedure
 
+The drift, pull and timing figures in this procedure were measured on the old core, before it was redrawn and re-centred, by the runs that each names; they have not been measured again on the re-centred core.
+
 Set div3, win and target for the channel, then raise en with the LO present at its operating level, 300 mV peak per side. Run the search again (lower and raise en) after the die temperature has moved by more than about 20 K since the last one: at a fixed code the free-running frequency drifts by about -0.16%/K in divide-by-2 and -0.20%/K in divide-by-3 (model), which uses up the model's lock range left after the search's residual in 25 and 19 K (28 to 39 K and 41 to 48 K against the transistors' lock edges, datasheet). With injection off the LO still pulls the tank, by about 10% in divide-by-2 and 15% in divide-by-3 at tt (`make curves`), so a search made without it trims a different frequency: at tt it chose codes 9 to 18 higher and most lock points then failed (design notes, Search with the LO off). The logic starts the oscillator in band 0 at code 0, waits 48 reference cycles for the bias and counts a floor window. If the floor count exceeds the target, the target lies below band 0. band is then set, and after 8 cycles the floor is counted again in band 1.
 
 The code is then searched within that band with injection off. The logic predicts the code at which the target would be reached if the frequency grew in proportion to the DAC current, which is 64 + code units: the largest code p for which floor × (64 + p) stays at or below target × 64. Above mid code the frequency grows more slowly than the DAC current, but near code 0 it grows slightly faster (a local exponent of about 1.15 at tt in the trim bench's law), so the prediction usually falls short and can overshoot by a few percent. The first trial is at code p - 2 (code 1 at least), and each trial waits 2 cycles after its code change. A trial that counts below the target is kept, and the next one is 4 codes higher. Once a count reaches the target, that last step is bisected, and a first trial that already reaches it is bisected down from the floor. No trial therefore runs more than about 5% above the target, which in divide-by-2 is at most 1.0 GHz, and the counter chain follows the tank 10% above that and above the band-0 floor at every corner. A trial that counts less than the floor or the last kept count is treated as too fast, because a toggle flip-flop that misses edges reads slow. The search ends with the kept code and the code above it both counted, and the nearer of the two is chosen. It takes at most 18 trials, and 4 to 10 in the logic bench's cases.
