@@ -1186,6 +1186,33 @@ Duty after the re-centring
    the duty as one: the tank's waveform at the smaller swing is what
    changed. The duty row is open; the drivers stay at 6 um.
 
+Injector current and the LO's pull
+   With the tank at about 0.62 of its old currents and the injector line
+   at 0.78 of its old one, the injection is relatively stronger: at tt the
+   transistors lock divide-by-2 at code 14 from -10.4% to beyond +12% of
+   1.80 GHz (agree bench, CI run of commit 9c745e8), and the LO pulls the
+   tank with injection off over several codes. A fourth attempt on
+   div3_lock, trim_residual and duty lowered the injector line from 31 to
+   20 um on the sizes of commit a7d992d (trim, lock3 and duty benches). It
+   also lowered the whole plan by about 5%: with the DAC unit at 0.90 um
+   the divide-by-3 top at ss_hot fell to -0.65% (the code range missed),
+   and with the unit at 0.97 um to +2.95%, while the search residual at
+   ss_cold rose to 1.54%. The residual at ff_cold came to 0.87 and 0.73%,
+   divide-by-3 at ss_cold locked 1.70 GHz +/-0.8% at band 0, code 8, and
+   the duty read 45.90 to 46.73% over the 7 samples that ran before the
+   run was stopped. The injector line stays at 31 um; the attempt is
+   recorded, not adopted.
+
+A fresh clone
+   ``make whole``, the README's first command, stopped on a fresh clone
+   with an empty HOME because its target did not draw the core. Every make
+   target of the README now has the prerequisites it needs (setup, cosim,
+   layout). On a fresh clone of commit 9c745e8 with an empty HOME, ``make
+   whole`` exited 0 after 16.6 minutes, 822 CPU-s, beside other runs: it
+   installed the Python packages, built the d_cosim model, drew the core
+   and ran the whole divider, which chose band 0, code 9, set ready at
+   2620 ns and stayed locked, with 1.45 mW from the supply.
+
 Logic
 -----
 
