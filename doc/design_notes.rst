@@ -1213,6 +1213,40 @@ A fresh clone
    and ran the whole divider, which chose band 0, code 9, set ready at
    2620 ns and stayed locked, with 1.45 mW from the supply.
 
+Code range under mismatch on the re-centred core
+   ``make code-range`` on commit 9c745e8 (20 seeds, extracted) spreads the
+   free-running frequency at band 0, code 32, tt, by a sigma of 3.63%
+   (divide-by-2) and 4.15% (divide-by-3), against 2.5 and 2.8% on the old
+   core: the devices scaled with the currents match worse. At ss_hot the
+   divide-by-2 top reaches 1.90 GHz / 2 in all 20 seeds (mean margin
+   7.56%, 2.77 sigma, lowest 2.63%), but the divide-by-3 top in 16 only
+   (mean 2.30%, 0.83 sigma, lowest -2.03%). At ff_cold the bottoms reach
+   1.70 GHz / N in 19 of 20 seeds each (means 16.27 and 18.08%, 2.57 and
+   2.25 sigma); the seed that misses each reads the target itself (-0.02
+   and -0.01%), pulled onto it by the LO. The lowest codes start the tank
+   at every corner (``lowest`` bench, nominal). The divide-by-3 top at
+   ss_hot is the first thing to mend: xcsp 4.4 um moved it down to keep
+   ss_cold's floor off the 1.70 GHz target.
+
+Crossings and checks on the re-centred core
+   ``make crossings`` on commit 9c745e8: the bias started at all four
+   crossings (136.9 to 400.3 ns, the slowest ff transistors with high
+   passives at -40 C), the DAC was monotonic with a 1.959 to 1.965:1 range and a
+   largest step of 1.54%, the MSB settled in 1.35 to 2.61 ns, the buffer's
+   duty read 47.35 to 49.35%, and clk_half followed to 1.35 GHz at ss
+   transistors with low passives at -40 C and to 2 GHz elsewhere. Lock at
+   1.80 GHz and 0.8% either side held 6 of 6 points at three crossings,
+   but at ff transistors with high passives at -40 C divide-by-3 locked
+   none of its three points (band 1, code 21) while divide-by-2 held its
+   three (band 1, code 26). That crossing is listed on signoff/pending.
+   ``make checks`` on the same commit: the search record's centre points
+   locked 6 of 6, but separate counts at each visited code chose codes 1
+   to 5 lower than the record did (divide-by-2 at 1.70 GHz: 5 against 10),
+   because the LO's pull on the tank depends on the codes visited before;
+   the old core's records and separate counts agreed within a code. With
+   the LO off during the search, 7 of 18 points locked (all divide-by-3
+   points failed).
+
 Logic
 -----
 
