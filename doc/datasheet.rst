@@ -641,9 +641,13 @@ These aims and runs are open:
   against an aim of 0.5% (``make corners``, commit 70641d2), and R_TAR
   spread 2.2 to 7.6 kohm, against the plan's factor of 1.5. Neither has
   been measured on the re-centred core.
-- ``make corners``, ``make crossings``, ``make checks``, ``make
-  lock-mismatch``, ``make code-range`` and ``make curves`` have not run on
-  the re-centred core; the curves and the mismatch figures here are the
+- ``make code-range`` on commit 9c745e8: the divide-by-3 top at ss_hot
+  reaches 1.90 GHz / 3 in 16 of 20 mismatch seeds, and each bottom at
+  ff_cold in 19 of 20. ``make crossings`` on the same commit: divide-by-3
+  at 1.80 GHz locks none of its points at ff transistors with high
+  passives at -40 C.
+- ``make lock-mismatch`` and ``make curves`` have not run on the
+  re-centred core; the curves and the lock-mismatch figures here are the
   old core's.
 - Power is 1.46 mW at tt against the 1.0 mW aimed at.
 - The core is 3218 um2 against the 2,000 um2 aimed at.

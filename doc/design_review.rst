@@ -421,9 +421,11 @@ Findings from simulation and the revised plan
    * - 46
      - Corners, crossings and checks were not run again.
      - moderate
-     - Not done: ``make corners``, ``make crossings`` and ``make checks`` have
-       not run on the re-centred core, whose open rows come first
-       (signoff/pending, recorded_runs).
+     - ``make crossings`` and ``make checks`` ran on commit 9c745e8 (design
+       notes, Crossings and checks on the re-centred core); divide-by-3 at
+       ff transistors with high passives at -40 C locks none of its points
+       and is on signoff/pending. ``make corners`` ran on the same commit
+       as far as the design notes record.
      - The three make targets on the final re-centred core.
    * - 47
      - The duty cycle sits 0.22 points inside its limit.

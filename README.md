@@ -96,7 +96,7 @@ The agreement bench searched divide-by-2 at 1.80 GHz at tt (code 14), found the 
 
 The stock OpenROAD flow of the search logic (`flow` bench) routed ilfd_trim with no routing or antenna violation. At ss_100C_1v60, with clk_half at 1.664 ns (the highest clk_half that the search meets, less 8%, as the datasheet's trim procedure explains), ref_clk at 20 ns and a 5% derate, its worst slack was +0.163 ns, and at ff_n40C_1v95, with clk_half at 1.163 ns, +0.154 ns.
 
-`make code-range` and `make lock-mismatch` have not run on the re-centred core. On the old core (commits f529ba3 and 4f3ca59) every band end reached its target in every one of 20 seeds at its tightest corner, by 3.5 sigma or more, and every seed held divide-by-2 at 1.90 GHz +/-2% and divide-by-3 at 1.80 GHz +/-0.8%. The re-centred core's nominal divide-by-3 top at ss_hot clears 1.90 GHz / 3 by 5.2% only (trim law above), less than two sigma of the old core's mismatch spread.
+`make code-range` on commit 9c745e8 (20 mismatch seeds, extracted) spreads the free-running frequency at band 0, code 32, tt, by a sigma of 3.63% (divide-by-2) and 4.15% (divide-by-3), against 2.5 and 2.8% on the old core. The divide-by-2 top at ss_hot reaches 1.90 GHz / 2 in all 20 seeds (mean margin 7.56%, 2.77 sigma), but the divide-by-3 top only in 16 (mean 2.30%, 0.83 sigma), and each bottom at ff_cold in 19 of 20, the missing seed being pulled onto the target (design notes, Code range under mismatch on the re-centred core; signoff/pending, code_range_mismatch). `make lock-mismatch` has not run on the re-centred core; on the old core (commit 4f3ca59) every seed held divide-by-2 at 1.90 GHz +/-2% and divide-by-3 at 1.80 GHz +/-0.8%. `make crossings` and `make checks` on commit 9c745e8 are recorded in the design notes (Crossings and checks on the re-centred core): divide-by-3 at 1.80 GHz locks none of its points at ff transistors with high passives at -40 C, which is on the pending list.
 
 The duty cycle was 43.91 to 46.72% over the 20 mismatch samples in divide-by-2 at 1.90 GHz, 5 samples under the 45% limit (design notes, Duty after the re-centring). The whole divider (`whole` bench) set ready at 2620 ns after both verify windows and was locked over the 250 ns that its record runs on after ready, with 1.46 mW from the supply at typical (power bench), against 1.61 mW on the old core.
 
