@@ -1247,6 +1247,24 @@ Crossings and checks on the re-centred core
    the LO off during the search, 7 of 18 points locked (all divide-by-3
    points failed).
 
+Corners on the re-centred core
+   ``make corners`` on commit 9c745e8 stopped in its lock phase: at ss_cold
+   in divide-by-2 the lock-range bench's detector found the output's edges
+   ending 2.4 ns before the end of a record and refused the truncated
+   waveform, so the run printed no summary table (no band ends, swing, 2f
+   at cs or R_TAR). Before it stopped it found that the tank does not
+   oscillate in divide-by-3, band 1, code 0 with the LO present and
+   injection off at ss_hot and at the two hot crossings, although the
+   ``lowest`` bench (LO on at the band end's target) reads it running at
+   ss_hot. The locked band at 1.80 GHz after the search, as far as it ran
+   (lock-range sweep limited to +/-12%): hand-over shift +0.66 and -0.09%
+   at tt (divide-by-2, divide-by-3), -0.62 and -3.34% at ss_hot, -0.72 and
+   +0.17% at ff_cold, 0.00% at ss transistors with low passives at -40 C,
+   +1.47 and +0.04% at 105 C, and -5.53% in divide-by-3 at ss_cold, where
+   the band reaches only +0.94% above 1.80 GHz (half-width 6.85%); the
+   other half-widths were 8.11 to 12%. The ss_cold divide-by-3 shift is the
+   div3_lock miss at +0.8%.
+
 Logic
 -----
 
