@@ -13,6 +13,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.patches import Patch  # noqa: E402
 
 from ilfd import model  # noqa: E402
+from ilfd.figures import FIGURE  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLORS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:purple",
@@ -31,7 +32,6 @@ LOCK_BENCHES = ("range2", "range3", "level2", "level3")
 
 # Points of the trim bench's log: ratio, band, code, frequency and why a point was left out
 TRIM_POINT = re.compile(r"^trim: n([23])_band([01]): code (\d+): ([0-9.]+) MHz, \d+ mV peak to peak(.*)$")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 VDD_FOLDER = re.compile(r"^tt_vdd_([0-9.]+)$")
 
 CURVES = {

@@ -511,8 +511,9 @@ def side(c, y):
     track(c, y["t"], rows[-1].heads[0], -X)
     c_tracks = [rows[0].sd - 0.5 - i * P for i in range(4)]
     # the side corridors move out where long capacitors need the room
-    CORRIDOR[0] = max(18.9, snap(-rows[-1].x1 + 0.5))
-    for row, yt, reach in zip(rows, c_tracks, (None, -corridor_x(0), -corridor_x(1), -corridor_x(2))):
+    corridor = max(18.9, snap(-rows[-1].x1 + 0.5))
+    for row, yt, reach in zip(rows, c_tracks, (None, -corridor_x(corridor, 0), -corridor_x(corridor, 1),
+                                               -corridor_x(corridor, 2))):
         row.gate_to([0], y["t"])
         row.sd_to([0, 1], yt)
         track(c, yt, reach or row.strips[0], row.strips[1])
@@ -586,15 +587,12 @@ def side(c, y):
     drop(c, -4.1, c_tracks[0], vss2)
     via1(c, -4.1, vss)
     track(c, c_tracks[0], rows[0].strips[0], -4.1)
-    return {"c": c_tracks, "tap": y_tap + 0.15, "ineg": ineg_b, "gx": gx_b, "dac": dac_a, "ineg_a": ineg_a}
+    return {"c": c_tracks, "corridor": corridor, "tap": y_tap + 0.15, "ineg": ineg_b, "gx": gx_b, "dac": dac_a, "ineg_a": ineg_a}
 
 
-CORRIDOR = [18.9]
-
-
-def corridor_x(index):
-    """Distance from the axis of side corridor index: chan, chb, ch3, gx, i_neg."""
-    return snap(CORRIDOR[0] + 0.5 * index)
+def corridor_x(first, index):
+    """Distance from the axis of side corridor index (chan, chb, ch3, gx, i_neg), the first at first."""
+    return snap(first + 0.5 * index)
 
 
 MIM_X = (-18.27, -4.27)
@@ -733,17 +731,19 @@ def control(c, e, zone, rep):
         riser(x, zone["tap"], mid["vss"], "mid", "vss")
 
     # side corridors
-    corridor = {"chan": corridor_x(0), "chb": corridor_x(1), "ch3": corridor_x(2)}
+    corridor = {"chan": corridor_x(zone["corridor"], 0), "chb": corridor_x(zone["corridor"], 1),
+                "ch3": corridor_x(zone["corridor"], 2)}
     for index, (net, x) in enumerate(corridor.items()):
         for side in (-1, 1):
             y = zone["c"][1 + index]
             track(c, y, side * 16.0, side * x)
             riser(side * x, y, mid[net], "mid", net)
-    for net, x, y in (("gx", -corridor_x(3), zone["gx"]), ("i_neg", -corridor_x(4), zone["ineg"])):
+    for net, x, y in (("gx", -corridor_x(zone["corridor"], 3), zone["gx"]),
+                      ("i_neg", -corridor_x(zone["corridor"], 4), zone["ineg"])):
         track(c, y, -16.0, x)
         riser(x, y, mid[net], "mid", net)
-    track(c, 0.0, 17.0, corridor_x(3))
-    riser(corridor_x(3), 0.0, mid["vdd"], "mid", "vdd")
+    track(c, 0.0, 17.0, corridor_x(zone["corridor"], 3))
+    riser(corridor_x(zone["corridor"], 3), 0.0, mid["vdd"], "mid", "vdd")
     tracks(c, top, mid, spans, extra)
     return top, mid, gaps
 
