@@ -169,8 +169,9 @@ Results
 The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, resistors and
 capacitors high), ss_hot (1.71 V, 105 C, high) and ff_cold (1.89 V, -40 C,
 low). A row judged at every corner gives the worst of the four, and Where
-names the corner of that worst figure. Duty is judged over 20 mismatch
-samples at tt. The code range and residual rows speak of schematic code
+names the corner of that worst figure. The duty row has been measured
+only at tt, over 20 mismatch samples, and without mismatch the duty cycle
+also falls outside 45 to 55% in divide-by-2 at ss_cold and ff_cold. The code range and residual rows speak of schematic code
 sweeps, but the sweeps run on the extracted core, because the core's
 schematic carries no wire loads since the core was drawn (design notes,
 Trim model from code sweeps). The drawn core itself is DRC clean, LVS
@@ -624,8 +625,10 @@ specification and one planted fault are open on the re-centred core:
   bit 4 lies 3 to 9% from a pull of the 1.80 GHz LO there, which stretches
   the measured step. The planted DAC fault, aimed at this row, cannot be
   caught while the row misses.
-- The duty cycle, 43.91 to 46.72% over 20 mismatch samples in divide-by-2
-  at 1.90 GHz, 5 samples under 45%.
+- The duty cycle, measured only at tt: 43.91 to 46.72% over 20 mismatch
+  samples in divide-by-2 at 1.90 GHz, 5 samples under 45%, and without
+  mismatch it also falls outside 45 to 55% in divide-by-2 at ss_cold and
+  ff_cold.
 - The model's divide-by-2 lock width: on the old core 9.30% against the
   transistors' 7.55% at code 11, 23.24% apart where 20% is allowed, with
   three attempts (design notes, Model agreement). On the re-centred core

@@ -443,3 +443,9 @@ Findings from simulation and the revised plan
        stopped when the upper edge's bisection did not close (signoff run
        of commit c2788c7). No fourth attempt at the law was made.
      - model_agreement, open.
+   * - 49
+     - The duty miss was given from tt alone, read as the worst case.
+     - minor
+     - Documents now say the row ran only at tt and also fails, without
+       mismatch, at ss_cold and ff_cold in divide-by-2.
+     - The duty row, at tt only.

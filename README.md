@@ -98,7 +98,7 @@ The stock OpenROAD flow of the search logic (`flow` bench) routed ilfd_trim with
 
 `make code-range` on commit 9c745e8 (20 mismatch seeds, extracted) spreads the free-running frequency at band 0, code 32, tt, by a sigma of 3.63% (divide-by-2) and 4.15% (divide-by-3), against 2.5 and 2.8% on the old core. The divide-by-2 top at ss_hot reaches 1.90 GHz / 2 in all 20 seeds (mean margin 7.56%, 2.77 sigma), but the divide-by-3 top only in 16 (mean 2.30%, 0.83 sigma), and each bottom at ff_cold in 19 of 20, the missing seed being pulled onto the target (design notes, Code range under mismatch on the re-centred core; signoff/pending, code_range_mismatch). `make lock-mismatch` has not run on the re-centred core; on the old core (commit 4f3ca59) every seed held divide-by-2 at 1.90 GHz +/-2% and divide-by-3 at 1.80 GHz +/-0.8%. `make crossings` and `make checks` on commit 9c745e8 are recorded in the design notes (Crossings and checks on the re-centred core): divide-by-3 at 1.80 GHz locks none of its points at ff transistors with high passives at -40 C, which is on the pending list.
 
-The duty cycle was 43.91 to 46.72% over the 20 mismatch samples in divide-by-2 at 1.90 GHz, 5 samples under the 45% limit (design notes, Duty after the re-centring). The whole divider (`whole` bench) set ready at 2620 ns after both verify windows and was locked over the 250 ns that its record runs on after ready, with 1.46 mW from the supply at typical (power bench), against 1.61 mW on the old core.
+The duty cycle has been measured only at tt, where it was 43.91 to 46.72% over the 20 mismatch samples in divide-by-2 at 1.90 GHz with 5 samples under the 45% limit (design notes, Duty after the re-centring), and without mismatch it also falls outside 45 to 55% in divide-by-2 at ss_cold and ff_cold. The whole divider (`whole` bench) set ready at 2620 ns after both verify windows and was locked over the 250 ns that its record runs on after ready, with 1.46 mW from the supply at typical (power bench), against 1.61 mW on the old core.
 
 CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 
