@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 iidac vdd i_dac 34u
 iineg vdd i_neg 8.8u
-iinj vdd v_inj 5u
+iinj vdd v_inj 20u
 vtar v_tar 0 1.3
 xdd0 i_dac i_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdd1 i_dac i_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -32,7 +32,7 @@ vdd vdd 0 {{vdd}}
 iidac vdd i_dac {idac}
 iineg vdd i_neg 11u
 iibuf vdd i_buf 20u
-iinj vdd v_inj 5u
+iinj vdd v_inj 20u
 vtar v_tar 0 {vtar}
 {diodes}
 

@@ -29,8 +29,8 @@ vineg_sense drain ineg_d 0
 xneg ineg_d i_neg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnegload drain i_neg 0 0 sky130_fd_pr__nfet_01v8 w=31 l=1 ad=8.99 as=8.99 pd=62.58 ps=62.58
 xtail drain i_buf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=12.58 ps=12.58
-vinj_source inj_s 0 0.6
-xinj v_inj v_inj inj_s 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinjr v_inj inj_d 0 sky130_fd_pr__res_high_po w=0.35 l=12
+xinj inj_d inj_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vcs cs_level 0 0.8
 xrep v_tar v_tar cs_level 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -241,6 +241,19 @@ class Target:
         wave = self.write(f"{self.tag}_separate_b{band}_c{code}.txt", ["clk_half"])
         return self.count(wave, FIRST_SETTLE, FIRST_SETTLE + span)
 
+    # Frequency at a code in a fresh record with the LO at 0 V and injection off: the tank free-running,
+    # read at the tank itself, because the band ends run faster than the counter chain follows when cold
+    def free_run(self, code, band, tag="free"):
+        span = WINDOW_CYCLES * 2 / self.fout
+        self.start(FIRST_SETTLE + span, code, band, self.target, alo=0.0)
+        wave = self.write(f"{self.tag}_{tag}_b{band}_c{code}.txt", ["xdut.outp", "xdut.outn"])
+        time, waves = load_wrdata(wave, ["outp", "outn"])
+        keep = time >= FIRST_SETTLE
+        edges = rising_edges(time[keep], (waves["outp"] - waves["outn"])[keep], 0.0, min_edges=0)
+        if edges.size < 3:
+            raise RuntimeError(f"{self.tag}: the tank does not run at band {band}, code {code} with the LO at 0 V")
+        return (edges.size - 1) / (edges[-1] - edges[0])
+
     def judge(self, wave, fin):
         time, waves = load_wrdata(wave, ["lo_p", "out_p", "out_n", "inj_en", "idd"])
         t_inj = rising_edges(time, waves["inj_en"], 0.5 * self.vdd, min_edges=1)[-1]
@@ -430,6 +443,26 @@ def check_record(bench, rule, visited):
         f"the record chose band {rule.band}, code {rule.code}")
 
 
+def free_running(bench):
+    """Error (%) of the free-running frequency at the searched code against the target."""
+    frequency = bench.free_run(bench.code, bench.band)
+    error = (frequency / bench.fout - 1) * 100
+    log(f"{bench.tag}: band {bench.band}, code {bench.code} with the LO at 0 V: {frequency / 1e6:.3f} MHz, "
+        f"{error:+.3f}% from {bench.fout / 1e6:.3f} MHz")
+    return error
+
+
+def band_ends(bench, low=1.70e9, high=1.90e9):
+    """Margins (%) of the band-0 top over high / N and of the band-1 bottom under low / N, LO at 0 V."""
+    top = bench.free_run(63, 0, "end")
+    bottom = bench.free_run(0, 1, "end")
+    margins = {"top": (top / (high / bench.ratio) - 1) * 100, "bottom": (1 - bottom / (low / bench.ratio)) * 100}
+    log(f"divide-by-{bench.ratio} with the LO at 0 V: band 0, code 63 {top / 1e6:.3f} MHz "
+        f"({margins['top']:+.2f}% over {high / bench.ratio / 1e6:.3f}); band 1, code 0 {bottom / 1e6:.3f} MHz "
+        f"({margins['bottom']:+.2f}% under {low / bench.ratio / 1e6:.3f})")
+    return margins
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratios", default="2", help="2, 3 or 2,3")
@@ -446,6 +479,10 @@ def main():
                         help="search with the LO off, then run every lock point, the centre too, from a fresh start")
     parser.add_argument("--check-record", action="store_true",
                         help="count every visited code again in a separate record and print both")
+    parser.add_argument("--free-run", action="store_true",
+                        help="count each searched code again with the LO at 0 V and print its error from the target")
+    parser.add_argument("--ends", action="store_true",
+                        help="print the band-0 top and band-1 bottom with the LO at 0 V against 1.90 and 1.70 GHz / N")
     parser.add_argument("--each-point", action="store_true",
                         help="print every lock point's state and settling time")
     parser.add_argument("--bisect-lost", type=int, default=0, metavar="RUNS",
@@ -469,6 +506,8 @@ def main():
 
     # Search and lock each target
     figures = {}
+    errors = {}
+    margins = {}
     benches = []
     outcomes = []
     for ratio in ratios:
@@ -483,6 +522,11 @@ def main():
             figures[f"band_{name}"] = rule.band
             figures[f"windows_{name}"] = len(visited)
             centre = None if args.lo_off_search else bench.hand_over(target)
+            if args.free_run:
+                errors[name] = free_running(bench)
+            if args.ends and target == targets[0]:
+                for end, margin in band_ends(bench).items():
+                    margins[f"n{ratio}_{end}"] = margin
             if args.check_record:
                 check_record(bench, rule, visited)
             outcomes += lock_points(bench, points, args.acquire, centre)
@@ -504,6 +548,16 @@ def main():
         cpu = bench.close()
         log(f"{bench.tag}: {bench.runs} runs, {cpu:.1f} CPU-s")
         figures[f"cpu_s_{bench.tag}".replace(".", "p")] = f"{cpu:.1f}"
+
+    # Free-running error at the searched codes, worst first, and the band ends
+    if errors:
+        print(f"freerun_error_pct = {max(abs(value) for value in errors.values()):.3f}")
+        for name, value in errors.items():
+            print(f"freerun_{name}_pct = {value:.3f}")
+    if margins:
+        print(f"ends_margin_pct = {min(margins.values()):.3f}")
+        for name, value in margins.items():
+            print(f"ends_{name}_margin_pct = {value:.3f}")
 
     locked = [outcome for outcome in outcomes if outcome["locked"]]
     print(f"points_locked = {sum(not outcome['only_wide'] for outcome in locked)}")

@@ -103,10 +103,10 @@ xtail_5 drain i_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xtail_6 drain i_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail_7 drain i_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* injector diode, source at 0.6 V
-vinj_source inj_s 0 0.6
-vinj_sense v_inj inj_d 0
-xinj inj_d inj_d inj_s 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* injector's bias: level resistor and tail replica
+vinj_sense v_inj inj_r 0
+xinjr inj_r inj_d 0 sky130_fd_pr__res_high_po w=0.35 l=12
+xinj inj_d inj_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 * TAR replica as in ilfd_negm, source at the cs level

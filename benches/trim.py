@@ -15,9 +15,8 @@ sys.path.insert(0, str(ROOT))
 from ilfd import macro, model  # noqa: E402
 from ilfd.search import BASE_UNITS, CODES  # noqa: E402
 from ilfd.spice import Session  # noqa: E402
-from ilfd.waves import beat_frequency, load_wrdata, rising_edges  # noqa: E402
+from ilfd.waves import load_wrdata, rising_edges  # noqa: E402
 
-LO = 1.80e9
 STEP = "30p"
 FIRST_SETTLE = 40e-9
 CODE_SETTLE = 25e-9
@@ -32,27 +31,20 @@ LEAST_SWING = 0.15
 GROWTH = 0.15
 SETTLE_TRIES = 3
 TOP = CODES - 1
-# A planned carry pair whose guessed codes lie closer than this to a pull gives way to the pair of
-# that carry furthest from every pull: at ff_cold the LO stretches a one-unit step by about 1.7
-# times 9% below 600 MHz, far outside the zone in which a point is left out of the fit
-CLEAR = 0.15
 
 # Carries that each ratio and band measures, besides codes 0 and 63, as a pair of neighbouring codes
 # (2**b - 1 and 2**b for bit b) at the start of its record. A code step of tens of units leaves the
 # tank 0.2 to 0.6% off after the 25 ns settling, while a one-unit step and the first settling from the
-# operating point do not, so a pair gives the step that the search sees there. The low bits and
-# bit 3 go to divide-by-3, band 1, whose codes 0 to 8 lie furthest from the LO's pull at every
-# corner of the drawn core (about 235 to 560 MHz in the sweeps, clear of 450 and 600 MHz); divide-by-3, band 0 holds
-# the 1.80 GHz target near its code 0 at ss_cold and measures only its ends.
+# operating point do not, so a pair gives the step that the search sees there.
 PLAN = {(2, 0): (4,), (2, 1): (5,), (3, 0): (), (3, 1): (0, 1, 2, 3)}
 
 CONTROLS = ["band", "c0", "c1", "c2", "c3", "c4", "c5"]
 
 TOP_LEVEL = """vdd vdd 0 {vdd}
 
-* LO, 300 mV peak per side behind 50 ohm
-vlop lo_p 0 sin(0 0.3 {lo:.6e})
-vlon lo_n 0 sin(0 -0.3 {lo:.6e})
+* LO source at 0 V behind 50 ohm: the tank runs free
+vlop lo_p 0 0
+vlon lo_n 0 0
 rlop lo_p inj_p 50
 rlon lo_n inj_n 50
 
@@ -79,7 +71,7 @@ DECK = """ILFD23 trim bench, divide-by-{ratio}, band {band}
 """
 
 # The sweeps use the drawn core as extracted. The core's schematic has carried no wire loads since
-# the core was drawn and runs about 1.58 times faster, where the LO pulls many of its codes.
+# the core was drawn and runs about 1.58 times faster.
 
 # ngspice's "delete all" also clears the save list, so it is given again with every stop
 SAVED = "save xdut.outp xdut.outn"
@@ -120,7 +112,7 @@ class Sweep:
         self.now = 0.0
         sources = "\n".join(f"v{name} {name}_s 0 {level:g}" for name, level in self.levels.items())
         edges = macro.edges(CONTROLS)
-        top = TOP_LEVEL.format(vdd=vdd, lo=LO, div3_level=vdd if ratio == 3 else 0, sources=sources, edges=edges,
+        top = TOP_LEVEL.format(vdd=vdd, div3_level=vdd if ratio == 3 else 0, sources=sources, edges=edges,
                                kit_buffers=macro.KIT_BUFFERS, loads=macro.LOADS)
         deck = work / f"{self.tag}.sp"
         deck.write_text(DECK.format(ratio=ratio, band=band, root=ROOT, top=top,
@@ -168,7 +160,7 @@ class Sweep:
         for _ in range(WINDOW_TRIES):
             edges = self.edges(start)
             if edges.size > CYCLES:
-                return beat_frequency(edges, LO, CYCLES)
+                return CYCLES / (edges[CYCLES] - edges[0])
             rate = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else 0.5 * expected
             self.advance(self.now + (CYCLES + 1 - edges.size) / rate)
         raise RuntimeError(f"{self.tag}: fewer than {CYCLES} tank cycles after {start * 1e9:.1f} ns")
@@ -200,9 +192,8 @@ class Sweep:
         for _ in range(SETTLE_TRIES):
             start = self.now
             frequency = self.window(expected)
-            near = model.pulled(frequency, LO)
             growth = self.growth(start)
-            if near or abs(growth) <= GROWTH:
+            if abs(growth) <= GROWTH:
                 break
             log(f"{self.tag}: code {code}: swing changed by {growth * 100:+.0f}% over the window, so it is measured again")
             self.advance(self.now + CODE_SETTLE)
@@ -210,39 +201,25 @@ class Sweep:
             unsettled = True
 
         # A window with little swing is not the tank's own: at -40 C with ss devices the tank
-        # collapses at the highest codes in divide-by-2, and the crossings then follow the LO
+        # collapses at the highest codes in divide-by-2
         swing = self.swing(start)
         stopped = swing < LEAST_SWING
         if lead:
             # A lead-in takes up the settling of a large step before a carry pair, and is not a point
             log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz, a lead-in before a carry pair, left out")
-            return frequency, near
-        self.points.append((code, frequency, near or stopped or unsettled))
+            return frequency, False
+        left_out = stopped or unsettled
+        self.points.append((code, frequency, left_out))
         log(f"{self.tag}: code {code}: {frequency / 1e6:.3f} MHz, {swing * 1e3:.0f} mV peak to peak"
-            + (", pulled by the LO" if near else "") + (", so the tank is not running" if stopped else "")
+            + (", so the tank is not running" if stopped else "")
             + (", still settling, so it is left out" if unsettled else ""))
-        return frequency, near
-
-    def choose(self, index, known):
-        """The carry pair of bit index to measure: the first one, unless the LO's pull is near."""
-        pairs = carry_pairs(index)
-        if known is None:
-            return pairs[0]
-
-        def clearance(pair):
-            return min(model.pull_distance(guess(code, *known), LO) for code in pair)
-
-        if clearance(pairs[0]) >= CLEAR:
-            return pairs[0]
-        return max(pairs, key=clearance)
+        return frequency, left_out
 
     def run(self, carries, ends=True):
-        """The planned carry pairs, then codes 0 and 63; one pair that the LO pulls is measured again higher up."""
-        pairs = []
+        """The planned carry pairs, then codes 0 and 63."""
         known = None
         for index in carries:
-            pair = self.choose(index, known)
-            pairs.append(pair)
+            pair = carry_pairs(index)[0]
             if self.last is not None and abs(pair[0] - self.last) > 1 and pair[0] not in self.measured():
                 self.measure(pair[0], 0.97 * guess(pair[0], *known), lead=True)
             for code in pair:
@@ -253,24 +230,11 @@ class Sweep:
             if code not in self.measured():
                 expected = 0.97 * guess(code, *known) if known else None
                 known = (code, self.measure(code, expected)[0])
-
-        # Move the highest pulled pair that has another carry pair up the range, and no more, to hold
-        # the bench's time
-        taken = set(self.measured())
-        for index, pair in reversed(list(zip(carries, pairs))):
-            later = [other for other in carry_pairs(index)[1:] if not set(other) & taken]
-            if not later or not any(self.measured()[code] for code in pair):
-                continue
-            clear = [other for other in later
-                     if not any(model.pulled(guess(code, *known), LO, 1.5 * model.PULL_ZONE) for code in other)]
-            for code in (clear or later)[0]:
-                known = (code, self.measure(code, 0.97 * guess(code, *known))[0])
-            break
         return self.points
 
     def measured(self):
-        """Whether the LO pulls each code measured so far."""
-        return {code: near for code, _, near in self.points}
+        """Whether each code measured so far is left out of the fit."""
+        return {code: left_out for code, _, left_out in self.points}
 
     def close(self):
         return self.session.close()
@@ -292,9 +256,9 @@ def sweep_band(work, ratio, band, vdd, carries, tag=None, ends=True):
 
 
 def split(ratio, band, points):
-    """Points for the fit, and the (ratio, band, code) that the LO pulls."""
-    taken = [(band, code, frequency) for code, frequency, near in points if not near]
-    left_out = [(ratio, band, code) for code, _, near in points if near]
+    """Points for the fit, and the (ratio, band, code) left out of it."""
+    taken = [(band, code, frequency) for code, frequency, out in points if not out]
+    left_out = [(ratio, band, code) for code, _, out in points if out]
     return taken, left_out
 
 
@@ -304,11 +268,11 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    log(f"{corner}: code sweeps of the extracted core with the LO at {LO / 1e9:.2f} GHz and injection off")
+    log(f"{corner}: code sweeps of the extracted core with the LO source at 0 V and injection off")
 
     # Sweep every ratio and band side by side, which shortens the bench and its fault's reruns where
-    # cores are free. A carry that the LO pulls at every pair tried in band 0, or whose tank stops
-    # there, is then measured in a record of band 1 of its own.
+    # cores are free. A carry whose tank stops at its pair in band 0 is then measured in a record of
+    # band 1 of its own.
     records = [(ratio, band) for ratio in model.RATIOS for band in model.BANDS]
     with ThreadPoolExecutor(len(records)) as pool:
         swept = dict(zip(records, pool.map(
@@ -318,21 +282,21 @@ def main():
             lambda ratio: sweep_band(work, ratio, 1, vdd, tuple(again[ratio]), f"n{ratio}_band1_again", False),
             again)))
     points = {ratio: [] for ratio in model.RATIOS}
-    pulled = []
+    dropped = []
     results = list(swept.items()) + [((ratio, 1), result) for ratio, result in retried.items()]
     for (ratio, band), (found, _) in results:
         taken, left_out = split(ratio, band, found)
         points[ratio] += taken
-        pulled += left_out
+        dropped += left_out
 
     # A bit left without a clean pair is fitted from the other points, as the weights sum to 63 units
     for ratio in model.RATIOS:
         unclean = swept[ratio, 1][1] + (retried[ratio][1] if ratio in retried else [])
         if unclean:
             log(f"divide-by-{ratio}: no clean carry pair for bit {', '.join(map(str, unclean))}, fitted from the rest")
-    if pulled:
-        log(f"left out of the fit, within {model.PULL_ZONE * 100:g}% of a low-order fraction of the LO: "
-            + ", ".join(f"divide-by-{ratio}, band {band}, code {code}" for ratio, band, code in pulled))
+    if dropped:
+        log("left out of the fit, stopped or still settling: "
+            + ", ".join(f"divide-by-{ratio}, band {band}, code {code}" for ratio, band, code in dropped))
 
     # Fit and judge the law
     law = model.fit(points)
@@ -363,12 +327,13 @@ def main():
     for index, weight in enumerate(law.weights):
         print(f"weight_bit{index} = {weight:.3f}")
     for ratio in model.RATIOS:
-        print(f"exponent_n{ratio} = {law.exponent[ratio, 0]:.4f}")
+        for band in model.BANDS:
+            print(f"exponent_n{ratio}_band{band} = {law.exponent[ratio, band]:.4f}")
     print(f"curvature = {law.curvature:.4f}")
     print(f"dac_step_pct = {step:.3f}")
     print(f"fit_error_pct = {fit_error:.3f}")
     print(f"points_fitted = {sum(len(sweep) for sweep in points.values())}")
-    print(f"points_pulled = {len(pulled)}")
+    print(f"points_left_out = {len(dropped)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

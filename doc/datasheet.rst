@@ -10,8 +10,12 @@ source and a switched MOS capacitance in the gyrator move the tank for
 divide-by-3, so both ratios share one input band. A 6-bit current DAC and a
 band bit set the free-running frequency, and the search logic ilfd_trim
 finds both at every enable by counting the divided clock against a
-reference. The LO is injected only once the search is done. The outputs
-are complementary CMOS at f_in / 2 or f_in / 3.
+reference. The LO drives a differential pair on a tail current source,
+which is steered onto the tank only once the search is done; until then
+the pair's current goes to vdd and mirrors of its tail carry the same mean
+current in the outputs, so the search counts the free-running tank and
+hand-over moves no operating point. The outputs are complementary CMOS at
+f_in / 2 or f_in / 3.
 
 The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A
 Dual-Modulus Injection-Locked Frequency Divider with Large Locking Range"
@@ -113,17 +117,18 @@ by side, and the logic's outputs drive the analog top's control pins.
 Trim procedure
 --------------
 
-The drift, pull and timing figures in this procedure were measured on the
-old core, before it was redrawn and re-centred, by the runs that each
-names; they have not been measured again on the re-centred core.
+The drift and timing figures in this procedure were measured on the old
+core by the runs that each names, and have not been measured again on the
+present injector.
 
-You set div3, win and target for the channel, then raise en with the LO
-present at its operating level. The LO must be on during the search,
-because with injection off it still pulls the free-running tank by about
-10% in divide-by-2 and 15% in divide-by-3 at tt, and the trimmed frequency
-moves with the LO's level (see Lock range). A search made with
-the LO off at tt chose codes 9 to 18 higher, and most lock points then
-failed (design notes, Search with the LO off).
+You set div3, win and target for the channel, then raise en. The LO may be
+present at its level or absent during the search. With injection off the
+injector's pair sends its current to vdd, and mirrors of its tail give the
+outputs the same mean current, so the LO reaches no node of the tank. At
+tt, 1.80 GHz, the LO moves the count by -0.06% in divide-by-2 and by at
+most +0.24% in divide-by-3, where a code 0.3% from the target is drawn
+towards it without locking (extracted, design notes, Outputs fed by tail
+mirrors while the search runs).
 
 The logic starts the oscillator in band 0 at code 0, waits 48 reference
 cycles for the bias and counts one window, the floor. If the floor count
@@ -356,7 +361,7 @@ Code ranges
 -----------
 
 The trim bench sweeps the code of each ratio and band on the extracted core
-with the LO on at 1.80 GHz and injection off, and the model fits a law
+with the LO source at 0 V and injection off, and the model fits a law
 with one weight for each DAC bit to it at every corner. The table gives the
 law's combined range (band 1 at code 0 to band 0 at code 63), the margin of
 each end against 1.70 GHz / N and 1.90 GHz / N, the search's worst residual
@@ -448,11 +453,13 @@ Lock range
 ----------
 
 The divider holds lock from the trimmed code wherever the input lies
-within the lock band around its trim point. The band is asymmetric in
-divide-by-2, wider below the input than above it, because the LO's pull
-during the search leaves the tank below f_in / 2. At tt with the nominal LO
-the lock edges at the code that the search set for each input were
-(extracted, ``make curves``, commit 7b68598):
+within the lock band around its trim point. The curves in this section
+were made on the old core, whose injector let the LO pull the tank during
+the search, which left the tank below f_in / 2 and made the divide-by-2
+band wider below the input than above it. They have not been made again
+with the present injector. At tt with the nominal LO the old core's lock
+edges at the code that the search set for each input were (extracted,
+``make curves``, commit 7b68598):
 
 .. list-table::
    :header-rows: 1
@@ -494,12 +501,13 @@ band 1 at 0.45 V).
    Lock half-width against LO amplitude at 1.80 GHz, tt (extracted, ``make
    curves``, commit 7b68598).
 
-The LO level also sets the trimmed code, because the LO pulls the
-free-running tank even with injection off. The code that the search sets at
-1.80 GHz, read with the LO removed, lies 0.8, 4.3, 10.3 and 19.1% below
-the target in divide-by-2 and 2.1, 6.9, 15.5 and 28.4% below it in
-divide-by-3 at 0.1, 0.2, 0.3 and 0.45 V. A search made at one LO level and
-used at another therefore starts off its lock band's centre.
+On the old core the LO level also set the trimmed code, because its
+injector let the LO pull the free-running tank with injection off: the
+code that the search set at 1.80 GHz, read with the LO removed, lay 0.8,
+4.3, 10.3 and 19.1% below the target in divide-by-2 and 2.1, 6.9, 15.5 and
+28.4% below it in divide-by-3 at 0.1, 0.2, 0.3 and 0.45 V. The present
+injector keeps the LO off the tank during the search (see Trim
+procedure), and this curve has not been made again.
 
 .. figure:: img/lo_level.png
 

@@ -1265,6 +1265,104 @@ Corners on the re-centred core
    other half-widths were 8.11 to 12%. The ss_cold divide-by-3 shift is the
    div3_lock miss at +0.8%.
 
+The LO's pull with injection off
+--------------------------------
+
+Runs here are ``signoff sim`` of the named bench on the extracted core at
+tt unless another corner is named, exploratory decks of the injector alone
+(a static test: outp and outn driven by ideal sine sources, the LO at its
+level, the LO-dependent output current at f_LO read by Fourier analysis
+against a copy with the LO at 0 V), and the committed lock bench with
+``--free-run``.
+
+The search counted a tank that the LO held
+   The injector's B halves (LO-) and A halves (LO+) both conducted from
+   outp to cs while the search ran. Their fundamentals cancelled only in
+   part and their even-order current did not cancel at all, so the LO
+   raised the tank by about 10% with injection off and locked it within a
+   few codes of the target. The search therefore counted the LO, and the
+   free-running frequency at the code that it set lay 8 to 34% below the
+   target. The trim bench fitted the model to the same pulled sweeps, so
+   trim_residual and code_range described the pulled tank. The fix has
+   three parts: an injector whose outputs carry no LO with injection off,
+   a frequency plan re-centred on the free-running tank, and rows on that
+   tank (freerun2, freerun3, freerun_ends2, freerun_ends3), with the trim
+   bench's sweeps now run with the LO source at 0 V.
+
+A tail-fixed pair steered at its drains
+   First attempt: a differential pair on a tail current source, each side
+   split in halves, with injection off one LO+ half and one LO- half on
+   outp, whose sum the tail holds constant. With the halves steered by
+   p switches and the tail on cs, the LO still raised divide-by-3 by 5.3
+   to 7.1% and divide-by-2 by 0.9 to 1.4% with injection off (probe at
+   codes 0 to 20, schematic core). The tail on cs moved with the LO; with
+   the tail on vss (second attempt) the mean shift fell to 0.2 to 0.6%,
+   but divide-by-3 still read exactly 600.00 MHz at code 20 with the LO on
+   and 585.5 MHz with it at 0 V. A static test found 15% of the on-state
+   injection left in the off state: the p switches put unequal drain loads
+   on the halves. Giving every half its own drain with a switch to each
+   side removed that (0.2 nA with still outputs), but with the outputs
+   swinging the halves still shared the LO unequally. Third attempt: n
+   cascodes as the steering switches, which hold every drain of the pair at
+   one level. The static test then left 0.5% (first order in the LO) and
+   0.6% (second order) at a 0.3 V swing, rising to 2.1% and 4.7% of the
+   second order at 0.4 and 0.5 V. On the extracted core this still locked
+   divide-by-2 at code 10 (905.3 MHz free-running, 900.06 MHz with the LO)
+   and divide-by-3 at code 18 (597.1 and 600.0 MHz). Removing every
+   capacitor between the LO nets and other nets from that netlist changed
+   neither figure, so the lock came from the circuit and not the wiring.
+
+Outputs fed by tail mirrors while the search runs
+   The injector now sends both drains of the pair to vdd through their
+   cascodes with injection off, and mirrors of the tail (half its current
+   each, to vss) supply outp and, in divide-by-3, outn. No device that sees
+   the LO then connects to a tank node while the search runs, and each
+   drain keeps an idle cascode to the other output so that what the LO
+   couples through the off cascodes reaches outp and dx from both drains
+   and cancels. The static test leaves no first-order term and 0.09% of
+   the second order at a 0.3 V swing (0.49% at 0.5 V), the mean current on
+   outp moves by 0.05% with the LO, and hand-over changes it by 0.6%. On
+   the extracted core the LO moves divide-by-2 at codes 9 and 10 by
+   -0.06% (887.8 and 900.4 MHz free-running); divide-by-3 at code 17
+   (598.3 MHz free-running) is pulled 0.24% towards 600 MHz without
+   locking, a residual lock range of about +/-0.3%.
+
+Tank wiring over the LO
+   In the first drawing of the new injector the outp and outn buses
+   crossed the pair's gate tracks, and the logic's tracks ran under one
+   LO coupling column only, which put up to 0.32 fF more of LO+ than LO-
+   on the negm tail's gate lines (i_neg, gx) and on v_tar. The switch band
+   now lies above the pair, so that the buses end before the gate nodes,
+   and every logic track spans both columns. The largest remaining
+   difference is 0.21 fF on v_tar, which in divide-by-3 is joined to the
+   TAR's gate (0.16 fF the other way), and the LO-off probes above did not
+   change when these capacitors were removed.
+
+Frequency plan on the free-running tank
+   Free-running, the tank runs about 10% below what the pulled sweeps
+   showed. With the new injector and the divide-by-3 part of C_x at
+   4.4 um, band 0, code 63 in divide-by-3 at ss_hot reached 548.3 MHz,
+   13.4% under 1.90 GHz / 3 (band-end probe, LO at 0 V). A divide-by-3
+   part of 2.4 um (about 120 fF inverted) put that end at 663.0 MHz
+   (+4.7%), with every other band end clear of its target by 11.9% or more
+   (see Search residual on the free-running tank for the last step). The injector's tail moved from cs to vss, so the negm tail on cs
+   went from 24 to 16 units of the i_neg line to keep the pair's current.
+
+Search residual on the free-running tank
+   The signoff run of the new injector (divide-by-3 part of C_x at 2.4 um)
+   gave a search residual of 1.035% at ff_cold, 0.56 to 0.89% elsewhere.
+   Two causes added up. The law shared one exponent between a ratio's two
+   bands, and free-running, the divide-by-3 bands span 2.14:1 and 2.24:1
+   over the codes at ff_cold, so the law missed the band-0 ends by 1.27%
+   (1.48% at ss_cold). Each band now has its own exponent, which brings
+   the worst sweep point within 0.22 to 0.58% at every corner (refit of the
+   same sweeps). The residual itself came from divide-by-3 at ff_cold,
+   where band 0's floor (604 MHz) lay just under 1.84 to 1.90 GHz / 3, so
+   the search worked at codes 1 and 2, whose steps are about 2%. With the
+   refit it was still 1.004%. The divide-by-3 part of C_x is now 1.8 um,
+   which raises divide-by-3 by about 8%, so that at ff_cold every target
+   falls in band 1 at its upper codes.
+
 Logic
 -----
 

@@ -449,3 +449,9 @@ Findings from simulation and the revised plan
      - Documents now say the row ran only at tt and also fails, without
        mismatch, at ss_cold and ff_cold in divide-by-2.
      - The duty row, at tt only.
+   * - 50
+     - The search counted a tank that the LO held with injection off.
+     - serious
+     - While searching, the pair dumps to vdd and tail mirrors feed the
+       outputs; sweeps run with the LO at 0 V.
+     - Rows freerun2, freerun3, freerun_ends2, freerun_ends3.

@@ -18,8 +18,6 @@ LO_HIGH = 1.90e9
 LO_STEP = 1e6
 WINDOW = 256
 F_REF = 32e6
-PULL_ZONE = 0.02
-PULL_ORDER = 5
 FULL_SCALE = CODES - 1
 I_MID = math.sqrt(BASE_UNITS * (BASE_UNITS + FULL_SCALE))
 
@@ -37,7 +35,6 @@ class Law:
     unit devices (I0 = BASE_UNITS, 64 units). The weights and the curvature are shared by
     both bands and ratios, because one DAC feeds the gyrator tails in every
     mode and the tuning law's bend comes from the gyrator's own devices.
-    fit() also shares alpha between the bands of a ratio.
     """
 
     weights: tuple
@@ -108,31 +105,19 @@ def _checked(points):
         for band in BANDS:
             if not any((r, b) == (ratio, band) for r, b, _, _ in rows):
                 raise ValueError(f"divide-by-{ratio}, band {band}: no sweep point")
-        codes = {code for r, _, code, _ in rows if r == ratio}
-        if len(codes) < 2:
-            raise ValueError(f"divide-by-{ratio}: {len(codes)} distinct codes in the sweep, at least 2 are needed")
+            codes = {code for r, b, code, _ in rows if (r, b) == (ratio, band)}
+            if len(codes) < 2:
+                raise ValueError(f"divide-by-{ratio}, band {band}: {len(codes)} distinct codes in the sweep, "
+                                 "at least 2 are needed")
     for index in range(BITS):
         states = {bit(code, index) for _, _, code, _ in rows}
         if states != {0, 1}:
             raise ValueError(f"bit {index} is {'never set' if 1 not in states else 'never clear'} in the sweep, "
                              "so its weight cannot be fitted")
-    unknowns = (BITS - 1) + len(RATIOS) * len(BANDS) + len(RATIOS) + 1
+    unknowns = (BITS - 1) + 2 * len(RATIOS) * len(BANDS) + 1
     if len(rows) <= unknowns:
         raise ValueError(f"{len(rows)} sweep points for {unknowns} parameters, at least {unknowns + 1} are needed")
     return rows
-
-
-def pull_distance(frequency, f_lo):
-    """Least relative distance of n f from m f_lo over whole n and m with n + m up to 5."""
-    if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(f_lo) and f_lo > 0):
-        raise ValueError(f"frequencies must be positive, got {frequency} and {f_lo}")
-    return min(abs(n * frequency / (m * f_lo) - 1)
-               for n in range(1, PULL_ORDER) for m in range(1, PULL_ORDER + 1 - n) if math.gcd(n, m) == 1)
-
-
-def pulled(frequency, f_lo, zone=PULL_ZONE):
-    """True when n f lies within zone of m f_lo for whole n and m with n + m up to 5, where the LO pulls the tank."""
-    return pull_distance(frequency, f_lo) < zone
 
 
 # Fit in log frequency
@@ -141,20 +126,21 @@ def fit(points):
 
     The weights are fitted with their sum held at the DAC's 63 units, because
     a common scale of the weights is the same law with another I0 and trades
-    against the exponents. Both bands of a ratio share one exponent, because
-    the band capacitor scales C_x and with it f, whatever the code.
+    against the exponents. Each band has its own exponent: the band capacitor
+    changes how much of C_x follows the gyrator's current, and a shared
+    exponent left the divide-by-3 band ends of the free-running tank 1.3 to
+    1.5% off the sweeps.
     """
     rows = _checked(points)
     groups = [(ratio, band) for ratio in RATIOS for band in BANDS]
     group = np.array([groups.index((ratio, band)) for ratio, band, _, _ in rows])
-    ratio_of = np.array([RATIOS.index(ratio) for ratio, _, _, _ in rows])
     bits = np.array([[bit(code, index) for index in range(BITS)] for _, _, code, _ in rows], dtype=float)
     log_f = np.log([frequency for *_, frequency in rows])
 
     def unpack(x):
         weights = np.append(x[:BITS - 1], FULL_SCALE - np.sum(x[:BITS - 1]))
         rest = x[BITS - 1:]
-        return weights, rest[:len(groups)], rest[len(groups):len(groups) + len(RATIOS)], rest[-1]
+        return weights, rest[:len(groups)], rest[len(groups):2 * len(groups)], rest[-1]
 
     def residuals(x):
         weights, log_scale, exponent, curvature = unpack(x)
@@ -162,21 +148,18 @@ def fit(points):
         if np.any(current <= 0):
             return np.full(log_f.size, 1e3)
         position = np.log(current / I_MID)
-        return log_scale[group] + exponent[ratio_of] * position + curvature * position ** 2 - log_f
+        return log_scale[group] + exponent[group] * position + curvature * position ** 2 - log_f
 
-    # Start from the nominal DAC and each ratio's mean slope between its bands' lowest and highest codes
+    # Start from the nominal DAC and each band's slope between its lowest and highest codes
     nominal = 2.0 ** np.arange(BITS)
     position = np.log((BASE_UNITS + bits @ nominal) / I_MID)
-    exponent = np.empty(len(RATIOS))
-    for index, ratio in enumerate(RATIOS):
-        slopes = []
-        for band in BANDS:
-            mine = np.flatnonzero(group == groups.index((ratio, band)))
-            low, high = mine[np.argmin(position[mine])], mine[np.argmax(position[mine])]
-            if position[high] > position[low]:
-                slopes.append((log_f[high] - log_f[low]) / (position[high] - position[low]))
-        exponent[index] = np.mean(slopes) if slopes else 1.0
-    log_scale = np.array([np.mean(log_f[group == index] - exponent[ratio_of[group == index]] * position[group == index])
+    exponent = np.ones(len(groups))
+    for index in range(len(groups)):
+        mine = np.flatnonzero(group == index)
+        low, high = mine[np.argmin(position[mine])], mine[np.argmax(position[mine])]
+        if position[high] > position[low]:
+            exponent[index] = (log_f[high] - log_f[low]) / (position[high] - position[low])
+    log_scale = np.array([np.mean(log_f[group == index] - exponent[index] * position[group == index])
                           for index in range(len(groups))])
     start = np.concatenate([nominal[:BITS - 1], log_scale, exponent, [0.0]])
     result = least_squares(residuals, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=5000)
@@ -187,7 +170,7 @@ def fit(points):
     weights, log_scale, exponent, curvature = unpack(result.x)
     return Law(tuple(float(w) for w in weights),
                {g: float(np.exp(s)) for g, s in zip(groups, log_scale)},
-               {(ratio, band): float(exponent[RATIOS.index(ratio)]) for ratio, band in groups},
+               {g: float(e) for g, e in zip(groups, exponent)},
                float(curvature))
 
 

@@ -227,7 +227,7 @@ xmn_neg_0 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd
 xmn_neg_1 i_neg i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * injector bias, about 15 uA
-xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ refills the reservoir after hand-over in about 25 ns
+xmp_inj v_inj pgate vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ the injector's 20 uA line, mirrored 2.5 times into its tail
 
 * TAR replica current, 5 uA into the replica diode in ilfd_negm
 xmp_tar v_tar pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -53,8 +53,8 @@ xcop vss xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.82 ad=0.58 as=0.58 pd=4.58 p
 xcon vss xn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.82 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * C_x raised for divide-by-3: channel at vss inverts, at vdd depletes
-xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=4.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 220 fF inverted; sets the divide-by-3 top at ss_hot, and keeps the ss_cold floor of band 0 clear of the 1.70 GHz target
-xcsn chan xn chan vss sky130_fd_pr__nfet_01v8 w=6 l=4.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcsp chan xp chan vss sky130_fd_pr__nfet_01v8 w=6 l=1.8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switched part of C_x, about 90 fF inverted; keeps divide-by-3 at ff_cold out of band 0's steepest codes
+xcsn chan xn chan vss sky130_fd_pr__nfet_01v8 w=6 l=1.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xchp chan div3_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ channel driver, div3_q low pulls it to vdd
 xchn chan div3_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -310,6 +310,7 @@ class Row:
         else:
             strips, heads, sd, gate = mos(c, x0, y0, w, length, gates, model)
         self.c, self.strips, self.heads, self.sd, self.gate = c, strips, heads, sd, gate
+        self.nets = gates
         self.y0, self.w, self.flip = y0, w, flip
         self.x1 = x0
         self.x2 = strips[-1] + SD / 2
@@ -333,10 +334,6 @@ SPACE = 0.4
 # Control cells: finger gates, p strips and width, n strips and width; the n island covers the first fingers
 CELLS = {
     "en_pb": (["inj_en"], ["vdd", "en_pb"], 1.0, ["vss", "en_pb"], 0.5),
-    "en_nb": (["inj_en", "div3_q"], ["vdd", "en_nb", "vdd"], 1.0, ["en_nb", None, "vss"], 1.0),
-    "in_on": (["en_nb"], ["vdd", "in_on"], 1.0, ["vss", "in_on"], 0.5),
-    "dm_nb": (["en_pb", "div3_q"], ["vdd", "dm_nb", "vdd"], 1.0, ["dm_nb", None, "vss"], 1.0),
-    "dn_on": (["dm_nb"], ["vdd", "dn_on"], 1.0, ["vss", "dn_on"], 0.5),
     "gtar": (["div3_q", "div3_b"], ["vdd", "gtar", "v_tar"], 1.0, ["gtar", "v_tar"], 1.0),
     "gx": (["div3_q", "div3_b"], None, 0, ["i_neg", "gx", "vss"], 1.0),
     "div3_b": (["div3_q"], ["vdd", "div3_b"], 1.0, ["vss", "div3_b"], 0.5),
@@ -345,14 +342,13 @@ CELLS = {
     "ch3": (["band", "div3_q", "div3_q", "band"], ["vdd", "ch3", "vdd", "ch3", "vdd"], 2.0,
             ["ch3", "b3m", "vss", "b3m", "ch3"], 2.0),
 }
-# Cells left to right; a | entry is a gap for a riser, jumper or well tap
-ORDER = ["|ntap", "|vss", "en_pb", "|inj_en", "en_nb", "|en_pb", "|en_nb", "in_on", "dm_nb", "|dm_nb",
-         "dn_on", "|v_tar", "gtar", "gx", "div3_b", "|div3_b", "|ntap2", "|gtar", "chan", "chb", "ch3",
-         "|dn_on", "|in_on", "|div3_q", "|vss_r", "|ntap3"]
-TOP_NETS = ["inj_en", "div3_q", "band", "en_pb", "en_nb", "dm_nb", "div3_b"]
-MID_NETS = ["vss", "i_neg", "gx", "v_tar", "b3m", "en_pb", "en_nb", "in_on", "dm_nb", "dn_on",
-            "div3_b", "gtar", "chan", "chb", "ch3", "vdd"]
-JUMPERS = {"en_pb": ("mid", "top"), "en_nb": ("mid", "top"), "dm_nb": ("mid", "top"), "div3_b": ("mid", "top")}
+# Cells left to right; a | entry is a gap for a riser, jumper or well tap, a ~ entry empty room (um)
+# that keeps the risers where the bias rows leave space for them
+ORDER = ["|ntap", "|vss", "en_pb", "~1.69", "|en_pb", "|inj_en", "~5.91", "|v_tar", "gtar", "gx", "div3_b",
+         "|div3_b", "|ntap2", "|gtar", "chan", "chb", "ch3", "~1.8", "|div3_q", "|vss_r", "|ntap3"]
+TOP_NETS = ["inj_en", "div3_q", "band", "en_pb", "div3_b"]
+MID_NETS = ["vss", "i_neg", "gx", "v_tar", "b3m", "en_pb", "div3_b", "gtar", "chan", "chb", "ch3", "vdd"]
+JUMPERS = {"en_pb": ("mid", "top"), "div3_b": ("mid", "top")}
 
 
 def plan(x_start):
@@ -360,7 +356,9 @@ def plan(x_start):
     x = x_start
     gaps, cells = {}, {}
     for item in ORDER:
-        if item.startswith("|"):
+        if item.startswith("~"):
+            x += float(item[1:])
+        elif item.startswith("|"):
             gaps[item[1:]] = snap(x + GAP / 2)
             x += GAP
         else:
@@ -427,6 +425,8 @@ def logic(c, y_top, x_start):
         use("mid", "vdd", x)
     y_tap = snap(top_n - 2.7)
     tap(c, x1, x2, y_tap, contacts=[gaps["vss"], gaps["vss_r"]])
+    # a second tap above the well keeps the replica row and the injector within latch-up reach
+    tap(c, x1, x2, snap(y0p + 3.25), contacts=[gaps["vss"], gaps["vss_r"]])
     for name in ("vss", "vss_r"):
         drop(c, gaps[name], y_tap + 0.15, mid["vss"])
         use("mid", "vss", gaps[name])
@@ -442,11 +442,16 @@ def logic(c, y_top, x_start):
     return gaps, top, mid, y_tap, spans
 
 
+# Every logic track spans both LO coupling columns, which lie over the logic, so that LO+ and LO- reach
+# each of its nets alike and cancel there
+COLUMN_REACH = 8.3
+
+
 def tracks(c, top, mid, spans, extra):
     for (row, net), xs in spans.items():
         xs = xs + extra.get((row, net), [])
         y = (top if row == "top" else mid)[net]
-        track(c, y, min(xs), max(xs))
+        track(c, y, min(min(xs), -COLUMN_REACH), max(max(xs), COLUMN_REACH))
 
 
 def sd_offset(w):
@@ -553,14 +558,14 @@ def side(c, y):
 
     # pair tails on cs, units on i_neg and gx
     cs, vss2 = y["cs"], y["cs"] - P
-    width = row_width(8, 1.0)
-    gates = ["i_neg", "i_neg", "gx", "i_neg", "i_neg", "gx", "i_neg", "i_neg"]
+    width = row_width(6, 1.0)
+    gates = ["i_neg", "gx", "i_neg", "i_neg", "gx", "i_neg"]
     a = Row(c, -4.8 - width, cs + 0.5 - sd_offset(1.0), 1.0, 1.0, gates)
     b = Row(c, -4.8 - width, below_strips(vss2, 1.0), 1.0, 1.0, gates, flip=True)
-    a.sd_to([1, 3, 5, 7], cs)
-    b.sd_to([1, 3, 5, 7], cs)
-    a.sd_to([0, 2, 4, 6, 8], vss2)
-    b.sd_to([0, 2, 4, 6, 8], vss2)
+    a.sd_to([1, 3, 5], cs)
+    b.sd_to([1, 3, 5], cs)
+    a.sd_to([0, 2, 4, 6], vss2)
+    b.sd_to([0, 2, 4, 6], vss2)
     track(c, cs, a.strips[1], -1.44)
     track(c, vss2, a.strips[0], -4.1)
     ineg_a, gx_a = a.gate + 0.5, a.gate + 0.5 + P
@@ -574,12 +579,12 @@ def side(c, y):
     for yt in (ineg_a, gx_a):
         track(c, yt, a.x1 - 0.9, 0)
     for yt in (ineg_b, gx_b):
-        track(c, yt, a.x1 - 0.9, b.heads[-1])
+        track(c, yt, min(a.x1 - 0.9, -16.0), b.heads[-1])
     for xr, y1, y2 in ((a.x1 - 0.4, ineg_a, ineg_b), (a.x1 - 0.9, gx_a, gx_b)):
         drop(c, xr, y1, y2)
         via1(c, xr, y1)
     y_tap = snap(gx_b - 0.7)
-    tap(c, a.x1, -3.85, y_tap, contacts=[-4.1])
+    tap(c, min(a.x1, -15.6), -3.85, y_tap, contacts=[-4.1])
     drop(c, -4.1, y_tap + 0.15, vss2)
     track(c, vss2, a.strips[0], -4.1)
 
@@ -587,7 +592,8 @@ def side(c, y):
     drop(c, -4.1, c_tracks[0], vss2)
     via1(c, -4.1, vss)
     track(c, c_tracks[0], rows[0].strips[0], -4.1)
-    return {"c": c_tracks, "corridor": corridor, "tap": y_tap + 0.15, "ineg": ineg_b, "gx": gx_b, "dac": dac_a, "ineg_a": ineg_a}
+    return {"c": c_tracks, "corridor": corridor, "tap": y_tap + 0.15, "ineg": ineg_b, "gx": gx_b, "dac": dac_a,
+            "ineg_a": ineg_a, "vss": vss2, "vss_x": a.strips[0]}
 
 
 def corridor_x(first, index):
@@ -604,18 +610,23 @@ def Y(value):
     return snap(BASE[0] + value + 35.515)
 
 
-COLUMN_X = {"gp": (-7.87, -4.27, -41.3), "dpa": (-13.07, -9.47, -41.3), "dpb": (-18.27, -14.67, -41.3)}
+COLUMN_X = (-7.87, -4.27, -41.3)
 
 
-def columns():
-    return {net: (a, b, Y(top)) for net, (a, b, top) in COLUMN_X.items()}
+def column():
+    """x range and top of the left LO coupling column."""
+    a, b, top = COLUMN_X
+    return a, b, Y(top)
+
+
 TAB = -18.77
 
 
-def capacitors(c, y):
-    """Left MIMs: TAR capacitor half, replica reservoir half, LO coupling columns."""
+def capacitors(c, y, zone):
+    """Left MIMs: TAR capacitor half, reservoir (v_inj left, v_tail right) and the LO coupling column."""
     x2 = MIM_X[1]
-    for top, net_y, reach, name in ((-0.5, y["c0"], -5.0, "xnegm/xct1"), (-19.3, y["cs"], -14.3, "xinj/xcres1")):
+    for top, net_y, reach, name in ((-0.5, y["c0"], -5.0, "xnegm/xct1"),
+                                    (-19.3, zone["vss"], zone["vss_x"], "xinj/xcres1")):
         w, l = size(name)
         x1 = x2 - w
         mim(c, x1, top - l, w, l)
@@ -623,65 +634,82 @@ def capacitors(c, y):
         via2(c, TAB, net_y)
         track(c, net_y, TAB, reach)
     w, l = size("xinj/xccp")
-    for net, (a, b, top) in columns().items():
-        mim(c, b - w, top - l, w, l)
+    a, b, top = column()
+    mim(c, b - w, top - l, w, l)
 
     # tm strap between the halves
     c.box("met4", x2 - 0.4, -5.3, 0, -4.7)
-    # v_inj from the reservoir plate to the replica
+    # reservoir plate to its stack beside the TAR replica
     c.box("met4", x2 - 0.4, Y(-36.15), -1.7, Y(-35.85))
     c.box("met4", x2 - 0.4, Y(-36.15), x2 + 0.2, -36.0)
 
 
-def bias(c, e):
-    """Left bias resistors, and the gate nodes' risers to the top plates of their coupling columns."""
-    rows = {"gp": Y(-36.9), "dpa": Y(-38.17), "dpb": Y(-39.44)}
-    risers = {"gp": (-6.5, e[5]), "dpa": (-9.9, e[2]), "dpb": (-15.7, e[1])}
-    island = Y(-38.8)
-    for net, y in rows.items():
-        width, length = size("xinj/xrbp")
-        v_inj, gate = resistor(c, -4.08 - length - 4.16, y, width, length)
-        x, top = risers[net]
-        cap_top = columns()[net][2]
-        via1(c, gate, y)
-        track(c, y, x, gate)
-        drop(c, x, top, min(island, y))
-        via1(c, x, top)
-        via1(c, x, y)
-        via1(c, x, island)
-        stack(c, x, island)
-        c.box("met4", x - 0.45, cap_top - 0.6, x + 0.45, island + 0.17)
-        track(c, top, x, -4.0)
-    c.box("met1", -17.2 - 0.07, Y(-40.41), -17.2 + 0.07, Y(-36.9))
-    via1(c, -17.2, Y(-40.41))
-    track(c, Y(-40.41), -17.2, -1.7)
+def bias(c, gate_y, v_tail=None):
+    """Gate bias resistor of one side and its node's riser to the coupling column; with v_tail, the level
+    resistor in two series halves joined at their outer heads, and the riser from the tail row."""
+    x, island, row = -6.5, Y(-38.8), Y(-36.9)
+    width, length = size("xinj/xrbp")
+    v_inj, gate = resistor(c, -4.08 - length - 4.16, row, width, length)
+    via1(c, gate, row)
+    track(c, row, x, gate)
+    drop(c, x, gate_y, island)
+    via1(c, x, gate_y)
+    via1(c, x, row)
+    via1(c, x, island)
+    stack(c, x, island)
+    c.box("met4", x - 0.45, column()[2] - 0.6, x + 0.45, island + 0.17)
+    c.box("met1", v_inj - 0.07, Y(-40.41), v_inj + 0.07, row)
+    via1(c, v_inj, Y(-40.41))
+    track(c, Y(-40.41), v_inj, -1.7)
+    if v_tail is None:
+        return
+    width, length = size("xinj/xlev")
+    half = length / 2
+    outer_a, v_tail_head = resistor(c, -4.08 - half - 4.16, Y(-38.17), width, half)
+    outer_b, inner_b = resistor(c, -4.08 - half - 4.16, Y(-39.44), width, half)
+    c.box("met1", outer_a - 0.14, Y(-39.44), outer_a + 0.14, Y(-38.17))
+    drop(c, inner_b, Y(-39.44), Y(-40.41))
+    via1(c, v_tail_head, Y(-38.17))
+    track(c, Y(-38.17), v_tail_head, V_TAIL_X)
+    drop(c, V_TAIL_X, v_tail, Y(-38.17))
+
+
+# x of the v_tail risers, to the right reservoir plate and from the injector's tail row, and of the
+# div3_b riser from the injector's switches, right of the bias risers
+V_PLATE_X, V_TAIL_X, DIV3_B_X = 1.7, 9.5, 11.0
+OUT_TRIM = -1.8
+# t's two risers beside the LO pair, outside the gate nodes' risers so that both see the same
+T_RISER_X = 7.5
+# gp's track runs on past its riser to balance gn, whose riser side carries dx's switches
+GP_STUB = 3.0
 
 
 def replica(c):
-    """Injector and TAR replicas and the TAR, on cs about the axis."""
-    gates = [Y(-36.0), Y(-36.46), Y(-36.92)]          # v_inj, v_tar, gtar
+    """TAR replica and TAR on cs about the axis, and the reservoir plates' stacks."""
+    gates = [Y(-36.0), Y(-36.46), Y(-36.92)]          # plates, v_tar, gtar
     y0 = gates[-1] - 0.82 - 2.0
-    rep = Row(c, -row_width(4, L) / 2, y0, size("xinj/xrep")[0] / 4, L, ["v_inj"] * 4)
     tar = Row(c, -3.2, y0, size("xnegm/xrtar")[0], L, ["v_tar"])
     sw = Row(c, 2.1, y0, size("xnegm/xtar")[0] / 2, L, ["gtar"] * 2)
-    sds = [rep.sd - 0.5 - i * P for i in range(4)]    # cs, v_inj, v_tar, tm
-    rep.gate_to(range(4), gates[0])
+    sds = [Y(-39.95) - i * P for i in range(4)]       # cs, v_inj, v_tar, tm
     tar.gate_to([0], gates[1])
     sw.gate_to([0, 1], gates[2])
-    rep.sd_to([0, 2, 4], sds[0])
-    rep.sd_to([1, 3], sds[1])
     tar.sd_to([1], sds[0])
     tar.sd_to([0], sds[2])
     sw.sd_to([0, 2], sds[0])
     sw.sd_to([1], sds[3])
     track(c, sds[0], tar.strips[1], sw.strips[2])
     via2(c, CS, sds[0])
-    track(c, gates[0], -1.7, 1.7)
-    for x in (-1.7, 1.7):
-        drop(c, x, gates[0], sds[1])
-        via1(c, x, gates[0])
-        stack(c, x, gates[0])
+
+    # v_inj plate down to the v_inj track; v_tail plate down to the level resistor's track
+    drop(c, -1.7, gates[0], sds[1])
+    via1(c, -1.7, gates[0])
+    stack(c, -1.7, gates[0])
     track(c, sds[1], -1.7, 1.7)
+    drop(c, V_PLATE_X, gates[0], Y(-38.17))
+    via1(c, V_PLATE_X, gates[0])
+    via1(c, V_PLATE_X, Y(-38.17))
+    stack(c, V_PLATE_X, gates[0])
+
     track(c, gates[1], -3.6, tar.heads[0])
     track(c, sds[2], -3.6, tar.strips[0])
     drop(c, -3.6, gates[1], sds[2])
@@ -694,11 +722,14 @@ def replica(c):
     return gates, sds
 
 
-def control(c, e, zone, rep):
-    """Control logic under the coupling columns, and its risers."""
+def logic_x_start():
     gaps, _, _ = plan(0)
-    x_start = -3.6 - gaps["v_tar"]
-    gaps, top, mid, y_tap, spans = logic(c, Y(-42.3), x_start)
+    return -3.6 - gaps["v_tar"]
+
+
+def control(c, inj, zone, rep):
+    """Control logic under the coupling columns, and its risers."""
+    gaps, top, mid, y_tap, spans = logic(c, Y(-42.3), logic_x_start())
     extra = {}
 
     def riser(x, y_from, y_to, row=None, net=None):
@@ -708,11 +739,10 @@ def control(c, e, zone, rep):
             extra.setdefault((row, net), []).append(x)
 
     # from the injector's gate tracks
-    for net, y_from, side, row in (("inj_en", e[4], -1, "top"), ("en_pb", e[0], -1, "top"),
-                                   ("dn_on", e[0], 1, "mid"), ("in_on", e[4], 1, "mid"),
-                                   ("div3_q", e[3], 1, "top")):
-        x = gaps[net]
-        track(c, y_from, x, side * 4.0)
+    for net, row in (("inj_en", "top"), ("en_pb", "top"), ("div3_q", "top"), ("div3_b", "top")):
+        x = DIV3_B_X if net == "div3_b" else gaps[net]
+        y_from = inj["gates"][net]
+        track(c, y_from, x, inj["heads"][net])
         riser(x, y_from, (top if row == "top" else mid)[net], row, net)
 
     # from the replica
@@ -751,17 +781,125 @@ def control(c, e, zone, rep):
 def lo_straps(c):
     """LO straps in met2 under the coupling columns' bottom plates."""
     y_p, y_n = Y(-59.7), Y(-60.3)
-    for net, side, y in (("gp", -1, y_p), ("dpa", -1, y_p), ("dpb", -1, y_n),
-                         ("gp", 1, y_n), ("dpa", 1, y_n), ("dpb", 1, y_p)):
-        a, b, top = columns()[net]
-        a, b = sorted((side * -a, side * -b)) if side == 1 else (a, b)
-        bottom = top - size("xinj/xccp")[1]
-        c.box("met3", a - 0.2, y - 0.3, b + 0.2, bottom)
-        x = (a + b) / 2
-        via2(c, x, y)
-    track(c, y_p, -11.27, 16.47)
-    track(c, y_n, -16.47, 11.27)
+    a, b, top = column()
+    bottom = top - size("xinj/xccp")[1]
+    for side, y in ((-1, y_p), (1, y_n)):
+        x1, x2 = sorted((side * -a, side * -b)) if side == 1 else (a, b)
+        c.box("met3", x1 - 0.2, y - 0.3, x2 + 0.2, bottom)
+        via2(c, (x1 + x2) / 2, y)
+    track(c, y_p, (a + b) / 2, 0.5)
+    track(c, y_n, -0.5, -(a + b) / 2)
     return y_p, y_n
+
+
+def injector(c, y_top, zone):
+    """Injector under the lvt quad, from the top: the switches' gate tracks, the switch band (tail mirrors
+    for the outputs, cascode switches, dx's switches), the LO pair and the tail row. The tank's buses end
+    above the LO pair, so that no output wire crosses a gate node that carries the LO. Returns the
+    heights that the rest of the core reaches."""
+    # gate tracks of the switch band
+    nets = ["vdd", "vss", "inj_en", "en_pb", "div3_q", "div3_b", "v_tail"]
+    ys = {net: snap(y_top - (i + 1) * P) for i, net in enumerate(nets)}
+    low = ys[nets[-1]]
+
+    # switch band, heads up: chains one and two share the LO pair's pitch, so that their drains of m1
+    # and m2 stand over the pair's own
+    w, length = size("xinj/xc1o")
+    chain1 = Row(c, -3.315, below_heads(low, w), w, length, ["en_pb", "inj_en", "vss", "inj_en", "vss"])
+    chain2 = Row(c, 0.465, below_heads(low, w), w, length, ["en_pb", "en_pb"])
+    w, length = size("xinj/xsxn")
+    chain3 = Row(c, chain2.x2 + 0.7, below_heads(low, w), w, length, ["div3_q", "en_pb", "div3_q", "div3_b"])
+    w, length = size("xinj/xdp")[0] / 2, size("xinj/xdp")[1]
+    sink = Row(c, chain1.x1 - 0.7 - row_width(4, length), below_heads(low, w), w, length, ["v_tail"] * 4)
+    c.box("nsdm", chain1.x1 - 0.125, chain1.y0 - 0.125, chain2.x2 + 0.125, chain1.y0 + chain1.w + 0.125)
+    heads = {}
+    for row in (chain1, chain2, chain3, sink):
+        for index, net in enumerate(row.nets):
+            row.gate_to([index], ys[net])
+            heads.setdefault(net, []).append(row.heads[index])
+
+    # between the band and the pair
+    names = ["outp", "outn", "dx", "vdd", "sp", "sn", "vss", "d1", "d2", "t"]
+    between = dict(zip(names, (min(r.sd for r in (chain1, chain2, chain3, sink)) - 0.5 - i * P
+                               for i in range(len(names)))))
+    for row, strips in ((chain1, ["sp", "outp", "d1", "dx", "d2", "outp"]), (chain2, ["d1", "vdd", "d2"]),
+                        (chain3, ["sn", None, "outn", "dx", "vdd"]), (sink, ["vss", "sp", "vss", "sn", "vss"])):
+        for index, net in enumerate(strips):
+            if net:
+                row.sd_to([index], between[net])
+    track(c, between["outp"], chain1.strips[1], chain1.strips[5])
+    via2(c, -OUT, between["outp"])
+    # outn's track runs as long as outp's, so that the pair's wiring matches
+    track(c, between["outn"], OUT + min(OUT_TRIM, 0), chain3.strips[2])
+    via2(c, OUT, between["outn"])
+    track(c, between["dx"], chain1.strips[3], chain3.strips[3])
+    track(c, between["vdd"], chain2.strips[1], chain3.strips[4])
+    track(c, between["sp"], sink.strips[1], chain1.strips[0])
+    track(c, between["sn"], sink.strips[3], chain3.strips[0])
+    x_vss = logic_x_start() + plan(0)[0]["vss"]
+    track(c, between["vss"], x_vss, sink.strips[4])
+    via1(c, x_vss, between["vss"])
+    track(c, between["d1"], chain1.strips[2], chain2.strips[0])
+    track(c, between["d2"], chain1.strips[4], chain2.strips[2])
+
+    # vdd: the gates and the band's vdd strips, from the right corridor's riser
+    x_vdd = corridor_x(zone["corridor"], 3)
+    track(c, ys["vdd"], chain2.strips[1], x_vdd)
+    via1(c, x_vdd, ys["vdd"])
+    x_jog = chain3.x2 + 0.45
+    c.box("met1", chain3.strips[4] - 0.115, chain3.sd - 0.185, x_jog + 0.07, chain3.sd + 0.185)
+    drop(c, x_jog, chain3.sd, ys["vdd"])
+    track(c, ys["vss"], x_vss, max(heads["vss"]))
+    via1(c, x_vss, ys["vss"])
+    for net in ("inj_en", "en_pb"):
+        track(c, ys[net], min(heads[net]), max(heads[net]))
+    track(c, ys["div3_q"], min(heads["div3_q"]), max(heads["div3_q"]))
+    track(c, ys["v_tail"], min(heads["v_tail"]), V_TAIL_X)
+    via1(c, V_TAIL_X, ys["v_tail"])
+
+    # LO pair: m1 and m2 each four fingers, m1 m2 m1 m2 in pairs about their drains, end dummies on t
+    t = between["t"]
+    w, length = size("xinj/xm1")[0] / 4, size("xinj/xm1")[1]
+    gates = [None, "gp", "gp", "gn", "gn", "gp", "gp", "gn", "gn", None]
+    lo = Row(c, -row_width(10, length) / 2, below_strips(t, w), w, length, gates, NFET, True)
+    lo.sd_to([0, 1, 3, 5, 7, 9, 10], t)
+    lo.sd_to([2, 6], between["d1"])
+    lo.sd_to([4, 8], between["d2"])
+    track(c, t, -T_RISER_X, T_RISER_X)
+    gp, gn = lo.gate - 0.5, lo.gate - 0.5 - P
+    lo.gate_to([1, 2, 5, 6], gp)
+    lo.gate_to([3, 4, 7, 8], gn)
+    track(c, gp, -6.5 - GP_STUB, lo.heads[6])
+    track(c, gn, lo.heads[3], 6.5)
+
+    # tail and replica, heads down on v_tail; the strips face t, v_tail and vss above
+    t_low, v_drain, vss_t = gn - 2 * P, gn - 3 * P, gn - 4 * P
+    w, length = size("xinj/xrep")[0] / 2, size("xinj/xrep")[1]
+    fingers = 2 + round(size("xinj/xtail")[0] / w)
+    tail = Row(c, -row_width(fingers, length) / 2, below_strips(vss_t, w), w, length, ["v_tail"] * fingers,
+               NFET, True)
+    tail.sd_to(list(range(0, fingers + 1, 2)), vss_t)
+    tail.sd_to([1], v_drain)
+    tail.sd_to(list(range(3, fingers + 1, 2)), t_low)
+    track(c, t_low, -T_RISER_X, T_RISER_X)
+    for x in (-T_RISER_X, T_RISER_X):
+        drop(c, x, t, t_low)
+        via1(c, x, t)
+    v_gate = tail.gate - 0.5
+    tail.gate_to(range(fingers), v_gate)
+    # these tracks run to both sides, so that they cross both gate nodes' risers alike
+    track(c, v_gate, -V_TAIL_X, V_TAIL_X)
+    track(c, v_drain, -V_TAIL_X, V_TAIL_X)
+    via1(c, V_TAIL_X, v_gate)
+    via1(c, V_TAIL_X, v_drain)
+    x_vss_r = logic_x_start() + plan(0)[0]["vss_r"]
+    track(c, vss_t, x_vss, x_vss_r)
+    via1(c, x_vss, vss_t)
+    via1(c, x_vss_r, vss_t)
+
+    far = {net: (max if net in ("inj_en", "en_pb") else min)(heads[net]) for net in ("inj_en", "en_pb", "div3_q", "div3_b")}
+    return {"base": v_gate, "gates": dict(ys, gp=gp, gn=gn), "heads": far,
+            "out": {-1: between["outp"], 1: between["outn"]}}
 
 
 def draw_core(c):
@@ -868,53 +1006,31 @@ def draw_core(c):
     b.sd_to([4], k[3])
     b.sd_to(SOURCES, k[2])
 
-    # lvt row b gates and the injector's strips
-    j = [b.gate - 0.5 - i * P for i in range(6)]
-    b.gate_to([1, 2, 3, 4], j[0])
-    pair(c, j[0], (-OUT, -0.24), via=OUT)
-    pair(c, j[1], (-4.8, -0.96), via=OUT)
-    track(c, j[2], -6.24, 6.24)
-    via2(c, CS, j[2])
-    pair(c, j[3], (-6.24 + 0.96, -0.48))
-    pair(c, j[4], (-6.24 + 2.88, -6.24 + 3.84))
-    track(c, j[5], 1.44, 4.32)
+    # lvt row b gates
+    j0 = b.gate - 0.5
+    b.gate_to([1, 2, 3, 4], j0)
+    pair(c, j0, (-OUT, -0.24), via=OUT)
 
-    # injector island, heads down: left of the axis B, A, C of side p in common centroid
-    left = ["swB", "B", "A", "swA", "swC", "C", "C", "swC", "swA", "A", "B", "swB"]
-    w = size("xinj/xdp0")[0] / 2
-    inj = Row(c, -row_width(26, L) / 2, below_strips(j[5], w), w, L,
-              [None] + left + left[::-1] + [None], NFET, True)
-    inj.sd_to([0, 1, 4, 5, 9, 10, 13, 17, 21, 25, 26], j[2])
-    inj.sd_to([3, 7, 11, 15, 19, 23], j[1])
-    inj.sd_to([2, 12, 14, 24], j[3])
-    inj.sd_to([6, 8, 18, 20], j[4])
-    inj.sd_to([16, 22], j[5])
-    e = [inj.gate - 0.5 - i * P for i in range(6)]
-    for row, fingers in enumerate(([1, 12], [2, 11], [3, 10], [4, 9], [5, 8], [6, 7])):
-        mirror = [25 - f for f in fingers]
-        inj.gate_to(fingers + mirror, e[row])
-        xs = [inj.heads[f] for f in fingers]
-        pair(c, e[row], (min(xs) - 1.0, max(xs)))
-    track(c, e[3], inj.heads[9], CS)
-    via2(c, CS, e[3])
-
-    BASE[0] = e[-1]
-    side_y = dict(t=t, g0=g[0], tail1=tail1, tail2=tail2, cs=k[2], e=e)
+    side_y = dict(t=t, g0=g[0], tail1=tail1, tail2=tail2, cs=k[2])
     zone = side(c, side_y)
     side_y["c0"] = zone["c"][0]
     with mirrored(c):
         side(c, side_y)
+    inj = injector(c, j0, zone)
+    BASE[0] = inj["base"]
     for mirror in (False, True):
         with mirrored(c) if mirror else nullcontext():
-            capacitors(c, side_y)
-            bias(c, e)
+            capacitors(c, side_y, zone)
+    bias(c, inj["gates"]["gp"], inj["gates"]["v_tail"])
+    with mirrored(c):
+        bias(c, inj["gates"]["gn"])
     rep = replica(c)
-    top_l, mid_l, gaps = control(c, e, zone, rep)
+    top_l, mid_l, gaps = control(c, inj, zone, rep)
     y_p, y_n = lo_straps(c)
     labels = {"inj_p": ("met2", 0, y_p), "inj_n": ("met2", 0, y_n),
               "outp": ("met3", -OUT, m[0]), "outn": ("met3", OUT, m[0]),
               "div3_q": ("met2", gaps["div3_q"], top_l["div3_q"]), "band": ("met2", gaps["gtar"] + 3.0, top_l["band"]),
-              "inj_en": ("met2", gaps["inj_en"], top_l["inj_en"]), "v_inj": ("met2", 0.0, Y(-36.0)),
+              "inj_en": ("met2", gaps["inj_en"], top_l["inj_en"]), "v_inj": ("met2", 0.0, rep[1][1]),
               "v_tar": ("met2", -3.6, Y(-36.46)), "i_dac": ("met2", 0.0, zone["dac"]), "i_neg": ("met2", 0.0, zone["ineg_a"]),
               "vdd": ("met2", 0.0, y_vdd), "vss": ("met2", 0.0, mid_l["vss"])}
     for net, (layer, x, y) in labels.items():
@@ -923,7 +1039,7 @@ def draw_core(c):
     # met3 buses of the tank nodes and cs
     for sign in (-1, 1):
         bus(c, sign * X, y_xl, n[3])
-        bus(c, sign * OUT, y_ol, j[1])
+        bus(c, sign * OUT, y_ol, inj["out"][sign])
     bus(c, CS, k[2], rep[1][0])
 
 

@@ -7,7 +7,6 @@ import pytest
 
 from ilfd import model
 from ilfd.search import BASE_UNITS
-from ilfd.waves import beat_frequency
 
 CODES = [0, 1, 2, 4, 8, 16, 24, 32, 48, 63]
 EXPONENTS = {(2, 0): 0.88, (2, 1): 0.88, (3, 0): 0.96, (3, 1): 0.96}
@@ -38,6 +37,16 @@ def test_fit_recovers_known_law():
     for group in FLOORS:
         assert fitted.exponent[group] == pytest.approx(truth.exponent[group], abs=1e-7)
         assert fitted.scale[group] == pytest.approx(truth.scale[group], rel=1e-7)
+
+
+def test_fit_recovers_each_bands_exponent():
+    exponents = {(2, 0): 0.91, (2, 1): 0.86, (3, 0): 1.15, (3, 1): 1.04}
+    truth = law(exponents=exponents)
+    fitted = model.fit(sweep(truth))
+    print("exponents " + ", ".join(f"{group}: {fitted.exponent[group]:.4f}" for group in exponents))
+    for group, value in exponents.items():
+        assert fitted.exponent[group] == pytest.approx(value, abs=1e-7)
+    assert model.fit_error(fitted, sweep(truth))[0] < 1e-6
 
 
 def test_fit_shows_bit5_wired_to_code4():
@@ -216,58 +225,6 @@ def test_drift_and_headroom():
 def test_phase_noise_estimate():
     assert model.locked_phase_noise_estimate(-120.0, 2) == pytest.approx(-126.0206, abs=1e-4)
     assert model.locked_phase_noise_estimate(-120.0, 3) == pytest.approx(-129.5424, abs=1e-4)
-
-
-# LO pull and the beating tank
-
-def test_pulled_zone():
-    assert model.pulled(900e6, 1.8e9)
-    assert model.pulled(610e6, 1.8e9)
-    assert model.pulled(1.79e9, 1.8e9)
-    assert model.pulled(1.2e9, 1.8e9)
-    assert not model.pulled(930e6, 1.8e9)
-    assert not model.pulled(560e6, 1.8e9)
-    assert not model.pulled(1.1e9, 1.8e9)
-    with pytest.raises(ValueError):
-        model.pulled(0.0, 1.8e9)
-
-
-def test_pull_distance():
-    # nearest pulls of 546 MHz and 730 MHz under a 1.8 GHz LO: 600 MHz (1/3) and 900 MHz (1/2)
-    assert model.pull_distance(546e6, 1.8e9) == pytest.approx(0.09)
-    assert model.pull_distance(730e6, 1.8e9) == pytest.approx(170 / 900)
-    assert model.pull_distance(1.2e9, 1.8e9) == pytest.approx(0.0)
-    with pytest.raises(ValueError):
-        model.pull_distance(-1.0, 1.8e9)
-
-
-def beating_edges(frequency, f_lo, depth, cycles=10, start=40e-9):
-    """Rising edges of a tank whose crossings move at its beat against the LO by depth of a period."""
-    beat = abs(round(f_lo / frequency) * frequency - f_lo)
-    ideal = start + np.arange(cycles + 1) / frequency
-    return ideal + depth / frequency * np.sin(2 * math.pi * beat * ideal + 0.7)
-
-
-@pytest.mark.parametrize("frequency", [826.9e6, 950.3e6, 531.2e6])
-def test_beat_frequency_known_answer(frequency):
-    edges = beating_edges(frequency, 1.8e9, 0.03)
-    plain = 10 / (edges[-1] - edges[0])
-    fitted = beat_frequency(edges, 1.8e9, 10)
-    print(f"{frequency / 1e6:.1f} MHz: end to end {plain / 1e6:.3f}, with the beat {fitted / 1e6:.3f} MHz")
-    assert fitted == pytest.approx(frequency, rel=2e-4)
-    assert abs(plain / frequency - 1) > 5 * abs(fitted / frequency - 1)
-
-
-def test_beat_frequency_rejects_bad_edges():
-    edges = beating_edges(826.9e6, 1.8e9, 0.0)
-    with pytest.raises(ValueError):
-        beat_frequency(edges[:8], 1.8e9, 10)
-    with pytest.raises(ValueError):
-        beat_frequency(edges[::-1], 1.8e9, 10)
-    with pytest.raises(ValueError):
-        beat_frequency(np.where(np.arange(edges.size) == 3, np.nan, edges), 1.8e9, 10)
-    with pytest.raises(ValueError):
-        beat_frequency(edges, 0.0, 10)
 
 
 def test_law_round_trip_and_garbled_file():

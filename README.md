@@ -1,6 +1,6 @@
 # ILFD23
 
-ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC and a band bit trim the free-running frequency, and a search in SystemVerilog finds band and code at each enable with injection off. Each side's injector is three half-width devices on that side's output: A, gated by the side's own LO phase and always on in its ratio; B, gated by the other phase and on while the search runs, so that A and B draw the injector's mean current without injecting; and C, gated by the side's own phase, whose source switch takes over from B's at hand-over. Only one half-width device changes at hand-over, so the trimmed frequency is the one that locks, and mismatch moves it about 0.7 times as much (1/sqrt 2) as a full injector against two half-width dummies would.
+ILFD23 is a divide-by-2/3 injection-locked frequency divider for the LO chain of a sub-GHz transceiver, on SKY130. It takes a 1.70 to 1.90 GHz LO and gives f_in / 2 or f_in / 3 as complementary CMOS. The oscillator's tank is a gyrator active inductor with device capacitance and no spiral. A switched triode active resistance (TAR) at the common source of the cross-coupled pair, together with a switched MOS capacitance at the gyrator's inner nodes, moves the free-running frequency for divide-by-3, so both ratios share one input band. A 6-bit current DAC and a band bit trim the free-running frequency, and a search in SystemVerilog finds band and code at each enable with injection off. The injector is a differential pair on a tail current source, driven by the LO through on-chip coupling capacitors. With injection on, cascodes steer its LO+ device onto outp and its LO- device onto outn in divide-by-3 (onto vdd in divide-by-2). While the search runs both devices are steered onto vdd, and mirrors of the tail, half its current each, feed outp and in divide-by-3 outn, so the LO reaches no node of the tank, the search counts the free-running frequency, and hand-over moves no operating point.
 
 The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus Injection-Locked Frequency Divider with Large Locking Range" (Microwave and Optical Technology Letters, 2013), Sections 2 and 3.
 
@@ -11,9 +11,9 @@ The technique follows W. Zhang, L. Zhang, X. Zhang and Y. Liu, "A Dual-Modulus I
       |
  +----v------+ outp/outn  +------------+  out_p/out_n   +----------------+
  | ilfd_inj  |----------->| ilfd_buf   |---------------->| LO load (inv_4)|
- +----+------+     ^      | CML, inv,  |                 +----------------+
-      | cs         |      | toggle FF  |--> clk_half --> ilfd_trim
- +----v------------+-+   ++-----------++
+ +-----------+     ^      | CML, inv,  |                 +----------------+
+                   |      | toggle FF  |--> clk_half --> ilfd_trim
+ +-----------------+-+   ++-----------++
  | ilfd_negm         |   | ilfd_gyrator |
  | lvt pair, TAR,    |<->| G1, G2, C_x  |
  | tail on i_neg     |   | div3, band   |
@@ -81,7 +81,7 @@ Acquisition is timed from inj_en to the start of the lock detector's held window
 
 ### Frequency model
 
-`ilfd/model.py` fits, at each corner, ln f = ln K + alpha x + c x^2 with x = ln(I / I_mid) and I = 64 + the sum of a fitted weight for each DAC bit, in units, to the trim bench's code sweeps (both bands and ratios, the LO on at 1.80 GHz, injection off), and runs the product's search on that law for every LO target from 1.70 to 1.90 GHz at 1 MHz steps with W = 256. The code range margin is the band ends' clearance of 1.90 GHz / N (band 0, code 63) and 1.70 GHz / N (band 1, code 0), positive where the range covers the target. The trim bench measures the carries of bits 0 to 3 in divide-by-3, band 1, and moves a carry pair whose codes lie within 15% of a pull of the LO to the pair of that carry furthest from one (design notes, Carry pairs under the LO's pull).
+`ilfd/model.py` fits, at each corner, ln f = ln K + alpha x + c x^2 with x = ln(I / I_mid) and I = 64 + the sum of a fitted weight for each DAC bit, in units, to the trim bench's code sweeps (both bands and ratios, the LO source at 0 V, injection off), and runs the product's search on that law for every LO target from 1.70 to 1.90 GHz at 1 MHz steps with W = 256. The code range margin is the band ends' clearance of 1.90 GHz / N (band 0, code 63) and 1.70 GHz / N (band 1, code 0), positive where the range covers the target. The trim bench measures the carries of bits 0 to 3 in divide-by-3, band 1, bit 4 in divide-by-2, band 0, and bit 5 in divide-by-2, band 1.
 
 | corner | least margin, % | divide-by-2 top / bottom, % | divide-by-3 top / bottom, % | search residual, % | largest DAC step, % | bit weights 0 to 5, units |
 |---|---|---|---|---|---|---|
@@ -135,9 +135,9 @@ The whole `.ci/run` used 9,434 CPU-s (user and system, `/usr/bin/time`) and 26.9
 
 ## Trim procedure
 
-The drift, pull and timing figures in this procedure were measured on the old core, before it was redrawn and re-centred, by the runs that each names; they have not been measured again on the re-centred core.
+The drift and timing figures in this procedure were measured on the old core by the runs that each names, and have not been measured again on the present injector.
 
-Set div3, win and target for the channel, then raise en with the LO present at its operating level, 300 mV peak per side. Run the search again (lower and raise en) after the die temperature has moved by more than about 20 K since the last one: at a fixed code the free-running frequency drifts by about -0.16%/K in divide-by-2 and -0.20%/K in divide-by-3 (model), which uses up the model's lock range left after the search's residual in 25 and 19 K (28 to 39 K and 41 to 48 K against the transistors' lock edges, datasheet). With injection off the LO still pulls the tank, by about 10% in divide-by-2 and 15% in divide-by-3 at tt (`make curves`), so a search made without it trims a different frequency: at tt it chose codes 9 to 18 higher and most lock points then failed (design notes, Search with the LO off). The logic starts the oscillator in band 0 at code 0, waits 48 reference cycles for the bias and counts a floor window. If the floor count exceeds the target, the target lies below band 0. band is then set, and after 8 cycles the floor is counted again in band 1.
+Set div3, win and target for the channel, then raise en. The LO may be present at its level or absent: with injection off it reaches no node of the tank, and at tt, 1.80 GHz, it moves the count by -0.06% in divide-by-2 and by at most +0.24% in divide-by-3 (extracted, design notes, Outputs fed by tail mirrors while the search runs). Run the search again (lower and raise en) after the die temperature has moved by more than about 20 K since the last one: at a fixed code the free-running frequency drifts by about -0.16%/K in divide-by-2 and -0.20%/K in divide-by-3 (model), which uses up the model's lock range left after the search's residual in 25 and 19 K (28 to 39 K and 41 to 48 K against the transistors' lock edges, datasheet). The logic starts the oscillator in band 0 at code 0, waits 48 reference cycles for the bias and counts a floor window. If the floor count exceeds the target, the target lies below band 0. band is then set, and after 8 cycles the floor is counted again in band 1.
 
 The code is then searched within that band with injection off. The logic predicts the code at which the target would be reached if the frequency grew in proportion to the DAC current, which is 64 + code units: the largest code p for which floor × (64 + p) stays at or below target × 64. Above mid code the frequency grows more slowly than the DAC current, but near code 0 it grows slightly faster (a local exponent of about 1.15 at tt in the trim bench's law), so the prediction usually falls short and can overshoot by a few percent. The first trial is at code p - 2 (code 1 at least), and each trial waits 2 cycles after its code change. A trial that counts below the target is kept, and the next one is 4 codes higher. Once a count reaches the target, that last step is bisected, and a first trial that already reaches it is bisected down from the floor. No trial therefore runs more than about 5% above the target, which in divide-by-2 is at most 1.0 GHz, and the counter chain follows the tank 10% above that and above the band-0 floor at every corner. A trial that counts less than the floor or the last kept count is treated as too fast, because a toggle flip-flop that misses edges reads slow. The search ends with the kept code and the code above it both counted, and the nearer of the two is chosen. It takes at most 18 trials, and 4 to 10 in the logic bench's cases.
 
