@@ -27,8 +27,8 @@ buffer and the kit cells as schematics. "Schematic" is a simulation of
 schematics only, and "model" is the Python frequency model of
 ``ilfd/model.py``, fitted to the extracted core's code sweeps. Unless a
 figure names another run, it comes from the clean-clone CI run of commit
-9c745e8 (``.ci/run``, ``signoff run signoff/ilfd.toml``), the first on the
-core as redrawn and re-centred. Figures that name an earlier commit (the
+e1c92ad (``.ci/run``, ``signoff run signoff/ilfd.toml``), the first with
+the present injector. Figures that name an earlier commit (the
 curves of ``make curves``, ``make corners``, ``make code-range``, ``make
 lock-mismatch`` and ``make model``) were made on the old core and have not
 been made again on this one.
@@ -101,7 +101,8 @@ by side, and the logic's outputs drive the analog top's control pins.
    * - band
      - out
      - high when the band capacitance is switched in, which lowers the
-       free-running frequency by 1.35 to 1.43
+       free-running frequency at code 0 by 1.54 to 1.56 in divide-by-2 and
+       1.80 to 1.84 in divide-by-3
    * - code[5:0]
      - out
      - DAC code in use
@@ -176,7 +177,8 @@ capacitors high), ss_hot (1.71 V, 105 C, high) and ff_cold (1.89 V, -40 C,
 low). A row judged at every corner gives the worst of the four, and Where
 names the corner of that worst figure. The duty row has been measured
 only at tt, over 20 mismatch samples, and without mismatch the duty cycle
-also falls outside 45 to 55% in divide-by-2 at ss_cold and ff_cold. The code range and residual rows speak of schematic code
+also fell outside 45 to 55% in divide-by-2 at ss_cold and ff_cold with the
+injector before the present one. The code range and residual rows speak of schematic code
 sweeps, but the sweeps run on the extracted core, because the core's
 schematic carries no wire loads since the core was drawn (design notes,
 Trim model from code sweeps). The drawn core itself is DRC clean, LVS
@@ -213,60 +215,60 @@ SIGNOFF PASS in the same run.
      - met, extracted
    * - Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side
      - at least 9
-     - 8
-     - points
-     - ss_cold
-     - 8
      - 9
-     - missed, extracted
+     - points
+     - tt
+     - 9
+     - 9
+     - met, extracted
    * - Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side
      - at least 9
-     - 7
-     - points
-     - ss_cold
-     - 7
      - 9
-     - missed (stretch), extracted
+     - points
+     - tt
+     - 9
+     - 9
+     - met (stretch), extracted
    * - Code range covers every target in both ratios (model, from schematic code sweeps)
      - at least 0
-     - 5.176
+     - 13.25
      - %
      - ss_hot
-     - 5.176
-     - 39.712
+     - 13.25
+     - 40.579
      - met, extracted
    * - Search leaves free-running frequency within 1% of target (model, from schematic code sweeps)
      - at most 1
-     - 1.3259
+     - 0.9086
      - %
-     - ff_cold
-     - 0.4562
-     - 1.3259
-     - missed, extracted
+     - tt
+     - 0.5804
+     - 0.9086
+     - met, extracted
    * - Output duty cycle over 20 mismatch seeds (schematic)
      - at least 45, at most 55
-     - 43.911
+     - 44.548
      - %
-     - tt sample 18
-     - 43.911
-     - 46.715
+     - tt sample 2
+     - 44.548
+     - 46.758
      - missed, extracted
    * - Divide-by-2 lock acquired after injection is enabled
      - at most 80
-     - 9.34
+     - 13.97
      - ns
      - ss_cold
-     - 2.7
-     - 9.34
+     - 5.76
+     - 13.97
      - met, extracted
    * - Divide-by-3 lock acquired after injection is enabled
      - at most 80
-     - 128.19
+     - 5.82
      - ns
-     - ss_cold
-     - 0
-     - 128.19
-     - missed, extracted
+     - ss_hot
+     - 2.62
+     - 5.82
+     - met, extracted
    * - Constant-gm bias starts up after a slow supply ramp, at every corner
      - at least 1
      - 1
@@ -277,28 +279,28 @@ SIGNOFF PASS in the same run.
      - met, extracted
    * - Supply power, locked, at typical
      - at most 3.6
-     - 1.4597
+     - 1.4779
      - mW
      - tt
-     - 1.4597
-     - 1.4597
+     - 1.4779
+     - 1.4779
      - met, extracted
    * - Supply power, locked, at typical
      - at most 2.5
-     - 1.4597
+     - 1.4779
      - mW
      - tt
-     - 1.4597
-     - 1.4597
+     - 1.4779
+     - 1.4779
      - met (stretch), extracted
    * - Model's divide-by-2 lock width against transistors
      - at most 20
-     -
+     - 26.24
      - %
-     -
-     -
-     -
-     - not measured
+     - tt
+     - 26.24
+     - 26.24
+     - missed, extracted
    * - Self-checking bench of the search logic around the model
      - at most 0
      - 0
@@ -341,21 +343,55 @@ SIGNOFF PASS in the same run.
      - met
    * - Core area, blocks 1 to 3, drawn
      - no limit
-     - 3218
+     - 3500.4
      - um2
      - the bounding box of ilfd_core
-     - 3218
-     - 3218
+     - 3500.4
+     - 3500.4
      - measured (stretch)
+   * - Free-running frequency at the searched code, LO at 0 V, divide-by-2, 1.70 to 1.90 GHz: error from target
+     - at most 1
+     - 0.575
+     - %
+     - ss_cold
+     - 0.452
+     - 0.575
+     - met, extracted
+   * - Free-running frequency at the searched code, LO at 0 V, divide-by-3, 1.70 to 1.90 GHz: error from target
+     - at most 1
+     - 0.588
+     - %
+     - tt
+     - 0.281
+     - 0.588
+     - met, extracted
+   * - Band-0 top over 1.90 GHz / 2 and band-1 bottom under 1.70 GHz / 2, LO at 0 V
+     - at least 0
+     - 14.604
+     - %
+     - ss_hot
+     - 14.604
+     - 40.491
+     - met, extracted
+   * - Band-0 top over 1.90 GHz / 3 and band-1 bottom under 1.70 GHz / 3, LO at 0 V
+     - at least 0
+     - 12.446
+     - %
+     - ss_hot
+     - 12.446
+     - 54.163
+     - met, extracted
 
 In that run ``signoff/ilfd.toml`` ended SIGNOFF OPEN, every failing item
-being on the pending list (see Not yet met): divide-by-3 lock and
-acquisition at ss_cold, the search residual at ff_cold, the duty cycle,
-the model agreement, which had no figure, and the planted DAC fault, which
-cannot be caught while trim_residual misses. The other planted faults were
-caught: a cut start-up branch (startup), a search without its too-fast
-check (logic_bench), and a missing contact in the core's layout (the
-core's configuration).
+being on the pending list (see Not yet met): the duty cycle and the model
+agreement. Every planted fault was caught: bit 5 of the DAC wired to
+code4 (trim_residual), a cut start-up branch (startup), a search without
+its too-fast check (logic_bench), and a missing contact in the core's
+layout (the core's configuration). The last four rows are the project's
+own: the free-running frequency (LO source at 0 V, injection off) at the
+band and code that the search sets with the LO present, within 1% of the
+target, and the band ends with the LO at 0 V against 1.90 and
+1.70 GHz / N.
 
 Code ranges
 -----------
@@ -380,63 +416,70 @@ model figures fitted to the extracted core.
      - Residual, %
      - Largest step, %
    * - tt
-     - 512 to 1414
-     - +39.7 / +48.9
-     - 325 to 940
-     - +42.7 / +48.4
-     - 0.82
-     - 2.52
+     - 505 to 1473
+     - +40.6 / +55.0
+     - 261 to 1019
+     - +54.0 / +60.8
+     - 0.91
+     - 1.66
    * - ss_cold
-     - 529 to 1721
-     - +37.8 / +81.1
-     - 364 to 1407
-     - +35.7 / +122.1
-     - 0.89
-     - 1.96
+     - 515 to 1435
+     - +39.4 / +51.1
+     - 290 to 1050
+     - +48.7 / +65.8
+     - 0.80
+     - 1.59
    * - ss_hot
-     - 371 to 1044
-     - +56.4 / +9.8
-     - 228 to 666
-     - +59.7 / +5.2
-     - 0.46
-     - 1.56
+     - 374 to 1089
+     - +56.0 / +14.7
+     - 191 to 717
+     - +66.4 / +13.2
+     - 0.58
+     - 1.74
    * - ff_cold
-     - 694 to 2011
-     - +18.3 / +111.7
-     - 460 to 1403
-     - +18.8 / +121.5
-     - 1.33
-     - 2.45
+     - 681 to 1969
+     - +19.9 / +107.3
+     - 354 to 1384
+     - +37.6 / +118.6
+     - 0.61
+     - 1.63
 
 The band and code that the search set on the extracted core for 1.70, 1.80
-and 1.90 GHz were:
+and 1.90 GHz with the LO present, and the free-running frequency's error
+from the target at that band and code with the LO source at 0 V, were:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 28 28 28
 
    * - Corner
      - Divide-by-2, band/code
      - Divide-by-3, band/code
+     - Free-running error, divide-by-2 / divide-by-3, %
    * - tt
-     - 0/10, 0/14, 0/15
-     - 0/10, 0/14, 0/20
+     - 0/5, 0/9, 0/13
+     - 0/9, 0/12, 0/16
+     - +0.22, +0.43, +0.45 / +0.09, -0.59, +0.20
    * - ss_cold
-     - 0/1, 0/10, 0/14
-     - 0/3, 0/6, 0/10
+     - 0/4, 0/8, 0/13
+     - 0/4, 0/8, 0/11
+     - -0.25, -0.57, +0.19 / -0.14, +0.45, -0.55
    * - ss_hot
-     - 0/37, 0/43, 0/51
-     - 0/42, 0/46, 0/57
+     - 0/28, 0/35, 0/41
+     - 0/31, 0/37, 0/43
+     - -0.35, +0.48, +0.03 / -0.28, +0.03, -0.23
    * - ff_cold
-     - 1/12, 1/14, 1/23
-     - 1/14, 1/19, 1/22
+     - 1/15, 1/20, 1/25
+     - 1/29, 1/34, 1/39
+     - -0.52, -0.33, -0.32 / -0.45, -0.30, -0.25
 
 On the old core, mismatch spread the free-running frequency at band 0,
 code 32 by a sigma of 2.5% in divide-by-2 and 2.8% in divide-by-3 at tt
 (20 seeds of ``make code-range``, extracted, commit f529ba3); the
-re-centred core has not been run under mismatch yet, and its nominal
-divide-by-3 top at ss_hot clears 1.90 GHz / 3 by 5.2% only. On the old
-core, at its tightest corner every band end reached its target in all 20 seeds: the tops at ss_hot cleared
+present design has not been run under mismatch, and its nominal tightest
+end, the divide-by-3 top at ss_hot, clears 1.90 GHz / 3 by 13.2% (model).
+On the old core, at its tightest corner every band end reached its target
+in all 20 seeds: the tops at ss_hot cleared
 1.90 GHz / N by 9.8% and 9.0% on average (4.5 and 3.8 sigma), and the
 bottoms at ff_cold cleared 1.70 GHz / N by 15.2% and 19.1% (3.5 and 3.7
 sigma). Over 20 seeds at tt the search set codes 10 to 23 for divide-by-2 at
@@ -548,53 +591,53 @@ over 360 phases. The worst phase at each corner (extracted) was:
      - Divide-by-2
      - Divide-by-3
    * - tt
-     - 3.02 ns at 1.9380 GHz (+2.0%), slowest phase 45 deg
-     - 0.78 ns at 1.7136 GHz (+0.8%), slowest phase 0 deg
+     - 10.60 ns at 1.8620 GHz (-2.0%), slowest phase 0 deg
+     - 3.46 ns at 1.6864 GHz (-0.8%), slowest phase 225 deg
    * - ss_cold
-     - 9.34 ns at 1.7340 GHz (+2.0%), slowest phase 315 deg
-     - 128.19 ns at 1.9152 GHz (+0.8%), slowest phase 0 deg
+     - 13.97 ns at 1.7340 GHz (+2.0%), slowest phase 135 deg
+     - 4.93 ns at 1.6864 GHz (-0.8%), slowest phase 0 deg
    * - ss_hot
-     - 7.37 ns at 1.6660 GHz (-2.0%), slowest phase 90 deg
-     - 5.93 ns at 1.8144 GHz (+0.8%), slowest phase 180 deg
+     - 7.72 ns at 1.8360 GHz (+2.0%), slowest phase 0 deg
+     - 5.82 ns at 1.7136 GHz (+0.8%), slowest phase 180 deg
    * - ff_cold
-     - 2.70 ns at 1.8360 GHz (+2.0%), slowest phase 225 deg
-     - 0.00 ns at 1.6864 GHz (-0.8%), slowest phase 0 deg
+     - 5.76 ns at 1.6660 GHz (-2.0%), slowest phase 180 deg
+     - 2.62 ns at 1.7136 GHz (+0.8%), slowest phase 90 deg
 
-The worst phase took 9.34 ns in divide-by-2 (at ss_cold), against 80 ns
-allowed. In divide-by-3 the worst was 5.93 ns at ss_hot, except at
-ss_cold, where the point at +0.8% does not lock and the row reads its
-record's 128.19 ns. No run needed bisection.
+The worst phase took 13.97 ns in divide-by-2 and 5.82 ns in
+divide-by-3, against 80 ns allowed. No run needed bisection.
 
 Power and area
 --------------
 
 At tt (1.80 V, 27 C), locked at 1.80 GHz in the worse ratio, the macro
-draws 1.46 mW from vdd (power bench, extracted), against 3.6 mW
-allowed, and 1.61 mW on the old core. The band bit adds no current.
+draws 1.48 mW from vdd (power bench, extracted), against 3.6 mW
+allowed. The band bit adds no current.
 
-The drawn core ilfd_core (the injectors, the gyrator and the negative
-resistance) measures 51.14 x 62.92 um, 3218 um2 (``make layout``), against
-3658 um2 for the old drawing and the 2,000 um2 aimed at: the four MOS
-capacitors on each inner node, 6 um wide and 0.82 to 4.8 um long, set the
-width. The bias and the buffer are not drawn yet. The search logic, placed and routed by the stock
+The drawn core ilfd_core (the injector, the gyrator and the negative
+resistance) measures 45.94 x 76.19 um, 3500 um2 (``make layout``), against
+the 2,000 um2 aimed at: the four MOS capacitors on each inner node set the
+width, and the injector's switch band, LO pair and tail row, with the
+reservoir and coupling MIMs, its height. The bias and the buffer are not
+drawn yet. The search logic, placed and routed by the stock
 OpenROAD flow on sky130hd, has 2,556 cells (18,147 um2) after
 synthesis and 3,739 instances with its taps and buffers, 22,477 um2 in a
 59,353 um2 core at 38% utilisation (``flow`` bench of the same CI run).
 
 .. figure:: ilfd_core_layout.png
 
-   The drawn core ilfd_core at commit 9c745e8 (``make layout-png``): p side
+   The drawn core ilfd_core at commit e1c92ad (``make layout-png``): p side
    on the left, loads at the top, G2, G1 and the lvt pair as cross-coupled
-   quads down the axis with the side zones' MOS capacitors and tails, the
-   injector island, and the MIMs over the logic at the bottom.
+   quads down the axis with the side zones' MOS capacitors and tails, then
+   the injector (switch band, LO pair, tail row), the bias resistors and
+   the TAR, and the MIMs over the logic at the bottom.
 
 Temperature after trim and phase noise
 --------------------------------------
 
 At a fixed code the free-running frequency falls with temperature, mostly
 because the gyrator's transconductance follows mobility. The model, from the
-trim laws at ss_cold and ss_hot of the CI run (which differ only in
-temperature) and the lock band of the agreement bench at tt, gives
+trim laws at ss_cold and ss_hot of a CI run on the old core (which differ
+only in temperature) and the lock band of its agreement bench at tt, gives
 -1569 ppm/K in divide-by-2 and -2042 ppm/K in divide-by-3 at band 0,
 code 32. After trim, a temperature change of about 25 K (divide-by-2)
 and 19 K (divide-by-3) uses up the model's lock half-width left after
@@ -602,7 +645,8 @@ the search's worst residual. Against the transistors' nearer lock edge at
 tt, at the code that the search sets for each input, the same drift allows
 28 to 39 K in divide-by-2 and 41 to 48 K in divide-by-3 (curve below). You
 should therefore search again after the die has moved by about 20 K. These
-are model figures, taken between -40 and 105 C in straight lines.
+are model figures of the old core, taken between -40 and 105 C in
+straight lines, and have not been made again with the present injector.
 
 .. figure:: img/temperature.png
 
@@ -621,29 +665,18 @@ and -129.5 dBc/Hz in divide-by-3.
 Not yet met
 -----------
 
-The CI run prints these from ``signoff/pending``. Five rows of the
-specification and one planted fault are open on the re-centred core:
+The CI run prints these from ``signoff/pending``. Two rows of the
+specification are open:
 
-- Divide-by-3 lock at ss_cold: 8 of 9 points. At 1.90 GHz the search's
-  counts at codes 9 to 11 all read the target within 7 counts, because the
-  LO pulls the tank with injection off; code 10 locks from -0.8% but not
-  at +0.8%. The same point sets divide-by-3 acquisition at ss_cold to its
-  record's 128.19 ns.
-- The search residual at ff_cold, 1.33% against 1%: every carry pair of
-  bit 4 lies 3 to 9% from a pull of the 1.80 GHz LO there, which stretches
-  the measured step. The planted DAC fault, aimed at this row, cannot be
-  caught while the row misses.
-- The duty cycle, measured only at tt: 43.91 to 46.72% over 20 mismatch
-  samples in divide-by-2 at 1.90 GHz, 5 samples under 45%, and without
-  mismatch it also falls outside 45 to 55% in divide-by-2 at ss_cold and
-  ff_cold.
-- The model's divide-by-2 lock width: on the old core 9.30% against the
-  transistors' 7.55% at code 11, 23.24% apart where 20% is allowed, with
-  three attempts (design notes, Model agreement). On the re-centred core
-  the agreement bench stopped without a figure: the transistors lock from
-  -10.4% to beyond +12% at code 14, and the upper edge's bisection did not
-  close. Lock figures in this datasheet are the transistors', never the
-  model's.
+- The duty cycle, measured only at tt: 44.55 to 46.76% over 20 mismatch samples in
+  divide-by-2 at 1.90 GHz, 1 sample under 45%. Without mismatch it also
+  fell outside 45 to 55% in divide-by-2 at ss_cold and ff_cold with the
+  injector before the present one, and has not been measured there with
+  this one.
+- The model's divide-by-2 lock width: 26.24% apart from the transistors'
+  at tt, where 20% is allowed (the old core read 23.24%, with three
+  attempts, design notes, Model agreement). Lock figures in this datasheet
+  are the transistors', never the model's.
 
 These aims and runs are open:
 
@@ -651,16 +684,14 @@ These aims and runs are open:
   trimmed frequency over the corners and crossings of the old core,
   against an aim of 0.5% (``make corners``, commit 70641d2), and R_TAR
   spread 2.2 to 7.6 kohm, against the plan's factor of 1.5. Neither has
-  been measured on the re-centred core.
-- ``make code-range`` on commit 9c745e8: the divide-by-3 top at ss_hot
-  reaches 1.90 GHz / 3 in 16 of 20 mismatch seeds, and each bottom at
-  ff_cold in 19 of 20. ``make crossings`` on the same commit: divide-by-3
-  at 1.80 GHz locks none of its points at ff transistors with high
-  passives at -40 C.
-- ``make lock-mismatch`` and ``make curves`` have not run on the
-  re-centred core; the curves and the lock-mismatch figures here are the
-  old core's.
-- Power is 1.46 mW at tt against the 1.0 mW aimed at.
-- The core is 3218 um2 against the 2,000 um2 aimed at.
+  been measured with the present injector.
+- ``make corners``, ``make curves``, ``make code-range``, ``make
+  lock-mismatch``, ``make crossings``, ``make checks`` and ``make model``
+  have not run with the present injector; the curves, drift, mismatch and
+  crossing figures here are those of the cores before it. On commit
+  9c745e8 divide-by-3 at 1.80 GHz locked none of its points at ff
+  transistors with high passives at -40 C.
+- Power is 1.48 mW at tt against the 1.0 mW aimed at.
+- The core is 3500 um2 against the 2,000 um2 aimed at.
 
 The bias and the buffer are simulated as schematics and are not drawn.

@@ -1363,6 +1363,20 @@ Search residual on the free-running tank
    which raises divide-by-3 by about 8%, so that at ff_cold every target
    falls in band 1 at its upper codes.
 
+CI time with the present injector
+   The clean-clone ``.ci/run`` of commit e1c92ad exited 0 but took 53.7
+   minutes and 22,259 CPU-s on 8 cores, against 26.9 minutes and 9,434
+   CPU-s for commit 9c745e8 and the budget of 30 minutes and 12,000 CPU-s.
+   Two causes were measured. The flow bench, whose work is unchanged, took
+   859 CPU-s against 471, so this machine spends about 1.8 times the CPU
+   time on the same work. A 200 ns record at code 16 costs the same on the
+   old and the present core (61 and 62 CPU-s with the LO at 0 V, 73 and 76
+   with it on, side by side), so the lock benches' growth from 4,984 to
+   13,150 CPU-s beyond that factor comes from what they now run: a
+   free-running record at each target and two band-end records per ratio
+   and corner, and at ff_cold divide-by-3 searches in band 1 with up to
+   9 windows. Not fixed; the overrun is on signoff/pending (ci_budget).
+
 Logic
 -----
 

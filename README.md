@@ -31,89 +31,97 @@ ilfd_inj, ilfd_gyrator and ilfd_negm form ilfd_core, which is drawn by `layout/i
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit 9c745e8 with an empty HOME. `.ci/run` exited 0 after 26.9 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending`, and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing and pair_wiring met, the planted layout fault caught). The clone lay outside the folder that holds the specification's lock, so signoff compared no lock in that run (`lock` not applicable); `signoff/ilfd.limits.toml` is the lock's file byte for byte (compared with `cmp`), and the signoff run of commit c2788c7 beside the lock compared it and passed.
+The table is `spec/table.md` of `signoff run signoff/ilfd.toml` as `.ci/run` ran it on a clean clone of commit e1c92ad with an empty HOME, beside the folder that holds the specification's lock. `.ci/run` exited 0 after 53.7 minutes on 8 cores: `signoff/ilfd.toml` ended SIGNOFF OPEN, every failing item being on the list in `signoff/pending`, and `signoff/ilfd_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, core_swing and pair_wiring met, the planted layout fault caught). Signoff compared `signoff/ilfd.limits.toml` with the lock and passed.
 
-This run is the first on the re-centred core (design notes, Re-centring on the drawn core), and it misses four rows that the old core met: divide-by-3 lock and acquisition at ss_cold (1.90 GHz +0.8% does not lock), the search residual at ff_cold (1.33%, a fit that the LO's pull stretches) and the duty cycle (43.91% at its worst sample). The planted DAC fault cannot be caught while trim_residual misses, and the agreement bench stopped without a figure. All are on `signoff/pending` with their figures and attempts. The lock, duty, power, trim, agreement and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The code range and trim residual come from the frequency model fitted to code sweeps of the extracted core (see Frequency model below).
+Two rows of the specification stay open: the duty cycle (44.55% at its worst sample, measured only at tt) and the model's agreement (26.24% against 20). Every planted fault was caught. The lock, duty, power, trim, agreement and whole-divider rows simulate the extracted ilfd_core with the bias and buffer as schematics, although signoff labels every row "on the schematic". The code range and trim residual come from the frequency model fitted to code sweeps of the extracted core (see Frequency model below). The last four rows are the project's own: the free-running frequency (LO source at 0 V, injection off) at the band and code that the search sets with the LO present, against the specification's 1%, and the band ends with the LO at 0 V against 1.90 and 1.70 GHz / N.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole divider with its search logic in d_cosim: search converges and the output locks, divide-by-2 at 1.80 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Divide-by-2 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
-| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 8 | points | ss_cold | 8 | 9 | missed on the schematic |
-| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 7 | points | ss_cold | 7 | 9 | missed on the schematic (stretch) |
-| Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 | 5.176 | % | ss_hot | 5.176 | 39.712 | met on the schematic |
-| Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 | 1.3259 | % | ff_cold | 0.4562 | 1.3259 | missed on the schematic |
-| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 43.911 | % | tt sample 18 | 43.911 | 46.715 | missed on the schematic |
-| Divide-by-2 lock acquired after injection is enabled | at most 80 | 9.34 | ns | ss_cold | 2.7 | 9.34 | met on the schematic |
-| Divide-by-3 lock acquired after injection is enabled | at most 80 | 128.19 | ns | ss_cold | 0 | 128.19 | missed on the schematic |
+| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 0.8% either side, 300 mV peak per side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic |
+| Divide-by-3 holds lock at 1.70, 1.80, 1.90 GHz and 2% either side | at least 9 | 9 | points | tt | 9 | 9 | met on the schematic (stretch) |
+| Code range covers every target in both ratios (model, from schematic code sweeps) | at least 0 | 13.25 | % | ss_hot | 13.25 | 40.579 | met on the schematic |
+| Search leaves free-running frequency within 1% of target (model, from schematic code sweeps) | at most 1 | 0.9086 | % | tt | 0.5804 | 0.9086 | met on the schematic |
+| Output duty cycle over 20 mismatch seeds (schematic) | at least 45, at most 55 | 44.548 | % | tt sample 2 | 44.548 | 46.758 | missed on the schematic |
+| Divide-by-2 lock acquired after injection is enabled | at most 80 | 13.97 | ns | ss_cold | 5.76 | 13.97 | met on the schematic |
+| Divide-by-3 lock acquired after injection is enabled | at most 80 | 5.82 | ns | ss_hot | 2.62 | 5.82 | met on the schematic |
 | Constant-gm bias starts up after a slow supply ramp, at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Supply power, locked, at typical | at most 3.6 | 1.4597 | mW | tt | 1.4597 | 1.4597 | met on the schematic |
-| Supply power, locked, at typical | at most 2.5 | 1.4597 | mW | tt | 1.4597 | 1.4597 | met on the schematic (stretch) |
-| Model's divide-by-2 lock width against transistors | at most 20 |  | % |  |  |  | not measured |
+| Supply power, locked, at typical | at most 3.6 | 1.4779 | mW | tt | 1.4779 | 1.4779 | met on the schematic |
+| Supply power, locked, at typical | at most 2.5 | 1.4779 | mW | tt | 1.4779 | 1.4779 | met on the schematic (stretch) |
+| Model's divide-by-2 lock width against transistors | at most 20 | 26.24 | % | tt | 26.24 | 26.24 | missed on the schematic |
 | Self-checking bench of the search logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs with an unknown value after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.1627 | ns | tt | 0.1627 | 0.1627 | met |
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1539 | ns | tt | 0.1539 | 0.1539 | met |
-| Core area, blocks 1 to 3, drawn | no limit | 3218 | um2 | the bounding box of ilfd_core | 3218 | 3218 | measured (stretch) |
+| Core area, blocks 1 to 3, drawn | no limit | 3500.4 | um2 | the bounding box of ilfd_core | 3500.4 | 3500.4 | measured (stretch) |
+| Free-running frequency at the searched code, LO at 0 V, divide-by-2, 1.70 to 1.90 GHz: error from target | at most 1 | 0.575 | % | ss_cold | 0.452 | 0.575 | met on the schematic |
+| Free-running frequency at the searched code, LO at 0 V, divide-by-3, 1.70 to 1.90 GHz: error from target | at most 1 | 0.588 | % | tt | 0.281 | 0.588 | met on the schematic |
+| Band-0 top over 1.90 GHz / 2 and band-1 bottom under 1.70 GHz / 2, LO at 0 V | at least 0 | 14.604 | % | ss_hot | 14.604 | 40.491 | met on the schematic |
+| Band-0 top over 1.90 GHz / 3 and band-1 bottom under 1.70 GHz / 3, LO at 0 V | at least 0 | 12.446 | % | ss_hot | 12.446 | 54.163 | met on the schematic |
 
-In that run every lock bench found its band and code with the product's search rule (`ilfd/search.py`, the same rule as `rtl/ilfd_trim.sv`) on clk_half counts over a window of 256 cycles of 32 MHz, with the LO on and injection off. lock2 locked 9 of 9 points at every corner, and lock3 9 of 9 at tt, ss_hot and ff_cold and 8 of 9 at ss_cold. The band and code of each target (1.70, 1.80 and 1.90 GHz), which every lock point of that target used, were:
+In that run every lock bench found its band and code with the product's search rule (`ilfd/search.py`, the same rule as `rtl/ilfd_trim.sv`) on clk_half counts over a window of 256 cycles of 32 MHz, with the LO present and injection off, then read the tank at that band and code with the LO source at 0 V. Every lock point locked at every corner in both ratios, the stretch points of divide-by-3 at 2% too. The band and code of each target (1.70, 1.80 and 1.90 GHz), which every lock point of that target used, and the free-running frequency's error from the target there were:
 
-| corner | divide-by-2, band/code | divide-by-3, band/code |
+| corner | divide-by-2, band/code | divide-by-3, band/code | free-running error at that code, divide-by-2 / divide-by-3, % |
+|---|---|---|---|
+| tt | 0/5, 0/9, 0/13 | 0/9, 0/12, 0/16 | +0.22, +0.43, +0.45 / +0.09, -0.59, +0.20 |
+| ss_cold | 0/4, 0/8, 0/13 | 0/4, 0/8, 0/11 | -0.25, -0.57, +0.19 / -0.14, +0.45, -0.55 |
+| ss_hot | 0/28, 0/35, 0/41 | 0/31, 0/37, 0/43 | -0.35, +0.48, +0.03 / -0.28, +0.03, -0.23 |
+| ff_cold | 1/15, 1/20, 1/25 | 1/29, 1/34, 1/39 | -0.52, -0.33, -0.32 / -0.45, -0.30, -0.25 |
+
+With the LO at 0 V, band 0 at code 63 cleared 1.90 GHz / N and band 1 at code 0 stayed under 1.70 GHz / N by:
+
+| corner | divide-by-2 top / bottom, % | divide-by-3 top / bottom, % |
 |---|---|---|
-| tt | 0/10, 0/14, 0/15 | 0/10, 0/14, 0/20 |
-| ss_cold | 0/1, 0/10, 0/14 | 0/3, 0/6, 0/10 |
-| ss_hot | 0/37, 0/43, 0/51 | 0/42, 0/46, 0/57 |
-| ff_cold | 1/12, 1/14, 1/23 | 1/14, 1/19, 1/22 |
-
-At ss_cold in divide-by-3 at 1.90 GHz the counts at codes 9 to 11 all read the target within 7 counts, because the LO pulls the tank with injection off, and code 10 then locks from -0.8% but not at +0.8%.
+| tt | +55.02 / +40.49 | +60.03 / +54.16 |
+| ss_cold | +51.13 / +39.34 | +63.70 / +48.86 |
+| ss_hot | +14.60 / +55.90 | +12.45 / +66.56 |
+| ff_cold | +107.30 / +19.85 | +117.28 / +37.77 |
 
 ### Acquisition
 
-Acquisition is timed from inj_en to the start of the lock detector's held window (30 output cycles within 0.2 rad). At each corner the lock bench takes the outer point (2% off the target in divide-by-2, 0.8% in divide-by-3) that locked slowest in its own run, and runs it at eight LO phases 45 degrees apart, each record lasting 80 ns plus 31 output cycles after inj_en. A phase that does not lock fails the row. Where the worst of the eight exceeds 17 ns the slowest phase is bisected, because at the detector's tolerance eight phases read as little as 0.233 of the worst over 360 phases (`tests/test_lock_phases.py`). At ss_cold in divide-by-3 the point at +0.8% does not lock, and the row takes its record's 128.19 ns.
+Acquisition is timed from inj_en to the start of the lock detector's held window (30 output cycles within 0.2 rad). At each corner the lock bench takes the outer point (2% off the target in divide-by-2, 0.8% in divide-by-3) that locked slowest in its own run, and runs it at eight LO phases 45 degrees apart, each record lasting 80 ns plus 31 output cycles after inj_en. A phase that does not lock fails the row. Where the worst of the eight exceeds 17 ns the slowest phase is bisected, because at the detector's tolerance eight phases read as little as 0.233 of the worst over 360 phases (`tests/test_lock_phases.py`). No run needed bisection.
 
 | corner | divide-by-2 | divide-by-3 |
 |---|---|---|
-| tt | 3.02 ns at 1.9380 GHz (+2.0%), slowest phase 45 deg | 0.78 ns at 1.7136 GHz (+0.8%), slowest phase 0 deg |
-| ss_cold | 9.34 ns at 1.7340 GHz (+2.0%), slowest phase 315 deg | 128.19 ns at 1.9152 GHz (+0.8%), slowest phase 0 deg |
-| ss_hot | 7.37 ns at 1.6660 GHz (-2.0%), slowest phase 90 deg | 5.93 ns at 1.8144 GHz (+0.8%), slowest phase 180 deg |
-| ff_cold | 2.70 ns at 1.8360 GHz (+2.0%), slowest phase 225 deg | 0.00 ns at 1.6864 GHz (-0.8%), slowest phase 0 deg |
+| tt | 10.60 ns at 1.8620 GHz (-2.0%), slowest phase 0 deg | 3.46 ns at 1.6864 GHz (-0.8%), slowest phase 225 deg |
+| ss_cold | 13.97 ns at 1.7340 GHz (+2.0%), slowest phase 135 deg | 4.93 ns at 1.6864 GHz (-0.8%), slowest phase 0 deg |
+| ss_hot | 7.72 ns at 1.8360 GHz (+2.0%), slowest phase 0 deg | 5.82 ns at 1.7136 GHz (+0.8%), slowest phase 180 deg |
+| ff_cold | 5.76 ns at 1.6660 GHz (-2.0%), slowest phase 180 deg | 2.62 ns at 1.7136 GHz (+0.8%), slowest phase 90 deg |
 
 ### Frequency model
 
-`ilfd/model.py` fits, at each corner, ln f = ln K + alpha x + c x^2 with x = ln(I / I_mid) and I = 64 + the sum of a fitted weight for each DAC bit, in units, to the trim bench's code sweeps (both bands and ratios, the LO source at 0 V, injection off), and runs the product's search on that law for every LO target from 1.70 to 1.90 GHz at 1 MHz steps with W = 256. The code range margin is the band ends' clearance of 1.90 GHz / N (band 0, code 63) and 1.70 GHz / N (band 1, code 0), positive where the range covers the target. The trim bench measures the carries of bits 0 to 3 in divide-by-3, band 1, bit 4 in divide-by-2, band 0, and bit 5 in divide-by-2, band 1.
+`ilfd/model.py` fits, at each corner, ln f = ln K + alpha x + c x^2 with x = ln(I / I_mid) and I = 64 + the sum of a fitted weight for each DAC bit, in units, with one K and one alpha for each ratio and band and one c for all, to the trim bench's code sweeps (both bands and ratios, the LO source at 0 V, injection off). It then runs the product's search on that law for every LO target from 1.70 to 1.90 GHz at 1 MHz steps with W = 256. The code range margin is the band ends' clearance of 1.90 GHz / N (band 0, code 63) and 1.70 GHz / N (band 1, code 0), positive where the range covers the target. The trim bench measures the carries of bits 0 to 3 in divide-by-3, band 1, bit 4 in divide-by-2, band 0, and bit 5 in divide-by-2, band 1.
 
 | corner | least margin, % | divide-by-2 top / bottom, % | divide-by-3 top / bottom, % | search residual, % | largest DAC step, % | bit weights 0 to 5, units |
 |---|---|---|---|---|---|---|
-| tt | +39.7 | +48.9 / +39.7 | +48.4 / +42.7 | 0.82 | 2.52 | 0.92, 2.06, 4.11, 8.20, 15.02, 32.69 |
-| ss_cold | +35.7 | +81.1 / +37.8 | +122.1 / +35.7 | 0.89 | 1.96 | 1.04, 2.03, 3.92, 7.72, 16.25, 32.05 |
-| ss_hot | +5.2 | +9.8 / +56.4 | +5.2 / +59.7 | 0.46 | 1.56 | 0.99, 2.00, 3.98, 7.90, 16.06, 32.06 |
-| ff_cold | +18.3 | +111.7 / +18.3 | +121.5 / +18.8 | 1.33 | 2.45 | 1.00, 2.12, 3.75, 7.95, 16.76, 31.42 |
+| tt | +40.6 | +55.0 / +40.6 | +60.8 / +54.0 | 0.91 | 1.66 | 0.96, 2.03, 4.11, 8.15, 15.90, 31.85 |
+| ss_cold | +39.4 | +51.1 / +39.4 | +65.8 / +48.7 | 0.80 | 1.59 | 0.99, 2.02, 4.05, 8.07, 15.95, 31.93 |
+| ss_hot | +13.2 | +14.7 / +56.0 | +13.2 / +66.4 | 0.58 | 1.74 | 0.94, 2.04, 4.14, 8.20, 15.85, 31.84 |
+| ff_cold | +19.9 | +107.3 / +19.9 | +118.6 / +37.6 | 0.61 | 1.63 | 0.97, 2.03, 4.09, 8.12, 15.91, 31.89 |
 
-The planted DAC fault (`tests/faults/dac_bit5_gate.patch`, bit 5's switch gates on code4) is aimed at trim_residual, which already misses at ff_cold without it; signoff therefore reports the fault as unable to catch anything, and it stays on the pending list with the row. Its trim runs in this CI run used 796 CPU-s.
-
-The agreement bench searched divide-by-2 at 1.80 GHz at tt (code 14), found the transistors locked from -10.4% to beyond +12% of 1.80 GHz, and stopped when the upper edge's bisection did not close within 0.32% in 12 runs, so the row has no figure in this run. On the old core it read 23.24% against 20 (CI run of commit 0bf09ed), with three recorded attempts (design notes, Model agreement). `make model` has not run on the re-centred core; its drift figures in the datasheet (-1569 ppm/K in divide-by-2 and -2042 ppm/K in divide-by-3 at band 0, code 32) are the old core's.
+The planted DAC fault (`tests/faults/dac_bit5_gate.patch`, bit 5's switch gates on code4) moved trim_residual out of its limit, so signoff caught it. The agreement bench searched divide-by-2 at 1.80 GHz at tt and found the transistors locked from -6.22% to +6.41% of 1.80 GHz, 26.24% apart from the law eta f0 / (2 Q); on the old core it read 23.24% (CI run of commit 0bf09ed), with three recorded attempts (design notes, Model agreement).
 
 The stock OpenROAD flow of the search logic (`flow` bench) routed ilfd_trim with no routing or antenna violation. At ss_100C_1v60, with clk_half at 1.664 ns (the highest clk_half that the search meets, less 8%, as the datasheet's trim procedure explains), ref_clk at 20 ns and a 5% derate, its worst slack was +0.163 ns, and at ff_n40C_1v95, with clk_half at 1.163 ns, +0.154 ns.
 
-`make code-range` on commit 9c745e8 (20 mismatch seeds, extracted) spreads the free-running frequency at band 0, code 32, tt, by a sigma of 3.63% (divide-by-2) and 4.15% (divide-by-3), against 2.5 and 2.8% on the old core. The divide-by-2 top at ss_hot reaches 1.90 GHz / 2 in all 20 seeds (mean margin 7.56%, 2.77 sigma), but the divide-by-3 top only in 16 (mean 2.30%, 0.83 sigma), and each bottom at ff_cold in 19 of 20, the missing seed being pulled onto the target (design notes, Code range under mismatch on the re-centred core; signoff/pending, code_range_mismatch). `make lock-mismatch` has not run on the re-centred core; on the old core (commit 4f3ca59) every seed held divide-by-2 at 1.90 GHz +/-2% and divide-by-3 at 1.80 GHz +/-0.8%. `make crossings` and `make checks` on commit 9c745e8 are recorded in the design notes (Crossings and checks on the re-centred core): divide-by-3 at 1.80 GHz locks none of its points at ff transistors with high passives at -40 C, which is on the pending list.
+`make corners`, `make curves`, `make code-range`, `make lock-mismatch`, `make crossings`, `make checks` and `make model` have not run with the present injector; their figures in the datasheet and on `signoff/pending` are those of the cores before it.
 
-The duty cycle has been measured only at tt, where it was 43.91 to 46.72% over the 20 mismatch samples in divide-by-2 at 1.90 GHz with 5 samples under the 45% limit (design notes, Duty after the re-centring), and without mismatch it also falls outside 45 to 55% in divide-by-2 at ss_cold and ff_cold. The whole divider (`whole` bench) set ready at 2620 ns after both verify windows and was locked over the 250 ns that its record runs on after ready, with 1.46 mW from the supply at typical (power bench), against 1.61 mW on the old core.
+The duty cycle has been measured only at tt, where it was 44.55 to 46.76% over the 20 mismatch samples in divide-by-2 at 1.90 GHz with 1 sample under the 45% limit, and without mismatch it also fell outside 45 to 55% in divide-by-2 at ss_cold and ff_cold with the injector before the present one. The whole divider (`whole` bench), with its search logic in d_cosim, chose band 0, code 9 for 1.80 GHz (the code that lock2 chose there), set ready at 2620 ns after both verify windows and was locked over the 250 ns that its record runs on after ready, with 1.48 mW from the supply at typical (power bench).
 
 CPU time of the benches in that run, from the benches' own `cpu_s` figures:
 
 | bench | runs | CPU time |
 |---|---|---|
-| lock2 | 4 corners | 2,219 s (494 to 682 a corner) |
-| lock3 | 4 corners | 2,765 s (508 to 851 a corner) |
-| trim | 4 corners | 818 s (180 to 243 a corner) |
-| duty | 20 samples at tt | 1,240 s (53 to 77 a sample) |
-| power | tt | 126 s |
-| flow | tt | 471 s |
-| trim under the dac_bit5_gate fault | 4 corners | 796 s |
-| whole, startup, logic, agree (which stopped without printing its CPU time), the other faults, the core's configuration, builds and unit tests | | about 1,000 s (the run's total less the figures above) |
+| lock2 | 4 corners | 5,567 s (1255 to 1650 a run) |
+| lock3 | 4 corners | 7,583 s (1797 to 2186 a run) |
+| trim | 4 corners | 1,462 s (331 to 418 a run) |
+| duty | 20 samples at tt | 2,384 s (94 to 149 a run) |
+| power | tt | 226 s |
+| agree | tt | 517 s |
+| flow | tt | 859 s |
 
-The whole `.ci/run` used 9,434 CPU-s (user and system, `/usr/bin/time`) and 26.9 minutes on 8 cores, within the budget of 12,000 CPU-s and 30 minutes. On 2 cores the same CPU time is about 79 minutes. Sign-off runs one job more than the cores, so that lock3 at ff_cold starts with the other lock benches.
+The whole `.ci/run` used 22,259 CPU-s (user and system, `/usr/bin/time`) and 53.7 minutes on 8 cores, over the budget of 12,000 CPU-s and 30 minutes; on 2 cores the same CPU time is about 185 minutes, over CI's 120. Part of the growth is this machine: the flow bench, whose work has not changed, took 859 CPU-s here against 471 in the CI run of commit 9c745e8 (26.9 minutes, 9,434 CPU-s then). The lock benches grew further, from 4,984 to 13,150 CPU-s, with the free-running and band-end records that they now add and the divide-by-3 points that ff_cold now searches in band 1. Cutting the run's CPU time is open (`signoff/pending`, ci_budget).
 
 ## Macro ports
 
@@ -128,7 +136,7 @@ The whole `.ci/run` used 9,434 CPU-s (user and system, `/usr/bin/time`) and 26.9
 | div3 | in | 0 divides by 2, 1 by 3, a change restarts the search |
 | target[17:0] | in | round(f_in / (2 N) * W / f_ref) |
 | win[1:0] | in | window W = 4, 32, 256 or 2048 reference cycles |
-| band | out | 1 when the band capacitance is switched in, which lowers the free-running frequency at code 0 by 1.46 to 1.51 (trim bench, CI run of commit 9c745e8) |
+| band | out | 1 when the band capacitance is switched in, which lowers the free-running frequency at code 0 by 1.54 to 1.56 in divide-by-2 and 1.80 to 1.84 in divide-by-3 (trim law, CI run of commit e1c92ad) |
 | code[5:0] | out | trim code in use |
 | ready | out | search done, injection on, and both verify windows (chosen code and its neighbour) within 2 + (target >> 13) counts |
 | error | out | search done but a verify window missed the target: target out of range, stalled oscillator or no lock |
