@@ -126,10 +126,8 @@ def fit(points):
 
     The weights are fitted with their sum held at the DAC's 63 units, because
     a common scale of the weights is the same law with another I0 and trades
-    against the exponents. Each band has its own exponent: the band capacitor
-    changes how much of C_x follows the gyrator's current, and a shared
-    exponent left the divide-by-3 band ends of the free-running tank 1.3 to
-    1.5% off the sweeps.
+    against the exponents. Each band has its own exponent, because the band
+    capacitor changes how much of C_x follows the gyrator's current.
     """
     rows = _checked(points)
     groups = [(ratio, band) for ratio in RATIOS for band in BANDS]
