@@ -1338,6 +1338,29 @@ Tank wiring over the LO
    TAR's gate (0.16 fF the other way), and the LO-off probes above did not
    change when these capacitors were removed.
 
+Band ends counted through the counter chain
+   The first lock bench with the band-end rows counted clk_half, as the
+   search does. At ss_cold in divide-by-2, band 0 at code 63 runs near
+   1.44 GHz, faster than the toggle flip-flop follows when cold, so the
+   bench found no clk_half edge and stopped with an error (signoff run of
+   the new injector, lock2 at ss_cold). The free-running reads now count
+   the zero crossings of outp - outn at the tank itself.
+
+Drawing the new injector
+   Four slips were found by the match and the rule deck while drawing, each
+   mended in the script: the level resistor's two halves were joined by a
+   met1 link across the inj_en riser (inj_en shorted to a resistor end),
+   so the risers of en_pb and inj_en swapped gaps; the side zone's gx and
+   i_neg tracks, shortened with the 16-unit tail rows, no longer reached
+   the corridor tracks, and now start at least 16 um out; the cascode
+   chains sat 0.05 um apart in nsdm, and share one implant box now; and the
+   TAR replica row, 12.6 um lower than before, lay more than 15 um from any
+   p tap (LU.2), so a second tap row runs above the logic's well, on the
+   vss risers. The pairs first read 4.1% (outp/outn) and 3.5% (gp/gn)
+   apart: outn's track now runs as long as outp's, gp's track runs 3 um
+   past its riser, and the v_tail riser moved from 0.5 um beside gn's riser
+   to 3 um away, which brought every pair within 0.43%.
+
 Frequency plan on the free-running tank
    Free-running, the tank runs about 10% below what the pulled sweeps
    showed. With the new injector and the divide-by-3 part of C_x at
